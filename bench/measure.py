@@ -1,0 +1,128 @@
+"""Edge, count and lock measurements on waveforms written by ngspice."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns=()):
+    """A wrdata file written with wr_singlescale and wr_vecnames: one header line, then numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled row ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = {name: rows[:, index] for index, name in enumerate(names)}
+    missing = [name for name in columns if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    time = rows[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, interpolated linearly between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more samples")
+    if edge == "rise":
+        hits = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    elif edge == "fall":
+        hits = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    fraction = value[hits] / (value[hits] - value[hits + 1])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def frequency(edges):
+    """Mean rate of a train of like edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("a frequency needs two or more edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def counts_between(fast_edges, gate_edges):
+    """Fast edges within each interval [gate k, gate k+1)."""
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    gate_edges = np.asarray(gate_edges, dtype=float)
+    if gate_edges.size < 2:
+        raise MeasureError("counting needs two or more gate edges")
+    positions = np.searchsorted(fast_edges, gate_edges, side="left")
+    return np.diff(positions)
+
+
+def count_errors(counts, expected):
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    if counts.shape != expected.shape or counts.size == 0:
+        raise MeasureError(f"{counts.size} counts against {expected.size} expected words")
+    return int(np.count_nonzero(counts != expected))
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """t_div - t_ref for each reference edge that has a divided edge within half a period."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size == 0 or div_edges.size < 2:
+        raise MeasureError("phase errors need reference edges and two or more divided edges")
+    nearest = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
+    before = div_edges[nearest - 1] - ref_edges
+    after = div_edges[nearest] - ref_edges
+    errors = np.where(np.abs(before) <= np.abs(after), before, after)
+    paired = np.abs(errors) < period / 2
+    return ref_edges[paired], errors[paired]
+
+
+def settled_ps(errors, window=64):
+    """Drift of the mean phase error between the last two windows, in ps."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * window:
+        raise MeasureError(f"{errors.size} phase errors, {2 * window} needed")
+    last = errors[-window:].mean()
+    previous = errors[-2 * window:-window].mean()
+    return abs(last - previous) * 1e12
+
+
+def cycle_charges(time, current, starts, period):
+    """Charge of current over each interval [start, start + period), by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    starts = np.asarray(starts, dtype=float)
+    ends = starts + period
+    if starts.size == 0 or starts[0] < time[0] or ends[-1] > time[-1]:
+        raise MeasureError("a charge interval lies outside the waveform")
+    return np.interp(ends, time, charge) - np.interp(starts, time, charge)
+
+
+def wrong_corrections(errors, corrections, deadband):
+    """Cycles whose correction has the sign opposite to the phase error (t_div - t_ref).
+
+    A late divided edge must be answered by charge that raises the frequency.
+    Errors within the dead band are not judged.
+    """
+    errors = np.asarray(errors, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if errors.shape != corrections.shape or errors.size == 0:
+        raise MeasureError(f"{errors.size} phase errors against {corrections.size} corrections")
+    judged = np.abs(errors) > deadband
+    return int(np.count_nonzero(judged & (np.sign(corrections) != np.sign(errors))))

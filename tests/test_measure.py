@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+REF_PERIOD = 1 / 64e6
+
+
+def square(period, duty, cycles, steps=200, delay=0.0):
+    time = np.linspace(0, cycles * period, cycles * steps + 1)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where(phase < duty, 1.8, 0.0)
+
+
+def test_sine_frequency_is_exact():
+    time = np.linspace(0, 20e-9, 20001)
+    edges = measure.crossings(time, np.sin(2 * np.pi * 1.75e9 * time), 0.0)
+    assert measure.frequency(edges) == pytest.approx(1.75e9, rel=1e-5)
+
+
+def test_rise_and_fall_are_told_apart():
+    time, value = square(10e-9, 0.3, 5, delay=1e-9)
+    rises = measure.crossings(time, value, 0.9, "rise")
+    falls = measure.crossings(time, value, 0.9, "fall")
+    assert rises[0] == pytest.approx(1e-9, abs=0.1e-9)
+    assert falls[0] == pytest.approx(4e-9, abs=0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.9, "both")
+
+
+def test_counts_between_gates():
+    fast = np.arange(0, 100) * 1e-9 + 0.5e-9
+    assert list(measure.counts_between(fast, [0.0, 27e-9, 50e-9])) == [27, 23]
+
+
+def test_count_errors_in_both_orders():
+    assert measure.count_errors([27, 23, 31], [27, 24, 31]) == 1
+    assert measure.count_errors([27, 24, 31], [27, 23, 31]) == 1
+    assert measure.count_errors([27, 23], [27, 23]) == 0
+    with pytest.raises(MeasureError):
+        measure.count_errors([27, 23], [27])
+
+
+def test_late_divided_edge_is_positive():
+    ref = np.arange(10) * REF_PERIOD
+    _, errors = measure.phase_errors(ref, ref + 1e-9, REF_PERIOD)
+    assert np.allclose(errors, 1e-9)
+    _, errors = measure.phase_errors(ref, ref - 2e-9, REF_PERIOD)
+    assert np.allclose(errors, -2e-9)
+
+
+def test_settled_is_the_drift_of_the_last_window():
+    errors = np.concatenate([np.full(64, 5e-9), np.full(64, 1.0e-9), np.full(64, 1.1e-9)])
+    assert measure.settled_ps(errors) == pytest.approx(100, rel=1e-6)
+    assert measure.settled_ps(errors[::-1][:128][::-1]) == pytest.approx(100, rel=1e-6)
+    assert measure.settled_ps(np.concatenate([np.full(64, 1.1e-9), np.full(64, 1.0e-9)])) == pytest.approx(100, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.settled_ps(errors[:100])
+
+
+def test_cycle_charge_of_the_offset_sink():
+    time = np.linspace(0, 100e-9, 1001)
+    charges = measure.cycle_charges(time, np.full(time.size, -2e-6), [10e-9, 40e-9], REF_PERIOD)
+    assert np.allclose(charges, -2e-6 * REF_PERIOD)
+    with pytest.raises(MeasureError):
+        measure.cycle_charges(time, np.zeros(time.size), [90e-9], REF_PERIOD)
+
+
+def test_wrong_corrections_count_sign_and_dead_band():
+    errors = [1e-9, -1e-9, 1e-9, 10e-12]
+    assert measure.wrong_corrections(errors, [1e-15, -1e-15, -1e-15, -1e-15], 50e-12) == 1
+    assert measure.wrong_corrections(errors, [-1e-15, 1e-15, 1e-15, 1e-15], 50e-12) == 2
+    with pytest.raises(MeasureError):
+        measure.wrong_corrections(errors, [1e-15], 50e-12)
+
+
+def test_table_reads_names_and_rejects_bad_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 0 1\n1e-9 1 0\n2e-9 0 1\n")
+    table = measure.read_table(good, ["v(a)"])
+    assert list(table["v(b)"]) == [1, 0, 1]
+
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 0\n1e-9 x\n2e-9 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(garbled)
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("time v(a)\n0 0\n1e-9\n2e-9 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(ragged)
+    with pytest.raises(MeasureError):
+        measure.read_table(good, ["v(c)"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_table(empty)

@@ -1,0 +1,42 @@
+import pytest
+
+import spicerun
+from spicerun import SpiceError
+
+
+def test_figures_are_read_and_a_garbled_value_fails():
+    figures = spicerun.parse_figures("note: 3 steps\nfmax_ghz = 1.85\n  power_mw=12.5e0\n")
+    assert figures == {"fmax_ghz": 1.85, "power_mw": 12.5}
+    with pytest.raises(SpiceError):
+        spicerun.parse_figures("power_mw = nan\n")
+    with pytest.raises(SpiceError):
+        spicerun.parse_figures("power_mw = 1.2.3\n")
+
+
+def test_slow_corner_header_takes_its_process_and_passives():
+    corner = spicerun.corners()["ss"]
+    text = spicerun.header(corner)
+    assert "parameters_fet_ss.spice" in text and "corners/ss.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert ".param vdd=1.71" in text and ".temp 85" in text
+    assert "parameters_fet_tt" not in text
+
+
+def test_compose_keeps_the_title_first_and_fills_the_root(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("pump check\n.include $ROOT/spice/x.sp\nvx a 0 {vdd}\n")
+    text = spicerun.compose(deck, "* models\n", "* cells\n", {"WORD": 27})
+    lines = text.splitlines()
+    assert lines[0] == "pump check"
+    assert lines.index("* models") < lines.index("* cells")
+    assert f".include {spicerun.ROOT}/spice/x.sp" in lines
+    empty = tmp_path / "empty.sp"
+    empty.write_text("")
+    with pytest.raises(SpiceError):
+        spicerun.compose(empty, "", "")
+
+
+def test_a_failing_deck_raises(tmp_path):
+    text = "broken\nr1 a 0 1k\nx1 a b nokit_cell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SpiceError):
+        spicerun.run(text, tmp_path, "broken")
