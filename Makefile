@@ -3,7 +3,12 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 PYTHON    ?= python3
 
-.PHONY: all views netlists logic test loop clean
+.DEFAULT_GOAL := all
+
+.PHONY: all views netlists test slice clean
+
+include rtl/logic.mk
+-include bench/divider.mk
 
 all: views
 	$(PYTHON) bench/loop.py --corner tt
@@ -18,9 +23,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
 
-test: views
+test: views logic-test
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/esparto.toml
+
+slice: views
+	$(PYTHON) bench/loop.py --corner tt --slice
 
 clean:
 	rm -rf build

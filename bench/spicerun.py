@@ -85,13 +85,16 @@ def parse_figures(text):
     return figures
 
 
-def run(deck_text, folder, name="run"):
-    """Runs one deck in batch mode in its own folder; any ngspice error fails the run."""
-    folder = Path(folder)
+def run(deck_text, folder, name="run", cwd=None):
+    """Runs one deck in batch mode; any ngspice error fails the run.
+
+    Decks with d_cosim run from the project root, where the compiled logic's paths start.
+    """
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=cwd or folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

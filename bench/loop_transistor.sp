@@ -1,0 +1,64 @@
+loop transistor run: every analog block as transistors with the modulator acting, started in lock
+
+.include $ROOT/spice/esparto_synth.sp
+.include $ROOT/spice/esparto_core.sp
+.include $ROOT/spice/esparto_coil.sp
+.include $ROOT/spice/esparto_divider.sp
+.include $ROOT/spice/esparto_mash_cosim.sp
+
+vdd vdd 0 {vdd}
+
+* 64 MHz reference through 50 ohm with 1 ns edges
+vref ref_drive 0 pulse(0 {vdd} $REF_DELAY 1n 1n 6.8125n 15.625n)
+rref ref_drive ref_in 50
+
+* preset codes through the logic's output impedance
+vhold hold_drive 0 0
+rhold hold_drive hold 1k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vicp3 icp3_drive 0 $ICP3
+vicp2 icp2_drive 0 $ICP2
+vicp1 icp1_drive 0 $ICP1
+vicp0 icp0_drive 0 $ICP0
+ricp3 icp3_drive icp3 1k
+ricp2 icp2_drive icp2 1k
+ricp1 icp1_drive icp1 1k
+ricp0 icp0_drive icp0 1k
+vbank3 bank3_drive 0 $BANK3
+vbank2 bank2_drive 0 $BANK2
+vbank1 bank1_drive 0 $BANK1
+vbank0 bank0_drive 0 $BANK0
+rbank3 bank3_drive bank3 1k
+rbank2 bank2_drive bank2 1k
+rbank1 bank1_drive bank1 1k
+rbank0 bank0_drive bank0 1k
+
+xsynth ref_in lo_p lo_n ref_clk div_clk vctrl p1 p0 s1 s0 bank3 bank2 bank1 bank0
++ icp3 icp2 icp1 icp0 hold en vdd 0 esparto_synth
+xmash div_clk p1 p0 s1 s0 vdd 0 esparto_mash_cosim fcw=$FCW
+
+* mixer load
+cmixer_p lo_p 0 200f
+cmixer_n lo_n 0 200f
+
+* start-up kick across the tank
+ikick xsynth.outn xsynth.outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
+
+.ic v(vctrl)=$VCTRL0 v(xsynth.xcore.cp_out)=$VCTRL0
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+save v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)
++ v(xsynth.xcore.up) v(xsynth.xcore.dn) i(vdd)
+tran 10p $STOP 0 10p
+let points = length(time)
+echo "transient points $&points"
+wrdata $WAVE v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)
++ v(xsynth.xcore.up) v(xsynth.xcore.dn) i(vdd)
+.endc
+
+.end

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases by hand and by arithmetic and ran no circuit
+simulation. A second reading of the plan and the specification added cases S1 to S4, also without
+simulation. The plan was fixed where a case held, and no requirement was eased.
+
+Status gives what has been run for each case in this project. A case marked "waits" has no covering
+run yet, and the part it waits for is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - The first-cut filter (C1 80 pF, R1 37 kΩ, C2 6 pF, R3 20 kΩ, C3 6 pF at 20 µA, 50 MHz/V,
+       N 27.3) gives 43.5° of margin, 3.0 dB of peaking and 306 kHz of closed-loop bandwidth. C3
+       equal to C2 pulls the second pole down, and the target was a crossover, not the closed-loop
+       bandwidth.
+     - blocker
+     - Design to 200 kHz closed-loop bandwidth with the loaded ladder: C1 170 pF, R1 25 kΩ,
+       C2 2.5 pF, R3 18 kΩ, C3 0.7 pF plus the varactors. Holds from 0.65 to 1.5 times the loop gain.
+     - Rows bandwidth, phase_margin and peaking at every corner and at both ends of the loop-gain
+       budget. A known-answer test of the loop-metric code for the old values.
+     - waits (model)
+   * - R2
+     - A beta-multiplier pump current makes Icp·R1 scale as 1/(µR), 1.24 at ss and 0.76 at ff,
+       which uses up the whole window of the rows before Kvco spreads.
+     - blocker
+     - Pump reference as a fraction of vdd across a res_high_po matched to R1, so Icp·R1 is a
+       resistor ratio. Pump current in 4-bit steps.
+     - Model rows at ss and ff, first and last channel, both landing extremes.
+     - waits (model)
+   * - R3
+     - Counting over 256 cycles resolves 6.8 MHz against band steps of 22 to 26 MHz. A plain binary
+       search can leave the code 22 to 33 MHz off at ss, past the pump's compliance.
+     - major
+     - A fifth window keeps the nearer of the last two codes. The oscillator bench sweeps vctrl only
+       inside compliance and prints each code's reach above and below vmid.
+     - vco bench at every corner, model lock_time at ss, logic bench with counts of M ± 1.
+     - vco bench run
+   * - R4
+     - In hold, C1 charges through R1 while the PFD keeps pumping into a weak mid-rail divider, so
+       vctrl sits 0.2 to 0.4 V off vmid at the first decision.
+     - major
+     - PFD held in reset during hold, vmid buffer under 1 kΩ for ±40 µA, a switch across R1, the
+       first window 1 µs after hold.
+     - Hold bench of pump, filter and bias at each corner from C1 at 0 V and at 1.5 V with the
+       divided clock 7 % fast. Logic bench check that up and dn stay low in hold.
+     - circuit built, bench run at the corners (logic part waits)
+   * - R5
+     - A target beyond the end code, an out-of-band word with a legal integer part (26.30), or a
+       word changed after the first window end with the pump at a rail and no fault.
+     - major
+     - The whole word is range-checked and latched during a search, end codes are checked after
+       the fifth window, and a lock timeout sets fault.
+     - Logic bench cases for each.
+     - waits (logic)
+   * - R6
+     - When the reference stops, the ref_clk logic freezes with lock high while the LO drifts. A
+       threshold of two divided edges would trip falsely under the modulator.
+     - major
+     - A divided-clock watch of 8 edges clears lock, resets the sequencer, sets hold, parks the
+       code and sets fault. Release after 16 good reference cycles.
+     - Logic bench cases with the reference stopped, and 100,000 locked cycles with no false trip.
+     - waits (logic)
+   * - R7
+     - A channel change across the band leaves the code picked at enable, and the loop never
+       relocks.
+     - major
+     - A word moved by more than a threshold (7 MHz by default) or a persistent loss of lock starts
+       a new search.
+     - Logic and model case at ss and ff, 1710.2 to 1784.8 MHz and back.
+     - waits (logic, model)
+   * - R8
+     - Whole-MHz channels put a modulator tone at 500 kHz, and pump mismatch rectifies it to about
+       -40 dBc at 10 % mismatch.
+     - major
+     - A constant sink of about 10 % of Icp keeps lock on one side of zero, and a constant LSB
+       dither sits in the first accumulator. Mismatch is measured at the landing extremes.
+     - Rows spur and spur_mismatch over the listed channels, and a planted fault that removes the
+       sink.
+     - sink and dither built, rows wait (model)
+   * - R9
+     - div_clk runs at up to 80 MHz, and a late load or a capture on a short div_clk pulse lands
+       inside its own settling window.
+     - major
+     - P and S load at the edge that raises div_clk from a word registered a period earlier, div_clk
+       is high for about half its period, and the flow constrains div_clk at 12 ns.
+     - divider bench at 1.70 and 2.0 GHz at the earliest and latest arrival, lock_count, flow slack.
+     - divider bench run (flow waits)
+   * - R10
+     - The whole transistor loop needs 10 to 15 µs to settle, estimated at 40 to 100 minutes a
+       corner.
+     - major
+     - A timed slice decides. Past 30 minutes, the settling run uses an event-driven oscillator and
+       dividers fitted at the corner around the transistor PFD, pump, filter and bias, and ten
+       reference cycles run on transistors alone.
+     - The slice's time a step and the loop bench's time a corner, recorded in the README.
+     - slice timed
+   * - R11
+     - Budget arithmetic: 2.8 mA of prescaler is 5 mW, the buffer needs about 5 mW, and the
+       phase-error budget carried the stretch oscillator figure.
+     - minor
+     - Tables corrected to 17.5 mW and 1.1° against 20 mW and 2°.
+     - Rows power, phase_error and the goal total_power_mw.
+     - power run (phase error waits)
+   * - S1
+     - A channel change below the re-search threshold can leave the loop outside the pump's
+       compliance. At 1.71 V the pump reaches 0.405 V above vmid (16 to 20 MHz), a search may land
+       18 MHz off, and a 6.8 MHz hop then needs 25 MHz.
+     - major
+     - The search stores the chosen code's signed miss, and a new search starts when that miss plus
+       the total word change since the search exceeds the worst-corner reach.
+     - Model rows after a hop as well as after a search.
+     - waits (logic, model)
+   * - S2
+     - The count row can be judged on the schematic prescaler while the drawn one miscounts, because
+       a late select in the layout gives a runt on a transition such as 31 to 23.
+     - major
+     - Once the prescaler is drawn, its layout is named in the configuration, so the divider bench
+       runs every ratio and transition on the extracted netlist at every corner.
+     - divider bench on the extracted prescaler.
+     - waits (layout)
+   * - S3
+     - Lock can be declared while the loop slips cycles: sampling one clock with the other resolves
+       about 7.8 ns, and a 5 MHz error stays inside that window for about 170 cycles.
+     - major
+     - A phase-window signal made beside the PFD, and lock only after an unbroken run long enough to
+       cover settling to 1 kHz, with the lock timeout lengthened to match.
+     - Logic bench case with the oscillator held 5 MHz off.
+     - waits (logic)
+   * - S4
+     - The command word can be captured half-changed during acquisition, when div_clk slides past
+       the reference. 26.9969 to 27.0031 can be read as 27.503.
+     - major
+     - Until lock, the whole word crosses from ref_clk to div_clk through a synchronised handshake,
+       and the range check, threshold and search latch act only on transferred words.
+     - Logic bench case with skewed word bits at the crossing.
+     - waits (logic)
