@@ -27,11 +27,10 @@ FRACTION_BITS = 22
 ICP_CODE = 8
 WINDOW = 64
 
-SETTLE_STOP = 20e-6
-SETTLE_START_OFFSET = 0.05
-REF_DELAY = 5e-9
+SETTLE_STOP = 8e-6
+REF_DELAY = 6.5e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STARTUP = 90e-9
+TRANSISTOR_STARTUP = 25e-9
 SLICE = 20e-9
 
 POINTS = re.compile(r"^transient points (\d+)$", re.M)
@@ -67,12 +66,6 @@ def tuning_points(log):
     return points
 
 
-def nearest_code(points, target_ghz):
-    if not points:
-        raise MeasureError("no code oscillated")
-    return min(points, key=lambda point: abs(point[2] - target_ghz))[0]
-
-
 def control_for(table, target_ghz):
     """Control voltage that gives the target on a tuning curve that must rise monotonically."""
     vctrl, ghz = np.array(table).T
@@ -89,35 +82,61 @@ def run_deck(corner, deck, name, substitutions=None, cwd=None):
 
 
 def tune(corner, target_ghz):
-    """Picks the code nearest the target at vmid and measures its tuning curve inside compliance."""
+    """Picks a code as the bank search does, then measures its tuning curve inside compliance."""
     vmid = corner.vdd / 2
-    _, log = run_deck(corner, "loop_vco.sp", "tune_codes",
-                      {"CODES": " ".join(str(code) for code in range(16)), "TUNES": f"{vmid:.4f}"})
-    code = nearest_code(tuning_points(log), target_ghz)
+    measured = {}
 
-    controls = np.linspace(0.3, corner.vdd - 0.3, 9)
+    def at_vmid(code):
+        if code not in measured:
+            _, log = run_deck(corner, "loop_vco.sp", f"tune_code{code}",
+                              {"CODES": str(code), "TUNES": f"{vmid:.4f}", "VARACTOR": 0})
+            points = tuning_points(log)
+            if not points:
+                raise MeasureError(f"code {code} did not oscillate at vmid")
+            measured[code] = points[0][2]
+        return measured[code]
+
+    code = search_code(at_vmid, target_ghz)
+
+    controls = [0.3, vmid - 0.3, vmid + 0.3, corner.vdd - 0.3]
     _, log = run_deck(corner, "loop_vco.sp", "tune_curve",
-                      {"CODES": str(code), "TUNES": " ".join(f"{v:.4f}" for v in controls)})
-    table = [(vctrl, ghz) for _, vctrl, ghz in tuning_points(log)]
-    if len(table) != len(controls):
-        raise MeasureError(f"{len(table)} of {len(controls)} tuning points oscillated at code {code}")
+                      {"CODES": str(code), "TUNES": " ".join(f"{v:.4f}" for v in controls),
+                       "VARACTOR": 0})
+    table = sorted([(vctrl, ghz) for _, vctrl, ghz in tuning_points(log)] + [(vmid, measured[code])])
+    if len(table) != len(controls) + 1:
+        raise MeasureError(f"{len(table) - 1} of {len(controls)} tuning points oscillated at code {code}")
 
     vctrl_lock = control_for(table, target_ghz)
     _, log = run_deck(corner, "loop_vco.sp", "tune_varactor",
-                      {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}"})
+                      {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}", "VARACTOR": 1})
     varactor = VARACTOR.search(log)
     if not varactor:
         raise MeasureError("the varactor step gave no charge")
     return code, table, float(varactor.group(1))
 
 
-def oscillator_model(table, vdd):
-    """d_osc table from the tuning curve, held flat past its ends."""
-    vctrl = [0.0] + [point[0] for point in table] + [vdd]
-    ghz = [table[0][1]] + [point[1] for point in table] + [table[-1][1]]
-    return (".model esparto_osc_table d_osc cntl_array=[" + " ".join(f"{v:.4f}" for v in vctrl)
-            + "] freq_array=[" + " ".join(f"{f * 1e9:.6e}" for f in ghz)
-            + "] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p")
+def search_code(frequency_at, target_ghz, bits=4):
+    """Successive approximation from the top band down, then the nearer of the last two codes.
+
+    A 1 in the code adds capacitance, so frequency falls as the code rises.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if frequency_at(trial) >= target_ghz:
+            code = trial
+    if frequency_at(code) < target_ghz:
+        return code
+    if code + 1 < 1 << bits and \
+            abs(frequency_at(code + 1) - target_ghz) < abs(frequency_at(code) - target_ghz):
+        return code + 1
+    return code
+
+
+def oscillator_model(table):
+    """The tuning curve in MHz as a function of vctrl, extended linearly past its ends."""
+    points = ", ".join(f"{vctrl:.4f}, {ghz * 1e3:.4f}" for vctrl, ghz in table)
+    return f".func esparto_osc_rate(v) {{pwl(v, {points})}}"
 
 
 def icp_bits(vdd):
@@ -125,25 +144,31 @@ def icp_bits(vdd):
 
 
 def settle(corner, code, table, word, cvar_ff):
-    vctrl0 = control_for(table, CHANNEL / 1e9) - SETTLE_START_OFFSET
+    vctrl0 = control_for(table, CHANNEL / 1e9)
     wave = corner.folder / "settle.txt"
-    substitutions = {"OSC_MODEL": oscillator_model(table, corner.vdd), "FCW": word,
+    substitutions = {"OSC_MODEL": oscillator_model(table), "FCW": word,
                      "VCTRL0": f"{vctrl0:.4f}", "REF_DELAY": f"{REF_DELAY:.3e}",
                      "STOP": f"{SETTLE_STOP:.3e}", "WAVE": wave, "CVAR": f"{cvar_ff:.2f}f"}
     substitutions.update(icp_bits(corner.vdd))
     run_deck(corner, "loop_settle.sp", "settle", substitutions, cwd=ROOT)
 
-    data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)"])
+    data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xcore.xfilter.c1_top)"])
     level = corner.vdd / 2
     ref = measure.crossings(data["time"], data["v(ref_clk)"], level)
     div = measure.crossings(data["time"], data["v(div_clk)"], level)
-    _, errors = measure.phase_errors(ref, div, REF_PERIOD)
-    last = div[-WINDOW - 1:]
-    frequency_error = (measure.frequency(last) * word / 2 ** FRACTION_BITS - CHANNEL)
+    starts, errors = measure.phase_errors(ref, div, REF_PERIOD)
+
+    # the modulator moves each divided edge by up to four oscillator cycles, so the oscillator's
+    # frequency is read from its own tuning curve at the mean control voltage instead
+    window = data["time"] >= starts[-WINDOW]
+    vctrl_mean = measure.time_average(data["time"][window], data["v(vctrl)"][window])
+    vctrl, ghz = np.array(table).T
+    frequency_error = np.interp(vctrl_mean, vctrl, ghz) * 1e9 - CHANNEL
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9),
             "frequency_error_khz": frequency_error / 1e3,
-            "vctrl_final": float(data["v(vctrl)"][-1])}
+            "vctrl_final": measure.time_average(data["time"][window],
+                                                data["v(xcore.xfilter.c1_top)"][window])}
 
 
 def divided_words(time, p1, p0, s1, s0, edges, level):
@@ -161,9 +186,9 @@ def pulse_widths(time, wave, level, starts, period):
     return measure.cycle_charges(time, high, starts, period)
 
 
-def transistor_run(corner, code, word, vctrl0, stop, name="transistor"):
+def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12):
     wave = corner.folder / f"{name}.txt"
-    substitutions = {"FCW": word, "VCTRL0": f"{vctrl0:.4f}", "REF_DELAY": f"{REF_DELAY:.3e}",
+    substitutions = {"FCW": word, "TMAX": f"{tmax:.3e}", "VCTRL0": f"{vctrl0:.4f}", "REF_DELAY": f"{REF_DELAY:.3e}",
                      "STOP": f"{stop:.4e}", "WAVE": wave}
     substitutions.update(icp_bits(corner.vdd))
     substitutions.update({f"BANK{index}": f"{corner.vdd * bit:.3f}"
@@ -209,7 +234,7 @@ def judge_transistor_run(wave, vdd, first):
 
     span = (ref[0], ref[-1])
     inside = (t >= span[0]) & (t <= span[1])
-    current = np.trapezoid(data["i(vdd)"][inside], t[inside]) / (span[1] - span[0])
+    current = measure.time_average(t[inside], data["i(vdd)"][inside])
     return {"count_errors": count_errors, "periods_counted": int(counts.size),
             "wrong_corrections": wrong, "cycles_judged": int(np.count_nonzero(keep)),
             "power_mw": -current * vdd * 1e3,

@@ -1,6 +1,7 @@
 loop settling run: transistor reference path, pfd, pump, filter and bias around the event-driven oscillator and divider
 
 .include $ROOT/spice/esparto_core.sp
+.include $ROOT/spice/esparto_mash_cosim.sp
 .include $ROOT/spice/esparto_settle_beh.sp
 
 $OSC_MODEL
@@ -36,16 +37,16 @@ xload_psc ibias_psc ibias_psc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 * the varactors' load at vctrl, from the oscillator bench
 cvaractor vctrl 0 $CVAR
 
-.ic v(vctrl)=$VCTRL0 v(xcore.cp_out)=$VCTRL0
+.ic v(vctrl)=$VCTRL0 v(xcore.cp_out)=$VCTRL0 v(xcore.xfilter.c1_top)=$VCTRL0
 
 .control
 set num_threads=1
 option method=trap
 set wr_singlescale
 set wr_vecnames
-save v(ref_clk) v(div_clk) v(vctrl)
+save v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top)
 tran 50p $STOP 0 200p
-wrdata $WAVE v(ref_clk) v(div_clk) v(vctrl)
+wrdata $WAVE v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top)
 .endc
 
 .end

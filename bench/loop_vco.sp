@@ -1,7 +1,6 @@
 loop oscillator tuning: codes and control voltages at the corner, loaded as in the loop
 
 .include $ROOT/spice/esparto_coil.sp
-.include $ROOT/spice/esparto_divider.sp
 
 .param vtune=0.9 tune_step=0 b3=0 b2=0 b1=0 b0=0
 
@@ -14,7 +13,7 @@ xbias en iref vmid ibias_vco ibias_psc vdd 0 esparto_bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * control voltage and bank code through the logic's output impedance
-vtune tune_drive 0 pwl(0 {vtune} 44n {vtune} 44.2n {vtune+tune_step})
+vtune tune_drive 0 pwl(0 {vtune} 14n {vtune} 14.2n {vtune+tune_step})
 rtune tune_drive tune_sense 1k
 vsense tune_sense vctrl 0
 vbank3 bank3_drive 0 {b3*vdd}
@@ -26,25 +25,21 @@ rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
-* divider held at 27
-vp1 p1_drive 0 {vdd}
-vp0 p0_drive 0 0
-vs1 s1_drive 0 {vdd}
-vs0 s0_drive 0 {vdd}
-rp1 p1_drive p1 1k
-rp0 p0_drive p0 1k
-rs1 s1_drive s1 1k
-rs0 s0_drive s0 1k
+* prescaler with its select held; the counters load only its output
+vstep step_drive 0 0
+rstep step_drive step 1k
 
 xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco vdd 0 esparto_vco
 xcoil outp outn 0 esparto_coil
-xdivider outp outn p1 p0 s1 s0 div_clk ibias_psc vdd 0 esparto_divider
+xprescaler outp outn step mux_out ibias_psc vdd 0 esparto_prescaler
+ccounters mux_out 0 10f
 xbuffer outp outn lo_p lo_n vdd 0 esparto_buffer
 cmixer_p lo_p 0 200f
 cmixer_n lo_n 0 200f
 cw_outp outp 0 15f
 cw_outn outn 0 15f
-cw_div_clk div_clk 0 20f
+cw_inp outp 0 12f
+cw_inn outn 0 12f
 
 * start-up kick across the tank
 ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
@@ -65,36 +60,38 @@ foreach code $CODES
  foreach tune $TUNES
   alterparam vtune = $tune
   reset
-  tran 10p 44n 0 10p
+  tran 10p 22n 0 10p
   let vd = v(outp) - v(outn)
   let t_start = -1
   let t_end = -1
-  meas tran t_start when vd=0 rise=1 td=14n > /dev/null
-  meas tran t_end when vd=0 rise=41 td=14n > /dev/null
+  meas tran t_start when vd=0 rise=1 td=8n > /dev/null
+  meas tran t_end when vd=0 rise=21 td=8n > /dev/null
   if (t_start < 0) | (t_end < 0)
    echo "no settled oscillation at code $code, vctrl $tune"
   else
-   let freq = 40/(t_end - t_start)/1e9
+   let freq = 20/(t_end - t_start)/1e9
    echo "tuning code $code vctrl $tune ghz $&freq"
   end
   destroy all
  end
 end
 
-* varactor charge for a 50 mV step at the last code and control voltage
+* varactor charge for a 50 mV step at the last code and control voltage, when asked
+if $VARACTOR = 1
 alterparam tune_step = 0.05
 reset
-tran 10p 70n 0 10p
+tran 10p 36n 0 10p
 let vd = v(outp) - v(outn)
 let t_from = -1
 let t_to = -1
-meas tran t_from when vd=0 rise=1 td=40n > /dev/null
-meas tran t_to when vd=0 rise=40 td=40n > /dev/null
+meas tran t_from when vd=0 rise=1 td=10n > /dev/null
+meas tran t_to when vd=0 rise=40 td=10n > /dev/null
 if (t_from > 0) & (t_to > 0)
  let charge = 0
  meas tran charge integ i(vsense) from=$&t_from to=$&t_to > /dev/null
  let cvar = charge/0.05*1e15
  echo "varactor ff $&cvar"
+end
 end
 .endc
 

@@ -114,6 +114,15 @@ def cycle_charges(time, current, starts, period):
     return np.interp(ends, time, charge) - np.interp(starts, time, charge)
 
 
+def time_average(time, value):
+    """Mean over time of a waveform sampled at uneven steps."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("an average needs two or more samples")
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
 def wrong_corrections(errors, corrections, deadband):
     """Cycles whose correction has the sign opposite to the phase error (t_div - t_ref).
 

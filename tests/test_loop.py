@@ -18,10 +18,32 @@ def test_tuning_lines_are_read():
     log = "noise\ntuning code 7 vctrl 0.9000 ghz 1.7512\ntuning code 8 vctrl 0.9000 ghz 1.7301\n"
     points = loop.tuning_points(log)
     assert points == [(7, 0.9, 1.7512), (8, 0.9, 1.7301)]
-    assert loop.nearest_code(points, 1.7474) == 7
-    assert loop.nearest_code(points[::-1], 1.7320) == 8
-    with pytest.raises(MeasureError):
-        loop.nearest_code([], 1.7474)
+    assert loop.tuning_points("tuning code 7 vctrl 0.9\n") == []
+
+
+def bands(step_mhz=22.0, top_ghz=1.91):
+    return lambda code: top_ghz - code * step_mhz / 1e3
+
+
+def test_search_finds_the_nearer_band_on_either_side():
+    frequency = bands()
+    assert loop.search_code(frequency, 1.7474) == 7
+    assert loop.search_code(frequency, frequency(7) + 0.001) == 7
+    assert loop.search_code(frequency, frequency(7) - 0.001) == 7
+    assert loop.search_code(frequency, frequency(8) + 0.001) == 8
+    assert loop.search_code(frequency, 2.5) == 0
+    assert loop.search_code(frequency, 1.0) == 15
+
+
+def test_search_uses_few_runs():
+    calls = []
+
+    def frequency(code):
+        calls.append(code)
+        return bands()(code)
+
+    loop.search_code(frequency, 1.7474)
+    assert len(set(calls)) <= 6
 
 
 def test_control_for_target_and_its_limits():

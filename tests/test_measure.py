@@ -97,3 +97,14 @@ def test_table_reads_names_and_rejects_bad_files(tmp_path):
     empty.write_text("")
     with pytest.raises(MeasureError):
         measure.read_table(empty)
+
+
+def test_time_average_weights_uneven_steps():
+    time = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 10e-9])
+    value = np.array([1.0, 1.0, 1.0, 1.0, 1.0])
+    assert measure.time_average(time, value) == pytest.approx(1.0)
+    ramp = np.array([0.0, 0.1, 0.11, 0.12, 1.0])
+    assert measure.time_average(time, ramp) == pytest.approx(0.5, rel=1e-9)
+    assert measure.time_average(time, 2 * ramp) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.time_average(time[:1], value[:1])

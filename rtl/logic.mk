@@ -1,0 +1,23 @@
+LOGIC_BUILD ?= build/logic
+IVERILOG    ?= iverilog
+VVP         ?= vvp
+IVFLAGS     := -g2012 -Wall
+
+MASH_RTL    := rtl/esparto_mash.sv
+COSIM_TOPS  := esparto_mash_cosim esparto_divider_beh
+
+.PHONY: logic logic-test
+
+logic: $(COSIM_TOPS:%=$(LOGIC_BUILD)/%.vvp)
+
+# d_cosim takes the first root module as its top, so each top is named with -s
+$(LOGIC_BUILD)/%.vvp: $(MASH_RTL) model/esparto_divider_beh.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s $* -o $@ $^
+
+$(LOGIC_BUILD)/tb_mash.vvp: $(MASH_RTL) tb/tb_mash.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s tb_mash -o $@ $^
+
+logic-test: $(LOGIC_BUILD)/tb_mash.vvp
+	$(VVP) -n $<
