@@ -5,7 +5,7 @@ PYTHON    ?= python3
 
 .DEFAULT_GOAL := all
 
-.PHONY: all views netlists test slice clean
+.PHONY: all views netlists test slice whole-loop clean
 
 include rtl/logic.mk
 -include bench/divider.mk
@@ -29,6 +29,10 @@ test: views logic-test
 
 slice: views
 	$(PYTHON) bench/loop.py --corner tt --slice
+
+# the whole transistor loop takes hours a corner, so it stays out of sign-off
+whole-loop: views
+	$(PYTHON) bench/loop.py --corner tt --whole
 
 clean:
 	rm -rf build

@@ -241,6 +241,15 @@ def judge_transistor_run(wave, vdd, first):
             "frequency_ghz": measure.frequency(oscillator[oscillator >= span[0]]) / 1e9}
 
 
+def judge_whole_run(wave, vdd):
+    data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)"])
+    ref = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
+    div = measure.crossings(data["time"], data["v(div_clk)"], vdd / 2)
+    _, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    return {"settled_ps": measure.settled_ps(errors, WINDOW),
+            "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9)}
+
+
 def corner_from_environment(args):
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -260,6 +269,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--slice", action="store_true",
                         help="time a 20 ns slice of the whole transistor deck and stop")
+    parser.add_argument("--whole", action="store_true",
+                        help="settle the whole transistor loop instead of the event-driven one")
     args = parser.parse_args(argv)
     corner = corner_from_environment(args)
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -276,6 +287,15 @@ def main(argv=None):
             _, steps, seconds = transistor_run(corner, code, word, vctrl_lock, SLICE, "slice")
             print(f"slice of {SLICE * 1e9:.0f} ns of the whole transistor deck: {steps} steps, "
                   f"{seconds:.1f} s of CPU, {seconds / steps * 1e3:.2f} ms a step")
+            return 0
+
+        if args.whole:
+            wave, steps, seconds = transistor_run(corner, code, word, vctrl_lock, SETTLE_STOP, "whole")
+            result = judge_whole_run(wave, corner.vdd)
+            print(f"whole transistor loop, {SETTLE_STOP * 1e6:.0f} us from the same start "
+                  f"({steps} steps, {seconds:.0f} s of CPU):")
+            for name, value in result.items():
+                print(f"whole_{name} = {value:.4g}")
             return 0
 
         settled = settle(corner, code, table, word, cvar)

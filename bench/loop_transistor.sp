@@ -45,11 +45,13 @@ cmixer_n lo_n 0 200f
 * start-up kick across the tank
 ikick xsynth.outn xsynth.outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
+.ic v(xsynth.xvco.tail)={0.24*vdd}
 .ic v(vctrl)=$VCTRL0 v(xsynth.xcore.cp_out)=$VCTRL0 v(xsynth.xcore.xfilter.c1_top)=$VCTRL0
 
 .control
 set num_threads=1
 option method=trap
+option rshunt=1e9
 set wr_singlescale
 set wr_vecnames
 save v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)

@@ -44,9 +44,13 @@ cw_inn outn 0 12f
 * start-up kick across the tank
 ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
+* the tail's filter settles over microseconds, so it starts at its oscillating level
+.ic v(xvco.tail)={0.24*vdd}
+
 .control
 set num_threads=1
 option method=trap
+option rshunt=1e9
 save v(outp) v(outn) i(vsense)
 foreach code $CODES
  let b3 = floor($code/8)
@@ -77,19 +81,31 @@ foreach code $CODES
 end
 
 * varactor charge for a 50 mV step at the last code and control voltage, when asked
+* the same run without the step is taken off, so the start-up's own drift cancels
 if $VARACTOR = 1
-alterparam tune_step = 0.05
-reset
-tran 10p 36n 0 10p
-let vd = v(outp) - v(outn)
-let t_from = -1
-let t_to = -1
-meas tran t_from when vd=0 rise=1 td=10n > /dev/null
-meas tran t_to when vd=0 rise=40 td=10n > /dev/null
-if (t_from > 0) & (t_to > 0)
- let charge = 0
- meas tran charge integ i(vsense) from=$&t_from to=$&t_to > /dev/null
- let cvar = charge/0.05*1e15
+let charges = vector(2)*0
+let found = 0
+let run = 0
+foreach step 0 0.05
+ alterparam tune_step = $step
+ reset
+ tran 10p 36n 0 10p
+ let vd = v(outp) - v(outn)
+ let t_from = -1
+ let t_to = -1
+ meas tran t_from when vd=0 rise=1 td=10n > /dev/null
+ meas tran t_to when vd=0 rise=40 td=10n > /dev/null
+ if (t_from > 0) & (t_to > 0)
+  let charge = 0
+  meas tran charge integ i(vsense) from=$&t_from to=$&t_to > /dev/null
+  let charges[run] = charge
+  let found = found + 1
+ end
+ destroy all
+ let run = run + 1
+end
+if found = 2
+ let cvar = (charges[1] - charges[0])/0.05*1e15
  echo "varactor ff $&cvar"
 end
 end

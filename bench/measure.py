@@ -30,9 +30,10 @@ def read_table(path, columns=()):
     missing = [name for name in columns if name not in table]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    # ngspice can write a breakpoint twice at one time, so equal times are kept
     time = rows[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
     return table
 
 

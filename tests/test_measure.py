@@ -93,6 +93,13 @@ def test_table_reads_names_and_rejects_bad_files(tmp_path):
         measure.read_table(ragged)
     with pytest.raises(MeasureError):
         measure.read_table(good, ["v(c)"])
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("time v(a)\n0 0\n1e-9 1\n1e-9 1\n2e-9 0\n")
+    assert measure.read_table(repeated)["time"].size == 4
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("time v(a)\n0 0\n2e-9 1\n1e-9 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(backwards)
     empty = tmp_path / "empty.txt"
     empty.write_text("")
     with pytest.raises(MeasureError):
