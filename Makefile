@@ -8,12 +8,12 @@ PYTHON    ?= python3
 .PHONY: all views netlists test slice whole-loop clean
 
 include rtl/logic.mk
--include bench/divider.mk
+include bench/divider.mk
 
 all: views
 	$(PYTHON) bench/loop.py --corner tt
 
-views: netlists logic
+views: netlists logic build/logic/divider_pattern.vvp
 
 netlists: $(NETLISTS)
 

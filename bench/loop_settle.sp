@@ -42,6 +42,8 @@ cvaractor vctrl 0 $CVAR
 .control
 set num_threads=1
 option method=trap
+* the a-devices would cut trtol to 1, which only adds steps between the edges that are measured
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top)

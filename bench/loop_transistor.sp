@@ -51,6 +51,8 @@ ikick xsynth.outn xsynth.outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 .control
 set num_threads=1
 option method=trap
+* the a-devices would cut trtol to 1, which only adds steps between the edges that are measured
+set xtrtol=7
 option rshunt=1e9
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,46 @@ program counter divides the mux output by P (5 to 7) and the swallow counter iss
 steps, so the instantaneous ratio is 4P + S, from 23 to 31. The modulator, clocked by the divided
 clock, sets P and S each period so that the average ratio equals the command word.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from schematic simulation in ngspice on the kit's models, with estimated wire
+loads and no layout. The run that made each one is named beside it. Rows of the specification that
+have no figure yet are listed in `signoff/pending` with their reasons.
+
+| Row | Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|---|
+| osc_low | lowest frequency, 16 codes inside compliance | 1.561 GHz | 1.484 GHz | 1.647 GHz | at most 1.705 GHz | vco bench (schematic) |
+| osc_high | highest frequency | 1.963 GHz | 1.877 GHz | 2.055 GHz | at least 1.790 GHz | vco bench (schematic) |
+| osc_overlap | least overlap of adjacent codes | 32.5 MHz | 25.3 MHz | 35.8 MHz | at least 1 MHz | vco bench (schematic) |
+| count | count errors, 9 ratios and 81 transitions | 0 | see pending | see pending | 0 | divider bench (schematic) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 24.3 ps | 13.0 ps | 47.5 ps | at most 50 ps | loop bench, settling run |
+| lock_count | divided periods with a wrong count | 0 of 11 | 0 of 11 | see pending | 0 | loop bench, transistor run |
+| lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | see pending | 0 | loop bench, transistor run |
+| power | supply power of the analog blocks in lock | 12.1 mW | 10.6 mW | | at most 20 mW at tt | loop bench, transistor run |
+
+The oscillator bench gives a gain of 82.7, 78.3 and 81.5 MHz/V at vmid (tt, ss, ff) and a varactor
+load of 0.90, 0.84 and 1.01 pF at vctrl. Both are above the first-cut values of the plan (50 MHz/V and
+0.7 pF for C3 in all), so the loop filter is to be redesigned from them when the loop model is built.
+
+The loop bench measures the blocks at its corner first: it picks the bank code as the bank search
+does, measures that code's tuning curve with the real prescaler and buffer as loads, and measures the
+varactors' charge. The settling run then puts an event-driven oscillator and divider (one XSPICE
+d_osc at the divided rate, driven by that tuning curve and by the real modulator through d_cosim)
+around the transistor reference buffer, PFD, pump, filter and bias, and runs 8 µs from a phase error
+of about 1 ns against the lock point. The transistor run starts every block, modulator included, from
+the settled control voltage and judges ten reference cycles.
+
+A whole transistor deck takes about 25 ms a time step at tt and about 114 steps a nanosecond, so a
+whole loop settling over 15 µs would take about 12 hours a corner. The two-run form serves in its
+place, and `make whole-loop` runs the whole transistor loop for 8 µs at tt. That target has not been
+run. `make slice` times a 20 ns slice of the whole transistor deck: a run at tt gave 2272 steps in
+112 s of CPU, 49 ms a step, with other simulations on the machine.
+
+| Bench, one corner | CPU |
+|---|---|
+| vco | about 20 minutes |
+| divider | about 34 minutes |
+| loop | about 25 to 30 minutes |
 
 ## Tools
 
