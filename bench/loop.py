@@ -33,6 +33,7 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_STARTUP = 25e-9
 SLICE = 20e-9
 
+COSIMULATED = "esparto_mash_cosim running"
 POINTS = re.compile(r"^transient points (\d+)$", re.M)
 TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) ghz (\S+)$")
 VARACTOR = re.compile(r"^varactor ff (\S+)$", re.M)
@@ -79,6 +80,14 @@ def control_for(table, target_ghz):
 def run_deck(corner, deck, name, substitutions=None, cwd=None):
     text = spicerun.compose(BENCH / deck, corner.header, corner.cells, substitutions)
     return spicerun.run(text, corner.folder, name, cwd=cwd)
+
+
+def run_cosimulated(corner, deck, name, substitutions):
+    """A deck with the modulator, which must show that Icarus really ran it."""
+    figures, log = run_deck(corner, deck, name, substitutions, cwd=ROOT)
+    if COSIMULATED not in log:
+        raise MeasureError(f"the {name} run did not co-simulate the modulator")
+    return figures, log
 
 
 def tune(corner, target_ghz):
@@ -150,7 +159,7 @@ def settle(corner, code, table, word, cvar_ff):
                      "VCTRL0": f"{vctrl0:.4f}", "REF_DELAY": f"{REF_DELAY:.3e}",
                      "STOP": f"{SETTLE_STOP:.3e}", "WAVE": wave, "CVAR": f"{cvar_ff:.2f}f"}
     substitutions.update(icp_bits(corner.vdd))
-    run_deck(corner, "loop_settle.sp", "settle", substitutions, cwd=ROOT)
+    run_cosimulated(corner, "loop_settle.sp", "settle", substitutions)
 
     data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xcore.xfilter.c1_top)"])
     level = corner.vdd / 2
@@ -194,7 +203,7 @@ def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e
     substitutions.update({f"BANK{index}": f"{corner.vdd * bit:.3f}"
                           for index, bit in zip((3, 2, 1, 0), bits(code, 4))})
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    _, log = run_deck(corner, "loop_transistor.sp", name, substitutions, cwd=ROOT)
+    _, log = run_cosimulated(corner, "loop_transistor.sp", name, substitutions)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = POINTS.search(log)
     if not points:

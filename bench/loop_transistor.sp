@@ -25,10 +25,11 @@ ricp3 icp3_drive icp3 1k
 ricp2 icp2_drive icp2 1k
 ricp1 icp1_drive icp1 1k
 ricp0 icp0_drive icp0 1k
-vbank3 bank3_drive 0 $BANK3
-vbank2 bank2_drive 0 $BANK2
-vbank1 bank1_drive 0 $BANK1
-vbank0 bank0_drive 0 $BANK0
+* the code is applied after the operating point, as in the tuning runs
+vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n $BANK3)
+vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n $BANK2)
+vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n $BANK1)
+vbank0 bank0_drive 0 pwl(0 0 0.5n 0 0.6n $BANK0)
 rbank3 bank3_drive bank3 1k
 rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k

@@ -16,10 +16,12 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vtune tune_drive 0 pwl(0 {vtune} 14n {vtune} 14.2n {vtune+tune_step})
 rtune tune_drive tune_sense 1k
 vsense tune_sense vctrl 0
-vbank3 bank3_drive 0 {b3*vdd}
-vbank2 bank2_drive 0 {b2*vdd}
-vbank1 bank1_drive 0 {b1*vdd}
-vbank0 bank0_drive 0 {b0*vdd}
+* the code is applied after the operating point, which at ff with some codes leaves the prescaler
+* balanced and the transient crawling
+vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n {b3*vdd})
+vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n {b2*vdd})
+vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n {b1*vdd})
+vbank0 bank0_drive 0 pwl(0 0 0.5n 0 0.6n {b0*vdd})
 rbank3 bank3_drive bank3 1k
 rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k

@@ -84,3 +84,92 @@ which is the cost of the transistor PFD, pump, filter and bias, not of the event
 moving the d_osc from the oscillator's rate to the divided rate changed the number of steps by under
 3 %. The settling run therefore starts in lock with a phase error of about 1.2 ns and runs 8 µs,
 which the loop's linear response settles in (drift under 50 ps by about 6 µs from 2 ns).
+
+Oscillator stalled at the top code
+----------------------------------
+
+At code 15 the core ran at 1 mA with the tail at 44 mV and did not oscillate, because the pfet's
+source-gate voltage and the nfet's gate-source voltage together exceeded 1.8 V. The pairs were
+widened to 60 µm (nfet) and 120 µm (pfet).
+
+Varactor tuning collapsed under the swing
+-----------------------------------------
+
+With the varactor gates on the tank, the rail-to-rail swing inverted the pfets at the bottom of each
+cycle, and the whole compliance range tuned only 12 MHz. The gates are now AC-coupled through 2.9 pF
+and biased at 0.65 vdd by their own dividers. At 0.7 vdd the reach below vmid at ff was only 11.6 to
+16 MHz, under the 18 MHz that the bank search needs, so 0.65 vdd with a resized varactor was taken.
+
+Oscillator frequency drifting after start-up
+--------------------------------------------
+
+Frequencies measured 12 to 40 ns after start were 4.7 MHz under the settled value, because a shared
+100 kΩ gate bias and the 0.5 µs tail filter were still charging. Each varactor gate has a low-ohmic
+divider, benches start the tail at its oscillating level with an initial condition on ``tail``, and
+the varactor charge is taken as a stepped run less an unstepped twin, which cancels the remaining
+drift. A single stepped run had read 2.07 pF at ff.
+
+Oscillator over its power budget
+--------------------------------
+
+The core drew 4.98 mW at tt against 4.5 mW. The tail mirror went from 125 to 112 units, giving
+4.32 mW.
+
+No operating point with the prescaler at ff
+-------------------------------------------
+
+Once the real prescaler loaded the oscillator bench, gmin and source stepping failed at ff and the
+transient fallback ran for over 10 minutes. A 1 GΩ shunt on every node (``option rshunt=1e9``)
+gives an operating point. The prescaler's self-biased converters had left all four phases at
+mid-rail at DC, so a skewed second inverter and a third inverter now make the phases rest high.
+The divider bench starts from 0 V everywhere, which also exercises the counters' self-start.
+
+Bank switch Q at the top bit
+----------------------------
+
+The MSB switch has a Q of only 10.6 at 1.75 GHz, so the differential swing falls to 1.6 V at code 15
+at ss. It is kept, because wider switches add off capacitance to every band.
+
+Quadrature divider stuck balanced
+---------------------------------
+
+Both outputs of the quadrature divide-by-2 sat at 1.55 V, because 2 µm pairs could neither steer
+nor regenerate under the body effect. The quadrature pairs are 4 µm, the first clock pair 8 µm, and
+the first stage swings about 0.8 V.
+
+Missed swallow step
+-------------------
+
+A step requested from the falling mux edge reached the select about 20 ps before the sampling phase
+edge and was missed. The counters now issue ``step`` on the rising mux edge after each swallow period,
+which gives the request a whole prescaler period.
+
+Co-simulation in the divider bench
+----------------------------------
+
+Icarus cannot be restarted after an ngspice ``reset``, so the four divider runs (1.70 GHz and
+2.0 GHz, earliest and latest arrival) are four segments of one transient with a phase-continuous
+frequency step. XSPICE devices cut trtol to 1, which gave 860 rejected steps in 60 ns, so the bench
+sets ``xtrtol=7``. Delays inside the Verilog made d_cosim cut back steps with "time reversal"
+messages, so the pattern changes its outputs at the clock edge and XSPICE buffers add the 0.25 ns and
+9 ns arrivals. A bridge passing through an unknown state was counted as two clock edges and the walk
+advanced early (77 and 79 transitions covered), so the pattern counts only a 1 that follows a 0.
+
+Divider bench tolerances
+------------------------
+
+The divider bench takes about 34 minutes of CPU a corner at reltol 5e-3 and a 50 ps maximum step,
+10 steps a cycle at 2.0 GHz, against 8 minutes planned. It judges whole counts, not edge times. A
+comparison at tt gave divided edges within 30 ps of a run with 30 ps steps. No run at the default
+tolerances has been made.
+
+Tuning run crawling at ff
+-------------------------
+
+In the sign-off run in a clean clone, the loop bench's tuning run of code 10 at ff was still running
+after 17 minutes of CPU inside the kit's device evaluation, where the runs of codes 8 and 12 had taken
+35 s each. The same deck finished in 30 s in plain ngspice, but crawled again with the start-up file
+that signoff gives ngspice (HSPICE compatibility and no model parameter checks). The cause inside
+the solver was not found. With the bank code applied 0.5 ns after the operating point, as the
+oscillator bench does, the run finished in the usual time with the same file. The tuning runs and the
+transistor run of the loop bench now apply the code that way.

@@ -45,7 +45,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A fifth window keeps the nearer of the last two codes. The oscillator bench sweeps vctrl only
        inside compliance and prints each code's reach above and below vmid.
      - vco bench at every corner, model lock_time at ss, logic bench with counts of M ± 1.
-     - vco bench run
+     - vco bench run at tt, ss and ff, every band inside the band reaching over 18 MHz each way;
+       model and logic parts wait
    * - R4
      - In hold, C1 charges through R1 while the PFD keeps pumping into a weak mid-rail divider, so
        vctrl sits 0.2 to 0.4 V off vmid at the first decision.
@@ -54,7 +55,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        first window 1 µs after hold.
      - Hold bench of pump, filter and bias at each corner from C1 at 0 V and at 1.5 V with the
        divided clock 7 % fast. Logic bench check that up and dn stay low in hold.
-     - circuit built, bench run at the corners (logic part waits)
+     - circuit built, hold bench run outside sign-off at tt, ss, ff and both cross corners, worst
+       error 9.7 mV at ss and -40 °C; logic part waits
    * - R5
      - A target beyond the end code, an out-of-band word with a legal integer part (26.30), or a
        word changed after the first window end with the pump at a rail and no fault.
@@ -95,7 +97,7 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - P and S load at the edge that raises div_clk from a word registered a period earlier, div_clk
        is high for about half its period, and the flow constrains div_clk at 12 ns.
      - divider bench at 1.70 and 2.0 GHz at the earliest and latest arrival, lock_count, flow slack.
-     - divider bench run (flow waits)
+     - divider bench run at the three corners; flow waits
    * - R10
      - The whole transistor loop needs 10 to 15 µs to settle, estimated at 40 to 100 minutes a
        corner.
@@ -104,14 +106,14 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        dividers fitted at the corner around the transistor PFD, pump, filter and bias, and ten
        reference cycles run on transistors alone.
      - The slice's time a step and the loop bench's time a corner, recorded in the README.
-     - slice timed
+     - slice timed at 49 ms a step; the loop bench's time a corner is in the README
    * - R11
      - Budget arithmetic: 2.8 mA of prescaler is 5 mW, the buffer needs about 5 mW, and the
        phase-error budget carried the stretch oscillator figure.
      - minor
      - Tables corrected to 17.5 mW and 1.1° against 20 mW and 2°.
      - Rows power, phase_error and the goal total_power_mw.
-     - power run (phase error waits)
+     - power measured at tt; phase error and the goal wait
    * - S1
      - A channel change below the re-search threshold can leave the loop outside the pump's
        compliance. At 1.71 V the pump reaches 0.405 V above vmid (16 to 20 MHz), a search may land

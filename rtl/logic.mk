@@ -4,14 +4,14 @@ VVP         ?= vvp
 IVFLAGS     := -g2012 -Wall
 
 MASH_RTL    := rtl/esparto_mash.sv
-COSIM_TOPS  := esparto_mash_cosim esparto_divider_beh
+COSIM_TOPS  := esparto_mash_cosim
 
 .PHONY: logic logic-test
 
 logic: $(COSIM_TOPS:%=$(LOGIC_BUILD)/%.vvp)
 
 # d_cosim takes the first root module as its top, so each top is named with -s
-$(LOGIC_BUILD)/%.vvp: $(MASH_RTL) model/esparto_divider_beh.sv
+$(LOGIC_BUILD)/%.vvp: $(MASH_RTL) model/%.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s $* -o $@ $^
 

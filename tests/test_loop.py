@@ -132,3 +132,16 @@ def test_a_cut_run_fails(tmp_path):
     wave.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
     with pytest.raises(MeasureError):
         loop.judge_transistor_run(wave, VDD, loop.TRANSISTOR_STARTUP)
+
+
+def test_a_run_without_the_modulator_fails(tmp_path, monkeypatch):
+    corner = loop.Corner("tt", VDD, "* models", "* cells", tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    monkeypatch.setattr(loop, "BENCH", tmp_path)
+    monkeypatch.setattr(loop.spicerun, "run", lambda *args, **kwargs: ({}, "note: no co-simulation\n"))
+    with pytest.raises(MeasureError):
+        loop.run_cosimulated(corner, "deck.sp", "settle", {})
+    monkeypatch.setattr(loop.spicerun, "run",
+                        lambda *args, **kwargs: ({}, "esparto_mash_cosim running, word 1\n"))
+    loop.run_cosimulated(corner, "deck.sp", "settle", {})
