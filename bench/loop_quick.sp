@@ -1,5 +1,6 @@
 esparto quick behavioural loop: event-driven oscillator and dividers with the modulator, locking at 1747.4 MHz
 
+.include $ROOT/spice/esparto_mash_cosim.sp
 .include $ROOT/spice/esparto_settle_beh.sp
 
 .param vdd=1.8
@@ -18,9 +19,7 @@ rref ref_drive ref 50
 cref ref 0 20f
 
 * oscillator and dividers, with the target 10 MHz above the vmid frequency
-.model esparto_osc_table d_osc cntl_array=[0 0.9 1.8]
-+ freq_array=[{f_vmid - 0.9 * kvco} {f_vmid} {f_vmid + 0.9 * kvco}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+.func esparto_osc_rate(v) {(f_vmid + (v - 0.9) * kvco) / 1e6}
 xosc vctrl div_clk vdd 0 esparto_osc_div_beh fcw={fcw}
 cdiv div_clk 0 20f
 
@@ -63,7 +62,7 @@ rusage time tranpoints traniter
 * phase detector edges
 set wr_singlescale
 set wr_vecnames
-wrdata loop_quick_edges v(ref) v(div_clk)
+wrdata build/decks/loop_quick_edges v(ref) v(div_clk)
 
 * lead of the reference and frequency error, averaged over windows of 64 reference cycles
 * in lock the lead is the sink's share of a reference period, 1.5625 ns

@@ -85,6 +85,16 @@ def parse_figures(text):
     return figures
 
 
+FATAL = re.compile(r"^\s*error\b|\berror\s*:|no such vector|simulation interrupted|"
+                   r"timestep too small|singular matrix", re.I)
+
+
+def fatal_lines(log):
+    """ngspice's own error lines; a deck's output that merely names an error is not one."""
+    return [line for line in log.splitlines()
+            if FATAL.search(line) and "warning" not in line.lower()]
+
+
 def run(deck_text, folder, name="run", cwd=None):
     """Runs one deck in batch mode; any ngspice error fails the run.
 
@@ -98,10 +108,7 @@ def run(deck_text, folder, name="run", cwd=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|no such vector|simulation interrupted|"
-                          r"timestep too small|singular matrix", line, re.I)
-             and "warning" not in line.lower()]
+    fatal = fatal_lines(log)
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SpiceError(f"{deck_path}: {detail}")
@@ -122,7 +129,7 @@ def main(argv=None):
     folder = Path(args.folder or ROOT / "build" / "decks" / f"{stem}.{args.corner}")
     text = compose(args.deck, header(table[args.corner]), cell_netlists())
     try:
-        figures, _ = run(text, folder, stem)
+        figures, _ = run(text, folder, stem, cwd=ROOT)
     except SpiceError as error:
         print(f"failed: {error}", file=sys.stderr)
         return 1

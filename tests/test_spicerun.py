@@ -40,3 +40,14 @@ def test_a_failing_deck_raises(tmp_path):
     text = "broken\nr1 a 0 1k\nx1 a b nokit_cell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SpiceError):
         spicerun.run(text, tmp_path, "broken")
+
+
+def test_error_lines_of_ngspice_and_not_of_the_deck():
+    log = ("window from 1E-06 s: lead_ns 5.3 frequency error khz -4751\n"
+           "Error: unknown subckt: nokit_cell\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 2.5e-08\n"
+           "Warning: singular matrix check skipped\n")
+    lines = spicerun.fatal_lines(log)
+    assert len(lines) == 2
+    assert lines[0].startswith("Error: unknown subckt")
+    assert spicerun.fatal_lines("frequency error khz 3.1\n") == []
