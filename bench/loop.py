@@ -152,6 +152,13 @@ def icp_bits(vdd):
     return {f"ICP{index}": f"{vdd * bit:.3f}" for index, bit in zip((3, 2, 1, 0), bits(ICP_CODE, 4))}
 
 
+def pfd_phase_errors(data, vdd):
+    """Reference edges and t_div - t_ref at the PFD's inputs."""
+    ref = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
+    div = measure.crossings(data["time"], data["v(div_clk)"], vdd / 2)
+    return measure.phase_errors(ref, div, REF_PERIOD)
+
+
 def settle(corner, code, table, word, cvar_ff):
     vctrl0 = control_for(table, CHANNEL / 1e9)
     wave = corner.folder / "settle.txt"
@@ -161,11 +168,9 @@ def settle(corner, code, table, word, cvar_ff):
     substitutions.update(icp_bits(corner.vdd))
     run_cosimulated(corner, "loop_settle.sp", "settle", substitutions)
 
-    data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xcore.xfilter.c1_top)"])
-    level = corner.vdd / 2
-    ref = measure.crossings(data["time"], data["v(ref_clk)"], level)
-    div = measure.crossings(data["time"], data["v(div_clk)"], level)
-    starts, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)",
+                                     "v(xcore.xfilter.c1_top)"])
+    starts, errors = pfd_phase_errors(data, corner.vdd)
 
     # the modulator moves each divided edge by up to four oscillator cycles, so the oscillator's
     # frequency is read from its own tuning curve at the mean control voltage instead
@@ -197,8 +202,8 @@ def pulse_widths(time, wave, level, starts, period):
 
 def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12):
     wave = corner.folder / f"{name}.txt"
-    substitutions = {"FCW": word, "TMAX": f"{tmax:.3e}", "VCTRL0": f"{vctrl0:.4f}", "REF_DELAY": f"{REF_DELAY:.3e}",
-                     "STOP": f"{stop:.4e}", "WAVE": wave}
+    substitutions = {"FCW": word, "TMAX": f"{tmax:.3e}", "VCTRL0": f"{vctrl0:.4f}",
+                     "REF_DELAY": f"{REF_DELAY:.3e}", "STOP": f"{stop:.4e}", "WAVE": wave}
     substitutions.update(icp_bits(corner.vdd))
     substitutions.update({f"BANK{index}": f"{corner.vdd * bit:.3f}"
                           for index, bit in zip((3, 2, 1, 0), bits(code, 4))})
@@ -251,10 +256,7 @@ def judge_transistor_run(wave, vdd, first):
 
 
 def judge_whole_run(wave, vdd):
-    data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)"])
-    ref = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
-    div = measure.crossings(data["time"], data["v(div_clk)"], vdd / 2)
-    _, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    _, errors = pfd_phase_errors(measure.read_table(wave, ["v(ref_clk)", "v(div_clk)"]), vdd)
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9)}
 
