@@ -8,6 +8,7 @@ PYTHON    ?= python3
 .PHONY: all views netlists test slice whole-loop clean
 
 include rtl/logic.mk
+include model/model.mk
 include bench/divider.mk
 
 all: views

@@ -1,0 +1,3 @@
+MODEL_BUILD ?= build/model
+
+.PHONY: model logic-bench
