@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases by hand and by arithmetic and ran no circuit
 simulation. A second reading of the plan and the specification added cases S1 to S4, also without
-simulation. The plan was fixed where a case held, and no requirement was eased.
+simulation. The plan was fixed where a case held, and no requirement was eased. Cases T1 to T4
+and U1 to U4 came from reading the first closed loop's netlists and the loop bench's own waveforms at
+tt and ff, and from a second reading of the repairs, also without new simulation.
 
 Status gives what has been run for each case in this project. A case marked "waits" has no covering
 run yet, and the part it waits for is listed in ``signoff/pending``.
@@ -147,3 +149,69 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        and the range check, threshold and search latch act only on transferred words.
      - Logic bench case with skewed word bits at the crossing.
      - waits (logic)
+   * - T1
+     - The transistor run meant to start in lock does not. At tt the judged divided edges lead the
+       reference by 1.1 ns against a lock point 1.44 ns late, and vctrl falls 110 mV in 200 ns. At
+       ff the PFD's state at the operating point decides: with up high at the start, the PFD pairs
+       each reference edge with the next divided edge and pumps up for about 13 ns a cycle.
+     - major
+     - The PFD alone starts from a defined state, pump and filter are preset at the lock point and
+       out of hold, and the reference is placed from the mean of a pre-run's divided edges less the
+       modulator's known phase.
+     - Loop bench at every corner, printing the first judged cycle's phase error, the mean phase
+       error, vctrl's drift and the frequency error beside the counts.
+     - waits (loop bench)
+   * - T2
+     - At ff the divided edge sits 0 to 90 ps after an oscillator crossing, so counting crossings
+       between divided edges read 26 and then 28 for two words of 27.
+     - major
+     - Count from the oscillator's interpolated phase with window boundaries in mid-cycle, as the
+       divider bench does.
+     - A test with a divided edge a few ps either side of a crossing, and lock_count at every corner.
+     - waits (loop bench)
+   * - T3
+     - The oscillator measured 78 to 83 MHz/V and 0.82 to 1.05 pF of varactor load, so the built
+       filter at 20 µA gives 310 to 328 kHz of closed-loop bandwidth, over the 300 kHz limit.
+     - major
+     - The pump current is re-centred on 200 kHz from the measured gain, at code 5 (12.5 µA).
+     - Model rows bandwidth, phase_margin and peaking over the bands' gains and the channels.
+     - waits (model)
+   * - T4
+     - The first sign-off run took 111 CPU-minutes for three benches, and the remaining benches,
+       extraction and faults would not fit CI's 120 minutes on 2 cores.
+     - major
+     - Every bench keeps what its row needs and no more, at most 15 CPU-minutes a bench and corner
+       and 120 CPU-minutes for the whole run.
+     - The README's CPU table from a whole run, measured with ``/usr/bin/time``.
+     - waits (whole run)
+   * - U1
+     - Lock after 64 cycles inside a window of 3 to 4 ns declares lock on an oscillator 5 MHz off,
+       whose edge slips 45 ps a cycle and stays inside the window for 110 to 167 cycles.
+     - major
+     - Lock after an unbroken run of 256 cycles.
+     - Logic bench case S3 at the widest window.
+     - waits (logic)
+   * - U2
+     - Starting the transistor run with hold asserted shorts R1 and ties the filter to vmid, so
+       vctrl starts 8.5 to 9 MHz low at tt.
+     - major
+     - Hold only the PFD, through initial conditions on its flip-flops, and keep pump and filter
+       preset at the lock point.
+     - T1's run.
+     - waits (loop bench)
+   * - U3
+     - The CPU budget did not close: the loop bench at ff takes about 18 CPU-minutes, and a model
+       fit that repeated the oscillator bench's sweep would add more.
+     - major
+     - A CPU budget table in the plan, the ff loop bench under its cap before anything is added, and
+       a fit that measures each block with short transients.
+     - The README's CPU table from a whole run.
+     - waits (whole run)
+   * - U4
+     - Placing the reference from one divided edge can leave the mean 1.1 ns off, because each edge
+       carries the modulator's wander of -1.11 to +1.14 ns.
+     - minor
+     - Place it from the mean of a pre-run's edges less the modulator's known cumulative phase, and
+       print the mean phase error over the judged cycles.
+     - T1's run.
+     - waits (loop bench)
