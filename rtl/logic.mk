@@ -4,6 +4,7 @@ VVP         ?= vvp
 IVFLAGS     := -g2012 -Wall
 
 MASH_RTL    := rtl/esparto_mash.sv
+DIGITAL_RTL := $(MASH_RTL) rtl/esparto_digital.sv
 COSIM_TOPS  := esparto_mash_cosim
 
 .PHONY: logic logic-test
