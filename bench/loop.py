@@ -236,7 +236,9 @@ def judge_transistor_run(wave, vdd, first):
 
     words = divided_words(t, data["v(p1)"], data["v(p0)"], data["v(s1)"], data["v(s0)"],
                           div_judged[:-1], level)
-    counts = measure.counts_between(oscillator, div_judged)
+    counts = measure.cycle_counts(oscillator, div_judged[:-1], div_judged[1:])
+    if np.any(counts < 0):
+        raise MeasureError("a judged divided period lies outside the oscillator's run")
     count_errors = measure.count_errors(counts, words)
 
     starts, errors = measure.phase_errors(ref, div, REF_PERIOD)

@@ -61,14 +61,27 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def counts_between(fast_edges, gate_edges):
-    """Fast edges within each interval [gate k, gate k+1)."""
-    fast_edges = np.asarray(fast_edges, dtype=float)
-    gate_edges = np.asarray(gate_edges, dtype=float)
-    if gate_edges.size < 2:
-        raise MeasureError("counting needs two or more gate edges")
-    positions = np.searchsorted(fast_edges, gate_edges, side="left")
-    return np.diff(positions)
+def cycle_counts(clock_edges, starts, stops):
+    """Whole clock cycles from each start to its stop, read from the clock's interpolated phase.
+
+    Rounding the phase difference puts the window's boundaries in mid-cycle, so an edge a few ps
+    either side of a clock edge counts the same. A window that the clock does not span gets -1.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if clock_edges.size < 2:
+        raise MeasureError("counting needs a clock of two or more edges")
+    if np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("the clock edges are out of order")
+    if starts.shape != stops.shape or starts.size == 0:
+        raise MeasureError(f"{starts.size} window starts against {stops.size} stops")
+    if np.any(stops <= starts):
+        raise MeasureError("a window stops before it starts")
+    phase = np.arange(clock_edges.size, dtype=float)
+    counts = np.rint(np.interp(stops, clock_edges, phase) - np.interp(starts, clock_edges, phase))
+    spanned = (starts >= clock_edges[0]) & (stops <= clock_edges[-1])
+    return np.where(spanned, counts.astype(int), -1)
 
 
 def count_errors(counts, expected):

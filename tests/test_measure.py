@@ -29,9 +29,50 @@ def test_rise_and_fall_are_told_apart():
         measure.crossings(time, value, 0.9, "both")
 
 
-def test_counts_between_gates():
-    fast = np.arange(0, 100) * 1e-9 + 0.5e-9
-    assert list(measure.counts_between(fast, [0.0, 27e-9, 50e-9])) == [27, 23]
+OSC_PERIOD = 1 / 1.7474e9
+
+
+def test_cycle_counts_known_answer():
+    clock = np.arange(200) * OSC_PERIOD
+    starts = np.array([10.5, 37.5]) * OSC_PERIOD
+    stops = np.array([37.5, 60.5]) * OSC_PERIOD
+    assert list(measure.cycle_counts(clock, starts, stops)) == [27, 23]
+
+
+def test_an_edge_beside_a_clock_edge_counts_right_on_either_side():
+    clock = np.arange(200) * OSC_PERIOD
+    for offset in (-3e-12, 3e-12):
+        edges = np.array([10, 37, 64, 95]) * OSC_PERIOD
+        edges[1] += offset
+        assert list(measure.cycle_counts(clock, edges[:-1], edges[1:])) == [27, 27, 31]
+    early_late = np.array([10 * OSC_PERIOD - 3e-12, 37 * OSC_PERIOD + 3e-12])
+    assert list(measure.cycle_counts(clock, early_late[:1], early_late[1:])) == [27]
+
+
+def test_cycle_counts_from_an_interpolated_sine():
+    time = np.linspace(0, 40e-9, 40001)
+    clock = measure.crossings(time, np.sin(2 * np.pi * time / OSC_PERIOD - 0.4), 0.0)
+    edges = np.array([5.02, 32.01, 55.98]) * OSC_PERIOD
+    assert list(measure.cycle_counts(clock, edges[:-1], edges[1:])) == [27, 24]
+
+
+def test_cycle_counts_mark_windows_outside_the_clock():
+    clock = np.arange(100) * OSC_PERIOD
+    counts = measure.cycle_counts(clock, np.array([-5.5, 3.5]) * OSC_PERIOD,
+                                  np.array([3.5, 30.5]) * OSC_PERIOD)
+    assert list(counts) == [-1, 27]
+
+
+def test_cycle_counts_reject_swapped_and_garbled_input():
+    clock = np.arange(100) * OSC_PERIOD
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(clock, [30.5 * OSC_PERIOD], [3.5 * OSC_PERIOD])
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(clock[::-1], [3.5 * OSC_PERIOD], [30.5 * OSC_PERIOD])
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(clock[:1], [3.5 * OSC_PERIOD], [30.5 * OSC_PERIOD])
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(clock, [3.5 * OSC_PERIOD], [30.5 * OSC_PERIOD, 40.5 * OSC_PERIOD])
 
 
 def test_count_errors_in_both_orders():
