@@ -20,17 +20,326 @@ module esparto_digital (
     output logic        fault
 );
 
-    logic [26:0] modulator_word;
+    localparam logic [26:0] RESET_WORD = {5'd27, 22'd0};
+    localparam logic [26:0] LOWEST_WORD = {5'd26, 22'd2686976};
+    localparam logic [26:0] HIGHEST_WORD = {5'd27, 22'd4063232};
+    localparam logic [2:0]  REFERENCE_LOST_STATE = 3'd7;
+    localparam logic [3:0]  MISSING_EDGES = 4'd8;
+    localparam logic [4:0]  GOOD_EDGES = 5'd16;
 
-    assign modulator_word = {5'd27, 22'd0};
+    logic [1:0]  ref_reset_sync_reg, sequencer_reset_sync_reg, div_reset_sync_reg;
+    logic        sequencer_clear_n, ref_rst_n, sequencer_rst_n, div_rst_n;
 
-    esparto_mash mash (.div_clk(div_clk), .rst_n(rst_n), .fcw(modulator_word), .p(p), .s(s));
+    logic [1:0]  enable_sync_reg, window_sync_reg;
+    logic [1:0]  acknowledge_sync_reg, direct_ack_sync_reg, reference_lost_sync_reg;
+    logic [1:0][13:0] edge_gray_sync_reg;
+    logic [1:0]  request_sync_reg, direct_sync_reg, ref_toggle_sync_reg;
 
-    assign reg_rdata = '0;
-    assign bank = 4'd8;
-    assign hold = 1'b1;
-    assign icp = 4'd5;
-    assign lock = 1'b0;
-    assign fault = 1'b0;
+    // register block
+    logic        control_enable, manual, restart;
+    logic [3:0]  manual_code;
+    logic [11:0] window_length, run_length;
+    logic [15:0] threshold, reach;
+    logic [3:0]  loss_count;
+    logic [4:0]  fault_events;
+
+    // sequencer
+    logic        run;
+    logic [2:0]  state, window_index, status_state;
+    logic        counting_window, searching, faulted, divider_watch;
+    logic [26:0] search_word;
+    logic [3:0]  code, chosen_code;
+    logic [7:0]  chosen_miss;
+    logic        end_code_event, timeout_event;
+
+    // command word
+    logic [26:0] word_valid, sent_word, target_word, modulator_word;
+    logic        word_refused, word_in_range;
+    logic        request, acknowledge, transfer_pending;
+    logic        direct_request, direct_mode, word_delivered;
+
+    // divided edge count and watches
+    logic [13:0] edge_binary, edge_binary_next, edge_gray, edge_gray_seen, edge_count;
+    logic        divided_edge_seen;
+    logic [3:0]  silent_cycles;
+    logic        divider_lost;
+    logic        ref_toggle, ref_toggle_seen, ref_edge_seen;
+    logic [3:0]  missing_edges;
+    logic [4:0]  good_edges;
+    logic        reference_lost;
+
+    // resets
+    // the sequencer also clears while the reference is lost, since its own
+    // clock has stopped; the register block and the word path keep their state
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            ref_reset_sync_reg <= '0;
+        else
+            ref_reset_sync_reg <= {ref_reset_sync_reg[0], 1'b1};
+    end
+
+    always_ff @(posedge ref_clk or negedge sequencer_clear_n) begin
+        if (!sequencer_clear_n)
+            sequencer_reset_sync_reg <= '0;
+        else
+            sequencer_reset_sync_reg <= {sequencer_reset_sync_reg[0], 1'b1};
+    end
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n)
+            div_reset_sync_reg <= '0;
+        else
+            div_reset_sync_reg <= {div_reset_sync_reg[0], 1'b1};
+    end
+
+    assign sequencer_clear_n = rst_n && !reference_lost;
+    assign ref_rst_n = ref_reset_sync_reg[1];
+    assign sequencer_rst_n = sequencer_reset_sync_reg[1];
+    assign div_rst_n = div_reset_sync_reg[1];
+
+    // reference-domain synchronisers
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            enable_sync_reg <= '0;
+            window_sync_reg <= '0;
+            acknowledge_sync_reg <= '0;
+            direct_ack_sync_reg <= '0;
+            reference_lost_sync_reg <= '0;
+            edge_gray_sync_reg <= '0;
+        end else begin
+            enable_sync_reg <= {enable_sync_reg[0], enable};
+            window_sync_reg <= {window_sync_reg[0], window};
+            acknowledge_sync_reg <= {acknowledge_sync_reg[0], acknowledge};
+            direct_ack_sync_reg <= {direct_ack_sync_reg[0], direct_sync_reg[1]};
+            reference_lost_sync_reg <= {reference_lost_sync_reg[0], reference_lost};
+            edge_gray_sync_reg <= {edge_gray_sync_reg[0], edge_gray};
+        end
+    end
+
+    esparto_registers registers (
+        .ref_clk(ref_clk),
+        .rst_n(ref_rst_n),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_write(reg_write),
+        .reg_rdata(reg_rdata),
+        .enable(control_enable),
+        .manual(manual),
+        .manual_code(manual_code),
+        .restart(restart),
+        .icp(icp),
+        .window_length(window_length),
+        .threshold(threshold),
+        .reach(reach),
+        .run_length(run_length),
+        .loss_count(loss_count),
+        .lock(lock),
+        .fault(fault),
+        .hold(hold),
+        .reference_lost(reference_lost_sync_reg[1]),
+        .divider_lost(divider_lost),
+        .state(status_state),
+        .window_index(window_index),
+        .counting_window(counting_window),
+        .bank(bank),
+        .chosen_code(chosen_code),
+        .chosen_miss(chosen_miss),
+        .fault_events(fault_events)
+    );
+
+    assign run = enable_sync_reg[1] && control_enable;
+
+    esparto_sequencer sequencer (
+        .ref_clk(ref_clk),
+        .rst_n(sequencer_rst_n),
+        .run(run),
+        .manual(manual),
+        .manual_code(manual_code),
+        .restart(restart),
+        .window_length(window_length),
+        .threshold(threshold),
+        .reach(reach),
+        .run_length(run_length),
+        .loss_count(loss_count),
+        .window(window_sync_reg[1]),
+        .edge_count(edge_count),
+        .word_valid(word_valid),
+        .sent_word(sent_word),
+        .word_delivered(word_delivered),
+        .state(state),
+        .window_index(window_index),
+        .counting_window(counting_window),
+        .searching(searching),
+        .faulted(faulted),
+        .divider_watch(divider_watch),
+        .search_word(search_word),
+        .code(code),
+        .hold(hold),
+        .lock(lock),
+        .chosen_code(chosen_code),
+        .chosen_miss(chosen_miss),
+        .end_code_event(end_code_event),
+        .timeout_event(timeout_event)
+    );
+
+    assign status_state = reference_lost_sync_reg[1] ? REFERENCE_LOST_STATE : state;
+    assign fault_events = {divider_lost, reference_lost_sync_reg[1], timeout_event,
+                           end_code_event, word_refused};
+    assign fault = faulted || divider_lost || word_refused || reference_lost;
+
+    // bank code
+    // the code stays parked while the sequencer is held clear
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            bank <= 4'd8;
+        else if (sequencer_rst_n)
+            bank <= code;
+    end
+
+    // range check
+    // the whole word is judged, since 26.30 has a legal integer part
+    assign word_in_range = fcw >= LOWEST_WORD && fcw <= HIGHEST_WORD;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            word_valid <= RESET_WORD;
+            word_refused <= 1'b0;
+        end else begin
+            if (word_in_range)
+                word_valid <= fcw;
+            word_refused <= run && !word_in_range;
+        end
+    end
+
+    // word crossing, reference side
+    // until lock a word goes over by toggle handshake and stays still until it
+    // is acknowledged; in lock the divided side takes every word directly
+    assign target_word = searching ? search_word : word_valid;
+    assign transfer_pending = request != acknowledge_sync_reg[1];
+    assign direct_mode = direct_request && direct_ack_sync_reg[1];
+    assign word_delivered = !transfer_pending && sent_word == search_word;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            sent_word <= RESET_WORD;
+            request <= 1'b0;
+            direct_request <= 1'b0;
+        end else begin
+            if (!lock)
+                direct_request <= 1'b0;
+            else if (!transfer_pending)
+                direct_request <= 1'b1;
+
+            if (direct_mode) begin
+                sent_word <= word_valid;
+            end else if (!direct_request && !direct_ack_sync_reg[1] && !transfer_pending
+                         && target_word != sent_word) begin
+                sent_word <= target_word;
+                request <= !request;
+            end
+        end
+    end
+
+    // word crossing, divided side
+    // the word is taken on the falling edge, half a period from the reference
+    // edge that changed it when in lock, and half a period before the modulator
+    always_ff @(negedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            request_sync_reg <= '0;
+            direct_sync_reg <= '0;
+            acknowledge <= 1'b0;
+            modulator_word <= RESET_WORD;
+        end else begin
+            request_sync_reg <= {request_sync_reg[0], request};
+            direct_sync_reg <= {direct_sync_reg[0], direct_request};
+            acknowledge <= request_sync_reg[1];
+            if (request_sync_reg[1] != acknowledge || direct_sync_reg[1])
+                modulator_word <= sent_word;
+        end
+    end
+
+    esparto_mash mash (
+        .div_clk(div_clk),
+        .rst_n(div_rst_n),
+        .fcw(modulator_word),
+        .p(p),
+        .s(s)
+    );
+
+    // divided edge count
+    assign edge_binary_next = edge_binary + 1'b1;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            edge_binary <= '0;
+            edge_gray <= '0;
+        end else begin
+            edge_binary <= edge_binary_next;
+            edge_gray <= edge_binary_next ^ (edge_binary_next >> 1);
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            edge_gray_seen <= '0;
+            edge_count <= '0;
+        end else begin
+            edge_gray_seen <= edge_gray_sync_reg[1];
+            for (int i = 0; i < 14; i++)
+                edge_count[i] <= ^(edge_gray_sync_reg[1] >> i);
+        end
+    end
+
+    // divider watch
+    assign divided_edge_seen = edge_gray_sync_reg[1] != edge_gray_seen;
+    assign divider_lost = silent_cycles == MISSING_EDGES;
+
+    always_ff @(posedge ref_clk or negedge sequencer_rst_n) begin
+        if (!sequencer_rst_n)
+            silent_cycles <= '0;
+        else if (!divider_watch || divided_edge_seen)
+            silent_cycles <= '0;
+        else if (!divider_lost)
+            silent_cycles <= silent_cycles + 1'b1;
+    end
+
+    // reference watch
+    // the modulator can put two divided edges between reference edges, so
+    // the watch waits for eight before it acts
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            ref_toggle <= 1'b0;
+        else
+            ref_toggle <= !ref_toggle;
+    end
+
+    assign ref_edge_seen = ref_toggle_sync_reg[1] != ref_toggle_seen;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            ref_toggle_sync_reg <= '0;
+            ref_toggle_seen <= 1'b0;
+            missing_edges <= '0;
+            good_edges <= '0;
+            reference_lost <= 1'b0;
+        end else begin
+            ref_toggle_sync_reg <= {ref_toggle_sync_reg[0], ref_toggle};
+            ref_toggle_seen <= ref_toggle_sync_reg[1];
+
+            if (ref_edge_seen)
+                missing_edges <= '0;
+            else if (missing_edges != MISSING_EDGES)
+                missing_edges <= missing_edges + 1'b1;
+
+            if (!ref_edge_seen && missing_edges == MISSING_EDGES - 1) begin
+                reference_lost <= 1'b1;
+                good_edges <= '0;
+            end else if (reference_lost && ref_edge_seen) begin
+                if (good_edges == GOOD_EDGES - 1)
+                    reference_lost <= 1'b0;
+                good_edges <= good_edges + 1'b1;
+            end
+        end
+    end
 
 endmodule

@@ -4,10 +4,10 @@ VVP         ?= vvp
 IVFLAGS     := -g2012 -Wall
 
 MASH_RTL    := rtl/esparto_mash.sv
-DIGITAL_RTL := $(MASH_RTL) rtl/esparto_digital.sv
+DIGITAL_RTL := $(MASH_RTL) rtl/esparto_registers.sv rtl/esparto_sequencer.sv rtl/esparto_digital.sv
 COSIM_TOPS  := esparto_mash_cosim
 
-.PHONY: logic logic-test
+.PHONY: logic logic-test reset-bench
 
 logic: $(COSIM_TOPS:%=$(LOGIC_BUILD)/%.vvp)
 
@@ -20,5 +20,12 @@ $(LOGIC_BUILD)/tb_mash.vvp: $(MASH_RTL) tb/tb_mash.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s tb_mash -o $@ $^
 
+$(LOGIC_BUILD)/tb_reset.vvp: $(DIGITAL_RTL) tb/tb_reset.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s tb_reset -o $@ $^
+
 logic-test: $(LOGIC_BUILD)/tb_mash.vvp
+	$(VVP) -n $<
+
+reset-bench: $(LOGIC_BUILD)/tb_reset.vvp
 	$(VVP) -n $<

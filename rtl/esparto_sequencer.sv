@@ -1,0 +1,327 @@
+`timescale 1ns / 1ps
+
+module esparto_sequencer (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic        manual,
+    input  logic [3:0]  manual_code,
+    input  logic        restart,
+    input  logic [11:0] window_length,
+    input  logic [15:0] threshold,
+    input  logic [15:0] reach,
+    input  logic [11:0] run_length,
+    input  logic [3:0]  loss_count,
+    input  logic        window,
+    input  logic [13:0] edge_count,
+    input  logic [26:0] word_valid,
+    input  logic [26:0] sent_word,
+    input  logic        word_delivered,
+    output logic [2:0]  state,
+    output logic [2:0]  window_index,
+    output logic        counting_window,
+    output logic        searching,
+    output logic        faulted,
+    output logic        divider_watch,
+    output logic [26:0] search_word,
+    output logic [3:0]  code,
+    output logic        hold,
+    output logic        lock,
+    output logic [3:0]  chosen_code,
+    output logic [7:0]  chosen_miss,
+    output logic        end_code_event,
+    output logic        timeout_event
+);
+
+    localparam logic [2:0] IDLE = 3'd0;
+    localparam logic [2:0] BIAS = 3'd1;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] CLOSE = 3'd3;
+    localparam logic [2:0] WATCH = 3'd4;
+    localparam logic [2:0] LOCKED = 3'd5;
+    localparam logic [2:0] FAULT = 3'd6;
+
+    localparam logic [11:0] BIAS_CYCLES = 12'd192;
+    localparam logic [11:0] SETTLE_CYCLES = 12'd64;
+    localparam logic [11:0] CLOSE_CYCLES = 12'd16;
+    localparam logic [10:0] LOCK_TIMEOUT = 11'd2047;
+    localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
+    localparam int          END_CODE_LIMIT = 3;
+    localparam int          MISS_LIMIT = 31;
+
+    logic [11:0] timer;
+    logic [10:0] lock_timer;
+    logic [11:0] run_count;
+    logic [3:0]  high_count;
+    logic        relock;
+
+    logic [3:0]  trial;
+    logic [13:0] edge_start;
+    logic [13:0] edges;
+    logic signed [14:0] miss, miss_size;
+    logic signed [14:0] previous_miss, previous_size;
+    logic [3:0]  previous_code;
+    logic [3:0]  bit_mask, kept;
+    logic        too_fast;
+    logic        keep_fifth;
+    logic [3:0]  final_code;
+    logic signed [14:0] final_miss, final_size;
+    logic signed [14:0] stored_miss;
+
+    logic        bias_done, window_done, search_end, end_miss;
+    logic        word_changed, active, closed, lock_timeout;
+    logic        start_search, start_close, enter_fault;
+
+    logic [26:0] dividend;
+    logic [26:0] quotient;
+    logic [11:0] remainder;
+    logic [12:0] partial;
+    logic [4:0]  divide_steps;
+
+    logic signed [5:0]  miss_clamped;
+    logic signed [29:0] miss_word;
+    logic signed [27:0] word_delta;
+    logic signed [30:0] distance;
+    logic [30:0] delta_size, distance_size, miss_word_size;
+    logic        threshold_trip, reach_trip;
+
+    // window result
+    assign edges = edge_count - edge_start;
+    assign miss = $signed({1'b0, edges}) - $signed({3'b000, window_length});
+    assign miss_size = (miss < 0) ? -miss : miss;
+    assign too_fast = miss > 0;
+    assign bit_mask = FIRST_TRIAL >> window_index;
+    assign kept = too_fast ? trial : (trial & ~bit_mask);
+
+    // nearer of the last two codes
+    assign keep_fifth = (trial == previous_code) || (miss_size < previous_size);
+    assign final_code = keep_fifth ? trial : previous_code;
+    assign final_miss = keep_fifth ? miss : previous_miss;
+    assign final_size = (final_miss < 0) ? -final_miss : final_miss;
+    assign end_miss = (final_code == 4'd0 || final_code == 4'd15) && final_size > END_CODE_LIMIT;
+
+    // sequencer conditions
+    assign active = state == SEARCH || state == CLOSE || state == WATCH || state == LOCKED
+                 || state == FAULT;
+    assign closed = state == CLOSE || state == WATCH || state == LOCKED;
+    assign bias_done = state == BIAS && timer == BIAS_CYCLES - 1;
+    assign window_done = state == SEARCH && counting_window && timer == window_length - 1;
+    assign search_end = window_done && window_index == 3'd4;
+    assign lock_timeout = state == WATCH && lock_timer == LOCK_TIMEOUT;
+    assign word_changed = word_valid != search_word;
+
+    assign start_search = run && !manual && (bias_done
+                       || (restart && active)
+                       || (search_end && word_changed)
+                       || (closed && (threshold_trip || reach_trip))
+                       || (lock_timeout && relock)
+                       || (state == FAULT && word_changed));
+
+    assign start_close = run && !start_search && ((search_end && !end_miss)
+                      || (manual && (bias_done || (restart && active)
+                                     || (state == FAULT && word_changed))));
+
+    assign enter_fault = run && !start_search && ((search_end && end_miss) || lock_timeout);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            timer <= '0;
+            lock_timer <= '0;
+            run_count <= '0;
+            high_count <= '0;
+            relock <= 1'b0;
+            window_index <= '0;
+            counting_window <= 1'b0;
+            trial <= FIRST_TRIAL;
+            edge_start <= '0;
+            previous_code <= '0;
+            previous_miss <= '0;
+            previous_size <= '0;
+            search_word <= {5'd27, 22'd0};
+            chosen_code <= FIRST_TRIAL;
+            stored_miss <= '0;
+            hold <= 1'b1;
+            lock <= 1'b0;
+            end_code_event <= 1'b0;
+            timeout_event <= 1'b0;
+        end else begin
+            end_code_event <= 1'b0;
+            timeout_event <= 1'b0;
+
+            if (!run) begin
+                state <= IDLE;
+                timer <= '0;
+                hold <= 1'b1;
+                lock <= 1'b0;
+            end else if (start_search) begin
+                state <= SEARCH;
+                timer <= '0;
+                window_index <= '0;
+                counting_window <= 1'b0;
+                trial <= FIRST_TRIAL;
+                search_word <= word_valid;
+                hold <= 1'b1;
+                lock <= 1'b0;
+            end else if (start_close) begin
+                state <= CLOSE;
+                timer <= '0;
+                lock_timer <= '0;
+                run_count <= '0;
+                relock <= 1'b0;
+                hold <= 1'b0;
+                lock <= 1'b0;
+                if (search_end) begin
+                    trial <= final_code;
+                    chosen_code <= final_code;
+                    stored_miss <= final_miss;
+                end else begin
+                    search_word <= word_valid;
+                    chosen_code <= manual_code;
+                    stored_miss <= '0;
+                end
+            end else if (enter_fault) begin
+                state <= FAULT;
+                hold <= 1'b1;
+                lock <= 1'b0;
+                if (search_end) begin
+                    trial <= final_code;
+                    chosen_code <= final_code;
+                    stored_miss <= final_miss;
+                    end_code_event <= 1'b1;
+                end else begin
+                    timeout_event <= 1'b1;
+                end
+            end else begin
+                case (state)
+                    IDLE: begin
+                        state <= BIAS;
+                        timer <= '0;
+                    end
+
+                    BIAS: timer <= timer + 1'b1;
+
+                    SEARCH: begin
+                        if (!counting_window) begin
+                            if (timer != SETTLE_CYCLES - 1) begin
+                                timer <= timer + 1'b1;
+                            end else if (word_delivered) begin
+                                counting_window <= 1'b1;
+                                timer <= '0;
+                                edge_start <= edge_count;
+                            end
+                        end else if (!window_done) begin
+                            timer <= timer + 1'b1;
+                        end else begin
+                            previous_code <= trial;
+                            previous_miss <= miss;
+                            previous_size <= miss_size;
+                            if (window_index == 3'd3)
+                                trial <= (too_fast && trial != 4'd15) ? trial + 1'b1 : kept;
+                            else
+                                trial <= kept | (bit_mask >> 1);
+                            window_index <= window_index + 1'b1;
+                            counting_window <= 1'b0;
+                            timer <= '0;
+                        end
+                    end
+
+                    CLOSE: begin
+                        timer <= timer + 1'b1;
+                        lock_timer <= lock_timer + 1'b1;
+                        if (timer == CLOSE_CYCLES - 1)
+                            state <= WATCH;
+                    end
+
+                    WATCH: begin
+                        lock_timer <= lock_timer + 1'b1;
+                        if (window) begin
+                            run_count <= '0;
+                        end else if ({1'b0, run_count} + 13'd1 >= {1'b0, run_length}) begin
+                            state <= LOCKED;
+                            lock <= 1'b1;
+                            high_count <= '0;
+                        end else begin
+                            run_count <= run_count + 1'b1;
+                        end
+                    end
+
+                    LOCKED: begin
+                        if (!window) begin
+                            high_count <= '0;
+                        end else if ({1'b0, high_count} + 5'd1 >= {1'b0, loss_count}) begin
+                            state <= WATCH;
+                            lock <= 1'b0;
+                            relock <= 1'b1;
+                            lock_timer <= '0;
+                            run_count <= '0;
+                        end else begin
+                            high_count <= high_count + 1'b1;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // word over window length
+    // the chosen code's miss in counts becomes a word difference by this ratio;
+    // a restoring division of 27 steps finishes long before the first window ends
+    assign partial = {remainder, dividend[26]};
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dividend <= '0;
+            quotient <= '0;
+            remainder <= '0;
+            divide_steps <= '0;
+        end else if (start_search) begin
+            dividend <= word_valid;
+            quotient <= '0;
+            remainder <= '0;
+            divide_steps <= 5'd27;
+        end else if (divide_steps != 0) begin
+            dividend <= dividend << 1;
+            if (partial >= {1'b0, window_length}) begin
+                remainder <= 12'(partial - {1'b0, window_length});
+                quotient <= {quotient[25:0], 1'b1};
+            end else begin
+                remainder <= partial[11:0];
+                quotient <= {quotient[25:0], 1'b0};
+            end
+            divide_steps <= divide_steps - 1'b1;
+        end
+    end
+
+    // re-search triggers
+    // stored_miss is the code's count less the window length, so the pull the
+    // loop must make from vmid is the word change less the miss
+    assign miss_clamped = (stored_miss > MISS_LIMIT) ? 6'(MISS_LIMIT)
+                        : (stored_miss < -MISS_LIMIT) ? -6'(MISS_LIMIT) : 6'(stored_miss);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            miss_word <= '0;
+        else
+            miss_word <= 30'(miss_clamped * $signed({1'b0, quotient[22:0]}));
+    end
+
+    assign word_delta = $signed({1'b0, sent_word}) - $signed({1'b0, search_word});
+    assign distance = 31'(word_delta) - 31'(miss_word);
+    assign delta_size = (word_delta < 0) ? 31'(-word_delta) : 31'(word_delta);
+    assign distance_size = (distance < 0) ? 31'(-distance) : 31'(distance);
+    assign miss_word_size = (miss_word < 0) ? 31'(-miss_word) : 31'(miss_word);
+    assign threshold_trip = delta_size > {5'd0, threshold, 10'd0};
+    assign reach_trip = distance_size > {5'd0, reach, 10'd0} && distance_size > miss_word_size;
+
+    // status
+    assign chosen_miss = (stored_miss > 127) ? 8'sd127
+                       : (stored_miss < -127) ? -8'sd127 : 8'(stored_miss);
+    assign searching = state == SEARCH;
+    assign faulted = state == FAULT;
+    assign divider_watch = state == SEARCH || closed;
+    assign code = manual ? manual_code : trial;
+
+endmodule
