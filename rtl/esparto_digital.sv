@@ -33,7 +33,8 @@ module esparto_digital (
     logic [1:0]  enable_sync_reg, window_sync_reg;
     logic [1:0]  acknowledge_sync_reg, direct_ack_sync_reg, reference_lost_sync_reg;
     logic [1:0][13:0] edge_gray_sync_reg;
-    logic [1:0]  request_sync_reg, direct_sync_reg, ref_toggle_sync_reg;
+    logic [1:0]  request_sync_reg, direct_sync_reg;
+    logic [1:0][3:0] ref_gray_sync_reg;
 
     // register block
     logic        control_enable, manual, restart;
@@ -63,7 +64,8 @@ module esparto_digital (
     logic        divided_edge_seen;
     logic [3:0]  silent_cycles;
     logic        divider_lost;
-    logic        ref_toggle, ref_toggle_seen, ref_edge_seen;
+    logic [3:0]  ref_binary, ref_binary_next, ref_gray, ref_gray_seen;
+    logic        ref_edge_seen;
     logic [3:0]  missing_edges;
     logic [4:0]  good_edges;
     logic        reference_lost;
@@ -305,26 +307,32 @@ module esparto_digital (
 
     // reference watch
     // the modulator can put two divided edges between reference edges, so
-    // the watch waits for eight before it acts
+    // the watch waits for eight before it acts; in lock a divided period can
+    // also hold two reference edges, so edges cross as a Gray count, not a toggle
+    assign ref_binary_next = ref_binary + 1'b1;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
-            ref_toggle <= 1'b0;
-        else
-            ref_toggle <= !ref_toggle;
+        if (!ref_rst_n) begin
+            ref_binary <= '0;
+            ref_gray <= '0;
+        end else begin
+            ref_binary <= ref_binary_next;
+            ref_gray <= ref_binary_next ^ (ref_binary_next >> 1);
+        end
     end
 
-    assign ref_edge_seen = ref_toggle_sync_reg[1] != ref_toggle_seen;
+    assign ref_edge_seen = ref_gray_sync_reg[1] != ref_gray_seen;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            ref_toggle_sync_reg <= '0;
-            ref_toggle_seen <= 1'b0;
+            ref_gray_sync_reg <= '0;
+            ref_gray_seen <= '0;
             missing_edges <= '0;
             good_edges <= '0;
             reference_lost <= 1'b0;
         end else begin
-            ref_toggle_sync_reg <= {ref_toggle_sync_reg[0], ref_toggle};
-            ref_toggle_seen <= ref_toggle_sync_reg[1];
+            ref_gray_sync_reg <= {ref_gray_sync_reg[0], ref_gray};
+            ref_gray_seen <= ref_gray_sync_reg[1];
 
             if (ref_edge_seen)
                 missing_edges <= '0;

@@ -1,0 +1,427 @@
+`timescale 1ns / 1ps
+
+module tb_digital;
+
+    localparam real REF_HZ = 64.0e6;
+    localparam real REF_HALF_NS = 7.8125;
+    localparam real ONE = 4194304.0;
+    localparam real CODE_STEP_HZ = 26.8e6;
+    localparam real REACH_HZ = 18.0e6;
+    localparam real WINDOW_HZ = 0.2e6;
+    localparam real PULL_RATE = 0.02;
+
+    localparam logic [2:0] IDLE = 3'd0;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] WATCH = 3'd4;
+    localparam logic [2:0] LOCKED = 3'd5;
+    localparam logic [2:0] FAULT = 3'd6;
+
+    logic        ref_clk = 1'b0;
+    logic        div_clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        enable = 1'b0;
+    logic [26:0] fcw;
+    logic [3:0]  reg_addr = 4'h6;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_write = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        window;
+    logic [1:0]  p, s;
+    logic [3:0]  bank;
+    logic        hold;
+    logic [3:0]  icp;
+    logic        lock;
+    logic        fault;
+
+    int passed = 0;
+    int failed = 0;
+
+    bit  ref_running = 1'b1;
+    bit  div_running = 1'b1;
+    bit  window_forced = 1'b0;
+    real top_hz = 1963.0e6;
+    real target_hz;
+    real pull_hz = 0.0;
+    real oscillator_hz;
+
+    esparto_digital dut (
+        .ref_clk(ref_clk),
+        .div_clk(div_clk),
+        .rst_n(rst_n),
+        .enable(enable),
+        .fcw(fcw),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_write(reg_write),
+        .reg_rdata(reg_rdata),
+        .window(window),
+        .p(p),
+        .s(s),
+        .bank(bank),
+        .hold(hold),
+        .icp(icp),
+        .lock(lock),
+        .fault(fault)
+    );
+
+    function automatic real code_hz(int code);
+        return top_hz - CODE_STEP_HZ * code;
+    endfunction
+
+    function automatic logic [26:0] word_of(real hz);
+        return 27'($rtoi(hz / REF_HZ * ONE + 0.5));
+    endfunction
+
+    // reference
+    always begin
+        if (ref_running) begin
+            ref_clk = 1'b1;
+            #(REF_HALF_NS) ref_clk = 1'b0;
+        end
+        #(REF_HALF_NS);
+    end
+
+    // loop
+    // the pull toward the target is a first-order settle limited to the reach,
+    // and the window flags any error over 200 kHz once the loop is closed
+    assign oscillator_hz = code_hz(int'(bank)) + pull_hz;
+    assign target_hz = real'(dut.modulator_word) / ONE * REF_HZ;
+
+    always @(posedge ref_clk) begin
+        if (hold) begin
+            pull_hz <= 0.0;
+        end else begin
+            pull_hz <= pull_hz + PULL_RATE * (target_hz - code_hz(int'(bank)) - pull_hz);
+            if (pull_hz > REACH_HZ) pull_hz <= REACH_HZ;
+            if (pull_hz < -REACH_HZ) pull_hz <= -REACH_HZ;
+        end
+    end
+
+    always @(posedge ref_clk)
+        window <= window_forced || (!hold && (oscillator_hz - target_hz > WINDOW_HZ
+                                              || target_hz - oscillator_hz > WINDOW_HZ));
+
+    // divider
+    always begin
+        int ratio;
+        real period_ns;
+
+        ratio = 4 * (int'(p) + 4) + int'(s);
+        period_ns = ratio / oscillator_hz * 1e9;
+        if (div_running) div_clk = 1'b1;
+        #(period_ns / 2) div_clk = 1'b0;
+        #(period_ns / 2);
+    end
+
+    task automatic check(bit condition, string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    task automatic wait_state(logic [2:0] wanted, int cycles, output bit found);
+        found = 1'b0;
+        for (int i = 0; i < cycles && !found; i++) begin
+            @(negedge ref_clk);
+            found = dut.state == wanted;
+        end
+    endtask
+
+    task automatic power_up(real top, real target);
+        top_hz = top;
+        rst_n = 1'b0;
+        enable = 1'b0;
+        window_forced = 1'b0;
+        ref_running = 1'b1;
+        div_running = 1'b1;
+        fcw = word_of(target);
+        #100 rst_n = 1'b1;
+        repeat (4) @(negedge ref_clk);
+        enable = 1'b1;
+    endtask
+
+    task automatic write_register(logic [3:0] address, logic [15:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
+        reg_addr = 4'h6;
+    endtask
+
+    function automatic int nearest_code(real hz);
+        int best = 0;
+        for (int code = 1; code < 16; code++)
+            if ($abs(code_hz(code) - hz) < $abs(code_hz(best) - hz)) best = code;
+        return best;
+    endfunction
+
+    // bank search
+    // a count is the target over 256, so the chosen code may lose to the
+    // nearest by up to one count
+    task automatic search_case(real top, real target);
+        bit found;
+        int best, chosen, miss;
+        real count_hz, expected_miss;
+        string name;
+
+        name = $sformatf("top %.1f MHz, target %.1f MHz", top / 1e6, target / 1e6);
+        power_up(top, target);
+        wait_state(LOCKED, 4000, found);
+        best = nearest_code(target);
+        chosen = int'(dut.chosen_code);
+        miss = int'($signed(dut.sequencer.chosen_miss));
+        count_hz = target / 256.0;
+        expected_miss = (code_hz(chosen) - target) / count_hz;
+        $display("%s: code %0d (nearest %0d), miss %0d counts (%.2f), %s", name, chosen, best,
+                 miss, expected_miss, found ? "locked" : "not locked");
+        check(found, {name, " locks"});
+        check($abs(code_hz(chosen) - target) <= $abs(code_hz(best) - target) + count_hz,
+              {name, " code within a count of the nearest"});
+        check($abs(real'(miss) - expected_miss) <= 1.0, {name, " miss within one count"});
+        check(!fault, {name, " no fault"});
+    endtask
+
+    // end codes
+    task automatic end_code_case(real top, real target, int parked);
+        bit found;
+        string name;
+
+        name = $sformatf("end code %0d, target %.1f MHz", parked, target / 1e6);
+        power_up(top, target);
+        wait_state(FAULT, 4000, found);
+        check(found && fault && hold && !lock, {name, " faults with hold"});
+        check(bank == 4'(parked), {name, " code parked"});
+        repeat (3000) @(negedge ref_clk);
+        check(dut.state == FAULT && bank == 4'(parked), {name, " stays parked"});
+    endtask
+
+    // command word
+    task automatic word_cases();
+        bit found;
+        logic [26:0] kept;
+        bit searched;
+
+        power_up(1963.0e6, 1747.4e6);
+        wait_state(LOCKED, 4000, found);
+        check(found, "locks at 1747.4 MHz");
+
+        kept = dut.modulator_word;
+        @(negedge ref_clk) fcw = 27'($rtoi(26.30 * ONE));
+        repeat (64) @(negedge ref_clk);
+        check(fault, "26.30 refused with fault");
+        check(dut.modulator_word == kept, "26.30 leaves the last valid word");
+        check(dut.state == LOCKED, "26.30 starts no search");
+        @(negedge ref_clk) fcw = 27'(32'd27 << 22) + 27'($rtoi(0.97 * ONE));
+        repeat (4) @(negedge ref_clk);
+        check(fault, "27.97 refused, above 1790 MHz");
+        @(negedge ref_clk) fcw = word_of(1747.4e6);
+        repeat (8) @(negedge ref_clk);
+        check(!fault, "fault clears with a valid word");
+
+        // small move stays in the modulator
+        searched = 1'b0;
+        @(negedge ref_clk) fcw = word_of(1747.6e6);
+        repeat (600) begin
+            @(negedge ref_clk);
+            searched |= dut.state != LOCKED;
+        end
+        check(!searched, "1747.4 to 1747.6 MHz starts no search");
+        check(dut.modulator_word == word_of(1747.6e6), "small move reaches the modulator");
+
+        // hop across the band
+        @(negedge ref_clk) fcw = word_of(1784.8e6);
+        wait_state(SEARCH, 8, found);
+        check(found, "1747.6 to 1784.8 MHz starts a search");
+        wait_state(LOCKED, 4000, found);
+        check(found, "relocks at 1784.8 MHz");
+        @(negedge ref_clk) fcw = word_of(1710.2e6);
+        wait_state(SEARCH, 8, found);
+        check(found, "1784.8 to 1710.2 MHz starts a search");
+        wait_state(LOCKED, 4000, found);
+        check(found, "relocks at 1710.2 MHz");
+
+        // word changed after the first window
+        @(negedge ref_clk) fcw = word_of(1747.4e6);
+        wait_state(SEARCH, 8, found);
+        wait (dut.sequencer.window_index == 3'd2);
+        @(negedge ref_clk) fcw = word_of(1782.0e6);
+        wait (dut.sequencer.window_index == 3'd4);
+        check(dut.modulator_word == word_of(1747.4e6), "word latched during the search");
+        wait_state(LOCKED, 6000, found);
+        check(found && dut.modulator_word == word_of(1782.0e6),
+              "search restarts after a word change and locks");
+    endtask
+
+    // reach from the stored miss
+    // the reach is cut to 10 MHz and the code runs 7 MHz fast, so a 6.8 MHz
+    // move down needs 14 to 20 MHz and starts a search, while a move up needs
+    // at most 7 MHz whether the miss is read as one count or two
+    task automatic reach_case();
+        bit found;
+        bit searched;
+        real target;
+
+        target = 1747.4e6;
+        power_up(target + 8 * CODE_STEP_HZ + 7.0e6, target);
+        write_register(4'h4, 16'd640);
+        wait_state(LOCKED, 4000, found);
+        $display("reach case: code %0d, miss %0d counts", dut.chosen_code,
+                 $signed(dut.sequencer.chosen_miss));
+        check(found, "reach case locks");
+
+        searched = 1'b0;
+        @(negedge ref_clk) fcw = word_of(target + 6.8e6);
+        repeat (600) begin
+            @(negedge ref_clk);
+            searched |= dut.state == SEARCH;
+        end
+        check(!searched, "move toward the code inside the reach starts no search");
+
+        @(negedge ref_clk) fcw = word_of(target - 6.8e6);
+        wait_state(SEARCH, 16, found);
+        check(found, "move away from the code past the reach starts a search");
+    endtask
+
+    // lock detection
+    task automatic lock_cases();
+        bit found;
+        realtime started;
+
+        power_up(1963.0e6, 1747.4e6);
+        window_forced = 1'b1;
+        wait_state(WATCH, 4000, found);
+        started = $realtime;
+        wait_state(FAULT, 2100, found);
+        check(found && fault && !lock, "lock timeout sets fault");
+        $display("lock timeout after %.0f reference cycles in watch",
+                 (($realtime - started) / (2 * REF_HALF_NS)));
+        window_forced = 1'b0;
+
+        power_up(1963.0e6, 1747.4e6);
+        wait_state(LOCKED, 4000, found);
+        @(negedge ref_clk) window_forced = 1'b1;
+        repeat (3) @(negedge ref_clk);
+        window_forced = 1'b0;
+        repeat (8) @(negedge ref_clk);
+        check(lock, "three wide pulses keep lock");
+
+        window_forced = 1'b1;
+        repeat (8) @(negedge ref_clk);
+        check(!lock && dut.state == WATCH, "four wide pulses clear lock");
+        window_forced = 1'b0;
+        wait_state(LOCKED, 600, found);
+        check(found, "relocks after a short loss");
+
+        window_forced = 1'b1;
+        wait_state(SEARCH, 2200, found);
+        check(found, "persistent loss of lock starts a search");
+        window_forced = 1'b0;
+        wait_state(LOCKED, 4000, found);
+        check(found, "locks after the search from a lost lock");
+    endtask
+
+    // watches
+    task automatic watch_cases();
+        bit found;
+        bit tripped;
+        logic [3:0] parked;
+
+        power_up(1963.0e6, 1747.4e6);
+        wait_state(LOCKED, 4000, found);
+
+        // near-integer fraction, no false trip
+        @(negedge ref_clk) fcw = 27'(32'd27 << 22) + 27'd3;
+        wait_state(SEARCH, 16, found);
+        wait_state(LOCKED, 4000, found);
+        tripped = 1'b0;
+        fork
+            repeat (100000) @(negedge ref_clk);
+            forever @(posedge dut.reference_lost or posedge dut.divider_lost or negedge lock) begin
+                tripped = 1'b1;
+                $display("trip at %0t: reference lost %b, divider lost %b, lock %b, state %0d",
+                         $time, dut.reference_lost, dut.divider_lost, lock, dut.state);
+            end
+        join_any
+        disable fork;
+        check(!tripped && lock, "100000 locked cycles without a false trip");
+
+        parked = bank;
+        ref_running = 1'b0;
+        #200;
+        check(!lock && hold && fault, "stopped reference clears lock, holds and faults");
+        #9800;
+        check(bank == parked, "code parked while the reference is lost");
+        ref_running = 1'b1;
+        repeat (64) @(negedge ref_clk);
+        check(!fault && dut.state != IDLE, "released after good reference cycles");
+        wait_state(LOCKED, 4000, found);
+        check(found, "relocks after the reference returns");
+
+        div_running = 1'b0;
+        repeat (16) @(negedge ref_clk);
+        check(fault, "stopped divider sets fault");
+        div_running = 1'b1;
+        repeat (16) @(negedge ref_clk);
+        check(!dut.divider_lost, "divider watch clears with divided edges");
+    endtask
+
+    // word crossing
+    // the word toggles across the integer boundary every few cycles while the
+    // divided clock slides past the reference; the modulator may only ever see
+    // one of the two whole words
+    task automatic crossing_case();
+        logic [26:0] below, above;
+        bit whole = 1'b1;
+
+        below = 27'($rtoi(26.9969 * ONE));
+        above = 27'($rtoi(27.0031 * ONE));
+        power_up(1963.0e6, 1727.9e6);
+        fcw = below;
+        window_forced = 1'b1;
+        wait_state(WATCH, 4000, whole);
+        fork
+            repeat (400) begin
+                repeat (3) @(negedge ref_clk);
+                fcw = (fcw == below) ? above : below;
+            end
+            forever @(posedge div_clk) begin
+                whole &= dut.modulator_word == below || dut.modulator_word == above;
+            end
+        join_any
+        disable fork;
+        window_forced = 1'b0;
+        check(whole, "only whole words cross before lock");
+    endtask
+
+    initial begin
+        search_case(1963.0e6, 1747.4e6);
+        search_case(1963.0e6, 1710.2e6);
+        search_case(1963.0e6, 1784.8e6);
+        search_case(1900.0e6, 1760.0e6);
+        search_case(1800.0e6, 1748.4e6);
+        search_case(1800.0e6, 1755.0e6);
+        search_case(1790.0e6, 1789.0e6);
+        search_case(1720.0e6 + 15 * CODE_STEP_HZ, 1706.0e6);
+        search_case(2100.0e6, 1705.1e6);
+        search_case(1850.0e6, 1741.0e6);
+
+        end_code_case(1745.0e6, 1775.0e6, 0);
+        end_code_case(1745.0e6 + 15 * CODE_STEP_HZ + 30.0e6, 1745.0e6, 15);
+
+        word_cases();
+        reach_case();
+        lock_cases();
+        watch_cases();
+        crossing_case();
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "logic unit testbench failed");
+        $finish;
+    end
+
+endmodule
