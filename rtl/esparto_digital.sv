@@ -190,11 +190,11 @@ module esparto_digital (
     assign fault = faulted || divider_lost || word_refused || reference_lost;
 
     // bank code
-    // the code stays parked while the sequencer is held clear
+    // the code stays parked while the reference is lost
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
             bank <= 4'd8;
-        else if (sequencer_rst_n)
+        else if (!reference_lost_sync_reg[1])
             bank <= code;
     end
 

@@ -46,8 +46,9 @@ module esparto_sequencer (
     localparam logic [11:0] CLOSE_CYCLES = 12'd16;
     localparam logic [10:0] LOCK_TIMEOUT = 11'd2047;
     localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
-    localparam int          END_CODE_LIMIT = 3;
-    localparam int          MISS_LIMIT = 31;
+    localparam logic signed [14:0] END_CODE_LIMIT = 15'sd3;
+    localparam logic signed [14:0] MISS_LIMIT = 15'sd31;
+    localparam logic signed [14:0] STATUS_LIMIT = 15'sd127;
 
     logic [11:0] timer;
     logic [10:0] lock_timer;
@@ -73,7 +74,7 @@ module esparto_sequencer (
     logic        start_search, start_close, enter_fault;
 
     logic [26:0] dividend;
-    logic [26:0] quotient;
+    logic [22:0] quotient;
     logic [11:0] remainder;
     logic [12:0] partial;
     logic [4:0]  divide_steps;
@@ -268,7 +269,8 @@ module esparto_sequencer (
 
     // word over window length
     // the chosen code's miss in counts becomes a word difference by this ratio;
-    // a restoring division of 27 steps finishes long before the first window ends
+    // a restoring division of 27 steps finishes long before the first window ends,
+    // and the quotient needs 23 bits because the window is at least 16 cycles
     assign partial = {remainder, dividend[26]};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -286,10 +288,10 @@ module esparto_sequencer (
             dividend <= dividend << 1;
             if (partial >= {1'b0, window_length}) begin
                 remainder <= 12'(partial - {1'b0, window_length});
-                quotient <= {quotient[25:0], 1'b1};
+                quotient <= {quotient[21:0], 1'b1};
             end else begin
                 remainder <= partial[11:0];
-                quotient <= {quotient[25:0], 1'b0};
+                quotient <= {quotient[21:0], 1'b0};
             end
             divide_steps <= divide_steps - 1'b1;
         end
@@ -299,13 +301,13 @@ module esparto_sequencer (
     // stored_miss is the code's count less the window length, so the pull the
     // loop must make from vmid is the word change less the miss
     assign miss_clamped = (stored_miss > MISS_LIMIT) ? 6'(MISS_LIMIT)
-                        : (stored_miss < -MISS_LIMIT) ? -6'(MISS_LIMIT) : 6'(stored_miss);
+                        : (stored_miss < -MISS_LIMIT) ? 6'(-MISS_LIMIT) : 6'(stored_miss);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             miss_word <= '0;
         else
-            miss_word <= 30'(miss_clamped * $signed({1'b0, quotient[22:0]}));
+            miss_word <= 30'(miss_clamped * $signed({1'b0, quotient}));
     end
 
     assign word_delta = $signed({1'b0, sent_word}) - $signed({1'b0, search_word});
@@ -317,8 +319,8 @@ module esparto_sequencer (
     assign reach_trip = distance_size > {5'd0, reach, 10'd0} && distance_size > miss_word_size;
 
     // status
-    assign chosen_miss = (stored_miss > 127) ? 8'sd127
-                       : (stored_miss < -127) ? -8'sd127 : 8'(stored_miss);
+    assign chosen_miss = (stored_miss > STATUS_LIMIT) ? 8'(STATUS_LIMIT)
+                       : (stored_miss < -STATUS_LIMIT) ? 8'(-STATUS_LIMIT) : 8'(stored_miss);
     assign searching = state == SEARCH;
     assign faulted = state == FAULT;
     assign divider_watch = state == SEARCH || closed;
