@@ -79,11 +79,13 @@ module esparto_sequencer (
     logic [12:0] partial;
     logic [4:0]  divide_steps;
 
-    logic signed [5:0]  miss_clamped;
-    logic signed [29:0] miss_word;
+    logic [4:0]  miss_magnitude, multiplier;
+    logic        miss_negative, convert, miss_ready;
+    logic [2:0]  multiply_steps;
+    logic [27:0] addend, product;
     logic signed [27:0] word_delta;
-    logic signed [30:0] distance;
-    logic [30:0] delta_size, distance_size, miss_word_size;
+    logic signed [30:0] signed_product, distance;
+    logic [30:0] delta_size, distance_size;
     logic        threshold_trip, reach_trip;
 
     // window result
@@ -146,9 +148,11 @@ module esparto_sequencer (
             lock <= 1'b0;
             end_code_event <= 1'b0;
             timeout_event <= 1'b0;
+            convert <= 1'b0;
         end else begin
             end_code_event <= 1'b0;
             timeout_event <= 1'b0;
+            convert <= 1'b0;
 
             if (!run) begin
                 state <= IDLE;
@@ -172,6 +176,7 @@ module esparto_sequencer (
                 relock <= 1'b0;
                 hold <= 1'b0;
                 lock <= 1'b0;
+                convert <= 1'b1;
                 if (search_end) begin
                     trial <= final_code;
                     chosen_code <= final_code;
@@ -185,6 +190,7 @@ module esparto_sequencer (
                 state <= FAULT;
                 hold <= 1'b1;
                 lock <= 1'b0;
+                convert <= 1'b1;
                 if (search_end) begin
                     trial <= final_code;
                     chosen_code <= final_code;
@@ -297,26 +303,47 @@ module esparto_sequencer (
         end
     end
 
+    // miss as a word difference
+    // shift and add over five cycles; the reach check waits for the product
+    assign miss_magnitude = (stored_miss > MISS_LIMIT || stored_miss < -MISS_LIMIT) ? 5'd31
+                          : 5'((stored_miss < 0) ? -stored_miss : stored_miss);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            multiplier <= '0;
+            addend <= '0;
+            product <= '0;
+            miss_negative <= 1'b0;
+            multiply_steps <= '0;
+        end else if (convert) begin
+            multiplier <= miss_magnitude;
+            addend <= {5'd0, quotient};
+            product <= '0;
+            miss_negative <= stored_miss < 0;
+            multiply_steps <= 3'd5;
+        end else if (multiply_steps != 0) begin
+            if (multiplier[0])
+                product <= product + addend;
+            addend <= addend << 1;
+            multiplier <= multiplier >> 1;
+            multiply_steps <= multiply_steps - 1'b1;
+        end
+    end
+
+    assign miss_ready = !convert && multiply_steps == 0;
+
     // re-search triggers
     // stored_miss is the code's count less the window length, so the pull the
     // loop must make from vmid is the word change less the miss
-    assign miss_clamped = (stored_miss > MISS_LIMIT) ? 6'(MISS_LIMIT)
-                        : (stored_miss < -MISS_LIMIT) ? 6'(-MISS_LIMIT) : 6'(stored_miss);
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            miss_word <= '0;
-        else
-            miss_word <= 30'(miss_clamped * $signed({1'b0, quotient}));
-    end
-
     assign word_delta = $signed({1'b0, sent_word}) - $signed({1'b0, search_word});
-    assign distance = 31'(word_delta) - 31'(miss_word);
+    assign signed_product = $signed({3'b000, product});
+    assign distance = miss_negative ? 31'(word_delta) + signed_product
+                                    : 31'(word_delta) - signed_product;
     assign delta_size = (word_delta < 0) ? 31'(-word_delta) : 31'(word_delta);
     assign distance_size = (distance < 0) ? 31'(-distance) : 31'(distance);
-    assign miss_word_size = (miss_word < 0) ? 31'(-miss_word) : 31'(miss_word);
     assign threshold_trip = delta_size > {5'd0, threshold, 10'd0};
-    assign reach_trip = distance_size > {5'd0, reach, 10'd0} && distance_size > miss_word_size;
+    assign reach_trip = miss_ready && distance_size > {5'd0, reach, 10'd0}
+                     && distance_size > {3'd0, product};
 
     // status
     assign chosen_miss = (stored_miss > STATUS_LIMIT) ? 8'(STATUS_LIMIT)
