@@ -39,6 +39,7 @@ module tb_digital;
     bit  ref_running = 1'b1;
     bit  div_running = 1'b1;
     bit  window_forced = 1'b0;
+    bit  loop_open = 1'b0;
     real top_hz = 1963.0e6;
     real target_hz;
     real pull_hz = 0.0;
@@ -88,7 +89,7 @@ module tb_digital;
     assign target_hz = real'(dut.modulator_word) / ONE * REF_HZ;
 
     always @(posedge ref_clk) begin
-        if (hold) begin
+        if (hold || loop_open) begin
             pull_hz <= 0.0;
         end else begin
             pull_hz <= pull_hz + PULL_RATE * (target_hz - code_hz(int'(bank)) - pull_hz);
@@ -111,6 +112,34 @@ module tb_digital;
         if (div_running) div_clk = 1'b1;
         #(period_ns / 2) div_clk = 1'b0;
         #(period_ns / 2);
+    end
+
+    // hold through every search window
+    int searching_cycles = 0;
+    int hold_missing = 0;
+
+    always @(negedge ref_clk) begin
+        if (dut.state == SEARCH) begin
+            searching_cycles++;
+            hold_missing += hold !== 1'b1;
+        end
+    end
+
+    // handshake captures
+    // a torn word cannot show in a zero-delay run, so each capture outside
+    // lock is checked to find the word still for over a quarter reference period
+    realtime word_changed_at = 0.0;
+    realtime closest_capture = 1.0e9;
+    int handshake_captures = 0;
+
+    always @(dut.sent_word) word_changed_at = $realtime;
+
+    always @(negedge div_clk) begin
+        if (dut.div_rst_n && dut.request_sync_reg[1] != dut.acknowledge && !dut.direct_sync_reg[1]) begin
+            handshake_captures++;
+            if ($realtime - word_changed_at < closest_capture)
+                closest_capture = $realtime - word_changed_at;
+        end
     end
 
     task automatic check(bit condition, string what);
@@ -384,6 +413,7 @@ module tb_digital;
         fcw = below;
         window_forced = 1'b1;
         wait_state(WATCH, 4000, whole);
+        loop_open = 1'b1;
         fork
             repeat (400) begin
                 repeat (3) @(negedge ref_clk);
@@ -395,7 +425,67 @@ module tb_digital;
         join_any
         disable fork;
         window_forced = 1'b0;
+        loop_open = 1'b0;
         check(whole, "only whole words cross before lock");
+    endtask
+
+    // register port
+    task automatic register_cases();
+        bit found;
+
+        power_up(1963.0e6, 1747.4e6);
+        enable = 1'b0;
+        @(negedge ref_clk);
+        for (int address = 0; address < 6; address++) begin
+            reg_addr = 4'(address);
+            #1;
+            case (address)
+                0: check(reg_rdata == 16'h0081, "control resets to enable and code 8");
+                1: check(reg_rdata == 16'd5, "pump current resets to 5");
+                2: check(reg_rdata == 16'd256, "search window resets to 256");
+                3: check(reg_rdata == 16'd448, "threshold resets to 7 MHz");
+                4: check(reg_rdata == 16'd1024, "reach resets to 16 MHz");
+                default: check(reg_rdata == 16'h4100, "lock detection resets to 256 and 4");
+            endcase
+        end
+        reg_addr = 4'h6;
+
+        write_register(4'h1, 16'd11);
+        check(icp == 4'd11, "pump current written");
+        write_register(4'h2, 16'd3);
+        reg_addr = 4'h2;
+        #1 check(reg_rdata == 16'd16, "search window held to at least 16");
+        reg_addr = 4'h6;
+        write_register(4'h2, 16'd256);
+
+        // manual band
+        write_register(4'h0, 16'h0083);
+        enable = 1'b1;
+        wait_state(LOCKED, 4000, found);
+        check(found && bank == 4'd8 && dut.sequencer.window_index == 0,
+              "manual band locks on its code without a search");
+
+        // restart
+        write_register(4'h0, 16'h0085);
+        wait_state(SEARCH, 8, found);
+        check(found, "restart starts a search");
+        wait_state(LOCKED, 4000, found);
+        check(found && bank == 4'(nearest_code(1747.4e6)), "restarted search locks");
+
+        // fault causes
+        // a lost lock searches once more before the timeout sets fault
+        window_forced = 1'b1;
+        wait_state(FAULT, 8000, found);
+        check(found, "lock timeout after the second search");
+        window_forced = 1'b0;
+        @(negedge ref_clk) reg_addr = 4'h8;
+        #1 check(reg_rdata[2] == 1'b1, "lock timeout recorded");
+        reg_addr = 4'h6;
+        write_register(4'h8, 16'h0004);
+        reg_addr = 4'h8;
+        #1 check(reg_rdata[2] == 1'b0, "fault cause cleared by writing one");
+        reg_addr = 4'h6;
+        #1 check(reg_rdata[7:5] == 3'd6 && reg_rdata[1], "status shows the fault state");
     endtask
 
     initial begin
@@ -418,6 +508,13 @@ module tb_digital;
         lock_cases();
         watch_cases();
         crossing_case();
+        register_cases();
+
+        $display("%0d handshake captures, closest %.2f ns after a word change",
+                 handshake_captures, closest_capture);
+        check(handshake_captures > 100 && closest_capture > 4.0,
+              "handshake captures only a still word");
+        check(searching_cycles > 0 && hold_missing == 0, "hold high in every search cycle");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "logic unit testbench failed");
