@@ -43,14 +43,17 @@ def test_recentred_pump_with_measured_gain_and_load():
     assert metrics["bandwidth_hz"] == pytest.approx(205e3, rel=0.05)
 
 
-@pytest.mark.parametrize("name", ["kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "ratio"])
+@pytest.mark.parametrize("name", ["kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f", "r3_ohm",
+                                  "c3_f", "ratio"])
 def test_a_factor_of_two_in_any_parameter_shows(name):
-    reference = loop_metrics(planned())
-    value = getattr(planned(), name)
+    # the planned ladder's second pole sits far out, so the ladder's own values are tried on the first cut
+    build = first_cut if name in ("c2_f", "r3_ohm", "c3_f") else planned
+    reference = loop_metrics(build())
+    value = getattr(build(), name)
     for factor in (0.5, 2.0):
-        changed = loop_metrics(planned(**{name: value * factor}))
-        moved = (abs(changed["bandwidth_hz"] / reference["bandwidth_hz"] - 1) > 0.01
-                 or abs(changed["phase_margin_deg"] - reference["phase_margin_deg"]) > 0.5)
+        changed = loop_metrics(build(**{name: value * factor}))
+        moved = (abs(changed["bandwidth_hz"] / reference["bandwidth_hz"] - 1) > 0.05
+                 or abs(changed["phase_margin_deg"] - reference["phase_margin_deg"]) > 2)
         assert moved, (name, factor)
 
 

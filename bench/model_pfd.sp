@@ -1,0 +1,42 @@
+model fit pfd reset pulse and bias start
+
+vsup vdd 0 {vdd}
+
+* pfd at zero phase error into the pump, 1 ns rise through 1 kohm
+vclock clock_src 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)
+rref clock_src ref_p 1k
+rdiv clock_src div_p 1k
+xbias_p vdd iref_p vmid_p tail_vco_p tail_psc_p vdd 0 esparto_bias
+xvco_tail_p tail_vco_p tail_vco_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
+xpsc_tail_p tail_psc_p tail_psc_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
+xpfd ref_p div_p 0 up_p upb_p dn_p dnb_p vdd 0 esparto_pfd
+xcp_p up_p upb_p dn_p dnb_p out_p 0 vmid_p iref_p $ICP3 $ICP2 $ICP1 $ICP0 vdd 0 esparto_cp
+cw_up up_p 0 3f
+cw_dn dn_p 0 3f
+vout_p out_p 0 {vdd/2}
+
+* bias from enable
+ven en_src 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+ren en_src en_s 1k
+xbias_s en_s iref_s vmid_s tail_vco_s tail_psc_s vdd 0 esparto_bias
+xvco_tail_s tail_vco_s tail_vco_s 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
+xpsc_tail_s tail_psc_s tail_psc_s 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
+xiref_s iref_s iref_s 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cw_vmid_s vmid_s 0 20f
+
+.control
+set num_threads=1
+tran 5p 300n 0 50p
+let vm = v(vdd)[0]/2
+meas tran up_rise when v(up_p)=$&vm rise=1 td=31n
+meas tran up_fall when v(up_p)=$&vm fall=1 td=31n
+meas tran dn_rise when v(dn_p)=$&vm rise=1 td=31n
+meas tran dn_fall when v(dn_p)=$&vm fall=1 td=31n
+let reset_width = ((up_fall - up_rise) + (dn_fall - dn_rise))/2
+echo "pfd reset $&reset_width"
+set wr_singlescale
+set wr_vecnames
+wrdata $BIAS_WAVE v(tail_vco_s) v(tail_vco_p)
+.endc
+
+.end

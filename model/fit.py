@@ -1,0 +1,357 @@
+"""Block measurements at one corner and the model parameters fitted from them."""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(1, str(ROOT / "bench"))
+
+import spicerun  # noqa: E402
+
+REFERENCE_HZ = 64e6
+ICP_CODE = 5
+COMPLIANCE_V = 0.45
+FIT_CODES = (0, 2, 4, 7, 8, 15)
+SWEPT_CODES = (0, 15)
+CHECK_CODE = 7
+TANK_RESIDUAL_HZ = 3e6
+WINDOW_CYCLES = 256
+
+# wire load at vctrl in the analog top level, outside the filter and the oscillator
+VCTRL_WIRE_F = 10e-15
+
+PUMP = re.compile(r"^pump vctrl (\S+) off (\S+) up (\S+) dn (\S+)$")
+TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) hz (\S+) swing (\S+)$")
+NO_OSCILLATION = re.compile(r"^no settled oscillation at code (\S+) vctrl (\S+)$")
+SINGLE = {"vmid": re.compile(r"^bias vmid (\S+)$"),
+          "varactor": re.compile(r"^varactor farad (\S+)$"),
+          "varactor_settling": re.compile(r"^varactor settling farad (\S+)$")}
+
+
+class FitError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: str
+    cells: str
+    folder: Path
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FitError(f"not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise FitError(f"not a finite number: {text!r}")
+    return value
+
+
+def single_value(log, name):
+    values = [number(match.group(1)) for line in log.splitlines()
+              if (match := SINGLE[name].match(line.strip()))]
+    if len(values) != 1:
+        raise FitError(f"expected one {name} line, found {len(values)}")
+    return values[0]
+
+
+# pump
+
+def pump_points(log):
+    """(vctrl, up, dn, sink) in amperes from the held-output operating points."""
+    points = []
+    for line in log.splitlines():
+        match = PUMP.match(line.strip())
+        if match:
+            vctrl, off, up, dn = (number(text) for text in match.groups())
+            points.append((vctrl, up - off, off - dn, -off))
+    if len(points) < 2:
+        raise FitError(f"{len(points)} pump points in the log")
+    points.sort()
+    for vctrl, up, dn, _ in points:
+        if up <= 0 or dn <= 0:
+            raise FitError(f"pump at {vctrl} V gives up {up:.3g} A and dn {dn:.3g} A")
+    return np.array(points)
+
+
+def pump_at(points, vctrl):
+    """Up, dn and sink current at vctrl, interpolated between the measured points."""
+    if not points[0, 0] - 1e-6 <= vctrl <= points[-1, 0] + 1e-6:
+        raise FitError(f"vctrl {vctrl:.3f} V lies outside the pump's measured "
+                       f"{points[0, 0]:.2f} to {points[-1, 0]:.2f} V")
+    return tuple(float(np.interp(vctrl, points[:, 0], points[:, column])) for column in (1, 2, 3))
+
+
+# filter
+
+def fit_filter(frequency, v_in, v_c1, v_vctrl):
+    """R1, C1, C2, R3, C3 from the node voltages for 1 A into the filter's input.
+
+    Kirchhoff at the input is linear in the three capacitors and a shunt conductance, and each
+    resistor then follows from the voltage across it and the current in its capacitor.
+    """
+    omega = 2 * np.pi * np.asarray(frequency)
+    columns = [1j * omega * v_in, 1j * omega * v_c1, 1j * omega * v_vctrl, v_in]
+    matrix = np.column_stack(columns)
+    rows = np.concatenate([matrix.real, matrix.imag])
+    target = np.concatenate([np.ones(omega.size), np.zeros(omega.size)])
+    (c2, c1, c3, conductance), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if min(c1, c2, c3) <= 0:
+        raise FitError(f"filter capacitors fit to {c1:.3g}, {c2:.3g}, {c3:.3g} F")
+    r1 = np.median(((v_in - v_c1) / (1j * omega * c1 * v_c1)).real)
+    r3 = np.median(((v_in - v_vctrl) / (1j * omega * c3 * v_vctrl)).real)
+    if r1 <= 0 or r3 <= 0:
+        raise FitError(f"filter resistors fit to {r1:.3g} and {r3:.3g} ohm")
+    return {"r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2), "r3_ohm": float(r3),
+            "c3_f": float(c3), "shunt_s": float(conductance)}
+
+
+def read_filter_wave(path):
+    """Frequency and complex node voltages from the deck's wrdata table."""
+    try:
+        table = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise FitError(f"filter table {path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 7 or table.shape[0] < 10:
+        raise FitError(f"filter table {path} has shape {table.shape}")
+    frequency = table[:, 0]
+    voltages = [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(3)]
+    return frequency, voltages
+
+
+# pfd and bias
+
+def settling_time(time, wave, final, tolerance, start):
+    """Last time after start that wave lies outside final +- tolerance, from start."""
+    outside = np.nonzero((time >= start) & (np.abs(wave - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise FitError("the wave has not settled by the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+# oscillator tank
+
+def tuning_points(log):
+    points = []
+    for line in log.splitlines():
+        line = line.strip()
+        if NO_OSCILLATION.match(line):
+            raise FitError(line)
+        match = TUNING.match(line)
+        if match:
+            code, vctrl, hz, _ = match.groups()
+            points.append((int(code), number(vctrl), number(hz)))
+    return points
+
+
+@dataclass
+class Tank:
+    """1 / (2 pi f)^2 = L (C0 + bank(K) + Cvar(v, K)), each term kept as its product with L.
+
+    The varactor's share moves with the bank because the swing, and with it the varactor's mean
+    capacitance, falls as the bank grows, so its change from vmid is d(v) + e(v) bank(K).
+    """
+    base_s2: float
+    bits_s2: tuple
+    voltages: tuple
+    offset_s2: tuple
+    slope: tuple
+
+    def bank(self, code):
+        return sum(value for bit, value in enumerate(self.bits_s2) if (code >> bit) & 1)
+
+    def frequency(self, code, vctrl):
+        offset = np.polyval(np.polyfit(self.voltages, self.offset_s2, 2), vctrl)
+        slope = np.polyval(np.polyfit(self.voltages, self.slope, 2), vctrl)
+        bank = self.bank(code)
+        return 1 / (2 * np.pi * np.sqrt(self.base_s2 + bank + offset + slope * bank))
+
+    def gain(self, code, vctrl, delta=1e-3):
+        return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
+
+    def control_for(self, code, target_hz, low, high):
+        """vctrl that puts code on target_hz, by bisection between low and high."""
+        f_low, f_high = self.frequency(code, low), self.frequency(code, high)
+        if not f_low <= target_hz <= f_high:
+            return None
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(code, middle) < target_hz:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+def fit_tank(points, voltages, swept=SWEPT_CODES):
+    """Bank from the points at vmid, then the varactor's change at each other voltage from the
+    swept codes; voltages are (low, vmid, high). Returns the tank and its worst miss in Hz."""
+    low, vmid, high = voltages
+    inverse = {(code, round(v, 3)): 1 / (2 * np.pi * hz) ** 2 for code, v, hz in points}
+    at_vmid = sorted(code for code, v in inverse if v == round(vmid, 3))
+    rows = np.array([[1.0] + [float((code >> bit) & 1) for bit in range(4)] for code in at_vmid])
+    if rows.size == 0 or np.linalg.matrix_rank(rows) < 5:
+        raise FitError("the codes measured at vmid do not separate the bank bits")
+    solution, *_ = np.linalg.lstsq(rows, np.array([inverse[(c, round(vmid, 3))] for c in at_vmid]),
+                                   rcond=None)
+    base, bits = float(solution[0]), tuple(float(b) for b in solution[1:5])
+    bank = [sum(b for bit, b in enumerate(bits) if (code >> bit) & 1) for code in swept]
+
+    offsets, slopes = [], []
+    for v in (low, high):
+        try:
+            change = [inverse[(code, round(v, 3))] - inverse[(code, round(vmid, 3))]
+                      for code in swept]
+        except KeyError as missing:
+            raise FitError(f"tuning point {missing} was not measured") from None
+        slope = (change[1] - change[0]) / (bank[1] - bank[0])
+        offsets.append(change[0] - slope * bank[0])
+        slopes.append(slope)
+    tank = Tank(base, bits, (low, vmid, high), (offsets[0], 0.0, offsets[1]),
+                (slopes[0], 0.0, slopes[1]))
+    misses = [tank.frequency(code, v) - hz for code, v, hz in points]
+    return tank, float(np.max(np.abs(misses)))
+
+
+def tank_points_wanted(vdd, vmid):
+    voltages = (COMPLIANCE_V, vmid, vdd - COMPLIANCE_V)
+    wanted = [(code, vmid) for code in FIT_CODES if code != CHECK_CODE]
+    wanted += [(code, v) for code in SWEPT_CODES + (CHECK_CODE,) for v in (voltages[0], voltages[2])]
+    # the varactor's charge is taken at the last point, so the checked code at vmid comes last
+    wanted.append((CHECK_CODE, vmid))
+    return voltages, wanted
+
+
+# parameter file
+
+NAMES = (["corner", "vdd_v", "vmid_v", "ref_hz"]
+         + [f"f_{level}_hz_c{code}" for code in range(16) for level in ("low", "mid", "high")]
+         + ["icp_lsb_a", "icp_code", "sink_a", "mismatch", "r1_ohm", "c1_f", "c2_f", "r3_ohm",
+            "c3_f", "reset_s", "bias_start_s"])
+
+
+def write_parameters(path, values, command):
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise FitError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"# generated by {command}"]
+    for name in NAMES:
+        value = values[name]
+        lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise FitError(f"parameter line {line!r} is not a name and a value")
+        name, text = parts
+        values[name] = text if name == "corner" else number(text)
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise FitError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+# measurement runs
+
+def code_levels(code, vdd, prefix):
+    return {f"{prefix}{bit}": f"{vdd * ((code >> bit) & 1):.3f}" for bit in range(4)}
+
+
+def run_deck(corner, deck, name, substitutions):
+    text = spicerun.compose(ROOT / "bench" / deck, corner.header, corner.cells, substitutions)
+    _, log = spicerun.run(text, corner.folder, name)
+    return log
+
+
+def measure(corner):
+    """Runs the three block decks at the corner and returns the parameter set and a report."""
+    vdd = corner.vdd
+    icp = code_levels(ICP_CODE, vdd, "ICP")
+    vmid_guess = vdd / 2
+    pump_grid = [COMPLIANCE_V, vmid_guess - 0.25, vmid_guess, vmid_guess + 0.25, vdd - COMPLIANCE_V]
+    filter_wave = corner.folder / "filter.txt"
+    bias_wave = corner.folder / "bias.txt"
+
+    log = run_deck(corner, "model_pump.sp", "pump",
+                   dict(icp, PUMP_POINTS=" ".join(f"{v:.4f}" for v in pump_grid),
+                        FILTER_WAVE=filter_wave))
+    vmid = single_value(log, "vmid")
+    pump = pump_points(log)
+    ladder = fit_filter(*(lambda f, v: (f, *v))(*read_filter_wave(filter_wave)))
+
+    log = run_deck(corner, "model_pfd.sp", "pfd", dict(icp, BIAS_WAVE=bias_wave))
+    reset = re.search(r"^pfd reset (\S+)$", log, re.M)
+    if not reset:
+        raise FitError("the pfd run gave no reset pulse")
+    reset_s = number(reset.group(1))
+    if not 20e-12 < reset_s < 2e-9:
+        raise FitError(f"pfd reset pulse of {reset_s:.3g} s")
+    table = np.loadtxt(bias_wave, skiprows=1)
+    final = table[-1, 2]
+    bias_s = settling_time(table[:, 0], table[:, 1], final, 0.01 * abs(final), 5e-9)
+
+    voltages, wanted = tank_points_wanted(vdd, vmid)
+    rounded = tuple(round(v, 3) for v in voltages)
+    points = " ".join(f"{10000 * code + round(v * 1000)}" for code, v in wanted)
+    log = run_deck(corner, "model_vco.sp", "vco",
+                   {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "13n"})
+    measured = [(code, round(v, 3), hz) for code, v, hz in tuning_points(log)]
+    if len(measured) != len(wanted):
+        raise FitError(f"{len(measured)} of {len(wanted)} tuning points came back")
+    tank, residual = fit_tank(measured, rounded)
+    checked = [tank.frequency(code, v) - hz for code, v, hz in measured
+               if code == CHECK_CODE and v != rounded[1]]
+    check_error = float(max(checked, key=abs))
+    varactor = single_value(log, "varactor") + single_value(log, "varactor_settling")
+    tail_tau = tail_time_constant(log)
+
+    up, dn, sink = pump_at(pump, vmid)
+    values = {"corner": corner.name, "vdd_v": vdd, "vmid_v": vmid, "ref_hz": REFERENCE_HZ,
+              "icp_lsb_a": (up + dn) / 2 / ICP_CODE, "icp_code": ICP_CODE, "sink_a": sink,
+              "mismatch": (up - dn) / dn, "r1_ohm": ladder["r1_ohm"], "c1_f": ladder["c1_f"],
+              "c2_f": ladder["c2_f"], "r3_ohm": ladder["r3_ohm"],
+              "c3_f": ladder["c3_f"] + varactor + VCTRL_WIRE_F, "reset_s": reset_s,
+              "bias_start_s": bias_s + 5 * tail_tau}
+    for code in range(16):
+        for level, v in zip(("low", "mid", "high"), rounded):
+            values[f"f_{level}_hz_c{code}"] = float(tank.frequency(code, v))
+    report = {"tank": tank, "voltages": rounded, "pump": pump, "ladder": ladder,
+              "varactor_f": varactor, "tank_residual_hz": residual, "check_error_hz": check_error,
+              "measured": measured, "bias_s": bias_s,
+              "tail_tau_s": tail_tau, "swing_v": tank_swing(log)}
+    if residual > TANK_RESIDUAL_HZ or abs(check_error) > TANK_RESIDUAL_HZ:
+        raise FitError(f"the tank fit misses a measured point by {residual / 1e6:.2f} MHz")
+    return values, report
+
+
+def tank_swing(log):
+    """Differential peak swing of each tuning point, for the oscillator's noise estimate."""
+    swings = [number(match.group(4)) for line in log.splitlines()
+              if (match := TUNING.match(line.strip()))]
+    if not swings:
+        raise FitError("no tuning swing in the log")
+    return float(np.median(swings))
+
+
+def tail_time_constant(log):
+    match = re.search(r"^tail filter seconds (\S+)$", log, re.M)
+    if not match:
+        raise FitError("the oscillator run gave no tail filter time constant")
+    return number(match.group(1))
