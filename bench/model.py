@@ -58,8 +58,9 @@ def band_step(tank, vmid, code):
 
 
 def operating_points(tank, vmid, vdd):
-    """Channels at their chosen codes, and the two landings of each: the target one band step and
-    one count above and below the code's vmid frequency."""
+    """Channels at their chosen codes, and the two landings of each: the target half a band step
+    and one count above and below the code's vmid frequency, the widest miss the fifth search
+    window leaves."""
     low, high = fit.COMPLIANCE_V, vdd - fit.COMPLIANCE_V
     cases = []
     for channel in CHANNELS_HZ:
@@ -67,7 +68,7 @@ def operating_points(tank, vmid, vdd):
         cases.append((f"channel {channel / 1e6:.1f} MHz, code {code}", code, channel))
     for channel in CHANNELS_HZ:
         code = search_code(tank, vmid, channel)
-        reach = band_step(tank, vmid, code) + channel / fit.WINDOW_CYCLES
+        reach = band_step(tank, vmid, code) / 2 + channel / fit.WINDOW_CYCLES
         for side in (1, -1):
             target = tank.frequency(code, vmid) + side * reach
             cases.append((f"landing {'above' if side > 0 else 'below'} code {code} near "

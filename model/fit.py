@@ -193,6 +193,19 @@ class Tank:
         return (low + high) / 2
 
 
+class Curves(Tank):
+    """Each code's frequency through its three points in the parameter file, quadratic in vctrl."""
+
+    def __init__(self, values):
+        vmid, vdd = values["vmid_v"], values["vdd_v"]
+        self.voltages = (COMPLIANCE_V, vmid, vdd - COMPLIANCE_V)
+        self.table = [[values[f"f_{level}_hz_c{code}"] for level in ("low", "mid", "high")]
+                      for code in range(16)]
+
+    def frequency(self, code, vctrl):
+        return float(np.polyval(np.polyfit(self.voltages, self.table[code], 2), vctrl))
+
+
 def fit_tank(points, voltages, swept=SWEPT_CODES):
     """Bank from the points at vmid, then the varactor's change at each other voltage from the
     swept codes; voltages are (low, vmid, high). Returns the tank and its worst miss in Hz."""
