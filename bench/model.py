@@ -195,8 +195,9 @@ def main(argv=None):
               f"figure: {total:.3f} deg rms ({format_sources(by_source)})")
         failures.append("phase_error_deg not printed: the pn bench's oscillator_noise is not there")
     elif offsets is not None:
-        total, by_source, *_ = noise.phase_error(middle_params, offsets, pn_dbc, values["sink_a"],
-                                                 values["reset_s"], temperature + 273.15)
+        total, by_source, frequency, sources = noise.phase_error(
+            middle_params, offsets, pn_dbc, values["sink_a"], values["reset_s"], temperature + 273.15)
+        noise.write_table(corner.folder / f"phase_noise_{corner.name}.csv", frequency, sources)
         print(f"integrated phase error, 10 kHz to 32 MHz, an estimate from the model with the pn "
               f"bench's oscillator curve ({format_sources(by_source)}):")
         print(f"phase_error_deg = {total:.4f}")

@@ -30,12 +30,15 @@ def dbc(density):
 
 
 def rms_degrees(frequency_hz, density):
-    """Integrates a single-sided phase density over the band; log-spaced trapezoids."""
-    inside = (frequency_hz >= LOW_HZ) & (frequency_hz <= HIGH_HZ)
-    f, s = frequency_hz[inside], np.asarray(density)[inside]
-    if f.size < 2:
+    """Integrates a single-sided phase density over the band by trapezoids, edges interpolated."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency_hz[0] > LOW_HZ or frequency_hz[-1] < HIGH_HZ:
         raise ValueError("the offsets do not cover the integration band")
-    return float(np.degrees(np.sqrt(np.trapz(s, f))))
+    inside = (frequency_hz > LOW_HZ) & (frequency_hz < HIGH_HZ)
+    f = np.concatenate([[LOW_HZ], frequency_hz[inside], [HIGH_HZ]])
+    s = np.interp(f, frequency_hz, density)
+    return float(np.degrees(np.sqrt(np.sum((s[1:] + s[:-1]) / 2 * np.diff(f)))))
 
 
 def interpolate_dbc(offsets_hz, pn_dbc, frequency_hz):
@@ -120,3 +123,13 @@ def phase_error(params, oscillator_offsets_hz, oscillator_pn_dbc, sink_a, reset_
     by_source = {name: rms_degrees(frequency, density) for name, density in sources.items()}
     return rms_degrees(frequency, total), by_source, frequency, sources
 
+
+
+def write_table(path, frequency_hz, sources):
+    """Offsets and each source's single-sideband level in dBc/Hz, the total last."""
+    names = list(sources) + ["total"]
+    columns = [frequency_hz] + [dbc(sources[name]) for name in sources]
+    columns.append(dbc(sum(sources.values())))
+    header = "offset_hz," + ",".join(name.replace(" ", "_") for name in names)
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, comments="",
+               fmt="%.6g")

@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.loop import LoopParameters
+
+LOOP = LoopParameters(kvco_hz_per_v=65e6, icp_a=12.6e-6, r1_ohm=25e3, c1_f=171e-12, c2_f=2.6e-12,
+                      r3_ohm=17.9e3, c3_f=1.68e-12, ratio=27.3)
+
+
+def test_flat_density_integrates_to_its_known_rms():
+    frequency = np.logspace(3, 8, 2000)
+    density = np.full(frequency.size, 1e-12)
+    expected = np.degrees(np.sqrt(1e-12 * (noise.HIGH_HZ - noise.LOW_HZ)))
+    assert noise.rms_degrees(frequency, density) == pytest.approx(expected, rel=1e-3)
+
+
+def test_density_outside_the_band_is_left_out():
+    frequency = np.logspace(3, 8, 2000)
+    density = np.where(frequency < noise.LOW_HZ / 2, 1.0, 0.0)
+    assert noise.rms_degrees(frequency, density) < 1e-3
+
+
+def test_oscillator_curve_interpolates_and_extends():
+    offsets = np.array([1e6, 1e5])
+    curve = np.array([-110.0, -90.0])
+    got = noise.interpolate_dbc(offsets, curve, np.array([1e4, 3.16e5, 1e7]))
+    assert got == pytest.approx([-70.0, -100.0, -130.0], abs=0.05)
+    with pytest.raises(ValueError):
+        noise.interpolate_dbc([1e6], [-110.0], np.array([1e5]))
+    with pytest.raises(ValueError):
+        noise.interpolate_dbc([1e5, 1e6], [-90.0, float("nan")], np.array([1e5]))
+
+
+def test_loop_rejects_the_oscillator_in_band_and_passes_it_outside():
+    frequency = np.array([1e4, 10e6])
+    oscillator = np.array([-70.0, -130.0])
+    sources = noise.budget(LOOP, frequency, oscillator, 1.28e-6, 230e-12, 300.0)
+    passed = noise.dbc(sources["oscillator"])
+    assert passed[0] < -100
+    assert passed[1] == pytest.approx(-130, abs=0.5)
+
+
+def test_pump_noise_follows_n_squared_in_band():
+    frequency = np.array([1e4])
+    low = noise.budget(LOOP, frequency, np.array([-200.0]), 1.28e-6, 230e-12, 300.0)["pump"][0]
+    doubled = LoopParameters(**{**vars(LOOP), "ratio": 2 * LOOP.ratio})
+    high = noise.budget(doubled, frequency, np.array([-200.0]), 1.28e-6, 230e-12, 300.0)["pump"][0]
+    assert high / low == pytest.approx(4, rel=0.05)
+
+
+def test_oscillator_at_the_limit_gives_about_the_plan_s_degree():
+    offsets = np.array([1e4, 1e6, 1e8])
+    curve = np.array([-70.0, -110.0, -150.0])
+    total, by_source, *_ = noise.phase_error(LOOP, offsets, curve, 1.28e-6, 230e-12, 300.0)
+    assert 0.6 < by_source["oscillator"] < 1.4
+    assert by_source["modulator"] < 0.2
+    assert total >= max(by_source.values())
+
+
+def test_leeson_falls_twenty_db_a_decade():
+    levels = noise.leeson_dbc(np.array([1e5, 1e6]), 1.75e9, 1.2, 4e-9, 10.0)
+    assert levels[0] - levels[1] == pytest.approx(20, abs=1e-6)
+    assert -140 < levels[1] < -110
