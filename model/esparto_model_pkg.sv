@@ -1,0 +1,53 @@
+`timescale 1ns / 1fs
+
+package esparto_model_pkg;
+
+    int assertion_failures = 0;
+
+    function automatic void assertion_failed(string what);
+        assertion_failures++;
+        $display("ERROR: %s", what);
+    endfunction
+
+    function real to_ns(real seconds);
+        return seconds * 1.0e9;
+    endfunction
+
+    // parameter file
+    function automatic string parameter_file();
+        string file;
+        if (!$value$plusargs("params=%s", file))
+            $fatal(1, "no parameter file, give +params=FILE");
+        return file;
+    endfunction
+
+    function automatic string text_parameter(string name);
+        string file, line, key, text;
+        int fd;
+
+        file = parameter_file();
+        fd = $fopen(file, "r");
+        if (fd == 0)
+            $fatal(1, "cannot open the parameter file %s", file);
+        while ($fgets(line, fd)) begin
+            if ($sscanf(line, "%s %s", key, text) == 2 && key == name) begin
+                $fclose(fd);
+                return text;
+            end
+        end
+        $fclose(fd);
+        $fatal(1, "%s has no %s", file, name);
+        return "";
+    endfunction
+
+    function automatic real real_parameter(string name);
+        string text;
+        real value;
+
+        text = text_parameter(name);
+        if ($sscanf(text, "%g", value) != 1)
+            $fatal(1, "parameter %s is not a number: %s", name, text);
+        return value;
+    endfunction
+
+endpackage
