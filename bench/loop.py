@@ -1,21 +1,27 @@
 """Loop bench: block measurements at the corner, the settling run and the transistor run."""
 
 import argparse
+import json
 import os
 import re
 import resource
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+# the project root goes first, where model is the package and not the model bench's script
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
+from model import fit  # noqa: E402
+from model.loop import LoopParameters, phase_step_response  # noqa: E402
 
 ROOT = spicerun.ROOT
 BENCH = ROOT / "bench"
@@ -24,14 +30,25 @@ REFERENCE = 64e6
 REF_PERIOD = 1 / REFERENCE
 CHANNEL = 1747.4e6
 FRACTION_BITS = 22
-ICP_CODE = 8
+ICP_CODE = 5
 WINDOW = 64
+FRACTION_MASK = (1 << FRACTION_BITS) - 1
+RESET_RATIO = 27
 
-SETTLE_STOP = 8e-6
+SETTLE_STOP = 6e-6
+VCTRL_SPAN = 0.25
 REF_DELAY = 6.0e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STARTUP = 25e-9
 SLICE = 20e-9
+
+# the pre-run stops at PRERUN and averages the divided edges after SETTLED
+PRERUN = 25e-9
+SETTLED = 8e-9
+CLEARING_DELAY = 2e-9
+PAUSE_MARGIN = 0.2e-9
+PUMP_DELAY = 4e-9
+REFERENCE_GAP = 6e-9
+QUIET = 1.0
 
 COSIMULATED = "esparto_mash_cosim running"
 POINTS = re.compile(r"^transient points (\d+)$", re.M)
@@ -54,6 +71,66 @@ def command_word(channel):
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def modulator_ratios(word, count):
+    """The ratio that the modulator holds after each of count divided edges from reset, computed as
+    rtl/esparto_mash.sv does; entry 0 is the reset value."""
+    integer = 26 if word >> FRACTION_BITS < 27 else 27
+    first_input = (word & FRACTION_MASK) | 1
+    sums = [0, 0, 0]
+    carries = [0, 0, 0]
+    first_d1 = first_d2 = second_d1 = third_d1 = inner_d1 = 0
+    integer_d1 = integer_d2 = RESET_RATIO
+    ratios = [RESET_RATIO]
+    for _ in range(count):
+        inner = second_d1 + carries[2] - third_d1
+        shaped = first_d2 + inner - inner_d1
+        ratios.append((integer_d2 + shaped) & 31)
+        first_d2, first_d1, second_d1, third_d1 = first_d1, carries[0], carries[1], carries[2]
+        inner_d1 = inner
+        integer_d2, integer_d1 = integer_d1, integer
+        totals = [sums[0] + first_input, sums[1] + sums[0], sums[2] + sums[1]]
+        carries = [total >> FRACTION_BITS for total in totals]
+        sums = [total & FRACTION_MASK for total in totals]
+    return np.array(ratios)
+
+
+def modulator_average(word):
+    integer = 26 if word >> FRACTION_BITS < 27 else 27
+    return integer + ((word & FRACTION_MASK) | 1) / 2 ** FRACTION_BITS
+
+
+def modulator_phase(word, count, skip=1024, span=8192):
+    """Oscillator cycles that each divided edge carries from the modulator, against its long-run mean.
+
+    Entry k belongs to the edge that starts the period of ratio k.
+    """
+    ratios = modulator_ratios(word, max(count, skip + span))
+    phase = np.concatenate(([0.0], np.cumsum(ratios - modulator_average(word))))
+    return phase[:count] - phase[skip:skip + span].mean()
+
+
+def modulator_edges(time, div_clk, level):
+    """Divided edges that clock the modulator, which the first falling edge releases from reset."""
+    falls = measure.crossings(time, div_clk, level, "fall")
+    if falls.size == 0:
+        raise MeasureError("div_clk never falls, so the modulator never leaves reset")
+    rises = measure.crossings(time, div_clk, level, "rise")
+    return rises[rises > falls[0]]
+
+
+def modulator_offsets(data, vdd, word, edges, index):
+    """Each edge's time offset from the modulator, after checking the words against its sequence."""
+    level = vdd / 2
+    words = divided_words(data["time"], data["v(p1)"], data["v(p0)"], data["v(s1)"], data["v(s0)"],
+                          edges[index], level)
+    expected = modulator_ratios(word, int(index[-1]))[index]
+    if np.any(words != expected):
+        raise MeasureError(f"divided words {words.tolist()} do not follow the modulator's "
+                           f"{expected.tolist()}")
+    period = REF_PERIOD / modulator_average(word)
+    return period * modulator_phase(word, int(index[-1]) + 1)[index]
 
 
 def tuning_points(log):
@@ -107,7 +184,7 @@ def tune(corner, target_ghz):
 
     code = search_code(at_vmid, target_ghz)
 
-    controls = [0.3, vmid - 0.3, vmid + 0.3, corner.vdd - 0.3]
+    controls = [vmid - VCTRL_SPAN, vmid + VCTRL_SPAN]
     _, log = run_deck(corner, "loop_vco.sp", "tune_curve",
                       {"CODES": str(code), "TUNES": " ".join(f"{v:.4f}" for v in controls),
                        "VARACTOR": 0})
@@ -171,6 +248,7 @@ def settle(corner, code, table, word, cvar_ff):
     data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)",
                                      "v(xcore.xfilter.c1_top)"])
     starts, errors = pfd_phase_errors(data, corner.vdd)
+    ref = measure.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
 
     # the modulator moves each divided edge by up to four oscillator cycles, so the oscillator's
     # frequency is read from its own tuning curve at the mean control voltage instead
@@ -178,11 +256,60 @@ def settle(corner, code, table, word, cvar_ff):
     vctrl_mean = measure.time_average(data["time"][window], data["v(vctrl)"][window])
     vctrl, ghz = np.array(table).T
     frequency_error = np.interp(vctrl_mean, vctrl, ghz) * 1e9 - CHANNEL
+
+    # the event-driven divider applies each ratio in the period that its edge starts, one edge
+    # sooner than the counters do, so its edges carry the modulator's phase one entry on
+    div = modulator_edges(data["time"], data["v(div_clk)"], corner.vdd / 2)
+    paired = np.searchsorted(div, starts + errors - REF_PERIOD / 4)
+    if np.any(np.abs(div[np.minimum(paired, div.size - 1)] - (starts + errors)) > 1e-15):
+        raise MeasureError("a phase error of the settling run has no divided edge after the release")
+    period = REF_PERIOD / modulator_average(word)
+    underlying = errors - period * modulator_phase(word, int(paired[-1]) + 2)[paired + 1]
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9),
             "frequency_error_khz": frequency_error / 1e3,
+            "buffer_delay": float(np.mean(np.mod(ref - REF_DELAY, REF_PERIOD))),
+            "times": starts, "underlying": underlying,
             "vctrl_final": measure.time_average(data["time"][window],
                                                 data["v(xcore.xfilter.c1_top)"][window])}
+
+
+def tuning_slope(table, vctrl):
+    """Oscillator gain in Hz/V on the tuning curve's segment that holds vctrl."""
+    controls, ghz = np.array(table).T
+    segment = int(np.clip(np.searchsorted(controls, vctrl) - 1, 0, controls.size - 2))
+    return float((ghz[segment + 1] - ghz[segment]) / (controls[segment + 1] - controls[segment]) * 1e9)
+
+
+def loop_parameters(corner, table, vctrl_lock, cvar_ff, word):
+    """The loop model's parameters from this corner's tuning curve, varactors, pump and filter."""
+    points = " ".join(f"{vctrl_lock + offset:.4f}" for offset in (-0.05, 0.05))
+    wave = corner.folder / "filter.txt"
+    log = fit.run_deck(corner, "model_pump.sp", "pump",
+                       dict(icp_bits(corner.vdd), PUMP_POINTS=points, FILTER_WAVE=wave))
+    up, dn, _ = fit.pump_at(fit.pump_points(log), vctrl_lock)
+    frequency, (v_in, v_c1, v_vctrl) = fit.read_filter_wave(wave)
+    ladder = fit.fit_filter(frequency, v_in, v_c1, v_vctrl)
+    return LoopParameters(kvco_hz_per_v=tuning_slope(table, vctrl_lock), icp_a=(up + dn) / 2,
+                          r1_ohm=ladder["r1_ohm"], c1_f=ladder["c1_f"], c2_f=ladder["c2_f"],
+                          r3_ohm=ladder["r3_ohm"], c3_f=ladder["c3_f"] + cvar_ff * 1e-15,
+                          ratio=modulator_average(word), ref_hz=REFERENCE)
+
+
+def step_comparison(settled, parameters):
+    """The settling run's phase step against the model's, less the modulator's phase.
+
+    The run starts at the lock frequency with the divided edges off the lock point, which is a
+    step of the reference's phase at the first reference edge. The lock point, which the pump's
+    sink sets and the linear model leaves out, is the one value fitted to the run.
+    """
+    times = settled["times"] - settled["times"][0]
+    underlying = settled["underlying"]
+    settling = 1 - phase_step_response(parameters, 1.0, times)
+    start = underlying[0]
+    lock = float(np.sum(settling * (underlying - start * (1 - settling))) / np.sum(settling ** 2))
+    model = (start - lock) * (1 - settling)
+    return measure.step_error_pct(underlying - lock, model, start - lock), start - lock
 
 
 def divided_words(time, p1, p0, s1, s0, edges, level):
@@ -200,39 +327,150 @@ def pulse_widths(time, wave, level, starts, period):
     return measure.cycle_charges(time, high, starts, period)
 
 
-def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12):
+def place_reference(data, vdd, word, settled_error, buffer_delay):
+    """Reference, clearing edge and pump switch-on from the pre-run's divided edges.
+
+    Each edge less its known offset from the modulator gives the divider's own phase, and the
+    reference is placed so that the divided edges lag it by the settled phase error.
+    """
+    edges = modulator_edges(data["time"], data["v(div_clk)"], vdd / 2)
+    index = np.nonzero(edges > SETTLED)[0]
+    if index.size == 0:
+        raise MeasureError(f"no divided edge in the pre-run after {SETTLED * 1e9:.0f} ns")
+    offsets = modulator_offsets(data, vdd, word, edges, index)
+    phases = edges[index] - offsets - index * REF_PERIOD
+    phase = float(np.mean(phases))
+
+    # the clearing edge must follow the last divided edge before the reference, which may come
+    # after the pause, so the edges to come are predicted from the words
+    last = edges.size - 1
+    ratios = modulator_ratios(word, last + 4)[last:]
+    coming = edges[-1] + np.concatenate(([0.0], np.cumsum(ratios))) * REF_PERIOD / modulator_average(word)
+    clearing = float(coming[coming + CLEARING_DELAY >= data["time"][-1] + PAUSE_MARGIN][0]
+                     + CLEARING_DELAY)
+    earliest = clearing + REFERENCE_GAP + buffer_delay + settled_error - phase
+    cycle = int(np.ceil(earliest / REF_PERIOD))
+    reference = phase - settled_error + cycle * REF_PERIOD - buffer_delay
+    return {"reference": reference, "clearing": clearing, "pump": clearing + PUMP_DELAY,
+            "edges": int(index.size), "spread": float(np.ptp(phases))}
+
+
+def write_placement(path, placement):
+    """An ASCII rawfile that the transistor deck loads between its pre-run and its judged cycles."""
+    names = ("reference", "clearing", "pump")
+    lines = ["Title: placement", "Date: none", "Plotname: placement", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+              for index, name in enumerate(names)]
+    lines += ["Values:"] + [f"{' 0' if index == 0 else ''}\t{placement[name]:.6e}"
+                            for index, name in enumerate(names)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def place(request_path):
+    """The pre-run's placement, called by ngspice from the transistor deck's pause."""
+    request = json.loads(Path(request_path).read_text())
+    data = measure.read_table(request["prewave"], ["v(div_clk)", "v(p1)", "v(p0)", "v(s1)", "v(s0)"])
+    placement = place_reference(data, request["vdd"], request["word"], request["settled_error"],
+                                request["buffer_delay"])
+    Path(request["result"]).write_text(json.dumps(placement))
+    write_placement(request["placement"], placement)
+    print(f"reference placed from {placement['edges']} divided edges spread over "
+          f"{placement['spread'] * 1e12:.0f} ps")
+
+
+# ngspice reports the pause of a deck with event-driven devices as an iteration limit
+PAUSE_REPORTS = ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence")
+PAUSED = "tran simulation interrupted"
+
+
+def pause_removed(log):
+    """The log less ngspice's report of the one pause; any other pause or interruption stays."""
+    lines = [line for line in log.splitlines() if line.strip()]
+    stops = [index for index, line in enumerate(lines) if "condition met: stop" in line]
+    if len(stops) != 1 or lines[stops[0] + 1:stops[0] + 3] not in \
+            ([report, PAUSED] for report in PAUSE_REPORTS):
+        raise SpiceError("the transistor run did not pause once at its pre-run")
+    return "\n".join(lines[:stops[0] + 1] + lines[stops[0] + 3:])
+
+
+def run_paused(corner, deck, name, substitutions):
+    """A co-simulated deck that pauses once, so ngspice's own report of the pause is expected."""
+    text = spicerun.compose(BENCH / deck, corner.header, corner.cells, substitutions)
+    folder = corner.folder.resolve()
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=ROOT, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = spicerun.fatal_lines(pause_removed(log))
+    if result.returncode != 0 or fatal:
+        raise SpiceError(f"{deck_path}: {fatal[0] if fatal else f'exit code {result.returncode}'}")
+    if COSIMULATED not in log:
+        raise MeasureError(f"the {name} run did not co-simulate the modulator")
+    return log
+
+
+def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12, settled=None):
+    """The whole transistor deck, placed by its own pre-run unless settled is None (a timing slice)."""
     wave = corner.folder / f"{name}.txt"
+    vdd = f"{corner.vdd:.3f}"
     substitutions = {"FCW": word, "TMAX": f"{tmax:.3e}", "VCTRL0": f"{vctrl0:.4f}",
-                     "REF_DELAY": f"{REF_DELAY:.3e}", "STOP": f"{stop:.4e}", "WAVE": wave}
+                     "STOP": f"{stop:.4e}", "WAVE": wave, "VDD": vdd,
+                     "PRERUN": f"{PRERUN:.3e}", "PREWAVE": corner.folder / f"{name}_prerun.txt",
+                     "PLACEMENT": corner.folder / f"{name}_placement.raw",
+                     "PAUSE": 0 if settled is None else 1}
     substitutions.update(icp_bits(corner.vdd))
     substitutions.update({f"BANK{index}": f"{corner.vdd * bit:.3f}"
                           for index, bit in zip((3, 2, 1, 0), bits(code, 4))})
+    if settled is None:
+        substitutions.update({"REFERENCE": f"{REF_DELAY:.3e}", "CLEARING": QUIET, "PUMP": 0})
+    else:
+        request = corner.folder / f"{name}_request.json"
+        result = corner.folder / f"{name}_placement.json"
+        for path in (result, Path(substitutions["PLACEMENT"])):
+            path.unlink(missing_ok=True)
+        request.write_text(json.dumps({
+            "prewave": str(substitutions["PREWAVE"]), "vdd": corner.vdd, "word": word,
+            "settled_error": settled["phase_error_ns"] * 1e-9,
+            "buffer_delay": settled["buffer_delay"], "result": str(result),
+            "placement": str(substitutions["PLACEMENT"])}))
+        substitutions.update({"REFERENCE": QUIET, "CLEARING": QUIET, "PUMP": QUIET,
+                              "PLACER": f"{sys.executable} {BENCH / 'loop.py'} --place {request}"})
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    _, log = run_cosimulated(corner, "loop_transistor.sp", name, substitutions)
+    if settled is None:
+        _, log = run_cosimulated(corner, "loop_transistor.sp", name, substitutions)
+        placement = None
+    else:
+        log = run_paused(corner, "loop_transistor.sp", name, substitutions)
+        placement = json.loads(result.read_text())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = POINTS.search(log)
     if not points:
         raise MeasureError(f"the {name} run did not report its time points")
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return wave, int(points.group(1)), seconds
+    return wave, int(points.group(1)), seconds, placement
 
 
-def judge_transistor_run(wave, vdd, first):
-    names = ["v(xsynth.outp)", "v(xsynth.outn)", "v(ref_clk)", "v(div_clk)", "v(p1)", "v(p0)",
-             "v(s1)", "v(s0)", "v(xsynth.xcore.up)", "v(xsynth.xcore.dn)", "i(vdd)"]
+def judge_transistor_run(wave, vdd, first, word, settled_error):
+    names = ["v(xsynth.outp)", "v(xsynth.outn)", "v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(p1)",
+             "v(p0)", "v(s1)", "v(s0)", "v(xsynth.xcore.up)", "v(xsynth.xcore.dn)", "i(vdd)"]
     data = measure.read_table(wave, names)
     t = data["time"]
     level = vdd / 2
     oscillator = measure.crossings(t, data["v(xsynth.outp)"] - data["v(xsynth.outn)"], 0.0)
     ref = measure.crossings(t, data["v(ref_clk)"], level)
-    div = measure.crossings(t, data["v(div_clk)"], level)
+    div = modulator_edges(t, data["v(div_clk)"], level)
 
     ref = ref[ref >= first]
-    div_judged = div[div >= first - REF_PERIOD]
-    if ref.size < TRANSISTOR_CYCLES or div_judged.size < 2:
-        raise MeasureError(f"{ref.size} reference and {div_judged.size} divided edges "
+    judged = np.nonzero(div >= first - REF_PERIOD)[0]
+    if ref.size < TRANSISTOR_CYCLES or judged.size < 2:
+        raise MeasureError(f"{ref.size} reference and {judged.size} divided edges "
                            f"after {first * 1e9:.0f} ns")
     ref = ref[:TRANSISTOR_CYCLES]
+    div_judged = div[judged]
 
     words = divided_words(t, data["v(p1)"], data["v(p0)"], data["v(s1)"], data["v(s0)"],
                           div_judged[:-1], level)
@@ -248,19 +486,39 @@ def judge_transistor_run(wave, vdd, first):
     dn = pulse_widths(t, data["v(xsynth.xcore.dn)"], level, window_starts[keep], REF_PERIOD)
     wrong = measure.wrong_corrections(errors[keep], up - dn, deadband=20e-12)
 
+    # each error less the edge's offset from the modulator, which the settled mean already averages
+    paired = np.array([np.argmin(np.abs(div - (start + error))) for start, error in zip(starts, errors)])
+    offsets = modulator_offsets(data, vdd, word, div, paired)
+
     span = (ref[0], ref[-1])
     inside = (t >= span[0]) & (t <= span[1])
     current = measure.time_average(t[inside], data["i(vdd)"][inside])
+    first_cycle = (t >= ref[0]) & (t <= ref[1])
+    last_cycle = (t >= ref[-2]) & (t <= ref[-1])
+    drift = (measure.time_average(t[last_cycle], data["v(vctrl)"][last_cycle])
+             - measure.time_average(t[first_cycle], data["v(vctrl)"][first_cycle]))
+    target = REFERENCE * modulator_average(word)
+    frequency = measure.frequency(oscillator[(oscillator >= span[0]) & (oscillator <= span[1])])
     return {"count_errors": count_errors, "periods_counted": int(counts.size),
             "wrong_corrections": wrong, "cycles_judged": int(np.count_nonzero(keep)),
             "power_mw": -current * vdd * 1e3,
-            "frequency_ghz": measure.frequency(oscillator[oscillator >= span[0]]) / 1e9}
+            "phase_error_ns": float(np.mean(errors - offsets) * 1e9),
+            "raw_phase_error_ns": float(np.mean(errors) * 1e9),
+            "settled_phase_error_ns": settled_error * 1e9,
+            "vctrl_drift_mv": drift * 1e3,
+            "frequency_error_khz": (frequency - target) / 1e3,
+            "frequency_ghz": frequency / 1e9}
 
 
 def judge_whole_run(wave, vdd):
     _, errors = pfd_phase_errors(measure.read_table(wave, ["v(ref_clk)", "v(div_clk)"]), vdd)
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9)}
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def corner_from_environment(args):
@@ -284,26 +542,40 @@ def main(argv=None):
                         help="time a 20 ns slice of the whole transistor deck and stop")
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor loop instead of the event-driven one")
+    parser.add_argument("--place", metavar="REQUEST",
+                        help="place the reference from a pre-run (called by the transistor deck)")
     args = parser.parse_args(argv)
+    if args.place:
+        try:
+            place(args.place)
+        except (MeasureError, OSError, KeyError) as error:
+            print(f"placement failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     corner = corner_from_environment(args)
     corner.folder.mkdir(parents=True, exist_ok=True)
     word = command_word(CHANNEL)
+    cpu = {}
 
     try:
+        before = child_seconds()
         code, table, cvar = tune(corner, CHANNEL / 1e9)
+        cpu["tuning"] = child_seconds() - before
         vctrl_lock = control_for(table, CHANNEL / 1e9)
         print(f"oscillator at {corner.name}: code {code}, vctrl {vctrl_lock:.3f} V for "
               f"{CHANNEL / 1e6:.1f} MHz, tuning {table[0][1]:.4f} to {table[-1][1]:.4f} GHz, "
               f"varactors {cvar:.0f} fF at vctrl")
 
         if args.slice:
-            _, steps, seconds = transistor_run(corner, code, word, vctrl_lock, SLICE, "slice")
+            _, steps, seconds, _ = transistor_run(corner, code, word, vctrl_lock, SLICE, "slice")
             print(f"slice of {SLICE * 1e9:.0f} ns of the whole transistor deck: {steps} steps, "
                   f"{seconds:.1f} s of CPU, {seconds / steps * 1e3:.2f} ms a step")
             return 0
 
         if args.whole:
-            wave, steps, seconds = transistor_run(corner, code, word, vctrl_lock, SETTLE_STOP, "whole")
+            wave, steps, seconds, _ = transistor_run(corner, code, word, vctrl_lock, SETTLE_STOP,
+                                                     "whole")
             result = judge_whole_run(wave, corner.vdd)
             print(f"whole transistor loop, {SETTLE_STOP * 1e6:.0f} us from the same start "
                   f"({steps} steps, {seconds:.0f} s of CPU):")
@@ -311,24 +583,47 @@ def main(argv=None):
                 print(f"whole_{name} = {value:.4g}")
             return 0
 
+        before = child_seconds()
         settled = settle(corner, code, table, word, cvar)
+        cpu["settling"] = child_seconds() - before
         print("settling run (event-driven oscillator and divider fitted at this corner, "
               "transistor reference buffer, PFD, pump, filter and bias):")
         print(f"settled_ps = {settled['settled_ps']:.3f}")
         print(f"settle_phase_error_ns = {settled['phase_error_ns']:.4f}")
         print(f"settle_frequency_error_khz = {settled['frequency_error_khz']:.3f}")
 
-        stop = TRANSISTOR_STARTUP + (TRANSISTOR_CYCLES + 1.5) * REF_PERIOD
-        wave, steps, seconds = transistor_run(corner, code, word, settled["vctrl_final"], stop)
-        result = judge_transistor_run(wave, corner.vdd, TRANSISTOR_STARTUP)
+        before = child_seconds()
+        parameters = loop_parameters(corner, table, vctrl_lock, cvar, word)
+        error_pct, step = step_comparison(settled, parameters)
+        cpu["pump and filter"] = child_seconds() - before
+        print(f"model from this corner's blocks: {parameters.kvco_hz_per_v / 1e6:.1f} MHz/V, "
+              f"{parameters.icp_a * 1e6:.2f} uA, R1 {parameters.r1_ohm / 1e3:.1f} kohm, "
+              f"C1 {parameters.c1_f * 1e12:.1f} pF, C2 {parameters.c2_f * 1e12:.2f} pF, "
+              f"R3 {parameters.r3_ohm / 1e3:.1f} kohm, C3 with varactors "
+              f"{parameters.c3_f * 1e12:.2f} pF, N {parameters.ratio:.4f}")
+        print(f"phase step of the settling run {step * 1e9:.3f} ns against the model's:")
+        print(f"step_error_pct = {error_pct:.2f}")
+
+        stop = PRERUN + (TRANSISTOR_CYCLES + 1.5) * REF_PERIOD + CLEARING_DELAY + REFERENCE_GAP
+        wave, steps, seconds, placement = transistor_run(corner, code, word, settled["vctrl_final"],
+                                                         stop, settled=settled)
+        cpu["transistor"] = seconds
+        result = judge_transistor_run(wave, corner.vdd, placement["pump"], word,
+                                      settled["phase_error_ns"] * 1e-9)
         print(f"transistor run ({TRANSISTOR_CYCLES} reference cycles on transistors alone, "
-              "started in lock, modulator acting):")
+              f"started in lock from a pre-run of {placement['edges']} divided edges, "
+              "modulator acting):")
         for name in ("count_errors", "periods_counted", "wrong_corrections", "cycles_judged"):
             print(f"{name} = {result[name]}")
         print(f"power_mw = {result['power_mw']:.3f}")
+        print(f"transistor_phase_error_ns = {result['phase_error_ns']:.4f}")
+        print(f"transistor_raw_phase_error_ns = {result['raw_phase_error_ns']:.4f}")
+        print(f"transistor_vctrl_drift_mv = {result['vctrl_drift_mv']:.2f}")
+        print(f"transistor_frequency_error_khz = {result['frequency_error_khz']:.1f}")
         print(f"transistor_frequency_ghz = {result['frequency_ghz']:.5f}")
-        print(f"transistor run took {steps} steps and {seconds:.0f} s of CPU")
-    except (SpiceError, MeasureError) as error:
+        print(f"transistor run took {steps} steps")
+        print("CPU by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
+    except (SpiceError, MeasureError, fit.FitError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

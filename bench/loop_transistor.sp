@@ -9,7 +9,10 @@ loop transistor run: every analog block as transistors with the modulator acting
 vdd vdd 0 {vdd}
 
 * 64 MHz reference through 50 ohm with 1 ns edges
-vref ref_drive 0 pulse(0 {vdd} $REF_DELAY 1n 1n 6.8125n 15.625n)
+* it stays low through the pre-run, which places it; the single edge of vclear comes first and
+* resets the PFD, which the pre-run's divided edges have left with dn high
+vref ref_drive clear_drive pulse(0 {vdd} $REFERENCE 1n 1n 6.8125n 15.625n)
+vclear clear_drive 0 pulse(0 {vdd} $CLEARING 1n 1n 1.5n 1)
 rref ref_drive ref_in 50
 
 * preset codes through the logic's output impedance
@@ -17,10 +20,11 @@ vhold hold_drive 0 0
 rhold hold_drive hold 1k
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-vicp3 icp3_drive 0 $ICP3
-vicp2 icp2_drive 0 $ICP2
-vicp1 icp1_drive 0 $ICP1
-vicp0 icp0_drive 0 $ICP0
+* the pump stays at code 0 until the clearing edge has passed, so the pre-run moves no charge
+vicp3 icp3_drive 0 pulse(0 $ICP3 $PUMP 100p 100p 1 2)
+vicp2 icp2_drive 0 pulse(0 $ICP2 $PUMP 100p 100p 1 2)
+vicp1 icp1_drive 0 pulse(0 $ICP1 $PUMP 100p 100p 1 2)
+vicp0 icp0_drive 0 pulse(0 $ICP0 $PUMP 100p 100p 1 2)
 ricp3 icp3_drive icp3 1k
 ricp2 icp2_drive icp2 1k
 ricp1 icp1_drive icp1 1k
@@ -49,6 +53,12 @@ ikick xsynth.outn xsynth.outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 .ic v(xsynth.xvco.tail)={0.24*vdd}
 .ic v(vctrl)=$VCTRL0 v(xsynth.xcore.cp_out)=$VCTRL0 v(xsynth.xcore.xfilter.c1_top)=$VCTRL0
 
+* pfd flip-flops cleared, up's as for a low reference
+* dn's clock state depends on where the counters leave div_clk, so only its latch is set
+.ic v(xsynth.xcore.xpfd.up_a)={vdd} v(xsynth.xcore.xpfd.up_b)={vdd} v(xsynth.xcore.xpfd.up_c)={vdd}
++ v(xsynth.xcore.xpfd.up_d)=0 v(xsynth.xcore.xpfd.up_q)=0 v(xsynth.xcore.xpfd.up_qb)={vdd}
++ v(xsynth.xcore.xpfd.dn_b)={vdd} v(xsynth.xcore.xpfd.dn_q)=0 v(xsynth.xcore.xpfd.dn_qb)={vdd}
+
 .control
 set num_threads=1
 option method=trap
@@ -59,7 +69,31 @@ set wr_singlescale
 set wr_vecnames
 save v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)
 + v(xsynth.xcore.up) v(xsynth.xcore.dn) i(vdd)
+
+* pre-run, then the reference and pump placed from its divided edges
+if $PAUSE = 1
+ stop when time = $PRERUN
+end
 tran 10p $STOP 0 $TMAX
+if $PAUSE = 1
+ delete all
+ set run = $curplot
+ wrdata $PREWAVE v(div_clk) v(p1) v(p0) v(s1) v(s0)
+ shell $PLACER
+ load $PLACEMENT
+ set reference = $&reference
+ set clearing = $&clearing
+ set pump = $&pump
+ setplot $run
+ alter vref pulse = [ 0 $VDD $reference 1n 1n 6.8125n 15.625n ]
+ alter vclear pulse = [ 0 $VDD $clearing 1n 1n 1.5n 1 ]
+ alter vicp3 pulse = [ 0 $ICP3 $pump 100p 100p 1 2 ]
+ alter vicp2 pulse = [ 0 $ICP2 $pump 100p 100p 1 2 ]
+ alter vicp1 pulse = [ 0 $ICP1 $pump 100p 100p 1 2 ]
+ alter vicp0 pulse = [ 0 $ICP0 $pump 100p 100p 1 2 ]
+ resume
+end
+
 let points = length(time)
 echo "transient points $&points"
 wrdata $WAVE v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)

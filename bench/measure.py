@@ -149,3 +149,16 @@ def wrong_corrections(errors, corrections, deadband):
         raise MeasureError(f"{errors.size} phase errors against {corrections.size} corrections")
     judged = np.abs(errors) > deadband
     return int(np.count_nonzero(judged & (np.sign(corrections) != np.sign(errors))))
+
+
+def step_error_pct(simulated, modelled, step):
+    """Largest difference between two responses to one step, as a percentage of the step."""
+    simulated = np.asarray(simulated, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if simulated.shape != modelled.shape or simulated.size < 2:
+        raise MeasureError(f"{simulated.size} simulated against {modelled.size} modelled points")
+    if not np.all(np.isfinite(simulated)) or not np.all(np.isfinite(modelled)):
+        raise MeasureError("a response is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError(f"a step of {step} has no size")
+    return float(np.max(np.abs(simulated - modelled)) / abs(step) * 100)

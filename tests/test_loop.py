@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import loop
+import measure
 from measure import MeasureError
 
 VDD = 1.8
@@ -64,65 +65,148 @@ def test_divided_word_decodes_program_and_swallow():
     assert list(words) == [20 + 0]
 
 
-def write_locked_run(path, short_word_at=None, up_width=1.0e-9, dn_width=0.2e-9, lag=0.5e-9):
-    """A locked loop at 64 MHz x 27: divided edges lag the reference by lag."""
-    f_osc = N * F_REF
-    stop = loop.TRANSISTOR_STARTUP + (loop.TRANSISTOR_CYCLES + 2) * loop.REF_PERIOD
-    t = np.arange(0, stop, 5e-12)
-    osc = np.sin(2 * np.pi * f_osc * t + 0.3)
-    ref_edges = np.arange(1e-9, stop, loop.REF_PERIOD)
-    div_edges = ref_edges + lag
+WORD = loop.command_word(loop.CHANNEL)
+OSC_PERIOD = loop.REF_PERIOD / loop.modulator_average(WORD)
+FIRST = 40e-9
 
-    def pulses(edges, width):
+
+def locked_edges(count, start=5e-9, short_at=None):
+    """Divided edges that follow the modulator from its release, and each edge's modulator phase."""
+    ratios = loop.modulator_ratios(WORD, count)
+    cycles = np.concatenate(([0], np.cumsum(ratios[:count])))
+    if short_at is not None:
+        cycles[short_at + 1:] -= 1
+    return start + cycles * OSC_PERIOD, ratios, loop.modulator_phase(WORD, count + 1)
+
+
+def write_locked_run(path, lag=1.4e-9, up_width=1.4e-9, dn_width=0.2e-9, short_at=None,
+                     crossing_after=3e-12, words=None, slope=0.0, stop=None):
+    """A locked loop at the middle channel: the divided edges lag the reference by lag once the
+    modulator's phase is taken off."""
+    stop = stop or FIRST + (loop.TRANSISTOR_CYCLES + 2) * loop.REF_PERIOD
+    t = np.arange(0, stop, 5e-12)
+    edges, ratios, phase = locked_edges(int(stop / loop.REF_PERIOD) + 2, short_at=short_at)
+    edges = edges[edges < stop]
+    if words is not None:
+        ratios = words
+    osc = np.sin(2 * np.pi * (t - edges[0] - crossing_after) / OSC_PERIOD)
+    ref_edges = edges - OSC_PERIOD * phase[:edges.size] - lag
+
+    def pulses(starts, width):
         wave = np.zeros(t.size)
-        for edge in edges:
+        for edge in starts:
             wave[(t >= edge) & (t < edge + width)] = VDD
         return wave
 
-    s0 = np.full(t.size, VDD)
-    if short_word_at is not None:
-        edge = div_edges[short_word_at]
-        s0[(t > edge - 2e-9) & (t < edge + 0.2e-9)] = 0.0
+    # div_clk starts high and its first fall releases the modulator
+    div = pulses(edges, 6e-9)
+    div[t < 2e-9] = VDD
+    word = np.full(t.size, ratios[0])
+    for index, edge in enumerate(edges[:-1]):
+        word[t >= edge + 0.3e-9] = ratios[index + 1]
+    program, swallow = word // 4 - 4, word % 4
     columns = {"v(xsynth.outp)": osc / 2 + 0.9, "v(xsynth.outn)": -osc / 2 + 0.9,
                "v(ref_clk)": pulses(ref_edges, loop.REF_PERIOD / 2),
-               "v(div_clk)": pulses(div_edges, 6e-9),
-               "v(p1)": np.full(t.size, VDD), "v(p0)": np.zeros(t.size),
-               "v(s1)": np.full(t.size, VDD), "v(s0)": s0,
+               "v(div_clk)": div, "v(vctrl)": 0.97 + slope * t,
+               "v(p1)": VDD * (program // 2), "v(p0)": VDD * (program % 2),
+               "v(s1)": VDD * (swallow // 2), "v(s0)": VDD * (swallow % 2),
                "v(xsynth.xcore.up)": pulses(ref_edges, up_width),
-               "v(xsynth.xcore.dn)": pulses(ref_edges, dn_width),
+               "v(xsynth.xcore.dn)": pulses(ref_edges + up_width - dn_width, dn_width),
                "i(vdd)": np.full(t.size, -5e-3)}
     names = ["time"] + list(columns)
     np.savetxt(path, np.column_stack([t] + list(columns.values())), header=" ".join(names),
                comments="")
+    return ref_edges
+
+
+def judge(wave, lag=1.4e-9):
+    return loop.judge_transistor_run(wave, VDD, FIRST, WORD, lag)
+
+
+def test_modulator_sequence_averages_to_the_word():
+    ratios = loop.modulator_ratios(WORD, 20000)
+    assert ratios[0] == loop.RESET_RATIO
+    assert set(ratios.tolist()) <= set(range(23, 32))
+    assert np.mean(ratios[1000:]) == pytest.approx(loop.modulator_average(WORD), abs=1e-3)
+    assert loop.modulator_average(WORD) == pytest.approx(1747.4e6 / 64e6, abs=1e-6)
+    phase = loop.modulator_phase(WORD, 20000)
+    assert np.abs(phase).max() < 3
+    assert abs(np.mean(phase[1000:9000])) < 0.05
+
+
+def test_modulator_first_ratios_by_hand():
+    # a fraction of one half: the first stage carries at the second edge and reaches the ratio
+    # through its two delays at the fifth, where the third stage's carry of the fourth edge joins it
+    word = (27 << 22) | (1 << 21)
+    assert loop.modulator_ratios(word, 5).tolist() == [27, 27, 27, 27, 27, 29]
+    low = loop.modulator_ratios((26 << 22) | (1 << 21), 2000)
+    assert np.mean(low[100:]) == pytest.approx(26.5, abs=2e-3)
 
 
 def test_locked_run_has_no_error(tmp_path):
     wave = tmp_path / "run.txt"
     write_locked_run(wave)
-    result = loop.judge_transistor_run(wave, VDD, loop.TRANSISTOR_STARTUP)
+    result = judge(wave)
     assert result["count_errors"] == 0
+    assert result["wrong_corrections"] == 0
     assert result["periods_counted"] >= loop.TRANSISTOR_CYCLES - 1
     assert result["power_mw"] == pytest.approx(9.0, rel=1e-3)
-    assert result["frequency_ghz"] == pytest.approx(N * F_REF / 1e9, rel=1e-4)
+    assert result["phase_error_ns"] == pytest.approx(1.4, abs=0.01)
+    assert result["settled_phase_error_ns"] == pytest.approx(1.4)
+    assert abs(result["frequency_error_khz"]) < 30
+    assert abs(result["vctrl_drift_mv"]) < 1e-6
+
+
+def test_phase_error_less_the_modulator_is_the_lag_either_way(tmp_path):
+    for lag in (0.9e-9, 2.1e-9):
+        wave = tmp_path / f"run{lag}.txt"
+        write_locked_run(wave, lag=lag, up_width=lag)
+        result = judge(wave)
+        assert result["phase_error_ns"] == pytest.approx(lag * 1e9, abs=0.01)
+        assert result["raw_phase_error_ns"] != pytest.approx(lag * 1e9, abs=0.01)
+
+
+def test_vctrl_drift_has_its_sign(tmp_path):
+    wave = tmp_path / "run.txt"
+    ref = write_locked_run(wave, slope=-1e5)
+    judged = ref[ref >= FIRST][:loop.TRANSISTOR_CYCLES]
+    expected = -1e5 * ((judged[-2] + judged[-1]) - (judged[0] + judged[1])) / 2 * 1e3
+    assert judge(wave)["vctrl_drift_mv"] == pytest.approx(expected, rel=1e-2)
+    assert expected < -10
+
+
+def test_an_edge_either_side_of_an_oscillator_crossing_counts_right(tmp_path):
+    for after in (-3e-12, 3e-12):
+        wave = tmp_path / f"run{after}.txt"
+        write_locked_run(wave, crossing_after=after)
+        assert judge(wave)["count_errors"] == 0
 
 
 def test_a_short_period_is_one_count_error(tmp_path):
     wave = tmp_path / "run.txt"
-    write_locked_run(wave, short_word_at=9)
-    result = loop.judge_transistor_run(wave, VDD, loop.TRANSISTOR_STARTUP)
-    assert result["count_errors"] == 1
+    write_locked_run(wave, short_at=6)
+    assert judge(wave)["count_errors"] == 1
 
 
 def test_a_swapped_pump_is_caught(tmp_path):
     late = tmp_path / "late.txt"
-    write_locked_run(late, up_width=1.0e-9, dn_width=0.2e-9)
+    write_locked_run(late, up_width=1.4e-9, dn_width=0.2e-9)
     swapped = tmp_path / "swapped.txt"
-    write_locked_run(swapped, up_width=0.2e-9, dn_width=1.0e-9)
-    right = loop.judge_transistor_run(late, VDD, loop.TRANSISTOR_STARTUP)
-    wrong = loop.judge_transistor_run(swapped, VDD, loop.TRANSISTOR_STARTUP)
+    write_locked_run(swapped, up_width=0.2e-9, dn_width=1.4e-9)
+    right = judge(late)
+    wrong = judge(swapped)
     assert right["cycles_judged"] == wrong["cycles_judged"] > 0
     assert right["wrong_corrections"] + wrong["wrong_corrections"] == right["cycles_judged"]
     assert min(right["wrong_corrections"], wrong["wrong_corrections"]) == 0
+
+
+def test_words_off_the_modulator_sequence_fail(tmp_path):
+    wave = tmp_path / "run.txt"
+    words = loop.modulator_ratios(WORD, 40)
+    words[8] = 31 if words[8] != 31 else 23
+    write_locked_run(wave, words=words)
+    with pytest.raises(MeasureError):
+        judge(wave)
 
 
 def test_a_cut_run_fails(tmp_path):
@@ -131,7 +215,51 @@ def test_a_cut_run_fails(tmp_path):
     lines = wave.read_text().splitlines()
     wave.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
     with pytest.raises(MeasureError):
-        loop.judge_transistor_run(wave, VDD, loop.TRANSISTOR_STARTUP)
+        judge(wave)
+
+
+def prerun(tmp_path, stop=40e-9):
+    wave = tmp_path / "prerun.txt"
+    write_locked_run(wave, stop=stop)
+    return measure.read_table(wave)
+
+
+def test_placement_puts_the_reference_at_the_settled_error(tmp_path):
+    data = prerun(tmp_path)
+    edges, _, phase = locked_edges(8)
+    for settled in (0.8e-9, 1.6e-9):
+        placement = loop.place_reference(data, VDD, WORD, settled, buffer_delay=1.3e-9)
+        crossing = placement["reference"] + 1.3e-9
+        following = edges[edges > crossing][0]
+        index = int(np.nonzero(edges == following)[0][0])
+        assert following - OSC_PERIOD * phase[index] - crossing == pytest.approx(settled, abs=2e-12)
+        end = data["time"][-1] + loop.PAUSE_MARGIN - loop.CLEARING_DELAY
+        cleared = edges[edges >= end][0]
+        assert placement["clearing"] == pytest.approx(cleared + loop.CLEARING_DELAY, abs=1e-12)
+        assert placement["pump"] > placement["clearing"]
+        assert placement["reference"] >= placement["clearing"] + loop.REFERENCE_GAP
+        assert placement["spread"] < 5e-12
+
+
+def test_clearing_waits_for_an_edge_due_just_after_the_pause(tmp_path):
+    edges, _, _ = locked_edges(8)
+    data = prerun(tmp_path, stop=edges[2] - 1e-9)
+    placement = loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+    assert placement["clearing"] == pytest.approx(edges[2] + loop.CLEARING_DELAY, abs=1e-12)
+
+
+def test_placement_without_a_settled_edge_fails(tmp_path):
+    data = prerun(tmp_path, stop=7e-9)
+    with pytest.raises(MeasureError):
+        loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+
+
+def test_placement_file_reads_as_ngspice_writes_it(tmp_path):
+    path = tmp_path / "placement.raw"
+    loop.write_placement(path, {"reference": 51.2e-9, "clearing": 33.1e-9, "pump": 37.1e-9})
+    lines = path.read_text().splitlines()
+    assert lines[4] == "No. Variables: 3"
+    assert lines[-3:] == [" 0\t5.120000e-08", "\t3.310000e-08", "\t3.710000e-08"]
 
 
 def test_a_run_without_the_modulator_fails(tmp_path, monkeypatch):
@@ -145,3 +273,48 @@ def test_a_run_without_the_modulator_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spicerun, "run",
                         lambda *args, **kwargs: ({}, "esparto_mash_cosim running, word 1\n"))
     loop.run_cosimulated(corner, "deck.sp", "settle", {})
+
+
+PAUSED_LOG = """Note: True gmin stepping completed
+13: condition met: stop  when time = 2.5e-08
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+No. of Data Rows : 6232
+"""
+
+
+def test_the_one_pause_is_taken_out_of_the_log():
+    left = loop.pause_removed(PAUSED_LOG)
+    assert "interrupted" not in left and "iterations" not in left
+    assert "Data Rows" in left
+    assert "pause requested" not in loop.pause_removed(
+        PAUSED_LOG.replace("Too many iterations without convergence", "pause requested"))
+
+
+def test_a_missing_or_second_pause_fails():
+    with pytest.raises(loop.SpiceError):
+        loop.pause_removed(PAUSED_LOG.replace("condition met", "condition"))
+    with pytest.raises(loop.SpiceError):
+        loop.pause_removed(PAUSED_LOG + PAUSED_LOG)
+    with pytest.raises(loop.SpiceError):
+        loop.pause_removed(PAUSED_LOG.replace("tran simulation interrupted", ""))
+
+
+def test_tuning_slope_takes_the_segment_of_the_lock_point():
+    table = [(0.65, 1.728), (0.9, 1.748), (1.15, 1.770)]
+    assert loop.tuning_slope(table, 0.97) == pytest.approx(88e6)
+    assert loop.tuning_slope(table, 0.70) == pytest.approx(80e6)
+
+
+def test_step_comparison_of_the_model_with_itself_is_zero():
+    parameters = loop.LoopParameters(kvco_hz_per_v=82e6, icp_a=12.6e-6, r1_ohm=23e3, c1_f=170e-12,
+                                     c2_f=2.5e-12, r3_ohm=17e3, c3_f=1.5e-12, ratio=27.303)
+    times = np.arange(384) * loop.REF_PERIOD
+    response = loop.phase_step_response(parameters, -1.2e-9, times)
+    settled = {"times": times + 6e-9, "underlying": 1.44e-9 + response}
+    error, step = loop.step_comparison(settled, parameters)
+    assert step == pytest.approx(-1.2e-9, rel=1e-6)
+    assert error < 0.1
+    slower = loop.LoopParameters(**{**vars(parameters), "icp_a": 6.3e-6})
+    assert loop.step_comparison(settled, slower)[0] > 20

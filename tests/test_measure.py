@@ -156,3 +156,21 @@ def test_time_average_weights_uneven_steps():
     assert measure.time_average(time, 2 * ramp) == pytest.approx(1.0, rel=1e-9)
     with pytest.raises(MeasureError):
         measure.time_average(time[:1], value[:1])
+
+
+def test_step_error_is_the_largest_gap_over_the_step():
+    model = np.array([-1.0, -0.6, -0.2, 0.1, 0.0])
+    simulated = np.array([-1.0, -0.5, -0.3, 0.1, 0.05])
+    assert measure.step_error_pct(simulated, model, -1.0) == pytest.approx(10.0)
+    assert measure.step_error_pct(model, simulated, -1.0) == pytest.approx(10.0)
+    assert measure.step_error_pct(simulated * 2, model * 2, -2.0) == pytest.approx(10.0)
+    assert measure.step_error_pct(-simulated, model, -1.0) > 100
+
+
+def test_step_error_rejects_garbled_responses():
+    with pytest.raises(MeasureError):
+        measure.step_error_pct([0.0, 1.0], [0.0], 1.0)
+    with pytest.raises(MeasureError):
+        measure.step_error_pct([0.0, np.nan], [0.0, 1.0], 1.0)
+    with pytest.raises(MeasureError):
+        measure.step_error_pct([0.0, 1.0], [0.0, 1.0], 0.0)
