@@ -149,7 +149,7 @@ def main(argv=None):
         return 1
     command = "python3 bench/model.py --corner " + corner.name
     parameter_file = corner.folder / f"params_{corner.name}.txt"
-    fit.write_parameters(parameter_file, values, command + " --params FILE")
+    fit.write_parameters(parameter_file, values, command)
     if args.params:
         fit.write_parameters(args.params, values, command + f" --params {args.params}")
     print_fit(values, report)
