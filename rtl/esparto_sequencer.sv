@@ -41,16 +41,16 @@ module esparto_sequencer (
     localparam logic [2:0] LOCKED = 3'd5;
     localparam logic [2:0] FAULT = 3'd6;
 
-    localparam logic [11:0] BIAS_CYCLES = 12'd192;
-    localparam logic [11:0] SETTLE_CYCLES = 12'd64;
-    localparam logic [11:0] CLOSE_CYCLES = 12'd16;
+    localparam logic [12:0] BIAS_CYCLES = 13'd192;
+    localparam logic [12:0] SETTLE_CYCLES = 13'd64;
+    localparam logic [12:0] CLOSE_CYCLES = 13'd16;
     localparam logic [10:0] LOCK_TIMEOUT = 11'd2047;
     localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
     localparam logic signed [14:0] END_CODE_LIMIT = 15'sd3;
     localparam logic signed [14:0] MISS_LIMIT = 15'sd31;
     localparam logic signed [14:0] STATUS_LIMIT = 15'sd127;
 
-    logic [11:0] timer;
+    logic [12:0] timer;
     logic [10:0] lock_timer;
     logic [11:0] run_count;
     logic [3:0]  high_count;
@@ -60,6 +60,7 @@ module esparto_sequencer (
     logic [13:0] edge_start;
     logic [13:0] edges;
     logic signed [14:0] miss, miss_size;
+    logic        trip;
     logic signed [14:0] previous_miss, previous_size;
     logic [3:0]  previous_code;
     logic [3:0]  bit_mask, kept;
@@ -89,9 +90,22 @@ module esparto_sequencer (
     logic        threshold_trip, reach_trip;
 
     // window result
-    assign edges = edge_count - edge_start;
-    assign miss = $signed({1'b0, edges}) - $signed({3'b000, window_length});
-    assign miss_size = (miss < 0) ? -miss : miss;
+    // the count and its miss are registered in two steps, so a window is
+    // judged two cycles after it ends and the span stays the window length
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges <= '0;
+            miss <= '0;
+            miss_size <= '0;
+        end else begin
+            edges <= edge_count - edge_start;
+            miss <= $signed({1'b0, edges}) - $signed({3'b000, window_length});
+            miss_size <= ($signed({1'b0, edges}) < $signed({3'b000, window_length}))
+                       ? $signed({3'b000, window_length}) - $signed({1'b0, edges})
+                       : $signed({1'b0, edges}) - $signed({3'b000, window_length});
+        end
+    end
+
     assign too_fast = miss > 0;
     assign bit_mask = FIRST_TRIAL >> window_index;
     assign kept = too_fast ? trial : (trial & ~bit_mask);
@@ -100,7 +114,7 @@ module esparto_sequencer (
     assign keep_fifth = (trial == previous_code) || (miss_size < previous_size);
     assign final_code = keep_fifth ? trial : previous_code;
     assign final_miss = keep_fifth ? miss : previous_miss;
-    assign final_size = (final_miss < 0) ? -final_miss : final_miss;
+    assign final_size = keep_fifth ? miss_size : previous_size;
     assign end_miss = (final_code == 4'd0 || final_code == 4'd15) && final_size > END_CODE_LIMIT;
 
     // sequencer conditions
@@ -108,7 +122,7 @@ module esparto_sequencer (
                  || state == FAULT;
     assign closed = state == CLOSE || state == WATCH || state == LOCKED;
     assign bias_done = state == BIAS && timer == BIAS_CYCLES - 1;
-    assign window_done = state == SEARCH && counting_window && timer == window_length - 1;
+    assign window_done = state == SEARCH && counting_window && timer == {1'b0, window_length} + 13'd1;
     assign search_end = window_done && window_index == 3'd4;
     assign lock_timeout = state == WATCH && lock_timer == LOCK_TIMEOUT;
     assign word_changed = word_valid != search_word;
@@ -116,7 +130,7 @@ module esparto_sequencer (
     assign start_search = run && !manual && (bias_done
                        || (restart && active)
                        || (search_end && word_changed)
-                       || (closed && (threshold_trip || reach_trip))
+                       || (closed && trip)
                        || (lock_timeout && relock)
                        || (state == FAULT && word_changed));
 
@@ -344,6 +358,14 @@ module esparto_sequencer (
     assign threshold_trip = delta_size > {5'd0, threshold, 10'd0};
     assign reach_trip = miss_ready && distance_size > {5'd0, reach, 10'd0}
                      && distance_size > {3'd0, product};
+
+    // the trip is registered to keep the word arithmetic off the state path
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            trip <= 1'b0;
+        else
+            trip <= !manual && (threshold_trip || reach_trip);
+    end
 
     // status
     assign chosen_miss = (stored_miss > STATUS_LIMIT) ? 8'(STATUS_LIMIT)

@@ -85,7 +85,11 @@ module tb_digital;
     // loop
     // the pull toward the target is a first-order settle limited to the reach,
     // and the window flags any error over 200 kHz once the loop is closed
-    assign oscillator_hz = code_hz(int'(bank)) + pull_hz;
+    // code_hz reads top_hz, which a continuous assignment would not follow
+    always @(bank or pull_hz or top_hz)
+        oscillator_hz = code_hz((^bank === 1'bx) ? 8 : int'(bank)) + pull_hz;
+
+    initial oscillator_hz = code_hz(8);
     assign target_hz = real'(dut.modulator_word) / ONE * REF_HZ;
 
     always @(posedge ref_clk) begin
@@ -213,6 +217,22 @@ module tb_digital;
               {name, " code within a count of the nearest"});
         check($abs(real'(miss) - expected_miss) <= 1.0, {name, " miss within one count"});
         check(!fault, {name, " no fault"});
+    endtask
+
+    // window span
+    // an oscillator exactly five counts off an integer word must read five,
+    // which a window one cycle long or short would not
+    task automatic span_case(int counts);
+        real code_8_hz;
+
+        code_8_hz = 1728.0e6 * (1.0 + counts / 256.0);
+        power_up(code_8_hz + 8 * CODE_STEP_HZ, 1728.0e6);
+        fcw = 27'(32'd27 << 22);
+        wait (dut.sequencer.window_index == 3'd1);
+        $display("first window at %0d counts off reads %0d", counts,
+                 $signed(dut.sequencer.previous_miss));
+        check($signed(dut.sequencer.previous_miss) == counts,
+              $sformatf("window reads %0d counts exactly", counts));
     endtask
 
     // end codes
@@ -499,6 +519,10 @@ module tb_digital;
         search_case(1720.0e6 + 15 * CODE_STEP_HZ, 1706.0e6);
         search_case(2100.0e6, 1705.1e6);
         search_case(1850.0e6, 1741.0e6);
+
+        span_case(5);
+        span_case(-5);
+        span_case(1);
 
         end_code_case(1745.0e6, 1775.0e6, 0);
         end_code_case(1745.0e6 + 15 * CODE_STEP_HZ + 30.0e6, 1745.0e6, 15);
