@@ -21,8 +21,11 @@ module esparto_digital (
 );
 
     localparam logic [26:0] RESET_WORD = {5'd27, 22'd0};
-    localparam logic [26:0] LOWEST_WORD = {5'd26, 22'd2686976};
-    localparam logic [26:0] HIGHEST_WORD = {5'd27, 22'd4063232};
+
+    // 1705 and 1790 MHz, ratios of 26 + 41/64 and 27 + 62/64
+    localparam logic [26:0] LOWEST_WORD = {5'd26, 6'd41, 16'd0};
+    localparam logic [26:0] HIGHEST_WORD = {5'd27, 6'd62, 16'd0};
+
     localparam logic [2:0]  REFERENCE_LOST_STATE = 3'd7;
     localparam logic [3:0]  MISSING_EDGES = 4'd8;
     localparam logic [4:0]  GOOD_EDGES = 5'd16;
@@ -72,7 +75,7 @@ module esparto_digital (
 
     // resets
     // the sequencer also clears while the reference is lost, since its own
-    // clock has stopped; the register block and the word path keep their state
+    // clock has stopped. The register block and the word path keep their state
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             ref_reset_sync_reg <= '0;
@@ -215,7 +218,7 @@ module esparto_digital (
 
     // word crossing, reference side
     // until lock a word goes over by toggle handshake and stays still until it
-    // is acknowledged; in lock the divided side takes every word directly
+    // is acknowledged. In lock the divided side takes every word directly
     assign target_word = searching ? search_word : word_valid;
     assign transfer_pending = request != acknowledge_sync_reg[1];
     assign direct_mode = direct_request && direct_ack_sync_reg[1];
@@ -306,9 +309,9 @@ module esparto_digital (
     end
 
     // reference watch
-    // the modulator can put two divided edges between reference edges, so
-    // the watch waits for eight before it acts; in lock a divided period can
-    // also hold two reference edges, so edges cross as a Gray count, not a toggle
+    // the modulator can put two divided edges between reference edges, so the
+    // watch waits for eight. In lock a divided period can also hold two reference
+    // edges, so the edges cross as a Gray count rather than a toggle
     assign ref_binary_next = ref_binary + 1'b1;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin

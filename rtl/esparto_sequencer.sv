@@ -288,8 +288,8 @@ module esparto_sequencer (
     end
 
     // word over window length
-    // the chosen code's miss in counts becomes a word difference by this ratio;
-    // a restoring division of 27 steps finishes long before the first window ends,
+    // the chosen code's miss in counts becomes a word difference by this ratio.
+    // A restoring division of 27 steps ends long before the first window does,
     // and the quotient needs 23 bits because the window is at least 16 cycles
     assign partial = {remainder, dividend[26]};
 
@@ -318,7 +318,7 @@ module esparto_sequencer (
     end
 
     // miss as a word difference
-    // shift and add over five cycles; the reach check waits for the product
+    // the product takes five cycles of shift and add, and the reach check waits
     assign miss_magnitude = (stored_miss > MISS_LIMIT || stored_miss < -MISS_LIMIT) ? 5'd31
                           : 5'((stored_miss < 0) ? -stored_miss : stored_miss);
 
