@@ -1,0 +1,627 @@
+"""Oscillator phase-noise bench: impulse sensitivity from charge kicks, device noise from .noise."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
+
+ROOT = spicerun.ROOT
+BENCH = ROOT / "bench"
+OSCILLATOR = BENCH / "pn_circuit.sp"
+TANK = BENCH / "pn_tank.sp"
+
+CHANNEL = 1747.4e6
+OFFSET = 1e6
+OFFSETS = (1e5, 3e5, 1e6, 3e6, 1e7)
+BOLTZMANN = 1.380649e-23
+
+TANK_RESISTANCE = 500.0
+TANK_CAPACITANCE = 2.07e-12
+
+TUNE_CODES = (4, 11)
+TUNE_STOP = 12e-9
+COIL = 4e-9
+# the oscillator bench measures 78 to 83 MHz/V at vmid over the corners
+GAIN_ESTIMATE = 80e6
+COMPLIANCE = 0.45
+
+TSTEP = 5e-12
+TMAX = 10e-12
+RELTOL = 1e-4
+# trap leaves an undamped ringing after each kick that reads as phase steps; on the lossy tank it
+# came out 2.7 dB high at 10 ps, gear within 0.1 dB
+METHOD = "gear"
+TRTOL = 7
+FIRST_KICK = 10e-9
+BIAS_CYCLES = 2
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 10e-12
+KICKS_PER_NODE = 10
+KICK_SPACING = 6
+TAIL_CYCLES = 24
+# crossings this soon after a kick still carry the amplitude's fast recovery
+GUARD_CYCLES = 1.5
+# a slower relaxation cannot be told from a drift within the kicks' spacing
+SLOW_LIMIT = 20
+HARMONICS = 4
+INSTANTS = 16
+GOLDEN = (np.sqrt(5) - 1) / 2
+
+HOLD_SKIP = {"0", "outp", "outn", "vdd_osc", "vdd_buf", "vdd_psc", "tune_drive", "step_drive",
+             "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive"}
+NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
+FLICKER = re.compile(r"^onoise[._](.+)[._]1overf$")
+ESTIMATE_NOTE = ("pn_1mhz_dbc is an estimate from the simulated impulse sensitivity and .noise at the "
+                 "cycle's bias points, because ngspice has no periodic noise analysis and its devices "
+                 "are silent in transient")
+
+
+class PnError(ValueError):
+    pass
+
+
+def read_differential(path):
+    data = measure.read_table(path, ["v(outp)", "v(outn)"])
+    return data["time"], data["v(outp)"] - data["v(outn)"]
+
+
+def rising_crossings(time, differential, after=0.0):
+    """Rising zero crossings, each refined on the cubic through the four samples around it.
+
+    A straight line between samples misses by a few femtoseconds where the harmonics bend the
+    waveform, and the miss changes with the time grid, which differs between the two runs.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(differential, dtype=float)
+    if time.shape != value.shape or time.size < 4:
+        raise PnError("a waveform needs four or more samples")
+    hits = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    hits = hits[(hits >= 1) & (hits + 2 < time.size)]
+    edges = np.empty(hits.size)
+    for slot, index in enumerate(hits):
+        window = slice(index - 1, index + 3)
+        origin = time[index]
+        scale = time[index + 1] - time[index]
+        if scale <= 0:
+            edges[slot] = origin
+            continue
+        local = (time[window] - origin) / scale
+        if np.any(np.diff(local) <= 0):
+            fraction = value[index] / (value[index] - value[index + 1])
+            edges[slot] = origin + fraction * scale
+            continue
+        cubic = np.polyfit(local, value[window], 3)
+        roots = np.roots(cubic)
+        real = roots[np.isreal(roots)].real
+        inside = real[(real >= -1e-9) & (real <= 1 + 1e-9)]
+        if inside.size:
+            edges[slot] = origin + inside[0] * scale
+        else:
+            fraction = value[index] / (value[index] - value[index + 1])
+            edges[slot] = origin + fraction * scale
+    return edges[edges >= after]
+
+
+def settled_frequency(path, cycles=8):
+    time, differential = read_differential(path)
+    edges = rising_crossings(time, differential, after=time[-1] / 2)
+    if edges.size < cycles + 1:
+        raise PnError(f"{path}: {edges.size} rising crossings in the second half, "
+                      f"{cycles + 1} needed")
+    return measure.frequency(edges[-cycles - 1:])
+
+
+def choose_code(frequencies, target):
+    """Bank code nearest the target, from 1/f^2 rising linearly with the code's capacitance."""
+    codes = sorted(frequencies)
+    if len(codes) < 2:
+        raise PnError("the code choice needs two measured codes")
+    inverse = np.array([frequencies[code] ** -2 for code in codes])
+    slope, intercept = np.polyfit(codes, inverse, 1)
+    if slope <= 0:
+        raise PnError("the frequency does not fall as the bank code rises")
+    code = int(np.clip(np.rint((target ** -2 - intercept) / slope), 0, 15))
+    return code, float((intercept + slope * code) ** -0.5)
+
+
+def control_for(code_frequency, target, vdd, gain=GAIN_ESTIMATE):
+    vctrl = vdd / 2 + (target - code_frequency) / gain
+    if not COMPLIANCE <= vctrl <= vdd - COMPLIANCE:
+        raise PnError(f"{target / 1e6:.1f} MHz needs vctrl {vctrl:.3f} V, outside the pump's "
+                      f"compliance")
+    return vctrl
+
+
+def kick_plan(first, period, per_node=KICKS_PER_NODE, spacing=KICK_SPACING):
+    """Kick centres and their tank nodes (+1 outp, -1 outn), alternating between the nodes.
+
+    Successive kicks step by the golden ratio of a cycle, so that they spread evenly over the
+    phase even where the period differs a little from the estimate.
+    """
+    index = np.arange(2 * per_node)
+    phase = (index * GOLDEN + 0.1) % 1.0
+    centres = first + (index * spacing + phase) * period
+    nodes = np.where(index % 2 == 0, 1, -1)
+    return centres, nodes
+
+
+def kick_pwl(centres, charge, width=KICK_WIDTH):
+    """Triangular current pulses of the given charge as a pwl list, scaled by the deck's kick."""
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for centre in sorted(centres):
+        points.append(f"{centre - width / 2:.6e} 0 {centre:.6e} {{kick*{peak:.6e}}} "
+                      f"{centre + width / 2:.6e} 0")
+    return " ".join(points)
+
+
+def phase_shifts(reference_edges, kicked_edges):
+    """Phase of the kicked run ahead of the reference at each reference crossing, in radians."""
+    reference = np.asarray(reference_edges, dtype=float)
+    kicked = np.asarray(kicked_edges, dtype=float)
+    if reference.size < 3 or kicked.size < 3:
+        raise PnError("too few crossings to compare the runs")
+    count = min(reference.size, kicked.size)
+    if abs(reference.size - kicked.size) > 1:
+        raise PnError(f"the runs have {reference.size} and {kicked.size} crossings")
+    reference, kicked = reference[:count], kicked[:count]
+    period = np.gradient(reference)
+    if np.any(np.abs(kicked - reference) > period / 4):
+        raise PnError("the kicked run slipped against the reference by more than a quarter cycle")
+    return reference, 2 * np.pi * (reference - kicked) / period
+
+
+def kick_responses(times, shifts, centres, period, guard=GUARD_CYCLES, taus=None):
+    """Each kick's lasting phase step, split into a prompt part and a slow part.
+
+    The slow part relaxes with one time constant common to all kicks, which is fitted. Kicks
+    overlap, so all are fitted at once; crossings within the guard after a kick are left out.
+    """
+    times = np.asarray(times, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    since = times[:, None] - centres[None, :]
+    keep = ~np.any((since > 0) & (since < guard * period), axis=1)
+    after = since > 0
+    if np.count_nonzero(keep) < 2 * centres.size + 2:
+        raise PnError("too few crossings between the kicks to fit their responses")
+    best = None
+    for tau in taus if taus is not None else period * np.geomspace(1, SLOW_LIMIT, 30):
+        slow = np.where(after, 1 - np.exp(-np.clip(since, 0, None) / tau), 0.0)
+        matrix = np.hstack([after.astype(float), slow])[keep]
+        solution, _, rank, _ = np.linalg.lstsq(matrix, shifts[keep], rcond=None)
+        if rank < matrix.shape[1]:
+            continue
+        residual = float(np.sqrt(np.mean((matrix @ solution - shifts[keep]) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    if best is None:
+        raise PnError("the kick responses could not be separated")
+    residual, tau, solution = best
+    prompt, slow = solution[:centres.size], solution[centres.size:]
+    return {"step": prompt + slow, "prompt": prompt, "slow": slow, "tau": tau,
+            "residual": residual}
+
+
+def kick_phases(reference_edges, centres):
+    """Phase of each kick in cycles after the last rising crossing of the differential."""
+    edges = np.asarray(reference_edges)
+    index = np.searchsorted(edges, centres) - 1
+    if np.any(index < 0) or np.any(index + 1 >= edges.size):
+        raise PnError("a kick lies outside the reference run's crossings")
+    return (centres - edges[index]) / (edges[index + 1] - edges[index])
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Least-squares series c0/2 + sum(cn cos(2 pi n x) + sn sin(2 pi n x)); returns (c0, c, s)."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.size < 2 * harmonics + 1:
+        raise PnError(f"{phases.size} samples cannot fit {harmonics} harmonics")
+    angle = 2 * np.pi * phases[:, None] * np.arange(1, harmonics + 1)[None, :]
+    matrix = np.hstack([np.full((phases.size, 1), 0.5), np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise PnError("the kick phases do not cover the cycle")
+    return solution[0], solution[1:harmonics + 1], solution[harmonics + 1:]
+
+
+def series(coefficients, phases):
+    c0, cosines, sines = coefficients
+    angle = 2 * np.pi * np.asarray(phases, dtype=float)[..., None] * np.arange(1, len(cosines) + 1)
+    return c0 / 2 + np.sum(cosines * np.cos(angle) + sines * np.sin(angle), axis=-1)
+
+
+def isf_figures(coefficients):
+    """Gamma_rms and Gamma_dc of a fitted series."""
+    c0, cosines, sines = coefficients
+    rms = np.sqrt(c0 ** 2 / 4 + np.sum(np.square(cosines) + np.square(sines)) / 2)
+    return float(rms), float(c0 / 2)
+
+
+def node_sensitivity(reference_edges, centres, nodes, steps, charge, q_max):
+    """Outp's impulse sensitivity Gamma from the kicks' lasting steps.
+
+    An outn kick samples outp's sensitivity half a cycle later, by the tank's symmetry. A kick
+    into outp at the differential's rising crossing must advance the phase, so a sensitivity
+    whose fundamental points the other way means a kick of the wrong sign.
+    """
+    phases = kick_phases(reference_edges, centres)
+    phases = np.where(np.asarray(nodes) > 0, phases, phases + 0.5) % 1.0
+    gammas = np.asarray(steps) * q_max / charge
+    coefficients = fourier_fit(phases, gammas)
+    fundamental = np.hypot(coefficients[1][0], coefficients[2][0])
+    if fundamental == 0 or coefficients[1][0] < 0.5 * fundamental:
+        raise PnError("the sensitivity peaks away from the rising crossing: a kick of the wrong "
+                      "sign, or the runs swapped")
+    return phases, gammas, coefficients
+
+
+def q_max_of(amplitude, frequency, coil=COIL):
+    """Peak differential charge, with the capacitance that resonates the coil."""
+    return amplitude / ((2 * np.pi * frequency) ** 2 * coil)
+
+
+def stationary_dbc(gamma_rms, density, q_max, offset):
+    """L = Gamma_rms^2 (in^2/df) / (2 q_max^2 dw^2), in^2/df single-sided as .noise gives it."""
+    if q_max <= 0 or offset <= 0 or density < 0:
+        raise PnError("phase noise needs a positive charge, offset and density")
+    return 10 * np.log10(gamma_rms ** 2 * density / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2))
+
+
+def leeson_dbc(resistance, capacitance, amplitude, offset, temperature=300.0):
+    """Lossy LC tank with its resistor's noise alone: L = 2kT/P (f0 / (2 Q df))^2."""
+    power = amplitude ** 2 / (2 * resistance)
+    # Q / f0 = 2 pi R C, so f0 / (2 Q df) does not need the inductance
+    ratio = 1 / (2 * 2 * np.pi * resistance * capacitance * offset)
+    return 10 * np.log10(2 * BOLTZMANN * temperature / power * ratio ** 2)
+
+
+def cycle_phase_rate(gamma_p, gamma_n, density_p, density_n, density_d, q_max):
+    """Density of d(phi)/dt at each frozen instant from the two tank nodes' noise currents.
+
+    density_d is that of i_p - i_n, which gives the nodes' cross density.
+    """
+    weight_p = np.asarray(gamma_p) / q_max
+    weight_n = np.asarray(gamma_n) / q_max
+    density_p, density_n, density_d = (np.asarray(value, dtype=float)
+                                       for value in (density_p, density_n, density_d))
+    cross = (density_p + density_n - density_d) / 2
+    return np.clip(weight_p ** 2 * density_p + weight_n ** 2 * density_n
+                   + 2 * weight_p * weight_n * cross, 0, None)
+
+
+def white_dbc(rates, offset):
+    """Cyclostationary white noise: the cycle's mean rate density over 2 dw^2."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.size == 0 or np.any(rates < 0) or not np.all(np.isfinite(rates)):
+        raise PnError("the frozen instants gave no valid noise")
+    return 10 * np.log10(np.mean(rates) / (2 * (2 * np.pi * offset) ** 2))
+
+
+def flicker_dbc(gamma_p, gamma_n, density_p, density_n, density_d, q_max, offset):
+    """Flicker noise at the offset, each device's transfer keeping its sign over the cycle.
+
+    Baseband noise turns into phase through the cycle's mean of the weighted transfer. .noise
+    gives magnitudes only, so each device's transfer into outp is taken as positive at every
+    instant and its transfer into outn takes the sign of their cross density summed over the
+    cycle. The densities have one row per instant and one column per device.
+    """
+    density_p, density_n, density_d = (np.clip(np.atleast_2d(np.asarray(value, dtype=float)),
+                                               0, None)
+                                       for value in (density_p, density_n, density_d))
+    if density_p.size == 0 or not density_p.shape == density_n.shape == density_d.shape:
+        raise PnError("no flicker densities")
+    weight_p = np.asarray(gamma_p, dtype=float)[:, None] / q_max
+    weight_n = np.asarray(gamma_n, dtype=float)[:, None] / q_max
+    cross = np.sum(density_p + density_n - density_d, axis=0)
+    sign = np.where(cross >= 0, 1.0, -1.0)
+    transfer = weight_p * np.sqrt(density_p) + sign * weight_n * np.sqrt(density_n)
+    rate = np.sum(np.mean(transfer, axis=0) ** 2)
+    return 10 * np.log10(max(rate, 1e-300) / (2 * (2 * np.pi * offset) ** 2))
+
+
+def flicker_bound_dbc(device_rates, offset):
+    """Flicker noise with every device coherent in magnitude over the cycle, an upper bound."""
+    device_rates = np.asarray(device_rates, dtype=float)
+    if device_rates.ndim != 2 or device_rates.size == 0:
+        raise PnError("no flicker densities")
+    coherent = np.sum(np.mean(np.sqrt(np.clip(device_rates, 0, None)), axis=0) ** 2)
+    return 10 * np.log10(max(coherent, 1e-300) / (2 * (2 * np.pi * offset) ** 2))
+
+
+def add_dbc(*levels):
+    return float(10 * np.log10(sum(10 ** (level / 10) for level in levels)))
+
+
+def spectrum(white_1mhz, flicker_1mhz, offsets=OFFSETS):
+    """White falls 20 dB a decade and flicker 30 dB a decade from their values at 1 MHz."""
+    offsets = np.asarray(offsets, dtype=float)
+    white = white_1mhz - 20 * np.log10(offsets / OFFSET)
+    flicker = flicker_1mhz - 30 * np.log10(offsets / OFFSET)
+    return 10 * np.log10(10 ** (white / 10) + 10 ** (flicker / 10))
+
+
+def bias_instants(path, count=INSTANTS):
+    """Every held node's voltage at count instants spread over the last full cycle of the window."""
+    data = measure.read_table(path)
+    names = [name for name in data if name != "time"]
+    lower = {name.lower(): name for name in names}
+    if "outp" not in lower or "outn" not in lower:
+        raise PnError(f"{path}: no outp or outn column")
+    time = data["time"]
+    differential = data[lower["outp"]] - data[lower["outn"]]
+    edges = rising_crossings(time, differential)
+    if edges.size < 2:
+        raise PnError(f"{path}: no full cycle in the bias window")
+    start, stop = edges[-2], edges[-1]
+    phases = np.arange(count) / count
+    instants = start + phases * (stop - start)
+    nodes = {}
+    for name in names:
+        key = name.lower()
+        if "#" in key or "(" in key or key in HOLD_SKIP or not NODE_NAME.match(key):
+            continue
+        nodes[key] = np.interp(instants, time, data[name])
+    tank = (np.interp(instants, time, data[lower["outp"]]),
+            np.interp(instants, time, data[lower["outn"]]))
+    return phases, tank, nodes
+
+
+def hold_lines(nodes):
+    lines = []
+    for index, node in enumerate(sorted(nodes)):
+        lines.append(f"lhold{index} {node} hold{index} 1k")
+        lines.append(f"vhold{index} hold{index} 0 dc 0")
+    return "\n".join(lines)
+
+
+def instant_lines(tank, nodes, frequency, wave):
+    lines = []
+    names = sorted(nodes)
+    for instant in range(len(tank[0])):
+        lines.append(f"alter vfix_p dc = {tank[0][instant]:.6f}")
+        lines.append(f"alter vfix_n dc = {tank[1][instant]:.6f}")
+        for index, node in enumerate(names):
+            lines.append(f"alter vhold{index} dc = {nodes[node][instant]:.6f}")
+        # the first operating point from a cold start settles the unheld device nodes elsewhere
+        lines.append("op")
+        lines.append("destroy all")
+        for output in ("p", "n", "d"):
+            lines.append(f"noise v(sense_{output}) vinput lin 2 {OFFSET:.6e} {frequency:.6e} 1")
+            lines.append("setplot noise1")
+            lines.append(f"wrdata {wave}_{instant}_{output} all")
+            lines.append("destroy all")
+        lines.append(f'echo "noise instant {instant} written"')
+    return "\n".join(lines)
+
+
+def read_noise(path):
+    """Densities (A^2/Hz) at the offset and at the carrier: the total and each device's flicker.
+
+    ngspice names a generator onoise_r1_1overf at the top level and onoise.m.x1.m1.1overf inside
+    a subcircuit.
+    """
+    data = measure.read_table(path, ["onoise_spectrum"])
+    frequency = data.get("frequency")
+    if frequency is None or frequency.size != 2:
+        raise PnError(f"{path}: expected the offset and the carrier")
+    total = data["onoise_spectrum"] ** 2
+    flicker = {}
+    for name, values in data.items():
+        match = FLICKER.match(name)
+        if match:
+            flicker[match.group(1)] = values[0] ** 2
+    return {"offset_total": total[0], "carrier_total": total[1], "flicker": flicker}
+
+
+def run_deck(deck, name, header_text, cell_text, folder, substitutions):
+    text = spicerun.compose(BENCH / deck, header_text, cell_text, substitutions)
+    return spicerun.run(text, folder, name)
+
+
+def code_bits(code):
+    return {f"B{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def tune(header_text, cell_text, vdd, folder):
+    wave = folder / "tune"
+    run_deck("pn_tune.sp", "tune", header_text, cell_text, folder,
+             {"VTUNE": f"{vdd / 2:.4f}", "CODES": " ".join(str(code) for code in TUNE_CODES),
+              "TSTEP": f"{TSTEP:.3e}", "STOP": f"{TUNE_STOP:.3e}", "TMAX": f"{TMAX:.3e}",
+              "RELTOL": f"{RELTOL:g}", "TRTOL": f"{TRTOL:g}", "METHOD": METHOD, "WAVE": wave})
+    frequencies = {code: settled_frequency(f"{wave}_{code}") for code in TUNE_CODES}
+    code, code_frequency = choose_code(frequencies, CHANNEL)
+    return code, control_for(code_frequency, CHANNEL, vdd), frequencies
+
+
+def kick_runs(header_text, cell_text, code, vctrl, folder, circuit=OSCILLATOR):
+    """Bias window, reference run and kicked run, the last two with the same breakpoints."""
+    period = 1 / CHANNEL
+    centres, nodes = kick_plan(FIRST_KICK, period)
+    stop = centres[-1] + TAIL_CYCLES * period
+    substitutions = {"CIRCUIT": circuit, "VTUNE": f"{vctrl:.4f}", "TSTEP": f"{TSTEP:.3e}",
+                     "TMAX": f"{TMAX:.3e}", "RELTOL": f"{RELTOL:g}", "TRTOL": f"{TRTOL:g}", "METHOD": METHOD, "STOP": f"{stop:.4e}", "WAVE": folder / "kick",
+                     "KICKS_P": kick_pwl(centres[nodes > 0], KICK_CHARGE),
+                     "KICKS_N": kick_pwl(centres[nodes < 0], KICK_CHARGE),
+                     "BIAS_START": f"{FIRST_KICK - BIAS_CYCLES * period:.4e}",
+                     "BIAS_STOP": f"{FIRST_KICK - KICK_WIDTH:.4e}"}
+    substitutions.update(code_bits(code))
+    run_deck("pn_kick.sp", "kick", header_text, cell_text, folder, substitutions)
+    reference = rising_crossings(*read_differential(folder / "kick_0"))
+    kicked = rising_crossings(*read_differential(folder / "kick_1"))
+    return reference, kicked, centres, nodes
+
+
+def sensitivity(reference, kicked, centres, nodes, amplitude):
+    times, shifts = phase_shifts(reference, kicked)
+    period = float(np.median(np.diff(reference)))
+    responses = kick_responses(times, shifts, centres, period)
+    frequency = 1 / period
+    q_max = q_max_of(amplitude, frequency)
+    phases, gammas, coefficients = node_sensitivity(reference, centres, nodes,
+                                                    responses["step"], KICK_CHARGE, q_max)
+    return {"frequency": frequency, "q_max": q_max, "phases": phases, "gammas": gammas,
+            "coefficients": coefficients, "responses": responses}
+
+
+def frozen_noise(header_text, cell_text, folder, frequency, circuit=OSCILLATOR):
+    phases, tank, nodes = bias_instants(folder / "kick_bias")
+    wave = folder / "noise"
+    run_deck("pn_noise.sp", "noise", header_text, cell_text, folder,
+             {"CIRCUIT": circuit, "HOLDS": hold_lines(nodes),
+              "INSTANTS": instant_lines(tank, nodes, frequency, wave)})
+    densities = []
+    for instant in range(len(phases)):
+        densities.append({output: read_noise(f"{wave}_{instant}_{output}")
+                          for output in ("p", "n", "d")})
+    return phases, densities
+
+
+def estimate(isf, phases, densities, offset=OFFSET, flicker_sources=True):
+    q_max = isf["q_max"]
+    gamma_p = series(isf["coefficients"], phases)
+    gamma_n = series(isf["coefficients"], (np.asarray(phases) + 0.5) % 1.0)
+    carrier = {output: np.array([entry[output]["carrier_total"] for entry in densities])
+               for output in ("p", "n", "d")}
+    rates = cycle_phase_rate(gamma_p, gamma_n, carrier["p"], carrier["n"], carrier["d"], q_max)
+    white = white_dbc(rates, offset)
+
+    devices = sorted(densities[0]["p"]["flicker"])
+    if flicker_sources and not devices:
+        raise PnError(".noise reported no flicker generators")
+    parts = {output: np.array([[entry[output]["flicker"].get(device, 0.0) for device in devices]
+                               for entry in densities])
+             for output in ("p", "n", "d")}
+    if devices:
+        flicker = flicker_dbc(gamma_p, gamma_n, parts["p"], parts["n"], parts["d"], q_max, offset)
+        rates = cycle_phase_rate(gamma_p[:, None], gamma_n[:, None], parts["p"], parts["n"],
+                                 parts["d"], q_max)
+        bound = flicker_bound_dbc(rates, offset)
+    else:
+        flicker = bound = -np.inf
+
+    gamma_rms, gamma_dc = isf_figures(isf["coefficients"])
+    differential = np.mean(carrier["d"]) / 4
+    equivalent = np.mean(rates) * q_max ** 2 / gamma_rms ** 2
+    return {"white": white, "flicker": flicker, "flicker_bound": bound,
+            "total": add_dbc(white, flicker),
+            "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "differential_density": differential,
+            "equivalent_density": equivalent}
+
+
+def oscillator_noise(header_text, cell_text, vdd, folder):
+    """Phase noise of the oscillator at the lock point for the middle channel, as an estimate."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    code, vctrl, tuned = tune(header_text, cell_text, vdd, folder)
+    reference, kicked, centres, nodes = kick_runs(header_text, cell_text, code, vctrl, folder)
+    time, differential = read_differential(folder / "kick_0")
+    amplitude = float(np.max(np.abs(differential[time >= FIRST_KICK])))
+    isf = sensitivity(reference, kicked, centres, nodes, amplitude)
+    phases, densities = frozen_noise(header_text, cell_text, folder, isf["frequency"])
+    result = estimate(isf, phases, densities)
+    levels = spectrum(result["white"], result["flicker"])
+    return {"pn_1mhz_dbc": result["total"], "offsets_hz": list(OFFSETS),
+            "pn_dbc": [float(level) for level in levels],
+            "white_1mhz_dbc": result["white"], "flicker_1mhz_dbc": result["flicker"],
+            "flicker_bound_1mhz_dbc": result["flicker_bound"],
+            "gamma_rms": result["gamma_rms"], "gamma_dc": result["gamma_dc"],
+            "q_max": isf["q_max"], "frequency_hz": isf["frequency"], "amplitude_v": amplitude,
+            "code": code, "vctrl": vctrl, "tuned_hz": tuned,
+            "differential_density": result["differential_density"],
+            "equivalent_density": result["equivalent_density"],
+            "slow_share": float(np.sum(np.abs(isf["responses"]["slow"]))
+                                / np.sum(np.abs(isf["responses"]["step"]))),
+            "slow_tau_s": isf["responses"]["tau"], "fit_residual_rad": isf["responses"]["residual"]}
+
+
+def tank_check(header_text, temperature, folder):
+    """The whole method on the lossy tank, against its closed form."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    reference, kicked, centres, nodes = kick_runs(header_text, "", 0, 0.9, folder, TANK)
+    time, differential = read_differential(folder / "kick_0")
+    amplitude = float(np.max(np.abs(differential[time >= FIRST_KICK])))
+    isf = sensitivity(reference, kicked, centres, nodes, amplitude)
+    phases, densities = frozen_noise(header_text, "", folder, isf["frequency"], TANK)
+    result = estimate(isf, phases, densities, flicker_sources=False)
+    expected = leeson_dbc(TANK_RESISTANCE, TANK_CAPACITANCE, amplitude, OFFSET, temperature)
+    return result, expected, isf, amplitude
+
+
+def corner_inputs(args):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (os.environ.get("SIGNOFF_CORNER", "corner"),
+                Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]))
+    table = spicerun.corners()
+    if args.corner not in table:
+        raise SystemExit(f"unknown corner {args.corner}")
+    corner = table[args.corner]
+    return (args.corner, spicerun.header(corner), spicerun.cell_netlists(), float(corner["vdd"]),
+            ROOT / "build" / "pn" / args.corner)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="oscillator phase noise at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--tank", action="store_true",
+                        help="run the method on a lossy tank of known phase noise and stop")
+    args = parser.parse_args(argv)
+    name, header_text, cell_text, vdd, folder = corner_inputs(args)
+
+    if args.tank:
+        temperature = float(spicerun.corners()[args.corner]["temp"]) + 273.15
+        try:
+            result, expected, isf, amplitude = tank_check(header_text, temperature,
+                                                          folder.parent / f"tank_{name}")
+        except (SpiceError, MeasureError, PnError) as error:
+            print(f"tank check failed: {error}", file=sys.stderr)
+            return 1
+        print(f"lossy tank: {isf['frequency'] / 1e6:.1f} MHz, {amplitude:.3f} V peak, "
+              f"gamma_rms {result['gamma_rms']:.4f}, gamma_dc {result['gamma_dc']:.4f}")
+        print(f"tank_pn_1mhz_dbc = {result['total']:.2f}")
+        print(f"tank_closed_form_dbc = {expected:.2f}")
+        print(f"tank_error_db = {result['total'] - expected:.2f}")
+        return 0
+    try:
+        result = oscillator_noise(header_text, cell_text, vdd, folder)
+    except (SpiceError, MeasureError, PnError) as error:
+        print(f"pn bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"oscillator at {name}: code {result['code']}, vctrl {result['vctrl']:.3f} V, "
+          f"{result['frequency_hz'] / 1e6:.1f} MHz in the kick runs, "
+          f"{result['amplitude_v']:.2f} V peak differential")
+    print(f"pn_1mhz_dbc = {result['pn_1mhz_dbc']:.2f}")
+    print(ESTIMATE_NOTE)
+    print(f"pn_white_1mhz_dbc = {result['white_1mhz_dbc']:.2f}")
+    print(f"pn_flicker_1mhz_dbc = {result['flicker_1mhz_dbc']:.2f}")
+    print("the flicker part takes each device's transfer into a tank node to keep its sign over "
+          "the cycle; with no cancellation over the cycle at all it would be at most:")
+    print(f"pn_flicker_bound_1mhz_dbc = {result['flicker_bound_1mhz_dbc']:.2f}")
+    print(f"gamma_rms = {result['gamma_rms']:.4f}")
+    print(f"gamma_dc = {result['gamma_dc']:.4f}")
+    print(f"qmax_pc = {result['q_max'] * 1e12:.4f}")
+    print(f"tank_noise_pa_rthz = {np.sqrt(result['differential_density']) * 1e12:.3f}")
+    print(f"equivalent_noise_pa_rthz = {np.sqrt(result['equivalent_density']) * 1e12:.3f}")
+    print(f"slow_share = {result['slow_share']:.3f}")
+    for offset, level in zip(result["offsets_hz"], result["pn_dbc"]):
+        print(f"pn_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+.param vtune=0.9 b3=0 b2=0 b1=0 b0=0
+
+* supplies and bias as in the oscillator bench
+vosc vdd_osc 0 dc {vdd}
+vbuf vdd_buf 0 dc {vdd}
+vpsc vdd_psc 0 dc {vdd}
+ibias vdd_osc ibias dc 20u
+ipsc vdd_psc ibias_psc dc 20u
+
+* control voltage and bank code through the logic's output impedance
+vtune tune_drive 0 dc {vtune}
+rtune tune_drive vctrl 1k
+vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n {b3*vdd})
+vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n {b2*vdd})
+vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n {b1*vdd})
+vbank0 bank0_drive 0 pwl(0 0 0.5n 0 0.6n {b0*vdd})
+rbank3 bank3_drive bank3 1k
+rbank2 bank2_drive bank2 1k
+rbank1 bank1_drive bank1 1k
+rbank0 bank0_drive bank0 1k
+
+* oscillator, coil and wires
+xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias vdd_osc 0 esparto_vco
+xcoil outp outn 0 esparto_coil
+cw_outp outp 0 15f
+cw_outn outn 0 15f
+cw_inp outp 0 12f
+cw_inn outn 0 12f
+
+* loads: buffer into the mixer, prescaler with its select held
+xbuffer outp outn lo_p lo_n vdd_buf 0 esparto_buffer
+cmixer_p lo_p 0 200f
+cmixer_n lo_n 0 200f
+vstep step_drive 0 dc 0
+rstep step_drive step 1k
+xprescaler outp outn step mux_out ibias_psc vdd_psc 0 esparto_prescaler
+ccounters mux_out 0 10f
+
+* start-up kick across the tank
+ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
+
+* the tail's filter settles over microseconds, so it starts at its oscillating level
+.ic v(xvco.tail)={0.24*vdd}
