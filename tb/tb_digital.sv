@@ -419,6 +419,26 @@ module tb_digital;
         check(!dut.divider_lost, "divider watch clears with divided edges");
     endtask
 
+    // reference lost in a search window and while closing
+    task automatic reference_loss_case(bit in_search);
+        bit found;
+        string name;
+
+        name = in_search ? "in the second search window" : "while closing";
+        power_up(1963.0e6, 1747.4e6);
+        if (in_search)
+            wait (dut.sequencer.window_index == 3'd1 && dut.sequencer.counting_window);
+        else
+            wait (dut.state == 3'd3);
+        ref_running = 1'b0;
+        #10000;
+        check(fault && hold && !lock, {"reference stopped ", name, " faults and holds"});
+        ref_running = 1'b1;
+        wait_state(LOCKED, 6000, found);
+        check(found && !fault && bank == 4'(nearest_code(1747.4e6)),
+              {"locks after the reference stopped ", name});
+    endtask
+
     // word crossing
     // the word toggles across the integer boundary every few cycles while the
     // divided clock slides past the reference; the modulator may only ever see
@@ -531,6 +551,8 @@ module tb_digital;
         reach_case();
         lock_cases();
         watch_cases();
+        reference_loss_case(1'b1);
+        reference_loss_case(1'b0);
         crossing_case();
         register_cases();
 
