@@ -37,7 +37,8 @@ RESET_RATIO = 27
 
 SETTLE_STOP = 6e-6
 VCTRL_SPAN = 0.25
-REF_DELAY = 6.0e-9
+VCTRL_WIRE = 10e-15
+REF_DELAY = 5.3e-9
 TRANSISTOR_CYCLES = 10
 SLICE = 20e-9
 
@@ -54,6 +55,7 @@ COSIMULATED = "esparto_mash_cosim running"
 POINTS = re.compile(r"^transient points (\d+)$", re.M)
 TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) ghz (\S+)$")
 VARACTOR = re.compile(r"^varactor ff (\S+)$", re.M)
+STARTUP = re.compile(r"^startup charge fc (\S+)$", re.M)
 
 
 @dataclass
@@ -196,9 +198,12 @@ def tune(corner, target_ghz):
     _, log = run_deck(corner, "loop_vco.sp", "tune_varactor",
                       {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}", "VARACTOR": 1})
     varactor = VARACTOR.search(log)
-    if not varactor:
+    startup = STARTUP.search(log)
+    if not varactor or not startup:
         raise MeasureError("the varactor step gave no charge")
-    return code, table, float(varactor.group(1))
+    table += [(vctrl, ghz) for _, vctrl, ghz in tuning_points(log)
+              if min(abs(vctrl - known) for known, _ in table) > 1e-3]
+    return code, sorted(table), float(varactor.group(1)), float(startup.group(1))
 
 
 def search_code(frequency_at, target_ghz, bits=4):
@@ -260,16 +265,18 @@ def settle(corner, code, table, word, cvar_ff):
     # the event-driven divider applies each ratio in the period that its edge starts, one edge
     # sooner than the counters do, so its edges carry the modulator's phase one entry on
     div = modulator_edges(data["time"], data["v(div_clk)"], corner.vdd / 2)
-    paired = np.searchsorted(div, starts + errors - REF_PERIOD / 4)
-    if np.any(np.abs(div[np.minimum(paired, div.size - 1)] - (starts + errors)) > 1e-15):
+    released = starts + errors >= div[0] - REF_PERIOD / 4
+    paired = np.searchsorted(div, starts[released] + errors[released] - REF_PERIOD / 4)
+    if np.any(np.abs(div[np.minimum(paired, div.size - 1)] - starts[released] - errors[released])
+              > 1e-15):
         raise MeasureError("a phase error of the settling run has no divided edge after the release")
     period = REF_PERIOD / modulator_average(word)
-    underlying = errors - period * modulator_phase(word, int(paired[-1]) + 2)[paired + 1]
+    underlying = errors[released] - period * modulator_phase(word, int(paired[-1]) + 2)[paired + 1]
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9),
             "frequency_error_khz": frequency_error / 1e3,
             "buffer_delay": float(np.mean(np.mod(ref - REF_DELAY, REF_PERIOD))),
-            "times": starts, "underlying": underlying,
+            "times": starts[released], "underlying": underlying,
             "vctrl_final": measure.time_average(data["time"][window],
                                                 data["v(xcore.xfilter.c1_top)"][window])}
 
@@ -412,11 +419,13 @@ def run_paused(corner, deck, name, substitutions):
     return log
 
 
-def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12, settled=None):
+def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12, settled=None,
+                   c1_top=None):
     """The whole transistor deck, placed by its own pre-run unless settled is None (a timing slice)."""
     wave = corner.folder / f"{name}.txt"
     vdd = f"{corner.vdd:.3f}"
     substitutions = {"FCW": word, "TMAX": f"{tmax:.3e}", "VCTRL0": f"{vctrl0:.4f}",
+                     "C1TOP": f"{vctrl0 if c1_top is None else c1_top:.4f}",
                      "STOP": f"{stop:.4e}", "WAVE": wave, "VDD": vdd,
                      "PRERUN": f"{PRERUN:.3e}", "PREWAVE": corner.folder / f"{name}_prerun.txt",
                      "PLACEMENT": corner.folder / f"{name}_placement.raw",
@@ -560,7 +569,7 @@ def main(argv=None):
 
     try:
         before = child_seconds()
-        code, table, cvar = tune(corner, CHANNEL / 1e9)
+        code, table, cvar, startup_fc = tune(corner, CHANNEL / 1e9)
         cpu["tuning"] = child_seconds() - before
         vctrl_lock = control_for(table, CHANNEL / 1e9)
         print(f"oscillator at {corner.name}: code {code}, vctrl {vctrl_lock:.3f} V for "
@@ -605,8 +614,15 @@ def main(argv=None):
         print(f"step_error_pct = {error_pct:.2f}")
 
         stop = PRERUN + (TRANSISTOR_CYCLES + 1.5) * REF_PERIOD + CLEARING_DELAY + REFERENCE_GAP
-        wave, steps, seconds, placement = transistor_run(corner, code, word, settled["vctrl_final"],
-                                                         stop, settled=settled)
+        # the oscillator's start-up pushes charge into vctrl, so C2 and C3 start that much lower
+        # and reach the lock point once the oscillator runs
+        shared = parameters.c2_f + parameters.c3_f + VCTRL_WIRE
+        preset = settled["vctrl_final"] + startup_fc * 1e-15 / shared
+        print(f"start-up charge {-startup_fc:.1f} fC into vctrl, C2 and C3 preset "
+              f"{(preset - settled['vctrl_final']) * 1e3:.1f} mV off the lock point")
+        wave, steps, seconds, placement = transistor_run(corner, code, word, preset, stop,
+                                                         settled=settled,
+                                                         c1_top=settled["vctrl_final"])
         cpu["transistor"] = seconds
         result = judge_transistor_run(wave, corner.vdd, placement["pump"], word,
                                       settled["phase_error_ns"] * 1e-9)

@@ -51,7 +51,7 @@ cmixer_n lo_n 0 200f
 ikick xsynth.outn xsynth.outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
 .ic v(xsynth.xvco.tail)={0.24*vdd}
-.ic v(vctrl)=$VCTRL0 v(xsynth.xcore.cp_out)=$VCTRL0 v(xsynth.xcore.xfilter.c1_top)=$VCTRL0
+.ic v(vctrl)=$VCTRL0 v(xsynth.xcore.cp_out)=$VCTRL0 v(xsynth.xcore.xfilter.c1_top)=$C1TOP
 
 * pfd flip-flops cleared, up's as for a low reference
 * dn's clock state depends on where the counters leave div_clk, so only its latch is set

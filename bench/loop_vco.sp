@@ -84,6 +84,7 @@ end
 
 * varactor charge for a 50 mV step at the last code and control voltage, when asked
 * the same run without the step is taken off, so the start-up's own drift cancels
+* the charge that the start-up itself draws through vctrl is reported too
 if $VARACTOR = 1
 let charges = vector(2)*0
 let found = 0
@@ -102,6 +103,12 @@ foreach step 0 0.05
   meas tran charge integ i(vsense) from=$&t_from to=$&t_to > /dev/null
   let charges[run] = charge
   let found = found + 1
+ end
+ if run = 0
+  let startup = 0
+  meas tran startup integ i(vsense) from=0 to=10n > /dev/null
+  let startup_fc = startup*1e15
+  echo "startup charge fc $&startup_fc"
  end
  destroy all
  let run = run + 1
