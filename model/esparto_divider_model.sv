@@ -17,7 +17,7 @@ module esparto_divider_model (
     endfunction
 
     localparam int START_COUNT = 27;
-    localparam int AVERAGE_PERIODS = 4096;
+    localparam int AVERAGE_PERIODS = 1024;
     localparam real LOWEST_AVERAGE = 26.64;
     localparam real HIGHEST_AVERAGE = 27.97;
 

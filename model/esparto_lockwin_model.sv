@@ -14,16 +14,21 @@ module esparto_lockwin_model #(
 
     wire pulse = up | dn;
 
+    // benches may widen or narrow the window at run time
+    real width_s;
     realtime pulse_start;
 
-    initial window = 1'b0;
+    initial begin
+        width_s = WINDOW_S;
+        window = 1'b0;
+    end
 
     // set once a pulse outlasts the window
     always begin
         @(posedge pulse);
         pulse_start = $realtime;
         fork
-            #(to_ns(WINDOW_S)) window = 1'b1;
+            #(to_ns(width_s)) window = 1'b1;
             @(negedge pulse);
         join_any
         disable fork;
@@ -33,7 +38,7 @@ module esparto_lockwin_model #(
     // the flag of the cycle before; a pulse still open past the window sets it again at once
     always @(posedge ref_clk) begin
         #(to_ns(CLEAR_S));
-        window = pulse && $realtime - pulse_start >= to_ns(WINDOW_S);
+        window = pulse && $realtime - pulse_start >= to_ns(width_s);
     end
 
 endmodule

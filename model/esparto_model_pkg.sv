@@ -4,9 +4,14 @@ package esparto_model_pkg;
 
     int assertion_failures = 0;
 
+    localparam int PRINTED_FAILURES = 20;
+
     function automatic void assertion_failed(string what);
         assertion_failures++;
-        $display("ERROR: %s", what);
+        if (assertion_failures <= PRINTED_FAILURES)
+            $display("ERROR: %s", what);
+        if (assertion_failures == PRINTED_FAILURES)
+            $display("ERROR: further assertion failures are counted, not printed");
     endfunction
 
     function real to_ns(real seconds);

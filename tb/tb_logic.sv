@@ -1,0 +1,553 @@
+`timescale 1ns / 1fs
+
+module tb_logic;
+
+    import esparto_model_pkg::*;
+
+    localparam real REF_HZ = 64.0e6;
+    localparam real ONE = 4194304.0;
+    localparam int  M = 256;
+    localparam real POLL_NS = 10.0;
+    localparam int  LONG_CYCLES = 100000;
+
+    localparam logic [3:0] STATUS = 4'h6;
+
+    localparam int SEARCH = 2;
+    localparam int CLOSE = 3;
+    localparam int WATCH = 4;
+    localparam int LOCKED = 5;
+    localparam int FAULT = 6;
+
+    logic        ref_clk = 1'b0;
+    logic        ref_running = 1'b1;
+    logic        rst_n = 1'b0;
+    logic        enable = 1'b0;
+    logic [26:0] fcw;
+    logic [15:0] reg_rdata;
+    logic        lock, fault;
+
+    // the register port stays on the status register
+    wire [2:0] state = reg_rdata[7:5];
+    wire [2:0] window_index = reg_rdata[10:8];
+    wire       counting_window = reg_rdata[11];
+    wire       reference_lost = reg_rdata[3];
+
+    int failed_cases = 0;
+    int passed_cases = 0;
+
+    esparto_loop_model loop (
+        .ref_clk(ref_clk), .rst_n(rst_n), .enable(enable), .fcw(fcw),
+        .reg_addr(STATUS), .reg_wdata(16'd0), .reg_write(1'b0), .reg_rdata(reg_rdata),
+        .lock(lock), .fault(fault)
+    );
+
+    // reference, stopped low when a case takes it away
+    initial forever begin
+        #(0.5e9 / REF_HZ);
+        ref_clk = ref_running ? ~ref_clk : 1'b0;
+    end
+
+    function automatic real now_us();
+        return $realtime * 1.0e-3;
+    endfunction
+
+    function automatic logic [26:0] word_of(real hz);
+        return 27'($rtoi(hz / REF_HZ * ONE + 0.5));
+    endfunction
+
+    // +case=NAME runs one group of cases
+    function automatic bit selected(string name);
+        string only;
+
+        if (!$value$plusargs("case=%s", only)) return 1'b1;
+        return only == name;
+    endfunction
+
+    task automatic report(string name, bit pass, string detail);
+        if (pass) passed_cases++;
+        else failed_cases++;
+        $display("case %s: %s (%s)", name, pass ? "pass" : "FAIL", detail);
+    endtask
+
+    // oscillator overrides
+    task automatic clear_oscillator();
+        for (int code = 0; code < 16; code++) loop.oscillator.shift_hz[code] = 0.0;
+        loop.oscillator.forced_hz = 0.0;
+        -> loop.oscillator.retune;
+    endtask
+
+    function automatic real vmid_hz(int code);
+        return loop.oscillator.f_mid[code] + loop.oscillator.shift_hz[code];
+    endfunction
+
+    // fresh start from reset
+    task automatic start(real channel_hz);
+        ref_running = 1'b1;
+        rst_n = 1'b1;
+        #1 rst_n = 1'b0;
+        enable = 1'b0;
+        fcw = word_of(channel_hz);
+        loop.lockwin.width_s = 3.5e-9;
+        #200;
+        rst_n = 1'b1;
+        #100;
+        enable = 1'b1;
+    endtask
+
+    // words change 1 ns after a reference edge, as from a register clocked by the reference
+    task automatic set_word(logic [26:0] word);
+        @(posedge ref_clk);
+        #1 fcw = word;
+    endtask
+
+    task automatic wait_lock(real limit_us, output real waited_us);
+        real begin_us;
+
+        begin_us = now_us();
+        while (lock !== 1'b1 && now_us() - begin_us < limit_us) #(POLL_NS);
+        waited_us = lock === 1'b1 ? now_us() - begin_us : -1.0;
+    endtask
+
+    task automatic wait_state(int wanted, real limit_us, output bit seen);
+        real begin_us;
+
+        begin_us = now_us();
+        while (int'(state) != wanted && now_us() - begin_us < limit_us) #(POLL_NS);
+        seen = int'(state) == wanted;
+    endtask
+
+    task automatic wait_window(int index, real limit_us);
+        real begin_us;
+
+        begin_us = now_us();
+        while (!(window_index == index && counting_window) && now_us() - begin_us < limit_us)
+            #(POLL_NS);
+    endtask
+
+    task automatic wait_search_end(real limit_us, output int code);
+        bit seen;
+
+        wait_state(SEARCH, limit_us, seen);
+        while (int'(state) == SEARCH && seen) #(POLL_NS);
+        @(posedge ref_clk);
+        @(posedge ref_clk);
+        #1 code = seen ? int'(loop.bank) : -1;
+    endtask
+
+    // oscillator frequency averaged over a number of reference cycles
+    task automatic mean_frequency(int cycles, output real hz);
+        real first_phase, first_s;
+
+        @(posedge ref_clk);
+        first_phase = loop.oscillator.phase + loop.oscillator.frequency
+                    * ($realtime * 1.0e-9 - loop.oscillator.phase_time);
+        first_s = $realtime * 1.0e-9;
+        repeat (cycles) @(posedge ref_clk);
+        hz = (loop.oscillator.phase + loop.oscillator.frequency
+              * ($realtime * 1.0e-9 - loop.oscillator.phase_time) - first_phase)
+           / ($realtime * 1.0e-9 - first_s);
+    endtask
+
+    // pfd in hold, watched over the whole bench
+    int  hold_pulses = 0;
+    int  hold_windows = 0;
+    real hold_worst_v = 0.0;
+
+    always @(posedge loop.up or posedge loop.dn)
+        if (loop.hold === 1'b1) hold_pulses++;
+
+    always @(posedge loop.hold) begin
+        #0.01;
+        if (loop.up || loop.dn) hold_pulses++;
+    end
+
+    always @(posedge counting_window) begin
+        hold_windows++;
+        if (loop.vctrl - loop.vmid > hold_worst_v) hold_worst_v = loop.vctrl - loop.vmid;
+        if (loop.vmid - loop.vctrl > hold_worst_v) hold_worst_v = loop.vmid - loop.vctrl;
+    end
+
+    // searches started, counted at their first window
+    int searches = 0;
+
+    always @(posedge counting_window)
+        if (window_index == 0) searches++;
+
+    // R3: every code forced to a count of M + (target - code) against an integer word, with
+    // the codes either side of the target at one count fast and one count slow
+    task automatic forced_counts(int target, int target_offset, int fast_offset, int slow_offset,
+                                 output int code);
+        real ratio_hz;
+        int offset;
+
+        ratio_hz = 27.0 * REF_HZ;
+        for (int k = 0; k < 16; k++) begin
+            if (k == target) offset = target_offset;
+            else if (k == target - 1) offset = fast_offset;
+            else if (k == target + 1) offset = slow_offset;
+            else offset = target - k + (k < target ? fast_offset - 1 : slow_offset + 1);
+            loop.oscillator.shift_hz[k] = ratio_hz * (M + offset) / M - loop.oscillator.f_mid[k];
+        end
+        -> loop.oscillator.retune;
+        wait_search_end(40.0, code);
+    endtask
+
+    task automatic case_r3();
+        int targets [6] = '{0, 3, 7, 8, 12, 15};
+        int code;
+        int wrong = 0;
+        string detail = "";
+
+        foreach (targets[index]) begin
+            start(27.0 * REF_HZ);
+            forced_counts(targets[index], 0, 1, -1, code);
+            detail = {detail, $sformatf(" M at %0d:%0d", targets[index], code)};
+            if (code != targets[index]) wrong++;
+        end
+
+        start(27.0 * REF_HZ);
+        forced_counts(5, 1, 2, -2, code);
+        detail = {detail, $sformatf(" M+1 at 5:%0d", code)};
+        if (code != 5) wrong++;
+
+        start(27.0 * REF_HZ);
+        forced_counts(10, -1, 2, -2, code);
+        detail = {detail, $sformatf(" M-1 at 10:%0d", code)};
+        if (code != 10) wrong++;
+
+        clear_oscillator();
+        report("R3", wrong == 0, $sformatf("%0d wrong; target:chosen%s", wrong, detail));
+    endtask
+
+    // R5
+    task automatic case_r5_end_code();
+        int code;
+        logic [3:0] parked;
+        bit parked_held = 1'b1;
+
+        start(1784.8e6);
+        for (int k = 0; k < 16; k++)
+            loop.oscillator.shift_hz[k] = 1784.8e6 - 30.0e6 - loop.oscillator.f_mid[0];
+        -> loop.oscillator.retune;
+        wait_search_end(40.0, code);
+        parked = loop.bank;
+        repeat (640) begin
+            @(posedge ref_clk);
+            if (loop.bank !== parked) parked_held = 1'b0;
+        end
+        report("R5_end_code", code == 0 && fault === 1'b1 && lock === 1'b0 && parked_held,
+               $sformatf("code %0d, fault %b, lock %b, code held for 10 us %b",
+                         code, fault, lock, parked_held));
+        clear_oscillator();
+    endtask
+
+    task automatic case_r5_word_refused();
+        real waited_us, mean_hz;
+        logic [26:0] valid;
+
+        start(1747.4e6);
+        wait_lock(80.0, waited_us);
+        valid = fcw;
+        set_word(27'($rtoi(26.30 * ONE)));
+        repeat (8) @(posedge ref_clk);
+        mean_frequency(1024, mean_hz);
+        report("R5_word_refused",
+               waited_us >= 0.0 && fault === 1'b1 && loop.digital.mash.fcw === valid
+               && mean_hz > 1747.4e6 - 0.2e6 && mean_hz < 1747.4e6 + 0.2e6,
+               $sformatf("locked after %.1f us, fault %b, modulator word %0d against %0d, oscillator %.3f MHz",
+                         waited_us, fault, loop.digital.mash.fcw, valid, mean_hz / 1.0e6));
+        set_word(valid);
+    endtask
+
+    task automatic case_r5_word_in_search();
+        bit seen;
+        int earlier;
+        real waited_us, mean_hz;
+
+        start(1747.4e6);
+        earlier = searches;
+        wait_state(SEARCH, 10.0, seen);
+        wait_window(1, 40.0);
+        set_word(word_of(1765.0e6));
+        wait_lock(120.0, waited_us);
+        mean_frequency(2048, mean_hz);
+        report("R5_word_in_search",
+               searches - earlier >= 2 && waited_us >= 0.0
+               && mean_hz > 1765.0e6 - 0.02e6 && mean_hz < 1765.0e6 + 0.02e6,
+               $sformatf("%0d searches, locked %.1f us after the change, oscillator %.4f MHz",
+                         searches - earlier, waited_us, mean_hz / 1.0e6));
+    endtask
+
+    task automatic case_r5_calibration();
+        int code;
+        logic [3:0] parked;
+        bit parked_held = 1'b1;
+
+        start(1747.4e6);
+        loop.oscillator.forced_hz = 2.1e9;
+        -> loop.oscillator.retune;
+        wait_search_end(40.0, code);
+        parked = loop.bank;
+        repeat (640) begin
+            @(posedge ref_clk);
+            if (loop.bank !== parked) parked_held = 1'b0;
+        end
+        report("R5_calibration", code == 15 && fault === 1'b1 && lock === 1'b0 && parked_held,
+               $sformatf("oscillator held at 2.1 GHz: code %0d, fault %b, lock %b, code held %b",
+                         code, fault, lock, parked_held));
+        clear_oscillator();
+    endtask
+
+    // R6: reference taken away for 10 us
+    task automatic stop_reference(string name, bit relock);
+        logic [3:0] code;
+        real stop_us, release_us, waited_us;
+        int trip_edges = 0;
+        bit tripped, released, parked_held = 1'b1, cleared;
+        string detail;
+
+        @(posedge ref_clk);
+        #1 code = loop.bank;
+        ref_running = 1'b0;
+        stop_us = now_us();
+
+        // divided edges from the last reference edge to the trip
+        fork
+            forever @(posedge loop.div_clk) trip_edges++;
+            wait (fault === 1'b1 && lock === 1'b0 && loop.hold === 1'b1);
+            #1000;
+        join_any
+        disable fork;
+        tripped = fault === 1'b1 && lock === 1'b0 && loop.hold === 1'b1;
+
+        while (now_us() - stop_us < 10.0) begin
+            if (loop.bank !== code) parked_held = 1'b0;
+            #(POLL_NS);
+        end
+
+        ref_running = 1'b1;
+        release_us = now_us();
+        repeat (15) @(posedge ref_clk);
+        cleared = reference_lost === 1'b1;
+        while (reference_lost === 1'b1 && now_us() - release_us < 2.0) #1;
+        released = reference_lost === 1'b0;
+        release_us = now_us() - release_us;
+
+        waited_us = 0.0;
+        if (relock) wait_lock(80.0, waited_us);
+
+        detail = $sformatf("trip %b after %0d divided edges, code held %b, still lost after 15 reference edges %b, released after %.3f us",
+                           tripped, trip_edges, parked_held, cleared, release_us);
+        if (relock) detail = {detail, $sformatf(", locked again %.1f us later", waited_us)};
+        report(name, tripped && trip_edges >= 8 && trip_edges <= 12 && parked_held && cleared
+                     && released && (!relock || waited_us >= 0.0), detail);
+    endtask
+
+    task automatic case_r6();
+        real waited_us;
+        bit seen;
+
+        start(1747.4e6);
+        wait_lock(80.0, waited_us);
+        stop_reference("R6_in_lock", 1'b1);
+
+        start(1747.4e6);
+        wait_state(SEARCH, 10.0, seen);
+        wait_window(1, 40.0);
+        repeat (100) @(posedge ref_clk);
+        stop_reference("R6_second_window", 1'b0);
+
+        start(1747.4e6);
+        wait_state(CLOSE, 40.0, seen);
+        stop_reference("R6_loop_closing", 1'b0);
+    endtask
+
+    task automatic case_r6_long();
+        real waited_us;
+        int drops = 0, faults = 0, earlier;
+
+        start(1728.0064e6);
+        loop.lockwin.width_s = 3.0e-9;
+        wait_lock(80.0, waited_us);
+        earlier = searches;
+        repeat (LONG_CYCLES) begin
+            @(posedge ref_clk);
+            if (lock !== 1'b1) drops++;
+            if (fault !== 1'b0) faults++;
+        end
+        report("R6_long_lock", waited_us >= 0.0 && drops == 0 && faults == 0 && searches == earlier,
+               $sformatf("word %0d (27.0001) at a 3 ns window: %0d cycles, %0d without lock, %0d with fault, %0d searches",
+                         fcw, LONG_CYCLES, drops, faults, searches - earlier));
+    endtask
+
+    // R7: channel hops across the band and a small one
+    task automatic hop(real to_hz, output real waited_us, output int searched);
+        real begin_us;
+        int earlier;
+
+        earlier = searches;
+        set_word(word_of(to_hz));
+        begin_us = now_us();
+        while (lock === 1'b1 && now_us() - begin_us < 5.0) #(POLL_NS);
+        wait_lock(80.0, waited_us);
+        if (waited_us >= 0.0) waited_us = now_us() - begin_us;
+        searched = searches - earlier;
+    endtask
+
+    task automatic case_r7();
+        real first_us, up_us, down_us, begin_us;
+        int up_searches, down_searches, small_searches, drops = 0;
+
+        start(1710.2e6);
+        wait_lock(80.0, first_us);
+        hop(1784.8e6, up_us, up_searches);
+        hop(1710.2e6, down_us, down_searches);
+        report("R7_band_hops", first_us >= 0.0 && up_us >= 0.0 && up_us < 70.0 && up_searches > 0
+                               && down_us >= 0.0 && down_us < 70.0 && down_searches > 0,
+               $sformatf("first lock %.1f us, up %.1f us with %0d searches, down %.1f us with %0d searches",
+                         first_us, up_us, up_searches, down_us, down_searches));
+
+        start(1747.4e6);
+        wait_lock(80.0, first_us);
+        small_searches = searches;
+        set_word(word_of(1747.6e6));
+        begin_us = now_us();
+        while (now_us() - begin_us < 20.0) begin
+            @(posedge ref_clk);
+            if (lock !== 1'b1) drops++;
+        end
+        small_searches = searches - small_searches;
+        report("R7_small_hop", first_us >= 0.0 && small_searches == 0,
+               $sformatf("1747.4 to 1747.6 MHz: %0d searches, %0d cycles without lock in 20 us",
+                         small_searches, drops));
+    endtask
+
+    // S1: a search left far off, then hops under the threshold
+    task automatic case_s1();
+        int code, toward, away;
+        real waited_us, begin_us, miss_hz;
+
+        start(1747.4e6);
+        loop.oscillator.shift_hz[6] = 5.0e6;
+        loop.oscillator.shift_hz[7] = -10.0e6;
+        -> loop.oscillator.retune;
+        wait_search_end(40.0, code);
+        miss_hz = code >= 0 ? vmid_hz(code) - 1747.4e6 : 0.0;
+        wait_lock(80.0, waited_us);
+
+        toward = searches;
+        set_word(word_of(1740.6e6));
+        begin_us = now_us();
+        while (now_us() - begin_us < 10.0) #(POLL_NS);
+        toward = searches - toward;
+
+        set_word(word_of(1747.4e6));
+        #(5.0e3);
+        away = searches;
+        set_word(word_of(1754.2e6));
+        begin_us = now_us();
+        while (now_us() - begin_us < 10.0) #(POLL_NS);
+        away = searches - away;
+
+        report("S1", code == 7 && waited_us >= 0.0 && toward == 0 && away >= 1,
+               $sformatf("code %0d at %.1f MHz from 1747.4, hop of -6.8 MHz gave %0d searches, +6.8 MHz gave %0d",
+                         code, miss_hz / 1.0e6, toward, away));
+        clear_oscillator();
+    endtask
+
+    // S3: oscillator held 5 MHz off at the widest window
+    task automatic case_s3();
+        bit seen;
+        int locked_cycles = 0;
+        real begin_us;
+
+        start(1747.4e6);
+        loop.lockwin.width_s = 4.0e-9;
+        loop.oscillator.forced_hz = 1747.4e6 + 5.0e6;
+        -> loop.oscillator.retune;
+        wait_state(CLOSE, 40.0, seen);
+        begin_us = now_us();
+        while (now_us() - begin_us < 40.0) begin
+            @(posedge ref_clk);
+            if (lock === 1'b1) locked_cycles++;
+        end
+        report("S3", seen && locked_cycles == 0,
+               $sformatf("4 ns window, 40 us after closing: %0d cycles with lock", locked_cycles));
+        clear_oscillator();
+    endtask
+
+    // S4: words that flip many bits, changed at every phase against div_clk
+    logic [26:0] word_low, word_high;
+    int  torn_words = 0;
+    bit  watch_words = 1'b0;
+
+    always @(loop.digital.mash.fcw)
+        if (watch_words && loop.digital.mash.fcw !== word_low && loop.digital.mash.fcw !== word_high)
+            torn_words++;
+
+    task automatic case_s4();
+        bit seen;
+        int changes = 0;
+        real begin_us, waited_us;
+
+        word_low = 27'($rtoi(26.9969 * ONE));
+        word_high = 27'($rtoi(27.0031 * ONE));
+        start(real'(word_low) / ONE * REF_HZ);
+        wait_state(CLOSE, 40.0, seen);
+        watch_words = 1'b1;
+
+        // acquisition: changes on reference edges
+        begin_us = now_us();
+        while (now_us() - begin_us < 15.0) begin
+            repeat (4 + changes % 3) @(posedge ref_clk);
+            set_word(fcw == word_low ? word_high : word_low);
+            changes++;
+        end
+        wait_lock(80.0, waited_us);
+
+        // lock: changes placed at a sliding delay after div_clk
+        begin_us = now_us();
+        while (now_us() - begin_us < 10.0) begin
+            @(posedge loop.div_clk);
+            #(0.37 * (changes % 40));
+            fcw = (fcw == word_low) ? word_high : word_low;
+            changes++;
+            repeat (3) @(posedge ref_clk);
+        end
+        watch_words = 1'b0;
+        report("S4", torn_words == 0 && waited_us >= 0.0,
+               $sformatf("%0d changes between %0d and %0d, locked %.1f us after the changes in acquisition, %0d other words reached the modulator",
+                         changes, word_low, word_high, waited_us, torn_words));
+    endtask
+
+    initial begin
+        real begin_s;
+
+        fcw = word_of(1747.4e6);
+        $display("parameters %s (corner %s)", parameter_file(), text_parameter("corner"));
+
+        if (selected("R3")) case_r3();
+        if (selected("R5")) begin
+            case_r5_end_code();
+            case_r5_word_refused();
+            case_r5_word_in_search();
+            case_r5_calibration();
+        end
+        if (selected("R6")) case_r6();
+        if (selected("R7")) case_r7();
+        if (selected("S1")) case_s1();
+        if (selected("S3")) case_s3();
+        if (selected("S4")) case_s4();
+        if (selected("R6_long")) case_r6_long();
+
+        report("R4", hold_pulses == 0 && hold_windows > 0 && hold_worst_v < 0.046,
+               $sformatf("%0d pfd pulses in hold; %0d search windows opened with vctrl within %.1f mV of vmid",
+                         hold_pulses, hold_windows, hold_worst_v * 1.0e3));
+
+        $display("assertion failures = %0d", assertion_failures);
+        $display("cases passed = %0d, failed = %0d", passed_cases, failed_cases);
+        $display("failures = %0d", failed_cases + assertion_failures);
+        $finish;
+    end
+
+endmodule
