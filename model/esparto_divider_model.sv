@@ -45,14 +45,15 @@ module esparto_divider_model (
     // p and s are read before div_clk rises, so the counters take the word that the
     // modulator registered one period earlier
     task automatic rise();
-        int word;
+        int word, nearest;
         real measured;
 
         word = word_now();
         measured = phase_now() - last_rise_phase;
+        nearest = $rtoi(measured + 0.5);
 
-        if ($rtoi(measured + 0.5) != count || measured - $rtoi(measured + 0.5) > 1.0e-3
-                || $rtoi(measured + 0.5) - measured > 1.0e-3)
+        // invariants: count equals the word, no runt, missed or extra edge
+        if (nearest != count || measured - nearest > 1.0e-3 || nearest - measured > 1.0e-3)
             assertion_failed($sformatf("divided period of %.4f cycles against a count of %0d",
                                        measured, count));
         if (measured < 22.5 || measured > 31.5)

@@ -91,8 +91,9 @@ module esparto_lock_run;
                  count_hz / 1.0e6);
     endtask
 
-    // the frequency of one reference cycle carries the modulator's dither (about 15 kHz rms at tt),
-    // so it is judged averaged over the 256 cycles centred on each cycle
+    // the frequency of a single reference cycle carries the modulator's dither (11 to 18 kHz rms
+    // at tt, printed as cycle_rms_khz) and never stays inside 1 kHz, so each cycle is judged by
+    // the mean over the 256 cycles centred on it
     function automatic real centred_average(int centre);
         real sum = 0.0;
 

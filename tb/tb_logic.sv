@@ -489,6 +489,7 @@ module tb_logic;
         bit seen;
         int changes = 0;
         real begin_us, waited_us;
+        logic [26:0] target;
 
         word_low = 27'($rtoi(26.9969 * ONE));
         word_high = 27'($rtoi(27.0031 * ONE));
@@ -514,15 +515,25 @@ module tb_logic;
             changes++;
             repeat (3) @(posedge ref_clk);
         end
+        // pins skewed: integer and fraction bits change on successive reference edges, and
+        // either half-changed word (27.9969 or 26.0031) is out of band
+        repeat (40) begin
+            target = fcw == word_low ? word_high : word_low;
+            if (changes % 2)
+                set_word({target[26:22], fcw[21:0]});
+            else
+                set_word({fcw[26:22], target[21:0]});
+            set_word(target);
+            changes++;
+            repeat (6) @(posedge ref_clk);
+        end
         watch_words = 1'b0;
-        report("S4", torn_words == 0 && waited_us >= 0.0,
-               $sformatf("%0d changes between %0d and %0d, locked %.1f us after the changes in acquisition, %0d other words reached the modulator",
-                         changes, word_low, word_high, waited_us, torn_words));
+        report("S4", torn_words == 0 && waited_us >= 0.0 && lock === 1'b1,
+               $sformatf("%0d changes between %0d and %0d, locked %.1f us after the changes in acquisition, lock %b at the end, %0d other words reached the modulator",
+                         changes, word_low, word_high, waited_us, lock, torn_words));
     endtask
 
     initial begin
-        real begin_s;
-
         fcw = word_of(1747.4e6);
         $display("parameters %s (corner %s)", parameter_file(), text_parameter("corner"));
 
