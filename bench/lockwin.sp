@@ -109,16 +109,13 @@ foreach sign 1 -1
     meas tran at_edge3 find v(window) at=$e3
     meas tran at_edge4 find v(window) at=$e4
     meas tran at_edge5 find v(window) at=$e5
-    let late = $sign gt 0
     let set2 = at_edge2 gt $vm
     let set3 = at_edge3 gt $vm
     let set4 = at_edge4 gt $vm
     let set5 = at_edge5 gt $vm
-
-    * a dn pulse starts before edge 3, so edge 3 may already show it
-    let seen = set4 + (1 - late)*set3 gt 0
-    let lock_flags = $lock_flags + set2 + late*set3
-    let clear_failures = $clear_failures + set5 + (1 - late)*set3*set4
+    let seen = set4
+    let lock_flags = $lock_flags + set2 + set3
+    let clear_failures = $clear_failures + set5
     set lock_flags = $&lock_flags
     set clear_failures = $&clear_failures
     let runs = $runs + 1
@@ -138,7 +135,9 @@ foreach sign 1 -1
       meas tran lock_rise when v(up)=$vm rise=1 td=$lock_from
       meas tran lock_fall when v(up)=$vm fall=1 td=$lock_from
       let lock_width = (lock_fall - lock_rise)*1e9
-      echo "lock_width_ns_$side = $&lock_width"
+      if $sign gt 0
+        echo "lock_width_ns = $&lock_width"
+      end
       if seen gt 0
         echo "window set by a $side pulse of $width s, the short end of the bisection"
         quit 1
@@ -151,14 +150,12 @@ foreach sign 1 -1
           quit 1
         end
         set wide_width = $width
-        let seen_edge = edge3 + late*(edge4 - edge3)
-        set seen_edge = $&seen_edge
         meas tran window_rise when v(window)=$vm rise=1 td=$test_from
-        meas tran window_fall when v(window)=$vm fall=1 td=$seen_edge
-        let set_delay = (window_rise - pulse_rise)*1e9
-        let clear_delay = (window_fall - seen_edge)*1e9
-        echo "set_after_pulse_ns_$side = $&set_delay"
-        echo "clear_after_edge_ns_$side = $&clear_delay"
+        meas tran window_fall when v(window)=$vm fall=1 td=$e4
+        let rise_after_edge = (window_rise - edge3)*1e9
+        let fall_after_edge = (window_fall - edge4)*1e9
+        echo "rise_after_edge_ns_$side = $&rise_after_edge"
+        echo "fall_after_edge_ns_$side = $&fall_after_edge"
       else
         if seen gt 0
           set wide = $probe
