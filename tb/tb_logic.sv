@@ -151,7 +151,8 @@ module tb_logic;
     // pfd in hold, watched over the whole bench
     int  hold_pulses = 0;
     int  hold_windows = 0;
-    real hold_worst_v = 0.0;
+    real first_worst_v = 0.0;
+    real later_worst_v = 0.0;
 
     always @(posedge loop.up or posedge loop.dn)
         if (loop.hold === 1'b1) hold_pulses++;
@@ -162,9 +163,12 @@ module tb_logic;
     end
 
     always @(posedge counting_window) begin
+        real error_v;
+
         hold_windows++;
-        if (loop.vctrl - loop.vmid > hold_worst_v) hold_worst_v = loop.vctrl - loop.vmid;
-        if (loop.vmid - loop.vctrl > hold_worst_v) hold_worst_v = loop.vmid - loop.vctrl;
+        error_v = loop.vctrl > loop.vmid ? loop.vctrl - loop.vmid : loop.vmid - loop.vctrl;
+        if (window_index == 0 && error_v > first_worst_v) first_worst_v = error_v;
+        if (window_index != 0 && error_v > later_worst_v) later_worst_v = error_v;
     end
 
     // searches started, counted at their first window
@@ -175,6 +179,24 @@ module tb_logic;
 
     // R3: every code forced to a count of M + (target - code) against an integer word, with
     // the codes either side of the target at one count fast and one count slow
+    // the curves are made flat so that the count does not hang on where vctrl sits
+    real saved_low [16];
+    real saved_high [16];
+
+    task automatic flatten_curves(bit flat);
+        for (int k = 0; k < 16; k++) begin
+            if (flat) begin
+                saved_low[k] = loop.oscillator.f_low[k];
+                saved_high[k] = loop.oscillator.f_high[k];
+                loop.oscillator.f_low[k] = loop.oscillator.f_mid[k];
+                loop.oscillator.f_high[k] = loop.oscillator.f_mid[k];
+            end else begin
+                loop.oscillator.f_low[k] = saved_low[k];
+                loop.oscillator.f_high[k] = saved_high[k];
+            end
+        end
+    endtask
+
     task automatic forced_counts(int target, int target_offset, int fast_offset, int slow_offset,
                                  output int code);
         real ratio_hz;
@@ -198,6 +220,7 @@ module tb_logic;
         int wrong = 0;
         string detail = "";
 
+        flatten_curves(1'b1);
         foreach (targets[index]) begin
             start(27.0 * REF_HZ);
             forced_counts(targets[index], 0, 1, -1, code);
@@ -215,6 +238,7 @@ module tb_logic;
         detail = {detail, $sformatf(" M-1 at 10:%0d", code)};
         if (code != 10) wrong++;
 
+        flatten_curves(1'b0);
         clear_oscillator();
         report("R3", wrong == 0, $sformatf("%0d wrong; target:chosen%s", wrong, detail));
     endtask
@@ -551,9 +575,10 @@ module tb_logic;
         if (selected("S4")) case_s4();
         if (selected("R6_long")) case_r6_long();
 
-        report("R4", hold_pulses == 0 && hold_windows > 0 && hold_worst_v < 0.046,
-               $sformatf("%0d pfd pulses in hold; %0d search windows opened with vctrl within %.1f mV of vmid",
-                         hold_pulses, hold_windows, hold_worst_v * 1.0e3));
+        report("R4", hold_pulses == 0 && hold_windows > 0 && first_worst_v < 0.046
+                     && later_worst_v < 0.046,
+               $sformatf("%0d pfd pulses in hold, %0d search windows, vctrl from vmid at most %.1f mV at a first window and %.1f mV at the others",
+                         hold_pulses, hold_windows, first_worst_v * 1.0e3, later_worst_v * 1.0e3));
 
         $display("assertion failures = %0d", assertion_failures);
         $display("cases passed = %0d, failed = %0d", passed_cases, failed_cases);
