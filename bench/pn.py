@@ -29,7 +29,7 @@ TANK_RESISTANCE = 500.0
 TANK_CAPACITANCE = 2.07e-12
 
 TUNE_CODES = (4, 11)
-TUNE_STOP = 12e-9
+TUNE_STOP = 9e-9
 COIL = 4e-9
 # the oscillator bench measures 78 to 83 MHz/V at vmid over the corners
 GAIN_ESTIMATE = 80e6
@@ -38,17 +38,19 @@ COMPLIANCE = 0.45
 TSTEP = 5e-12
 TMAX = 10e-12
 RELTOL = 1e-4
-# trap leaves an undamped ringing after each kick that reads as phase steps; on the lossy tank it
-# came out 2.7 dB high at 10 ps, gear within 0.1 dB
-METHOD = "gear"
-TRTOL = 7
-FIRST_KICK = 10e-9
-BIAS_CYCLES = 2
+METHOD = "trap"
+# A loose truncation tolerance keeps every step at TMAX outside the breakpoints, which both runs
+# share, so the two runs have one time grid and their integration errors cancel in the
+# difference. With the usual step control the kicked run's grid drifts from the reference's, and
+# the phase difference wanders by a tenth of a kick's step.
+TRTOL = 1e4
+FIRST_KICK = 7e-9
+BIAS_CYCLES = 3
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICKS_PER_NODE = 10
-KICK_SPACING = 6
-TAIL_CYCLES = 24
+KICK_SPACING = 5
+TAIL_CYCLES = 16
 # crossings this soon after a kick still carry the amplitude's fast recovery
 GUARD_CYCLES = 1.5
 # a slower relaxation cannot be told from a drift within the kicks' spacing
@@ -112,7 +114,7 @@ def rising_crossings(time, differential, after=0.0):
     return edges[edges >= after]
 
 
-def settled_frequency(path, cycles=8):
+def settled_frequency(path, cycles=6):
     time, differential = read_differential(path)
     edges = rising_crossings(time, differential, after=time[-1] / 2)
     if edges.size < cycles + 1:
@@ -512,12 +514,12 @@ def estimate(isf, phases, densities, offset=OFFSET, flicker_sources=True):
         flicker = bound = -np.inf
 
     gamma_rms, gamma_dc = isf_figures(isf["coefficients"])
-    differential = np.mean(carrier["d"]) / 4
-    equivalent = np.mean(rates) * q_max ** 2 / gamma_rms ** 2
+    white_density = np.mean(carrier["d"]) / 4
+    flicker_density = float(np.mean(np.sum(parts["d"], axis=1)) / 4) if devices else 0.0
     return {"white": white, "flicker": flicker, "flicker_bound": bound,
             "total": add_dbc(white, flicker),
-            "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "differential_density": differential,
-            "equivalent_density": equivalent}
+            "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "white_density": white_density,
+            "flicker_density": flicker_density}
 
 
 def oscillator_noise(header_text, cell_text, vdd, folder):
@@ -539,8 +541,8 @@ def oscillator_noise(header_text, cell_text, vdd, folder):
             "gamma_rms": result["gamma_rms"], "gamma_dc": result["gamma_dc"],
             "q_max": isf["q_max"], "frequency_hz": isf["frequency"], "amplitude_v": amplitude,
             "code": code, "vctrl": vctrl, "tuned_hz": tuned,
-            "differential_density": result["differential_density"],
-            "equivalent_density": result["equivalent_density"],
+            "white_density": result["white_density"],
+            "flicker_density": result["flicker_density"],
             "slow_share": float(np.sum(np.abs(isf["responses"]["slow"]))
                                 / np.sum(np.abs(isf["responses"]["step"]))),
             "slow_tau_s": isf["responses"]["tau"], "fit_residual_rad": isf["responses"]["residual"]}
@@ -615,8 +617,9 @@ def main(argv=None):
     print(f"gamma_rms = {result['gamma_rms']:.4f}")
     print(f"gamma_dc = {result['gamma_dc']:.4f}")
     print(f"qmax_pc = {result['q_max'] * 1e12:.4f}")
-    print(f"tank_noise_pa_rthz = {np.sqrt(result['differential_density']) * 1e12:.3f}")
-    print(f"equivalent_noise_pa_rthz = {np.sqrt(result['equivalent_density']) * 1e12:.3f}")
+    print("densities of the differential current into the tank, (i_p - i_n)/2, over the cycle:")
+    print(f"tank_white_pa_rthz = {np.sqrt(result['white_density']) * 1e12:.3f}")
+    print(f"tank_flicker_1mhz_pa_rthz = {np.sqrt(result['flicker_density']) * 1e12:.3f}")
     print(f"slow_share = {result['slow_share']:.3f}")
     for offset, level in zip(result["offsets_hz"], result["pn_dbc"]):
         print(f"pn_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
