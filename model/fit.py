@@ -324,7 +324,7 @@ def measure(corner):
     rounded = tuple(round(v, 3) for v in voltages)
     points = " ".join(f"{10000 * code + round(v * 1000)}" for code, v in wanted)
     log = run_deck(corner, "model_vco.sp", "vco",
-                   {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "13n"})
+                   {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "15n"})
     measured = [(code, round(v, 3), hz) for code, v, hz in tuning_points(log)]
     if len(measured) != len(wanted):
         raise FitError(f"{len(measured)} of {len(wanted)} tuning points came back")
