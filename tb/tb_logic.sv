@@ -14,9 +14,6 @@ module tb_logic;
 
     localparam int SEARCH = 2;
     localparam int CLOSE = 3;
-    localparam int WATCH = 4;
-    localparam int LOCKED = 5;
-    localparam int FAULT = 6;
 
     logic        ref_clk = 1'b0;
     logic        ref_running = 1'b1;
