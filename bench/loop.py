@@ -32,6 +32,7 @@ CHANNEL = 1747.4e6
 FRACTION_BITS = 22
 ICP_CODE = 5
 WINDOW = 64
+AVERAGED = 8
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 RESET_RATIO = 27
 
@@ -316,7 +317,14 @@ def step_comparison(settled, parameters):
     start = underlying[0]
     lock = float(np.sum(settling * (underlying - start * (1 - settling))) / np.sum(settling ** 2))
     model = (start - lock) * (1 - settling)
-    return measure.step_error_pct(underlying - lock, model, start - lock), start - lock
+
+    # the event-driven divider takes each new ratio 0.4 ns into its period, which leaves up to
+    # 100 ps of the modulator's phase in single cycles, so both responses are averaged over
+    # blocks of AVERAGED cycles, far shorter than the loop's response
+    blocks = underlying.size // AVERAGED
+    simulated = (underlying[:blocks * AVERAGED] - lock).reshape(blocks, AVERAGED).mean(axis=1)
+    modelled = model[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
+    return measure.step_error_pct(simulated, modelled, start - lock), start - lock
 
 
 def divided_words(time, p1, p0, s1, s0, edges, level):

@@ -316,5 +316,8 @@ def test_step_comparison_of_the_model_with_itself_is_zero():
     error, step = loop.step_comparison(settled, parameters)
     assert step == pytest.approx(-1.2e-9, rel=1e-6)
     assert error < 0.1
+    spiked = dict(settled, underlying=settled["underlying"].copy())
+    spiked["underlying"][40] += 100e-12
+    assert loop.step_comparison(spiked, parameters)[0] < 2
     slower = loop.LoopParameters(**{**vars(parameters), "icp_a": 6.3e-6})
     assert loop.step_comparison(settled, slower)[0] > 20
