@@ -14,7 +14,7 @@ include bench/divider.mk
 all: views
 	$(PYTHON) bench/loop.py --corner tt
 
-views: netlists logic build/logic/divider_pattern.vvp
+views: netlists logic model build/logic/divider_pattern.vvp
 
 netlists: $(NETLISTS)
 

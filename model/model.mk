@@ -1,5 +1,5 @@
 MODEL_BUILD ?= build/model
-MODEL_PARAMS ?= $(firstword $(wildcard model/params_tt.txt) tests/cases/model_params_example.txt)
+MODEL_PARAMS ?= model/params_tt.txt
 
 # the package goes first, and the lock run and the bench tops are added per target
 MODEL_SOURCES := model/esparto_model_pkg.sv \
@@ -19,5 +19,5 @@ $(MODEL_BUILD)/tb_logic.vvp: $(MODEL_SOURCES) tb/tb_logic.sv $(MODEL_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s tb_logic -o $@ $^
 
-logic-bench: $(MODEL_BUILD)/tb_logic.vvp
+logic-bench: $(MODEL_BUILD)/tb_logic.vvp $(MODEL_PARAMS)
 	$(VVP) -n $< +params=$(MODEL_PARAMS)
