@@ -25,6 +25,7 @@ COIL_Q = 10.0
 LOCK_RUN = ROOT / "build" / "model" / "esparto_lock_run.vvp"
 LOCK_TIME = re.compile(r"^lock_time_us = (\S+)$", re.M)
 LOCKED = re.compile(r"^lock = ([01])$", re.M)
+SEARCH = re.compile(r"^search: code (\d+) at \S+ us, vmid frequency (\S+) MHz from the target$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -116,7 +117,8 @@ def oscillator_noise(corner, values, report):
 
 
 def lock_runs(parameter_file, cases, folder):
-    """Worst lock time over the channels and landings from the SystemVerilog model."""
+    """Worst lock time over the channels and landings from the SystemVerilog model, with the code
+    each search kept and its vmid miss."""
     if not LOCK_RUN.exists():
         raise BenchError(f"lock time could not be run: {LOCK_RUN.relative_to(ROOT)} is not built "
                          "(make model)")
@@ -125,11 +127,12 @@ def lock_runs(parameter_file, cases, folder):
         result = subprocess.run(["vvp", "-n", str(LOCK_RUN), f"+params={parameter_file}"] + arguments,
                                 capture_output=True, text=True, cwd=folder)
         output = result.stdout + result.stderr
-        match, locked = LOCK_TIME.search(output), LOCKED.search(output)
-        if result.returncode != 0 or not match or not locked or locked.group(1) != "1":
+        match, locked, search = LOCK_TIME.search(output), LOCKED.search(output), SEARCH.search(output)
+        if result.returncode != 0 or not match or not locked or locked.group(1) != "1" or not search:
             raise BenchError(f"lock run {label} failed: {output.strip().splitlines()[-1:]}")
         times.append((float(match.group(1)), label))
-        print(f"lock run {label}: {float(match.group(1)):.2f} us")
+        print(f"lock run {label}: search kept code {search.group(1)} at "
+              f"{float(search.group(2)):+.2f} MHz from the target, lock {float(match.group(1)):.2f} us")
     return max(times)
 
 
@@ -217,9 +220,10 @@ def main(argv=None):
         lock_cases = [(f"{channel / 1e6:.1f} MHz", [f"+channel_hz={channel:.0f}"])
                       for channel in CHANNELS_HZ]
         code = points[1][1]
-        for landing in (code, code + 1 if code < 15 else code - 1):
-            lock_cases.append((f"1747.4 MHz landing on code {landing}",
-                               [f"+channel_hz={CHANNELS_HZ[1]:.0f}", f"+landing={landing}"]))
+        for side in ("above", "below"):
+            lock_cases.append((f"1747.4 MHz, code {code} landing {side}",
+                               [f"+channel_hz={CHANNELS_HZ[1]:.0f}", f"+landing={code}",
+                                f"+side={side}"]))
         lock_us, label = lock_runs(parameter_file, lock_cases, corner.folder)
         print(f"worst lock time (model) at {label}:")
         print(f"lock_time_us = {lock_us:.3f}")

@@ -19,6 +19,7 @@ module esparto_lock_run;
     real ref_hz;
     real channel_hz;
     int  landing;
+    string side;
 
     logic        ref_clk;
     logic        rst_n;
@@ -71,10 +72,13 @@ module esparto_lock_run;
                  chosen_code, now_s() * 1.0e6 - START_S * 1.0e6, chosen_miss_hz / 1.0e6);
     end
 
-    // landing: code K's curve moved to one band step plus one count beyond the target,
-    // on the side where the code already lies
-    task automatic place_landing(int code);
-        real step_hz, count_hz, side, shift;
+    // landing: the search keeps code K with its vmid frequency half a band step and one count
+    // above or below the target, the widest miss the fifth window allows. Code K's curve is moved
+    // there, and the codes past it on the target's side are moved a further two counts away, since
+    // on this tank's narrower steps the fifth window would otherwise keep the nearer neighbour.
+    task automatic place_landing(int code, real side);
+        real step_hz, count_hz, reach_hz, gap_hz, neighbour_hz;
+        int  neighbour;
 
         if (code == 0)
             step_hz = loop.oscillator.f_mid[0] - loop.oscillator.f_mid[1];
@@ -83,12 +87,22 @@ module esparto_lock_run;
         else
             step_hz = (loop.oscillator.f_mid[code - 1] - loop.oscillator.f_mid[code + 1]) / 2.0;
         count_hz = channel_hz / WINDOW_CYCLES;
-        side = loop.oscillator.f_mid[code] >= channel_hz ? 1.0 : -1.0;
-        shift = channel_hz + side * (step_hz + count_hz) - loop.oscillator.f_mid[code];
-        loop.oscillator.shift_hz[code] = shift;
-        $display("landing: code %0d moved by %.2f MHz to %.2f MHz from the target (step %.2f MHz, count %.2f MHz)",
-                 code, shift / 1.0e6, side * (step_hz + count_hz) / 1.0e6, step_hz / 1.0e6,
-                 count_hz / 1.0e6);
+        reach_hz = step_hz / 2.0 + count_hz;
+        loop.oscillator.shift_hz[code] = channel_hz + side * reach_hz - loop.oscillator.f_mid[code];
+
+        // a code above the target has its neighbour toward the target one code up
+        neighbour = side > 0.0 ? code + 1 : code - 1;
+        gap_hz = 0.0;
+        if (neighbour >= 0 && neighbour <= 15) begin
+            neighbour_hz = channel_hz - side * (reach_hz + 2.0 * count_hz);
+            gap_hz = neighbour_hz - loop.oscillator.f_mid[neighbour] - loop.oscillator.shift_hz[neighbour];
+            if (gap_hz * side > 0.0)
+                gap_hz = 0.0;
+            for (int other = neighbour; other >= 0 && other <= 15; other += (side > 0.0 ? 1 : -1))
+                loop.oscillator.shift_hz[other] += gap_hz;
+        end
+        $display("landing: code %0d at %.2f MHz from the target (step %.2f MHz, count %.2f MHz), codes past it moved by %.2f MHz",
+                 code, side * reach_hz / 1.0e6, step_hz / 1.0e6, count_hz / 1.0e6, gap_hz / 1.0e6);
     endtask
 
     // the frequency of a single reference cycle carries the modulator's dither (11 to 18 kHz rms
@@ -162,7 +176,11 @@ module esparto_lock_run;
         if ($value$plusargs("landing=%d", landing)) begin
             if (landing < 0 || landing > 15)
                 $fatal(1, "landing code %0d is not 0 to 15", landing);
-            place_landing(landing);
+            if (!$value$plusargs("side=%s", side))
+                $fatal(1, "a landing needs +side=above or +side=below");
+            if (side != "above" && side != "below")
+                $fatal(1, "landing side %s is not above or below", side);
+            place_landing(landing, side == "above" ? 1.0 : -1.0);
         end
 
         #(to_ns(START_S) - 1.0);

@@ -15,10 +15,13 @@ import spicerun  # noqa: E402
 REFERENCE_HZ = 64e6
 ICP_CODE = 5
 COMPLIANCE_V = 0.45
-FIT_CODES = (0, 2, 4, 7, 8, 15)
-SWEPT_CODES = (0, 15)
-CHECK_CODE = 7
-TANK_RESIDUAL_HZ = 3e6
+FIT_CODES = (0, 1, 2, 4, 8, 15, 7)
+SWEPT_CODES = (0, 7, 15)
+CHECK_CODE = 11
+
+# a third of a search count (6.8 MHz), so that a target the model's search places in one band
+# lies in the same band on the circuit, and a landing's vctrl is off by under 35 mV at 60 MHz/V
+TANK_RESIDUAL_HZ = 2e6
 WINDOW_CYCLES = 256
 
 # wire load at vctrl in the analog top level, outside the filter and the oscillator
@@ -158,14 +161,17 @@ def tuning_points(log):
 class Tank:
     """1 / (2 pi f)^2 = L (C0 + bank(K) + Cvar(v, K)), each term kept as its product with L.
 
-    The varactor's share moves with the bank because the swing, and with it the varactor's mean
-    capacitance, falls as the bank grows, so its change from vmid is d(v) + e(v) bank(K).
+    The swing falls as the bank grows, and the mean capacitance of the varactors and the bank's
+    switches moves with it, so 1 / (2 pi f)^2 bends upward in the bank: a square term at vmid,
+    and a varactor change from vmid of d(v) + e(v) bank(K) + h(v) bank(K)^2.
     """
     base_s2: float
     bits_s2: tuple
     voltages: tuple
     offset_s2: tuple
     slope: tuple
+    bank_curve: float = 0.0
+    change_curve: tuple = (0.0, 0.0, 0.0)
 
     def bank(self, code):
         return sum(value for bit, value in enumerate(self.bits_s2) if (code >> bit) & 1)
@@ -173,8 +179,11 @@ class Tank:
     def frequency(self, code, vctrl):
         offset = np.polyval(np.polyfit(self.voltages, self.offset_s2, 2), vctrl)
         slope = np.polyval(np.polyfit(self.voltages, self.slope, 2), vctrl)
+        curve = np.polyval(np.polyfit(self.voltages, self.change_curve, 2), vctrl)
         bank = self.bank(code)
-        return 1 / (2 * np.pi * np.sqrt(self.base_s2 + bank + offset + slope * bank))
+        inverse = (self.base_s2 + bank + self.bank_curve * bank ** 2
+                   + offset + slope * bank + curve * bank ** 2)
+        return 1 / (2 * np.pi * np.sqrt(inverse))
 
     def gain(self, code, vctrl, delta=1e-3):
         return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
@@ -206,42 +215,64 @@ class Curves(Tank):
         return float(np.polyval(np.polyfit(self.voltages, self.table[code], 2), vctrl))
 
 
+def fit_bank(codes, inverse):
+    """Base, bits and square term from the codes at vmid, by linear fits repeated until the square
+    term's bank stops moving. Values are scaled to code 0 first, since the square of a bank near
+    1e-21 s^2 is lost in a least-squares fit beside the base."""
+    rows = np.array([[1.0] + [float((code >> bit) & 1) for bit in range(4)] for code in codes])
+    if len(codes) < 6 or np.linalg.matrix_rank(rows) < 5:
+        raise FitError("the codes measured at vmid do not separate the bank bits and the bend")
+    scale = max(inverse)
+    target = np.array(inverse) / scale
+    solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
+    curve = 0.0
+    for _ in range(100):
+        bank = rows[:, 1:] @ solution[1:]
+        extended, *_ = np.linalg.lstsq(np.column_stack([rows, bank ** 2]), target, rcond=None)
+        moved = np.max(np.abs(extended[1:5] - solution[1:]))
+        solution, curve = extended[:5], float(extended[5])
+        if moved < 1e-12:
+            break
+    else:
+        raise FitError("the bank's square term did not settle")
+    return float(solution[0] * scale), tuple(float(b * scale) for b in solution[1:]), curve / scale
+
+
 def fit_tank(points, voltages, swept=SWEPT_CODES):
     """Bank from the points at vmid, then the varactor's change at each other voltage from the
-    swept codes; voltages are (low, vmid, high). Returns the tank and its worst miss in Hz."""
+    swept codes; voltages are (low, vmid, high). Points of other codes off vmid only check the
+    fit. Returns the tank and its worst miss in Hz."""
     low, vmid, high = voltages
     inverse = {(code, round(v, 3)): 1 / (2 * np.pi * hz) ** 2 for code, v, hz in points}
     at_vmid = sorted(code for code, v in inverse if v == round(vmid, 3))
-    rows = np.array([[1.0] + [float((code >> bit) & 1) for bit in range(4)] for code in at_vmid])
-    if rows.size == 0 or np.linalg.matrix_rank(rows) < 5:
-        raise FitError("the codes measured at vmid do not separate the bank bits")
-    solution, *_ = np.linalg.lstsq(rows, np.array([inverse[(c, round(vmid, 3))] for c in at_vmid]),
-                                   rcond=None)
-    base, bits = float(solution[0]), tuple(float(b) for b in solution[1:5])
+    base, bits, bank_curve = fit_bank(at_vmid, [inverse[(code, round(vmid, 3))] for code in at_vmid])
     bank = [sum(b for bit, b in enumerate(bits) if (code >> bit) & 1) for code in swept]
 
-    offsets, slopes = [], []
+    terms = {}
     for v in (low, high):
         try:
             change = [inverse[(code, round(v, 3))] - inverse[(code, round(vmid, 3))]
                       for code in swept]
         except KeyError as missing:
             raise FitError(f"tuning point {missing} was not measured") from None
-        slope = (change[1] - change[0]) / (bank[1] - bank[0])
-        offsets.append(change[0] - slope * bank[0])
-        slopes.append(slope)
-    tank = Tank(base, bits, (low, vmid, high), (offsets[0], 0.0, offsets[1]),
-                (slopes[0], 0.0, slopes[1]))
+        unit = max(bank)
+        coefficients = np.polyfit(np.array(bank) / unit, change, min(len(swept) - 1, 2))[::-1]
+        offset, slope, curve = list(coefficients) + [0.0] * (3 - coefficients.size)
+        terms[v] = (float(offset), float(slope / unit), float(curve / unit ** 2))
+    tank = Tank(base, bits, (low, vmid, high), (terms[low][0], 0.0, terms[high][0]),
+                (terms[low][1], 0.0, terms[high][1]), bank_curve,
+                (terms[low][2], 0.0, terms[high][2]))
     misses = [tank.frequency(code, v) - hz for code, v, hz in points]
     return tank, float(np.max(np.abs(misses)))
 
 
 def tank_points_wanted(vdd, vmid):
     voltages = (COMPLIANCE_V, vmid, vdd - COMPLIANCE_V)
-    wanted = [(code, vmid) for code in FIT_CODES if code != CHECK_CODE]
+    last = FIT_CODES[-1]
+    wanted = [(code, vmid) for code in FIT_CODES[:-1]]
     wanted += [(code, v) for code in SWEPT_CODES + (CHECK_CODE,) for v in (voltages[0], voltages[2])]
-    # the varactor's charge is taken at the last point, so the checked code at vmid comes last
-    wanted.append((CHECK_CODE, vmid))
+    # the varactor's charge is taken at the last point, so a mid-band code at vmid comes last
+    wanted.append((last, vmid))
     return voltages, wanted
 
 
@@ -350,7 +381,10 @@ def measure(corner):
               "measured": measured, "bias_s": bias_s,
               "tail_tau_s": tail_tau, "swing_v": tank_swing(log)}
     if residual > TANK_RESIDUAL_HZ or abs(check_error) > TANK_RESIDUAL_HZ:
-        raise FitError(f"the tank fit misses a measured point by {residual / 1e6:.2f} MHz")
+        code, v, hz = max(measured, key=lambda point: abs(tank.frequency(*point[:2]) - point[2]))
+        raise FitError(f"the tank fit misses code {code} at {v:.3f} V by "
+                       f"{(tank.frequency(code, v) - hz) / 1e6:+.2f} MHz, over "
+                       f"{TANK_RESIDUAL_HZ / 1e6:.0f} MHz")
     return values, report
 
 

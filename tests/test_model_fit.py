@@ -72,9 +72,9 @@ def test_pump_log_without_points_or_with_a_dead_side_fails():
                         "pump vctrl 1.35 off -1e-6 up 1e-5 dn -1e-5\n")
 
 
-def synthetic_tank():
+def synthetic_tank(bank_curve=0.0, change_curve=(0.0, 0.0, 0.0)):
     return fit.Tank(6.8e-21, (2.2e-22, 4.4e-22, 8.8e-22, 1.75e-21), (0.45, 0.9, 1.35),
-                    (3.0e-22, 0.0, -3.0e-22), (-0.04, 0.0, 0.03))
+                    (3.0e-22, 0.0, -3.0e-22), (-0.04, 0.0, 0.03), bank_curve, change_curve)
 
 
 def test_tank_fit_recovers_bits_and_varactor():
@@ -90,6 +90,26 @@ def test_tank_fit_recovers_bits_and_varactor():
     vctrl = tank.control_for(7, truth.frequency(7, 1.0), 0.45, 1.35)
     assert vctrl == pytest.approx(1.0, abs=1e-6)
     assert tank.control_for(7, 3e9, 0.45, 1.35) is None
+
+
+def test_tank_fit_follows_a_bank_that_bends():
+    truth = synthetic_tank(6e18, (-3e18, 0.0, 4e18))
+    _, wanted = fit.tank_points_wanted(1.8, 0.9)
+    points = [(code, round(v, 3), truth.frequency(code, v)) for code, v in wanted]
+    tank, miss = fit.fit_tank(points, (0.45, 0.9, 1.35))
+    assert miss < 1e3
+    assert tank.bank_curve == pytest.approx(6e18, rel=1e-4)
+    for code in range(16):
+        for v in (0.45, 0.7, 0.9, 1.35):
+            assert tank.frequency(code, v) == pytest.approx(truth.frequency(code, v), abs=1e3)
+
+
+def test_straight_tank_misses_a_bent_bank():
+    truth = synthetic_tank(6e18, (-3e18, 0.0, 4e18))
+    _, wanted = fit.tank_points_wanted(1.8, 0.9)
+    points = [(code, round(v, 3), truth.frequency(code, v)) for code, v in wanted]
+    _, miss = fit.fit_tank(points, (0.45, 0.9, 1.35), swept=(0, 15))
+    assert miss > 1e6
 
 
 def test_tank_fit_shows_a_point_it_cannot_follow():
