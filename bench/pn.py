@@ -59,8 +59,10 @@ HARMONICS = 4
 INSTANTS = 16
 GOLDEN = (np.sqrt(5) - 1) / 2
 
+# Source nodes are held already, and the coil's inner node meets outp through the coil, which is
+# a short at DC, so a choke there would close a loop of shorts and make the matrix singular.
 HOLD_SKIP = {"0", "outp", "outn", "vdd_osc", "vdd_buf", "vdd_psc", "tune_drive", "step_drive",
-             "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive"}
+             "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive", "xcoil.mid"}
 NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
 FLICKER = re.compile(r"^onoise[._](.+)[._]1overf$")
 ESTIMATE_NOTE = ("pn_1mhz_dbc is an estimate from the simulated impulse sensitivity and .noise at the "

@@ -225,3 +225,11 @@ def test_control_stays_inside_compliance():
     assert pn.control_for(1.7374e9, 1.7474e9, 1.8) == pytest.approx(0.9 + 0.125)
     with pytest.raises(PnError):
         pn.control_for(1.70e9, 1.7474e9, 1.8)
+
+
+def test_lossy_tank_simulated_meets_leeson(tmp_path):
+    result, expected, isf, amplitude = pn.tank_check(".temp 27\n", 300.15, tmp_path)
+    assert amplitude == pytest.approx(1.11, abs=0.05)
+    assert isf["frequency"] == pytest.approx(1.747e9, rel=0.01)
+    assert result["gamma_rms"] == pytest.approx(0.5 / np.sqrt(2), rel=0.06)
+    assert result["total"] == pytest.approx(expected, abs=0.5)
