@@ -61,26 +61,33 @@ def band_step(tank, vmid, code):
 def operating_points(tank, vmid, vdd):
     """Channels at their chosen codes, and the two landings of each: the target half a band step
     and one count above and below the code's vmid frequency, the widest miss the fifth search
-    window leaves."""
+    window leaves. A landing that the code reaches only past the pump's compliance is taken there,
+    up to the pump's measured overrun, and its label says so."""
     low, high = fit.COMPLIANCE_V, vdd - fit.COMPLIANCE_V
-    cases = []
+    points = []
     for channel in CHANNELS_HZ:
         code = search_code(tank, vmid, channel)
-        cases.append((f"channel {channel / 1e6:.1f} MHz, code {code}", code, channel))
+        vctrl = tank.control_for(code, channel, low, high)
+        if vctrl is None:
+            raise BenchError(f"channel {channel / 1e6:.1f} MHz lies outside code {code}'s reach "
+                             f"inside the pump's compliance")
+        points.append((f"channel {channel / 1e6:.1f} MHz, code {code}", code, channel, vctrl))
     for channel in CHANNELS_HZ:
         code = search_code(tank, vmid, channel)
         reach = band_step(tank, vmid, code) / 2 + channel / fit.WINDOW_CYCLES
         for side in (1, -1):
             target = tank.frequency(code, vmid) + side * reach
-            cases.append((f"landing {'above' if side > 0 else 'below'} code {code} near "
-                          f"{channel / 1e6:.1f} MHz", code, target))
-    points = []
-    for label, code, target in cases:
-        vctrl = tank.control_for(code, target, low, high)
-        if vctrl is None:
-            raise BenchError(f"{label}: {target / 1e6:.1f} MHz lies outside code {code}'s reach "
-                             f"inside the pump's compliance")
-        points.append((label, code, target, vctrl))
+            label = (f"landing {'above' if side > 0 else 'below'} code {code} near "
+                     f"{channel / 1e6:.1f} MHz")
+            vctrl = tank.control_for(code, target, low, high)
+            if vctrl is None:
+                vctrl = tank.control_for(code, target, low - fit.OVERRUN_V, high + fit.OVERRUN_V)
+                if vctrl is None:
+                    raise BenchError(f"{label}: {target / 1e6:.1f} MHz lies outside code {code}'s "
+                                     f"reach, {fit.OVERRUN_V * 1e3:.0f} mV past the pump's compliance")
+                past = max(low - vctrl, vctrl - high)
+                label += f", {past * 1e3:.0f} mV past the pump's compliance"
+            points.append((label, code, target, vctrl))
     return points
 
 
@@ -221,7 +228,7 @@ def main(argv=None):
                       for channel in CHANNELS_HZ]
         code = points[1][1]
         for side in ("above", "below"):
-            lock_cases.append((f"1747.4 MHz, code {code} landing {side}",
+            lock_cases.append((f"1747.4 MHz, target {side} code {code}",
                                [f"+channel_hz={CHANNELS_HZ[1]:.0f}", f"+landing={code}",
                                 f"+side={side}"]))
         lock_us, label = lock_runs(parameter_file, lock_cases, corner.folder)

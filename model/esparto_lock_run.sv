@@ -72,10 +72,11 @@ module esparto_lock_run;
                  chosen_code, now_s() * 1.0e6 - START_S * 1.0e6, chosen_miss_hz / 1.0e6);
     end
 
-    // landing: the search keeps code K with its vmid frequency half a band step and one count
-    // above or below the target, the widest miss the fifth window allows. Code K's curve is moved
+    // landing: the search keeps code K with the target half a band step and one count above or
+    // below its vmid frequency, the widest miss the fifth window allows. Code K's curve is moved
     // there, and the codes past it on the target's side are moved a further two counts away, since
     // on this tank's narrower steps the fifth window would otherwise keep the nearer neighbour.
+    // side is +1 for a code above the target.
     task automatic place_landing(int code, real side);
         real step_hz, count_hz, reach_hz, gap_hz, neighbour_hz;
         int  neighbour;
@@ -180,7 +181,7 @@ module esparto_lock_run;
                 $fatal(1, "a landing needs +side=above or +side=below");
             if (side != "above" && side != "below")
                 $fatal(1, "landing side %s is not above or below", side);
-            place_landing(landing, side == "above" ? 1.0 : -1.0);
+            place_landing(landing, side == "above" ? -1.0 : 1.0);
         end
 
         #(to_ns(START_S) - 1.0);

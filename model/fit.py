@@ -15,6 +15,10 @@ import spicerun  # noqa: E402
 REFERENCE_HZ = 64e6
 ICP_CODE = 5
 COMPLIANCE_V = 0.45
+
+# the pump is also measured this far past its compliance, so that a landing the tank reaches only
+# just outside it is still judged there, and printed as past it, rather than dropped
+OVERRUN_V = 0.05
 FIT_CODES = (0, 1, 2, 4, 8, 15, 7)
 SWEPT_CODES = (0, 7, 15)
 CHECK_CODE = 11
@@ -329,7 +333,8 @@ def measure(corner):
     vdd = corner.vdd
     icp = code_levels(ICP_CODE, vdd, "ICP")
     vmid_guess = vdd / 2
-    pump_grid = [COMPLIANCE_V, vmid_guess - 0.25, vmid_guess, vmid_guess + 0.25, vdd - COMPLIANCE_V]
+    pump_grid = [COMPLIANCE_V - OVERRUN_V, COMPLIANCE_V, vmid_guess - 0.25, vmid_guess,
+                 vmid_guess + 0.25, vdd - COMPLIANCE_V, vdd - COMPLIANCE_V + OVERRUN_V]
     filter_wave = corner.folder / "filter.txt"
     bias_wave = corner.folder / "bias.txt"
 

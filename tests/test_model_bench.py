@@ -55,6 +55,21 @@ def test_landings_straddle_the_chosen_code_inside_compliance():
     assert all(0.45 <= v <= 1.35 for v in landings)
 
 
+def test_a_landing_just_past_compliance_is_taken_there_and_labelled():
+    short = fit.Tank(6.82e-21, (2.21e-22, 4.36e-22, 8.73e-22, 1.76e-21), (0.45, 0.9, 1.35),
+                     (2.8e-22, 0.0, -1.3e-22), (0.012, 0.0, -0.027))
+    past = {label: vctrl for label, _, _, vctrl in bench.operating_points(short, 0.9, 1.8)
+            if "past" in label}
+    assert past == {"landing above code 7 near 1747.4 MHz, 17 mV past the pump's compliance":
+                    pytest.approx(1.367, abs=1e-3),
+                    "landing above code 5 near 1784.8 MHz, 45 mV past the pump's compliance":
+                    pytest.approx(1.395, abs=1e-3)}
+    further = fit.Tank(6.82e-21, (2.21e-22, 4.36e-22, 8.73e-22, 1.76e-21), (0.45, 0.9, 1.35),
+                       (2.8e-22, 0.0, -1.2e-22), (0.012, 0.0, -0.027))
+    with pytest.raises(bench.BenchError):
+        bench.operating_points(further, 0.9, 1.8)
+
+
 def test_a_landing_outside_compliance_fails():
     flat = fit.Tank(6.82e-21, (2.21e-22, 4.36e-22, 8.73e-22, 1.76e-21), (0.45, 0.9, 1.35),
                     (0.2e-22, 0.0, -0.2e-22), (0.0, 0.0, 0.0))
