@@ -65,9 +65,9 @@ HOLD_SKIP = {"0", "outp", "outn", "vdd_osc", "vdd_buf", "vdd_psc", "tune_drive",
              "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive", "xcoil.mid"}
 NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
 FLICKER = re.compile(r"^onoise[._](.+)[._]1overf$")
-ESTIMATE_NOTE = ("pn_1mhz_dbc is an estimate from the simulated impulse sensitivity and .noise at the "
-                 "cycle's bias points, because ngspice has no periodic noise analysis and its devices "
-                 "are silent in transient")
+ESTIMATE_NOTE = ("pn_1mhz_dbc is an estimate from the simulated impulse sensitivity and .noise at "
+                 "the cycle's bias points, because ngspice has no periodic noise analysis and its "
+                 "devices are silent in transient")
 
 
 class PnError(ValueError):
@@ -398,7 +398,8 @@ def instant_lines(tank, nodes, frequency, wave):
         lines.append(f"alter vfix_n dc = {tank[1][instant]:.6f}")
         for index, node in enumerate(names):
             lines.append(f"alter vhold{index} dc = {nodes[node][instant]:.6f}")
-        # the first operating point from a cold start settles the unheld device nodes elsewhere
+        # From a cold start the unheld device nodes settled elsewhere and the first analysis read
+        # high, so an operating point comes first at every instant.
         lines.append("op")
         lines.append("destroy all")
         for output in ("p", "n", "d"):
@@ -438,12 +439,16 @@ def code_bits(code):
     return {f"B{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
+def integration():
+    return {"TSTEP": f"{TSTEP:.3e}", "TMAX": f"{TMAX:.3e}", "RELTOL": f"{RELTOL:g}",
+            "TRTOL": f"{TRTOL:g}", "METHOD": METHOD}
+
+
 def tune(header_text, cell_text, vdd, folder):
     wave = folder / "tune"
     run_deck("pn_tune.sp", "tune", header_text, cell_text, folder,
-             {"VTUNE": f"{vdd / 2:.4f}", "CODES": " ".join(str(code) for code in TUNE_CODES),
-              "TSTEP": f"{TSTEP:.3e}", "STOP": f"{TUNE_STOP:.3e}", "TMAX": f"{TMAX:.3e}",
-              "RELTOL": f"{RELTOL:g}", "TRTOL": f"{TRTOL:g}", "METHOD": METHOD, "WAVE": wave})
+             dict(integration(), VTUNE=f"{vdd / 2:.4f}", STOP=f"{TUNE_STOP:.3e}", WAVE=wave,
+                  CODES=" ".join(str(code) for code in TUNE_CODES)))
     frequencies = {code: settled_frequency(f"{wave}_{code}") for code in TUNE_CODES}
     code, code_frequency = choose_code(frequencies, CHANNEL)
     return code, control_for(code_frequency, CHANNEL, vdd), frequencies
@@ -454,12 +459,12 @@ def kick_runs(header_text, cell_text, code, vctrl, folder, circuit=OSCILLATOR):
     period = 1 / CHANNEL
     centres, nodes = kick_plan(FIRST_KICK, period)
     stop = centres[-1] + TAIL_CYCLES * period
-    substitutions = {"CIRCUIT": circuit, "VTUNE": f"{vctrl:.4f}", "TSTEP": f"{TSTEP:.3e}",
-                     "TMAX": f"{TMAX:.3e}", "RELTOL": f"{RELTOL:g}", "TRTOL": f"{TRTOL:g}", "METHOD": METHOD, "STOP": f"{stop:.4e}", "WAVE": folder / "kick",
-                     "KICKS_P": kick_pwl(centres[nodes > 0], KICK_CHARGE),
-                     "KICKS_N": kick_pwl(centres[nodes < 0], KICK_CHARGE),
-                     "BIAS_START": f"{FIRST_KICK - BIAS_CYCLES * period:.4e}",
-                     "BIAS_STOP": f"{FIRST_KICK - KICK_WIDTH:.4e}"}
+    substitutions = dict(integration(), CIRCUIT=circuit, VTUNE=f"{vctrl:.4f}",
+                         STOP=f"{stop:.4e}", WAVE=folder / "kick",
+                         KICKS_P=kick_pwl(centres[nodes > 0], KICK_CHARGE),
+                         KICKS_N=kick_pwl(centres[nodes < 0], KICK_CHARGE),
+                         BIAS_START=f"{FIRST_KICK - BIAS_CYCLES * period:.4e}",
+                         BIAS_STOP=f"{FIRST_KICK - KICK_WIDTH:.4e}")
     substitutions.update(code_bits(code))
     run_deck("pn_kick.sp", "kick", header_text, cell_text, folder, substitutions)
     reference = rising_crossings(*read_differential(folder / "kick_0"))

@@ -11,11 +11,12 @@ hsense_n sense_n 0 vfix_n 1
 hsense_d sense_d sense_half vfix_p 1
 hsense_dn sense_half 0 vfix_n -1
 
-* .noise needs an input; this one reaches nothing
+* .noise asks for an input source, and this one drives nothing
 vinput input 0 dc 0 ac 1
 rinput input 0 1k
 
-* Every other node is held at its value on the cycle through a 1 kH choke. The choke sets the operating point of that instant, and at 1 MHz and above it is open, so the noise sees the circuit as it is.
+* Every other node is held at its value on the cycle through a 1 kH choke. The choke sets the
+* operating point of that instant and is open at 1 MHz and above, so the noise sees the circuit.
 $HOLDS
 
 .control
