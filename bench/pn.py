@@ -50,11 +50,10 @@ KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICKS_PER_NODE = 10
 KICK_SPACING = 5
-TAIL_CYCLES = 16
+TAIL_CYCLES = 60
 # crossings this soon after a kick still carry the amplitude's fast recovery
 GUARD_CYCLES = 1.5
-# a slower relaxation cannot be told from a drift within the kicks' spacing
-SLOW_LIMIT = 20
+SLOW_LIMIT = 200
 HARMONICS = 4
 INSTANTS = 16
 GOLDEN = (np.sqrt(5) - 1) / 2
@@ -185,23 +184,28 @@ def phase_shifts(reference_edges, kicked_edges):
     return reference, 2 * np.pi * (reference - kicked) / period
 
 
-def kick_responses(times, shifts, centres, period, guard=GUARD_CYCLES, taus=None):
+def kick_responses(times, shifts, centres, phases, period, guard=GUARD_CYCLES, taus=None):
     """Each kick's lasting phase step, split into a prompt part and a slow part.
 
-    The slow part relaxes with one time constant common to all kicks, which is fitted. Kicks
-    overlap, so all are fitted at once; crossings within the guard after a kick are left out.
+    The slow part is the slow bias states' answer to the kick's charge. It relaxes with one time
+    constant common to all kicks, which is fitted, and its size follows the kick's phase as a
+    constant and a fundamental, which keeps a relaxation longer than the kicks' spacing
+    identifiable. Kicks overlap, so all are fitted at once, and crossings within the guard after
+    a kick are left out.
     """
     times = np.asarray(times, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     centres = np.asarray(centres, dtype=float)
+    angle = 2 * np.pi * np.asarray(phases, dtype=float)
+    basis = np.stack([np.ones_like(angle), np.cos(angle), np.sin(angle)], axis=1)
     since = times[:, None] - centres[None, :]
     keep = ~np.any((since > 0) & (since < guard * period), axis=1)
     after = since > 0
-    if np.count_nonzero(keep) < 2 * centres.size + 2:
+    if np.count_nonzero(keep) < centres.size + basis.shape[1] + 2:
         raise PnError("too few crossings between the kicks to fit their responses")
     best = None
-    for tau in taus if taus is not None else period * np.geomspace(1, SLOW_LIMIT, 30):
-        slow = np.where(after, 1 - np.exp(-np.clip(since, 0, None) / tau), 0.0)
+    for tau in taus if taus is not None else period * np.geomspace(1, SLOW_LIMIT, 40):
+        slow = np.where(after, 1 - np.exp(-np.clip(since, 0, None) / tau), 0.0) @ basis
         matrix = np.hstack([after.astype(float), slow])[keep]
         solution, _, rank, _ = np.linalg.lstsq(matrix, shifts[keep], rcond=None)
         if rank < matrix.shape[1]:
@@ -212,7 +216,8 @@ def kick_responses(times, shifts, centres, period, guard=GUARD_CYCLES, taus=None
     if best is None:
         raise PnError("the kick responses could not be separated")
     residual, tau, solution = best
-    prompt, slow = solution[:centres.size], solution[centres.size:]
+    prompt = solution[:centres.size]
+    slow = basis @ solution[centres.size:]
     return {"step": prompt + slow, "prompt": prompt, "slow": slow, "tau": tau,
             "residual": residual}
 
@@ -253,22 +258,28 @@ def isf_figures(coefficients):
     return float(rms), float(c0 / 2)
 
 
-def node_sensitivity(reference_edges, centres, nodes, steps, charge, q_max):
-    """Outp's impulse sensitivity Gamma from the kicks' lasting steps.
+def sampled_phases(reference_edges, centres, nodes):
+    """Phase of each kick as a sample of outp's sensitivity.
 
-    An outn kick samples outp's sensitivity half a cycle later, by the tank's symmetry. A kick
-    into outp at the differential's rising crossing must advance the phase, so a sensitivity
-    whose fundamental points the other way means a kick of the wrong sign.
+    An outn kick samples outp's sensitivity half a cycle later, by the tank's symmetry.
     """
     phases = kick_phases(reference_edges, centres)
-    phases = np.where(np.asarray(nodes) > 0, phases, phases + 0.5) % 1.0
+    return np.where(np.asarray(nodes) > 0, phases, phases + 0.5) % 1.0
+
+
+def node_sensitivity(phases, steps, charge, q_max):
+    """Outp's impulse sensitivity Gamma from the kicks' lasting steps.
+
+    A kick into outp at the differential's rising crossing must advance the phase, so a
+    sensitivity whose fundamental points the other way means a kick of the wrong sign.
+    """
     gammas = np.asarray(steps) * q_max / charge
     coefficients = fourier_fit(phases, gammas)
     fundamental = np.hypot(coefficients[1][0], coefficients[2][0])
     if fundamental == 0 or coefficients[1][0] < 0.5 * fundamental:
         raise PnError("the sensitivity peaks away from the rising crossing: a kick of the wrong "
                       "sign, or the runs swapped")
-    return phases, gammas, coefficients
+    return gammas, coefficients
 
 
 def q_max_of(amplitude, frequency, coil=COIL):
@@ -475,11 +486,11 @@ def kick_runs(header_text, cell_text, code, vctrl, folder, circuit=OSCILLATOR):
 def sensitivity(reference, kicked, centres, nodes, amplitude):
     times, shifts = phase_shifts(reference, kicked)
     period = float(np.median(np.diff(reference)))
-    responses = kick_responses(times, shifts, centres, period)
+    phases = sampled_phases(reference, centres, nodes)
+    responses = kick_responses(times, shifts, centres, phases, period)
     frequency = 1 / period
     q_max = q_max_of(amplitude, frequency)
-    phases, gammas, coefficients = node_sensitivity(reference, centres, nodes,
-                                                    responses["step"], KICK_CHARGE, q_max)
+    gammas, coefficients = node_sensitivity(phases, responses["step"], KICK_CHARGE, q_max)
     return {"frequency": frequency, "q_max": q_max, "phases": phases, "gammas": gammas,
             "coefficients": coefficients, "responses": responses}
 
@@ -628,6 +639,7 @@ def main(argv=None):
     print(f"tank_white_pa_rthz = {np.sqrt(result['white_density']) * 1e12:.3f}")
     print(f"tank_flicker_1mhz_pa_rthz = {np.sqrt(result['flicker_density']) * 1e12:.3f}")
     print(f"slow_share = {result['slow_share']:.3f}")
+    print(f"slow_tau_ns = {result['slow_tau_s'] * 1e9:.2f}")
     for offset, level in zip(result["offsets_hz"], result["pn_dbc"]):
         print(f"pn_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
     return 0

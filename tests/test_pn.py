@@ -17,28 +17,37 @@ def truth(phase):
     return 0.1 + 0.8 * np.cos(2 * np.pi * phase) + 0.15 * np.sin(4 * np.pi * phase)
 
 
-def synthetic_runs(sign=1.0, slow_share=0.15, tau_cycles=8.0, per_node=10):
+def slow_truth(phase):
+    return 0.04 + 0.06 * np.cos(2 * np.pi * phase)
+
+
+def synthetic_runs(sign=1.0, tau_cycles=8.0, per_node=10):
     """Crossings of a drifting oscillation and of its twin moved by kicks on outp and outn."""
     centres, nodes = pn.kick_plan(10e-9, PERIOD, per_node=per_node)
-    cycles = np.arange(int((centres[-1] + 30 * PERIOD) / PERIOD))
+    cycles = np.arange(int((centres[-1] + 60 * PERIOD) / PERIOD))
     reference = cycles * PERIOD * (1 + 2e-4 * np.exp(-cycles / 80.0))
-    phases = pn.kick_phases(reference, centres)
-    sampled = np.where(nodes > 0, phases, phases + 0.5)
+    sampled = pn.sampled_phases(reference, centres, nodes)
     steps = sign * truth(sampled) * CHARGE / Q_MAX
+    slows = sign * slow_truth(sampled) * CHARGE / Q_MAX
     shift = np.zeros_like(reference)
-    for centre, step in zip(centres, steps):
+    for centre, step, slow in zip(centres, steps, slows):
         since = reference - centre
-        after = since > 0
-        slow = 1 - np.exp(-np.clip(since, 0, None) / (tau_cycles * PERIOD))
-        shift += np.where(after, (1 - slow_share) * step + slow_share * step * slow, 0.0)
+        relaxed = 1 - np.exp(-np.clip(since, 0, None) / (tau_cycles * PERIOD))
+        shift += np.where(since > 0, step - slow + slow * relaxed, 0.0)
     kicked = reference - shift * PERIOD / (2 * np.pi)
     return reference, kicked, centres, nodes
 
 
-def extract(reference, kicked, centres, nodes, charge=CHARGE):
+def responses_of(reference, kicked, centres, nodes):
     times, shifts = pn.phase_shifts(reference, kicked)
-    responses = pn.kick_responses(times, shifts, centres, PERIOD)
-    return pn.node_sensitivity(reference, centres, nodes, responses["step"], charge, Q_MAX)
+    phases = pn.sampled_phases(reference, centres, nodes)
+    return phases, pn.kick_responses(times, shifts, centres, phases, PERIOD)
+
+
+def extract(reference, kicked, centres, nodes, charge=CHARGE):
+    phases, responses = responses_of(reference, kicked, centres, nodes)
+    gammas, coefficients = pn.node_sensitivity(phases, responses["step"], charge, Q_MAX)
+    return phases, gammas, coefficients
 
 
 def test_stationary_known_answer():
@@ -140,12 +149,11 @@ def test_kicks_recover_the_sensitivity():
 
 
 def test_slow_part_is_found():
-    reference, kicked, centres, nodes = synthetic_runs(slow_share=0.3, tau_cycles=6.0)
-    times, shifts = pn.phase_shifts(reference, kicked)
-    responses = pn.kick_responses(times, shifts, centres, PERIOD)
-    assert responses["tau"] == pytest.approx(6.0 * PERIOD, rel=0.1)
-    share = np.sum(np.abs(responses["slow"])) / np.sum(np.abs(responses["step"]))
-    assert share == pytest.approx(0.3, abs=0.02)
+    for tau_cycles in (6.0, 40.0):
+        reference, kicked, centres, nodes = synthetic_runs(tau_cycles=tau_cycles)
+        phases, responses = responses_of(reference, kicked, centres, nodes)
+        assert responses["tau"] == pytest.approx(tau_cycles * PERIOD, rel=0.1)
+        assert responses["slow"] * Q_MAX / CHARGE == pytest.approx(slow_truth(phases), abs=0.005)
 
 
 def test_doubled_charge_shows_as_six_db():
