@@ -1,3 +1,4 @@
+* the kick deck sets these for the oscillator, and the tank ignores them
 .param vtune=0.9 b3=0 b2=0 b1=0 b0=0
 
 * lossy tank with a noiseless limiting conductance, whose phase noise has a closed form
