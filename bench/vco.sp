@@ -1,4 +1,4 @@
-esparto vco bench: 16 bank codes over the pump's compliance, with coil, buffer and prescaler
+esparto vco bench: 16 bank codes over the pump's compliance, with coil, buffer and prescaler input
 
 .include $ROOT/spice/esparto_coil.sp
 
@@ -13,7 +13,7 @@ vtune tune_drive 0 pwl(0 {vdd/2} 20n {vdd/2} 20.5n {vdd/2})
 rtune tune_drive tune_feed 1k
 vsense tune_feed vctrl dc 0
 
-* bank bits, each run starting from code 0 with 100 ps edges at 0.5 ns
+* bank bits, each run starting from code 0 and switching bits on with 100 ps edges
 vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n 0)
 vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n 0)
 vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n 0)
@@ -33,15 +33,84 @@ ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 * The tail starts at its oscillating level. From the DC point (0.1 V) its rise pumps charge into the 0.5 us tail filter, and the frequency would creep for microseconds.
 .ic v(xdut.tail)={0.24*vdd}
 
-* loads: output buffer into the mixer, prescaler with its phase select held
+* output buffer into the mixer
 xbuffer outp outn lo_p lo_n vdd_buf 0 esparto_buffer
 cmixer_p lo_p 0 200f
 cmixer_n lo_n 0 200f
-xprescaler outp outn step mux_out ibias_psc vdd_psc 0 esparto_prescaler
+
+* The tank drives only the prescaler's two CML divide-by-2 stages. They take an eighth of the whole cell's run time, and the frequency reads within 2.3 kHz of the whole cell's at tt, ss and ff, 0.04 % of its 5 to 6 MHz pull.
+xprescaler outp outn ibias_psc vdd_psc 0 esparto_prescaler_input
 ipsc vdd_psc ibias_psc dc 20u
-vstep step_drive 0 dc 0
-rstep step_drive step 1k
-ccounter mux_out 0 10f
+
+* These devices are copied from the schematic of esparto_prescaler, from its bias through the quadrature latches, and must follow it. Once the prescaler is drawn, its extracted input belongs here.
+.subckt esparto_prescaler_input inp inn ibias vdd vss
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXAT XA_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=25 m=25
+XXAC XA_a inp XA_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXACB XA_b inn XA_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXAD aqb bq XA_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXADB aq bqb XA_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXAL aqb aq XA_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXALB aq aqb XA_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXAR aq vdd vss sky130_fd_pr__res_high_po_0p69 L=1.94 mult=1 m=1
+XXARB aqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2 mult=1 m=1
+XXBT XB_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=25 m=25
+XXBC XB_a inn XB_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXBCB XB_b inp XB_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXBD bqb aqb XB_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXBDB bq aq XB_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXBL bqb bq XB_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXBLB bq bqb XB_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXBR bq vdd vss sky130_fd_pr__res_high_po_0p69 L=2 mult=1 m=1
+XXBRB bqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2 mult=1 m=1
+XXCT XC_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=15 m=15
+XXCC XC_a aq XC_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXCCB XC_b aqb XC_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXCD cqb dqb XC_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXCDB cq dq XC_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXCL cqb cq XC_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXCLB cq cqb XC_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXCR cq vdd vss sky130_fd_pr__res_high_po_0p69 L=2.52 mult=1 m=1
+XXCRB cqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
+XXDT XD_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=15 m=15
+XXDC XD_a aqb XD_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXDCB XD_b aq XD_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXDD dqb cq XD_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXDDB dq cqb XD_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXDL dqb dq XD_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXDLB dq dqb XD_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XXDR dq vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
+XXDRB dqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
+.ends esparto_prescaler_input
 
 .control
 set num_threads=1
@@ -55,9 +124,24 @@ set failed = 0
 let vsupply = 0
 let vmid = 0
 let vhigh = 0
-let freqs = vector(48)*0 - 1
+let fl = vector(16)*0 - 1
+let fm = vector(16)*0 - 1
+let fh = vector(16)*0 - 1
 let power = vector(2)*0 - 1
 let gain = vector(4)*0 - 1
+let worst_drift = 0
+
+* Each run starts from rest at one control voltage and then only switches bank bits on. A bit switched off leaves its plates near ground to recharge through 80 k for hundreds of nanoseconds, and a step of vctrl couples onto the AC-coupled varactor gates, which take about 55 ns to come within 0.1 MHz. The codes are therefore cut into six chains, run at each voltage.
+compose order values 0 1 3 7 15 2 6 14 4 5 13 8 9 11 10 12
+compose first values 1 0 0 0 0 1 0 0 1 0 0 1 0 0 1 1
+compose weight values 1 2 4 8
+let edge_time = vector(4)
+let edge_level = vector(4)
+
+* settling from rest and after a bit, and the drift allowed between two windows of 10 cycles
+let settle_start = 80n
+let settle_step = 35n
+let drift_limit = 0.1e-3
 
 * rails of the compliance
 op
@@ -66,63 +150,137 @@ let vmid[0] = vsupply/2
 let vhigh[0] = vsupply - 0.45
 destroy all
 
-* every code at three control voltages
-foreach b3 0 1
- foreach b2 0 1
-  foreach b1 0 1
-   foreach b0 0 1
-    let code = 8*$b3 + 4*$b2 + 2*$b1 + $b0
-    set code = "$&code"
-    let level = $b3*vsupply
-    alter @vbank3[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
-    let level = $b2*vsupply
-    alter @vbank2[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
-    let level = $b1*vsupply
-    alter @vbank1[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
-    let level = $b0*vsupply
-    alter @vbank0[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
-    set point = 0
-    foreach tune 0.45 $&vmid $&vhigh
-     alter @vtune[pwl] = [ 0 $tune 20n $tune 20.5n $tune ]
-     tran 10p 26n 0 10p
-     let vd = v(outp) - v(outn)
-     let t_start = -1
-     let t_half = -1
-     let t_end = -1
-     meas tran t_start when vd=0 rise=1 td=18n > /dev/null
-     meas tran t_half when vd=0 rise=6 td=18n > /dev/null
-     meas tran t_end when vd=0 rise=11 td=18n > /dev/null
-     if (t_start < 0) | (t_half < 0) | (t_end < 0)
-      echo "no settled oscillation at code $code, vctrl $tune"
-      set failed = 1
-      let freq = 0
+foreach point 0 1 2
+ if $point = 0
+  let tune = 0.45
+ end
+ if $point = 1
+  let tune = vmid
+ end
+ if $point = 2
+  let tune = vhigh
+ end
+ alter @vtune[pwl] = [ 0 $&tune 20n $&tune 20.5n $&tune ]
+ let k = 0
+ while k < 16
+
+  * length of this chain
+  let n = 1
+  while k + n < 16
+   if first[k + n] = 1
+    break
+   end
+   let n = n + 1
+  end
+
+  * each bit switches on where the chain first needs it
+  let bit = 0
+  while bit < 4
+   let edge_time[bit] = 0.5n
+   let edge_level[bit] = 0
+   let j = n - 1
+   while j >= 0
+    let code = order[k + j]
+    let size = weight[bit]
+    if floor(code/size) - 2*floor(code/(2*size)) = 1
+     let edge_level[bit] = vsupply
+     if j = 0
+      let edge_time[bit] = 0.5n
      else
-      let freq = 10/(t_end - t_start)/1e9
-      let drift = 5/(t_end - t_half) - 5/(t_half - t_start)
-      if abs(drift) > 1e6
-       echo "oscillation not settled at code $code, vctrl $tune"
-       set failed = 1
-      end
+      let edge_time[bit] = settle_start + (j - 1)*settle_step
      end
-     let slot = 3*code + $point
-     let freqs[slot] = freq
-     if ($code = 7) & ($point = 1)
-      let i_osc = 1
-      let i_buf = 1
-      meas tran i_osc avg i(vosc) from=$&t_start to=$&t_end > /dev/null
-      meas tran i_buf avg i(vbuf) from=$&t_start to=$&t_end > /dev/null
-      if (i_osc > 0) | (i_buf > 0)
-       set failed = 1
-      end
-      let power[0] = -i_osc*vsupply*1e3
-      let power[1] = -i_buf*vsupply*1e3
-     end
-     destroy all
-     let point = $point + 1
-     set point = $&point
+    end
+    let j = j - 1
+   end
+   let bit = bit + 1
+  end
+  let t_edge = edge_time[3]
+  let t_top = t_edge + 0.1n
+  let level = edge_level[3]
+  alter @vbank3[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let t_edge = edge_time[2]
+  let t_top = t_edge + 0.1n
+  let level = edge_level[2]
+  alter @vbank2[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let t_edge = edge_time[1]
+  let t_top = t_edge + 0.1n
+  let level = edge_level[1]
+  alter @vbank1[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let t_edge = edge_time[0]
+  let t_top = t_edge + 0.1n
+  let level = edge_level[0]
+  alter @vbank0[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+
+  let t_stop = settle_start + (n - 1)*settle_step
+  tran 10p $&t_stop 0 10p
+  let vd = v(outp) - v(outn)
+
+  * Two windows of 10 cycles end just before each code step, placed by the period of the 10 cycles 15 ns before it.
+  * A measured time comes back with seven digits, so late in a run the difference of two times moves in steps of 0.1 ps, or 30 kHz over 10 cycles. Each window is therefore one trig and targ measure.
+  let j = 0
+  while j < n
+   let code = order[k + j]
+   set code = "$&code"
+   let t_end = settle_start + j*settle_step
+   let td = t_end - 15n
+   let t_x = -1
+   let t_y = -1
+   meas tran t_x when vd=0 rise=1 td=$&td > /dev/null
+   meas tran t_y when vd=0 rise=11 td=$&td > /dev/null
+   let t_b = -1
+   let t_c = -1
+   let first_window = -1
+   let second_window = -1
+   if (t_x > 0) & (t_y > t_x)
+    let td = t_end - 2.2*(t_y - t_x)
+    meas tran t_b when vd=0 rise=11 td=$&td > /dev/null
+    meas tran t_c when vd=0 rise=21 td=$&td > /dev/null
+    meas tran first_window trig vd val=0 rise=1 td=$&td targ vd val=0 rise=11 td=$&td > /dev/null
+    meas tran second_window trig vd val=0 rise=11 td=$&td targ vd val=0 rise=21 td=$&td > /dev/null
+   end
+   if (t_b < 0) | (t_c < 0) | (t_c > t_end) | (first_window <= 0) | (second_window <= 0)
+    echo "no settled oscillation at code $code, vctrl $&tune"
+    set failed = 1
+    let freq = 0
+   else
+    let freq = 10/second_window/1e9
+    let drift = freq - 10/first_window/1e9
+    let drift_mhz = drift*1e3
+    echo "code $code, vctrl $&tune V: $&freq GHz, drift $&drift_mhz MHz in 10 cycles"
+    if abs(drift) > drift_limit
+     echo "oscillation not settled at code $code, vctrl $&tune"
+     set failed = 1
+    end
+    if abs(drift) > worst_drift
+     let worst_drift = abs(drift)
     end
    end
+   let slot = order[k + j]
+   if $point = 0
+    let fl[slot] = freq
+   end
+   if $point = 1
+    let fm[slot] = freq
+   end
+   if $point = 2
+    let fh[slot] = freq
+   end
+
+   if ($code = 7) & ($point = 1)
+    let i_osc = 1
+    let i_buf = 1
+    meas tran i_osc avg i(vosc) from=$&t_b to=$&t_c > /dev/null
+    meas tran i_buf avg i(vbuf) from=$&t_b to=$&t_c > /dev/null
+    if (i_osc > 0) | (i_buf > 0)
+     set failed = 1
+    end
+    let power[0] = -i_osc*vsupply*1e3
+    let power[1] = -i_buf*vsupply*1e3
+   end
+   let j = j + 1
   end
+  destroy all
+  let k = k + n
  end
 end
 
@@ -141,12 +299,12 @@ foreach step 0 0.05
  tran 10p 73n 0 10p
  let vd = v(outp) - v(outn)
  let t_q = -1
- let t_c = -1
  let t_d = -1
+ let window = -1
  meas tran t_q when vd=0 rise=1 td=19n > /dev/null
- meas tran t_c when vd=0 rise=1 td=65n > /dev/null
  meas tran t_d when vd=0 rise=11 td=65n > /dev/null
- if (t_q < 0) | (t_c < 0) | (t_d < 0)
+ meas tran window trig vd val=0 rise=1 td=65n targ vd val=0 rise=11 td=65n > /dev/null
+ if (t_q < 0) | (t_d < 0) | (window <= 0)
   echo "step run lost its crossings"
   set failed = 1
  else
@@ -157,7 +315,7 @@ foreach step 0 0.05
    set failed = 1
   end
   let index = $slot
-  let gain[index] = 10/(t_d - t_c)
+  let gain[index] = 10/window
   let gain[index + 1] = charge
  end
  destroy all
@@ -166,16 +324,6 @@ end
 
 * figures
 if $failed = 0
- let fl = vector(16)
- let fm = vector(16)
- let fh = vector(16)
- let k = 0
- while k < 16
-  let fl[k] = freqs[3*k]
-  let fm[k] = freqs[3*k + 1]
-  let fh[k] = freqs[3*k + 2]
-  let k = k + 1
- end
  let fmin = vecmin(fl)
  if vecmin(fm) < fmin
   let fmin = vecmin(fm)
@@ -214,8 +362,12 @@ if $failed = 0
   set k = "$&k"
   let up = (fh[k] - fm[k])*1e3
   let down = (fl[k] - fm[k])*1e3
+  let low = fl[k]
   let centre = fm[k]
+  let high = fh[k]
+  echo "f_low_ghz_c$k = $&low"
   echo "f_vmid_ghz_c$k = $&centre"
+  echo "f_high_ghz_c$k = $&high"
   echo "reach_up_mhz_c$k = $&up"
   echo "reach_down_mhz_c$k = $&down"
   let k = k + 1
@@ -224,10 +376,12 @@ if $failed = 0
  let cvar = (gain[3] - gain[1])/0.05*1e15
  let osc_power = power[0]
  let buffer_power = power[1]
+ let drift_mhz = worst_drift*1e3
  echo "kvco_mhz_per_v = $&kvco"
  echo "cvar_ff = $&cvar"
  echo "osc_power_mw = $&osc_power"
  echo "buffer_power_mw = $&buffer_power"
+ echo "settling_drift_mhz = $&drift_mhz"
 else
  echo "vco bench failed: figures withheld"
 end
