@@ -43,8 +43,9 @@ xpsc_tail tail_psc tail_psc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
 xcp up upb dn dnb cp_out 0 vmid iref 0 vdd 0 vdd vdd 0 esparto_cp
 vout cp_out 0 {vdd/2}
 
-* cell under test, loaded by one logic input and its route
-xlockwin up dn ref_clk window vdd 0 esparto_lockwin
+* cell under test on its own supply, loaded by one logic input and its route
+vsup_lockwin vdd_lockwin 0 {vdd}
+xlockwin up dn ref_clk window vdd_lockwin 0 esparto_lockwin
 cw_window window 0 10f
 xload_n window_b window 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xload_p window_b window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -137,6 +138,13 @@ foreach sign 1 -1
       let lock_width = (lock_fall - lock_rise)*1e9
       if $sign gt 0
         echo "lock_width_ns = $&lock_width"
+
+        * supply power over cycle 4, a pulse at the mean lock phase
+        let charge = integ(vsup_lockwin#branch)
+        meas tran charge4 find charge at=$e4
+        meas tran charge5 find charge at=$e5
+        let power_uw = -(charge5 - charge4)/(edge5 - edge4)*v(vdd)[0]*1e6
+        echo "power_uw = $&power_uw"
       end
       if seen gt 0
         echo "window set by a $side pulse of $width s, the short end of the bisection"

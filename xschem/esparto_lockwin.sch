@@ -126,16 +126,16 @@ C {devices/lab_pin.sym} 1820 330 0 1 {name=l23 sig_type=std_logic lab=pulse}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {under 2 k, small beside Rramp} 1850 340 0 0 0.2 0.2 {}
 T {window delay} 160 470 0 0 0.3 0.3 {}
-T {Cramp is a gate capacitor, not a MIM capacitor. The kit's resistor and MIM corners both rise at ss and fall at ff, while the gate oxide thickens at ss, so the delay spreads less.} 2200 470 0 0 0.2 0.2 {}
+T {Cramp is a gate capacitor, not a MIM capacitor. The kit's resistor and MIM corners both rise at ss and fall at ff, while the gate oxide thickens at ss, so the delay spreads less.} 2600 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 560 0 0 {name=Rramp
-L=37
+L=43
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 530 0 1 {name=l25 sig_type=std_logic lab=pulse_b}
 C {devices/lab_pin.sym} 200 590 0 1 {name=l26 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 180 560 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {37 k, threshold about 4.0 ns at tt} 250 600 0 0 0.2 0.2 {}
+T {43 k, threshold about 4 ns at tt} 250 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 560 0 0 {name=Cramp
 L=4
 W=4
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 820 560 0 0 {name=l33 sig_type=std_logic lab=pulse}
 C {devices/lab_pin.sym} 860 590 0 1 {name=l34 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 860 560 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {refills Cramp within 0.3 ns of the pulse's end} 890 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 560 0 0 {name=Mlate_n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 560 0 0 {name=Mlate_n
 L=0.15
 W=0.42
 nf=1
@@ -186,15 +186,16 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 530 0 1 {name=l36 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1140 560 0 0 {name=l37 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 1180 590 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 560 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 560 0 0 {name=Mlate_p
-L=0.15
-W=1
+T {minimum} 1210 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 560 0 0 {name=Mlate_p
+L=0.35
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,15 +205,16 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 530 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1460 560 0 0 {name=l41 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 1500 590 0 1 {name=l42 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1500 560 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {threshold near vdd/2} 1530 600 0 0 0.2 0.2 {}
+T {shortest low-Vt pfet, threshold a little above vdd/2} 1530 600 0 0 0.2 0.2 {}
+T {Mlate_n and Mlate_p are low-Vt devices. The ramp crosses the threshold slowly, and with standard devices at ss and -40 C the inverter switched 1 ns after the ramp passed vdd/2, against 0.3 ns at tt.} 2600 520 0 0 0.2 0.2 {}
 T {clear after each falling edge of ref_clk} 160 730 0 0 0.3 0.3 {}
-T {The flag is captured on each falling edge of ref_clk and cleared just after it, so window changes half a cycle away from the rising edge on which the logic samples it. An up pulse starts at a rising edge and a dn pulse ends at one, so either sets the flag before the next falling edge. A pulse still open at the clear keeps the flag for one more cycle, because set wins over clear.} 2200 730 0 0 0.2 0.2 {}
+T {The flag is captured on each falling edge of ref_clk and cleared just after it, so window changes half a cycle away from the rising edge on which the logic samples it. An up pulse starts at a rising edge and a dn pulse ends at one, so either sets the flag before the next falling edge. A pulse still open at the clear keeps the flag for one more cycle, because set wins over clear.} 2600 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 820 0 0 {name=Mref_n
 L=0.15
 W=0.84
