@@ -41,7 +41,9 @@ module esparto_sequencer (
     localparam logic [2:0] LOCKED = 3'd5;
     localparam logic [2:0] FAULT = 3'd6;
 
-    localparam logic [12:0] BIAS_CYCLES = 13'd192;
+    // the oscillator's tail filter takes five time constants to settle, 4.83 us at ss, so the
+    // wait is 5 us and the first window still opens 1 us after it
+    localparam logic [12:0] BIAS_CYCLES = 13'd320;
     localparam logic [12:0] SETTLE_CYCLES = 13'd64;
     localparam logic [12:0] CLOSE_CYCLES = 13'd16;
     localparam logic [10:0] LOCK_TIMEOUT = 11'd2047;
