@@ -2,25 +2,27 @@
 
 module divider_pattern (
     input      div_clk,
-    input      fast_in,
-    output reg p1,
-    output reg p0,
-    output reg s1,
-    output reg s0,
-    output reg fast,
+    output reg early_p1,
+    output reg early_p0,
+    output reg early_s1,
+    output reg early_s0,
+    output reg late_p1,
+    output reg late_p0,
+    output reg late_s1,
+    output reg late_s0,
     output reg late
 );
     localparam integer SETTLE = 4;
-    localparam integer WORDS = 82;
-    localparam integer LAST = SETTLE + WORDS + 1;
+    localparam integer STEPS = 81;
 
-    reg [3:0] walk [0:WORDS - 1];
+    reg [3:0] walk [0:STEPS - 1];
+    reg [3:0] early_word, late_word, word;
     reg [4:0] ratio;
     reg [2:0] program_count;
     reg armed;
-    integer run, index, a, b, n;
+    integer index, a, b, n;
 
-    // de bruijn order of the ratio pairs, closed back to its first word so that it holds every transition
+    // de bruijn order of the ratio pairs, a closed cycle of all 81 transitions
     initial begin
         n = 0;
         for (a = 0; a < 9; a = a + 1) begin
@@ -32,12 +34,12 @@ module divider_pattern (
                 n = n + 2;
             end
         end
-        walk[WORDS - 1] = walk[0];
         armed = 1'b0;
-        run = 0;
         index = 0;
-        {p1, p0, s1, s0} = 4'b0111;
-        fast = 1'b0;
+        early_word = 4'b0111;
+        late_word = 4'b0000;
+        {early_p1, early_p0, early_s1, early_s0} = early_word;
+        {late_p1, late_p0, late_s1, late_s0} = late_word;
         late = 1'b0;
     end
 
@@ -50,31 +52,29 @@ module divider_pattern (
             advance;
     end
 
+    // the arrival alternates word by word, and the cycle has an odd length, so going round it
+    // twice brings every transition once at each arrival
     task advance;
     begin
         armed = 1'b0;
         index = index + 1;
-        if (index >= LAST) begin
-            if (run == 0 || run == 2) begin
-                run = run + 1;
-                index = 0;
-            end else if (run == 1 && fast_in) begin
-                run = 2;
-                index = 0;
-            end
-        end
-
-        if (index >= SETTLE && index < SETTLE + WORDS)
-            ratio = 23 + walk[index - SETTLE];
+        if (index > SETTLE)
+            ratio = 23 + walk[(index - SETTLE) % STEPS];
         else
             ratio = 23 + walk[0];
         program_count = ratio[4:2] - 3'd4;
+        word = {program_count[1:0], ratio[1:0]};
 
-        // outputs move at the edge itself and the bench adds the arrival, because a delay inside Icarus
-        // makes d_cosim cut back a spice step
-        {p1, p0, s1, s0} <= {program_count[1:0], ratio[1:0]};
-        fast <= run >= 2;
-        late <= run == 1 || run == 3;
+        // the bench delays each half and joins them with an exclusive or, so only the half that
+        // carries this word moves, and the other holds what it had delivered
+        if (index % 2) begin
+            late_word = word ^ early_word;
+            {late_p1, late_p0, late_s1, late_s0} <= late_word;
+        end else begin
+            early_word = word ^ late_word;
+            {early_p1, early_p0, early_s1, early_s0} <= early_word;
+        end
+        late <= index % 2;
     end
     endtask
 endmodule

@@ -10,13 +10,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, read_table  # noqa: E402
 
-# the first periods of each run hold the start-up, the frequency step or the arrival change
+# the first periods hold the start-up from 0 V
 SETTLE_PERIODS = 4
 RATIOS = range(23, 32)
 BITS = ("v(p1)", "v(p0)", "v(s1)", "v(s0)")
-LABELS = ("v(fast)", "v(late)")
-COLUMNS = ("time", "clock", "v(div_clk)") + BITS + LABELS
-RUNS = ((0, 0), (0, 1), (1, 0), (1, 1))
+COLUMNS = ("time", "clock", "v(div_clk)") + BITS + ("v(late)",)
+ARRIVALS = ("early", "late")
 
 
 def levels(table, names, times, threshold):
@@ -62,32 +61,24 @@ def judge(path):
     if edges.size < 2 * SETTLE_PERIODS:
         raise MeasureError(f"{path}: too few divided edges")
 
+    # word i sets the count from edge i to edge i + 1, and arrived after edge i - 1
     words = word(*levels(table, BITS, edges, threshold))
-    fast, late = levels(table, LABELS, edges, threshold)
-    labels = list(zip(fast.astype(int), late.astype(int)))
+    late = levels(table, ("v(late)",), edges, threshold)[0]
     counts = cycles(table, edges[:-1], edges[1:])
     delays = arrivals(table, edges, threshold)
 
-    # runs are the blocks of edges that share one label
-    blocks = []
-    for index, label in enumerate(labels):
-        if not blocks or blocks[-1][0] != label:
-            blocks.append((label, []))
-        blocks[-1][1].append(index)
-    if tuple(label for label, _ in blocks) != RUNS:
-        raise MeasureError(f"{path}: runs seen {[label for label, _ in blocks]}, expected {list(RUNS)}")
-
-    result = {"errors": 0, "periods": 0, "ratios": [], "transitions": [], "early": [], "late": []}
-    for (_, is_late), indices in blocks:
-        judged = [index for index in indices[SETTLE_PERIODS:] if index + 1 in indices]
-        expected = words[judged]
-        result["errors"] += int(np.count_nonzero(counts[judged] != expected))
-        result["periods"] += len(judged)
-        result["ratios"].append(len(set(expected.tolist()) & set(RATIOS)))
-        pairs = {(int(a), int(b)) for a, b in zip(expected[:-1], expected[1:]) if a in RATIOS and b in RATIOS}
-        result["transitions"].append(len(pairs))
-        moved = delays[judged]
-        result["late" if is_late else "early"].extend(moved[np.isfinite(moved)].tolist())
+    judged = np.arange(SETTLE_PERIODS, edges.size - 1)
+    result = {"errors": int(np.count_nonzero(counts[judged] != words[judged])), "periods": judged.size}
+    for name, is_late in zip(ARRIVALS, (False, True)):
+        loaded = judged[late[judged] == is_late]
+        entered = loaded[loaded - 1 >= SETTLE_PERIODS]
+        pairs = {(int(a), int(b)) for a, b in zip(words[entered - 1], words[entered])}
+        result[f"ratios_{name}"] = len(set(words[loaded].tolist()) & set(RATIOS))
+        result[f"transitions_{name}"] = len({pair for pair in pairs if set(pair) <= set(RATIOS)})
+        moved = delays[entered - 1]
+        result[f"arrival_{name}"] = moved[np.isfinite(moved)]
+        if not result[f"arrival_{name}"].size:
+            raise MeasureError(f"{path}: no word moved at the {name} arrival")
     return result
 
 
@@ -100,15 +91,16 @@ def main():
         print(f"divider_post: {error}", file=sys.stderr)
         return 2
 
+    ratios = min(result[f"ratios_{name}"] for name in ARRIVALS)
+    transitions = min(result[f"transitions_{name}"] for name in ARRIVALS)
     print(f"periods_checked = {result['periods']}")
-    print(f"ratios_covered = {min(result['ratios'])}")
-    print(f"transitions_covered = {min(result['transitions'])}")
-    for name in ("early", "late"):
-        if result[name]:
-            print(f"arrival_{name}_ns = {1e9 * float(np.median(result[name])):.3f}")
+    print(f"ratios_covered = {ratios}")
+    print(f"transitions_covered = {transitions}")
+    for name in ARRIVALS:
+        print(f"arrival_{name}_ns = {1e9 * float(np.median(result[f'arrival_{name}'])):.3f}")
     print(f"count_errors = {result['errors']}")
-    if min(result["ratios"]) < len(RATIOS) or min(result["transitions"]) < len(RATIOS) ** 2:
-        print("divider_post: a run does not cover every ratio and transition", file=sys.stderr)
+    if ratios < len(RATIOS) or transitions < len(RATIOS) ** 2:
+        print("divider_post: an arrival does not cover every ratio and transition", file=sys.stderr)
         return 1
     return 0
 
