@@ -115,8 +115,6 @@ XXDRB dqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
 .control
 set num_threads=1
 option method=trap
-* A 1 G shunt on every node lets the DC point converge at ff, where the prescaler's latches otherwise defeat gmin and source stepping.
-option rshunt=1e9
 save v(outp) v(outn) v(vdd_osc) i(vosc) i(vbuf) i(vsense)
 set failed = 0
 
@@ -131,17 +129,18 @@ let power = vector(2)*0 - 1
 let gain = vector(4)*0 - 1
 let worst_drift = 0
 
-* Each run starts from rest at one control voltage and then only switches bank bits on. A bit switched off leaves its plates near ground to recharge through 80 k for hundreds of nanoseconds, and a step of vctrl couples onto the AC-coupled varactor gates, which take about 55 ns to come within 0.1 MHz. The codes are therefore cut into six chains, run at each voltage.
+* Each run starts from rest at one control voltage and then only switches bank bits on, one at a time. A bit switched off leaves its plates near ground to recharge through 80 k for hundreds of nanoseconds, and a step of vctrl couples onto the AC-coupled varactor gates, which take about 55 ns to come within 0.1 MHz. The codes are therefore cut into six chains, run at each voltage.
 compose order values 0 1 3 7 15 2 6 14 4 5 13 8 9 11 10 12
 compose first values 1 0 0 0 0 1 0 0 1 0 0 1 0 0 1 1
 compose weight values 1 2 4 8
 let edge_time = vector(4)
 let edge_level = vector(4)
 
-* settling from rest and after a bit, and the drift allowed between two windows of 10 cycles
+* settling from rest and after switching on bits 0 to 3, and the drift allowed between two windows of 10 cycles
 let settle_start = 80n
-let settle_step = 35n
+compose settle_bit values 20e-9 30e-9 35e-9 35e-9
 let drift_limit = 0.1e-3
+let segment_end = vector(5)
 
 * rails of the compliance
 op
@@ -173,6 +172,19 @@ foreach point 0 1 2
    let n = n + 1
   end
 
+  * end of each code's segment
+  let segment_end[0] = settle_start
+  let j = 1
+  while j < n
+   let added = order[k + j] - order[k + j - 1]
+   let bit = 0
+   while weight[bit] < added
+    let bit = bit + 1
+   end
+   let segment_end[j] = segment_end[j - 1] + settle_bit[bit]
+   let j = j + 1
+  end
+
   * each bit switches on where the chain first needs it
   let bit = 0
   while bit < 4
@@ -187,7 +199,7 @@ foreach point 0 1 2
      if j = 0
       let edge_time[bit] = 0.5n
      else
-      let edge_time[bit] = settle_start + (j - 1)*settle_step
+      let edge_time[bit] = segment_end[j - 1]
      end
     end
     let j = j - 1
@@ -211,17 +223,17 @@ foreach point 0 1 2
   let level = edge_level[0]
   alter @vbank0[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
 
-  let t_stop = settle_start + (n - 1)*settle_step
+  let t_stop = segment_end[n - 1]
   tran 10p $&t_stop 0 10p
   let vd = v(outp) - v(outn)
 
-  * Two windows of 10 cycles end just before each code step, placed by the period of the 10 cycles 15 ns before it.
+  * two windows of 10 cycles just before each code step
   * A measured time comes back with seven digits, so late in a run the difference of two times moves in steps of 0.1 ps, or 30 kHz over 10 cycles. Each window is therefore one trig and targ measure.
   let j = 0
   while j < n
    let code = order[k + j]
    set code = "$&code"
-   let t_end = settle_start + j*settle_step
+   let t_end = segment_end[j]
    let td = t_end - 15n
    let t_x = -1
    let t_y = -1
@@ -266,6 +278,7 @@ foreach point 0 1 2
     let fh[slot] = freq
    end
 
+   * supply power at code 7, vmid
    if ($code = 7) & ($point = 1)
     let i_osc = 1
     let i_buf = 1
