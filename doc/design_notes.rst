@@ -173,3 +173,88 @@ that signoff gives ngspice (HSPICE compatibility and no model parameter checks).
 the solver was not found. With the bank code applied 0.5 ns after the operating point, as the
 oscillator bench does, the run finished in the usual time with the same file. The tuning runs and the
 transistor run of the loop bench now apply the code that way.
+
+Reference watch tripping in lock
+--------------------------------
+
+The first reference watch carried a single toggle of the reference into the div_clk domain. With
+the divided edge wandering around the reference edge, one divided period can hold zero or two
+reference edges, and two edges read as none, so the watch tripped after about 1.1 ms in lock in the
+logic's unit testbench. Reference edges now cross as a 4-bit Gray count.
+
+Search opening before the oscillator settled
+--------------------------------------------
+
+With a bias wait of 192 reference cycles the first search window opened 4.03 µs after enable, while
+the fitted start (bias settling plus five time constants of the oscillator's tail filter) is 4.02,
+4.83 and 3.08 µs at tt, ss and ff. In the logic bench on the tt parameters, vctrl was still 882 mV
+from vmid at the first window and the first count came up 3 to 4 edges short, so the search kept the
+wrong code (cases R3 and R4). The wait is now 320 cycles (5 µs), and both cases pass. A study at tt
+gave a frequency error of about 0.3 MHz after three time constants and 0.8 MHz after five, so the
+wait is set by the fitted start, not by the count's resolution.
+
+Wrong sign at ff in the transistor run
+--------------------------------------
+
+The PFD's flip-flops had no defined state at the operating point. At ff the solver left up high,
+the first divided edge cleared it, and the PFD then paired each reference edge with the next
+divided edge, holding up high about 13 ns a cycle. The fixed reference delay made it worse, because
+the transistor divider's start-up phase moves with the corner. The transistor run now starts the
+flip-flops with up and dn low, keeps the pump off through a short pre-run, clears the PFD with one
+extra reference edge, and places the reference from the pre-run's divided edges less the
+modulator's known phase.
+
+Miscounts at ff in the transistor run
+-------------------------------------
+
+The two miscounted periods at ff were the measurement's. The divided edges sat 0 to 90 ps after an
+oscillator crossing, and when one edge moved past the next crossing, counting crossings between
+divided edges read 26 and then 28 for two words of 27. The loop bench now counts from the
+oscillator's interpolated phase with window boundaries in mid-cycle, as the divider bench does.
+
+Oscillator start-up charge on vctrl
+-----------------------------------
+
+The oscillator's start-up pushes 60 to 74 fC into vctrl through the varactors (loop bench tuning
+runs at ff and tt), which the settling run's linear varactor capacitor does not show. The
+transistor run presets C2 and C3 lower by that charge.
+
+Oscillator gain at loop frequencies
+-----------------------------------
+
+The oscillator bench's gain of 78 to 83 MHz/V comes from a step read 20 to 50 ns later. The varactor
+gates are AC-coupled and their dividers settle in about 60 ns, so at loop frequencies the gain is
+lower: the model's tank fit gives 57 to 74 MHz/V at the operating codes at tt, and 12.5 µA gives
+about 163 kHz of closed-loop bandwidth there instead of the 205 kHz estimated from the bench's
+gain. The varactor load seen by the loop is about 0.13 pF above the 23 ns charge step's figure.
+
+Tank fit bending with the bank
+------------------------------
+
+A tank model with each bank bit adding a fixed capacitance missed the ss oscillator by 4.27 MHz,
+over the 2 MHz the fit is held to (a third of a count, so that the model's search keeps the same
+band as the circuit's). The swing falls as the bank grows, so 1/(2πf)² bends upward with the code.
+A square term in the bank at vmid, and a varactor change away from vmid quadratic in the bank, fit
+every point within 0.72 MHz at ss.
+
+Icarus limits in the model
+--------------------------
+
+``$realtime`` inside a package function gave vpip errors and a hang in Icarus 13, and a fork inside
+an automatic task shared the task's arguments between calls. The model reads time in modules and
+avoids forks in automatic tasks.
+
+Oscillator bench over its CPU budget
+------------------------------------
+
+The oscillator bench took 13.9 CPU-minutes at tt against 5. It ran 48 starts from rest and two gain
+runs, all loaded by the whole prescaler. A 0.45 V step of vctrl left the frequency 3.2 MHz short 7 ns
+later and took about 55 ns to come within 0.1 MHz, because the step couples onto the AC-coupled
+varactor gates. A bank bit switched off left the frequency 1.0 MHz low 70 ns later, while its plates
+recharged through 80 kΩ, but a bit switched on settled in 5 to 30 ns. The bench now runs six chains
+of codes in which bits only switch on, each from rest at each control voltage, and rejects a point
+whose last two windows of 10 cycles differ by more than 0.1 MHz. Trap steps of 12.5 ps moved the
+frequency by 1.4 MHz against 10 ps, so the step stays at 10 ps. The prescaler's two CML divide-by-2
+stages replace the whole cell as the load. They cut the time a step by 7.7 and read within 2.3 kHz
+of it, but give a varactor charge 1.0 to 1.4 % low. Frequencies read 18 to 24 ns after rest, as the
+old bench did, had been up to 2.0 MHz high at vmid. Seen in the oscillator bench at tt, ss and ff.
