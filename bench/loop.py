@@ -43,6 +43,10 @@ REF_DELAY = 5.3e-9
 TRANSISTOR_CYCLES = 10
 SLICE = 20e-9
 
+# trap slows an LC oscillator by about (2 pi f h)^2 / 12, 5 MHz more at 20 ps than at 10 ps, so the
+# tuning runs and the transistor run share one maximum step
+TMAX = 20e-12
+
 # the pre-run stops at PRERUN and averages the divided edges after SETTLED
 PRERUN = 25e-9
 SETTLED = 8e-9
@@ -50,11 +54,12 @@ CLEARING_DELAY = 2e-9
 PAUSE_MARGIN = 0.2e-9
 PUMP_DELAY = 4e-9
 REFERENCE_GAP = 6e-9
+FINISH_MARGIN = 2e-9
 QUIET = 1.0
 
 COSIMULATED = "esparto_mash_cosim running"
 POINTS = re.compile(r"^transient points (\d+)$", re.M)
-TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) ghz (\S+)$")
+TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) ghz (\S+) tank (\S+)$")
 VARACTOR = re.compile(r"^varactor ff (\S+)$", re.M)
 STARTUP = re.compile(r"^startup charge fc (\S+)$", re.M)
 
@@ -137,14 +142,24 @@ def modulator_offsets(data, vdd, word, edges, index):
 
 
 def tuning_points(log):
-    """(code, vctrl, GHz) from the tuning deck's lines."""
+    """(code, vctrl, GHz, tank common mode) from the tuning deck's lines."""
     points = []
     for line in log.splitlines():
         match = TUNING.match(line.strip())
         if match:
-            code, vctrl, ghz = match.groups()
-            points.append((int(code), float(vctrl), float(ghz)))
+            code, vctrl, ghz, tank = match.groups()
+            points.append((int(code), float(vctrl), float(ghz), float(tank)))
     return points
+
+
+def tank_preset(prefix, tank):
+    """Both tank nodes at their oscillating common mode, so the varactor gates start settled.
+
+    From the bare operating point the common mode falls by some 45 mV once the oscillator runs, the
+    coupling capacitors carry that onto the varactor gates, and their dividers take some 50 ns to
+    restore them, which held the frequency 1 MHz low through the tuning window at tt.
+    """
+    return f".ic v({prefix}outp)={tank:.4f} v({prefix}outn)={tank:.4f}"
 
 
 def control_for(table, target_ghz):
@@ -170,41 +185,50 @@ def run_cosimulated(corner, deck, name, substitutions):
     return figures, log
 
 
-def tune(corner, target_ghz):
-    """Picks a code as the bank search does, then measures its tuning curve inside compliance."""
+def tune(corner, target_ghz, tmax=TMAX):
+    """Picks a code as the bank search does, then measures its tuning curve inside compliance.
+
+    The search reads each code from the bare operating point; the curve and the lock point start
+    the tank at the common mode that the chosen code oscillated at.
+    """
     vmid = corner.vdd / 2
     measured = {}
+    step = f"{tmax:.3e}"
 
     def at_vmid(code):
         if code not in measured:
             _, log = run_deck(corner, "loop_vco.sp", f"tune_code{code}",
-                              {"CODES": str(code), "TUNES": f"{vmid:.4f}", "VARACTOR": 0})
+                              {"CODES": str(code), "TUNES": f"{vmid:.4f}", "VARACTOR": 0,
+                               "TMAX": step, "TANK": ""})
             points = tuning_points(log)
             if not points:
                 raise MeasureError(f"code {code} did not oscillate at vmid")
-            measured[code] = points[0][2]
-        return measured[code]
+            measured[code] = points[0][2:]
+        return measured[code][0]
 
     code = search_code(at_vmid, target_ghz)
+    tank = measured[code][1]
 
     controls = [vmid - VCTRL_SPAN, vmid + VCTRL_SPAN]
     _, log = run_deck(corner, "loop_vco.sp", "tune_curve",
                       {"CODES": str(code), "TUNES": " ".join(f"{v:.4f}" for v in controls),
-                       "VARACTOR": 0})
-    table = sorted([(vctrl, ghz) for _, vctrl, ghz in tuning_points(log)] + [(vmid, measured[code])])
-    if len(table) != len(controls) + 1:
-        raise MeasureError(f"{len(table) - 1} of {len(controls)} tuning points oscillated at code {code}")
+                       "VARACTOR": 0, "TMAX": step, "TANK": tank_preset("", tank)})
+    table = sorted((vctrl, ghz) for _, vctrl, ghz, _ in tuning_points(log))
+    if len(table) != len(controls):
+        raise MeasureError(f"{len(table)} of {len(controls)} tuning points oscillated at code {code}")
 
     vctrl_lock = control_for(table, target_ghz)
     _, log = run_deck(corner, "loop_vco.sp", "tune_varactor",
-                      {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}", "VARACTOR": 1})
+                      {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}", "VARACTOR": 1,
+                       "TMAX": step, "TANK": tank_preset("", tank)})
     varactor = VARACTOR.search(log)
     startup = STARTUP.search(log)
-    if not varactor or not startup:
-        raise MeasureError("the varactor step gave no charge")
-    table += [(vctrl, ghz) for _, vctrl, ghz in tuning_points(log)
+    lock_point = tuning_points(log)
+    if not varactor or not startup or not lock_point:
+        raise MeasureError("the lock point gave no frequency or no varactor charge")
+    table += [(vctrl, ghz) for _, vctrl, ghz, _ in lock_point
               if min(abs(vctrl - known) for known, _ in table) > 1e-3]
-    return code, sorted(table), float(varactor.group(1)), float(startup.group(1))
+    return code, sorted(table), float(varactor.group(1)), float(startup.group(1)), tank
 
 
 def search_code(frequency_at, target_ghz, bits=4):
@@ -366,13 +390,14 @@ def place_reference(data, vdd, word, settled_error, buffer_delay):
     earliest = clearing + REFERENCE_GAP + buffer_delay + settled_error - phase
     cycle = int(np.ceil(earliest / REF_PERIOD))
     reference = phase - settled_error + cycle * REF_PERIOD - buffer_delay
+    finish = reference + buffer_delay + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + FINISH_MARGIN
     return {"reference": reference, "clearing": clearing, "pump": clearing + PUMP_DELAY,
-            "edges": int(index.size), "spread": float(np.ptp(phases))}
+            "finish": finish, "edges": int(index.size), "spread": float(np.ptp(phases))}
 
 
 def write_placement(path, placement):
     """An ASCII rawfile that the transistor deck loads between its pre-run and its judged cycles."""
-    names = ("reference", "clearing", "pump")
+    names = ("reference", "clearing", "pump", "finish")
     lines = ["Title: placement", "Date: none", "Plotname: placement", "Flags: real",
              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
     lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
@@ -396,17 +421,18 @@ def place(request_path):
 
 # ngspice reports the pause of a deck with event-driven devices as an iteration limit
 PAUSE_REPORTS = ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence")
-PAUSED = "tran simulation interrupted"
+PAUSED = ("tran simulation interrupted", "simulation interrupted")
 
 
-def pause_removed(log):
-    """The log less ngspice's report of the one pause; any other pause or interruption stays."""
+def pause_removed(log, pauses=2):
+    """The log less ngspice's reports of the expected pauses; any other interruption stays."""
     lines = [line for line in log.splitlines() if line.strip()]
     stops = [index for index, line in enumerate(lines) if "condition met: stop" in line]
-    if len(stops) != 1 or lines[stops[0] + 1:stops[0] + 3] not in \
-            ([report, PAUSED] for report in PAUSE_REPORTS):
-        raise SpiceError("the transistor run did not pause once at its pre-run")
-    return "\n".join(lines[:stops[0] + 1] + lines[stops[0] + 3:])
+    reports = [[report, paused] for report in PAUSE_REPORTS for paused in PAUSED]
+    if len(stops) != pauses or any(lines[stop + 1:stop + 3] not in reports for stop in stops):
+        raise SpiceError("the transistor run did not stop at its pre-run and its last cycle")
+    removed = {index for stop in stops for index in (stop + 1, stop + 2)}
+    return "\n".join(line for index, line in enumerate(lines) if index not in removed)
 
 
 def run_paused(corner, deck, name, substitutions):
@@ -427,8 +453,8 @@ def run_paused(corner, deck, name, substitutions):
     return log
 
 
-def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e-12, settled=None,
-                   c1_top=None):
+def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tmax=TMAX,
+                   settled=None, c1_top=None):
     """The whole transistor deck, placed by its own pre-run unless settled is None (a timing slice)."""
     wave = corner.folder / f"{name}.txt"
     vdd = f"{corner.vdd:.3f}"
@@ -437,7 +463,8 @@ def transistor_run(corner, code, word, vctrl0, stop, name="transistor", tmax=10e
                      "STOP": f"{stop:.4e}", "WAVE": wave, "VDD": vdd,
                      "PRERUN": f"{PRERUN:.3e}", "PREWAVE": corner.folder / f"{name}_prerun.txt",
                      "PLACEMENT": corner.folder / f"{name}_placement.raw",
-                     "PAUSE": 0 if settled is None else 1}
+                     "PAUSE": 0 if settled is None else 1,
+                     "TANK": tank_preset("xsynth.", tank)}
     substitutions.update(icp_bits(corner.vdd))
     substitutions.update({f"BANK{index}": f"{corner.vdd * bit:.3f}"
                           for index, bit in zip((3, 2, 1, 0), bits(code, 4))})
@@ -499,6 +526,9 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
     starts, errors = measure.phase_errors(ref, div, REF_PERIOD)
     window_starts = starts - REF_PERIOD / 2
     keep = window_starts + REF_PERIOD <= t[-1]
+    if np.count_nonzero(keep) < TRANSISTOR_CYCLES:
+        raise MeasureError(f"{np.count_nonzero(keep)} of {TRANSISTOR_CYCLES} reference cycles "
+                           "have both edges and a whole window")
     up = pulse_widths(t, data["v(xsynth.xcore.up)"], level, window_starts[keep], REF_PERIOD)
     dn = pulse_widths(t, data["v(xsynth.xcore.dn)"], level, window_starts[keep], REF_PERIOD)
     wrong = measure.wrong_corrections(errors[keep], up - dn, deadband=20e-12)
@@ -547,7 +577,7 @@ def corner_from_environment(args):
     table = spicerun.corners()
     if args.corner not in table:
         raise SystemExit(f"unknown corner {args.corner}")
-    folder = ROOT / "build" / "loop" / args.corner
+    folder = (args.folder or ROOT / "build" / "loop" / args.corner).resolve()
     return Corner(args.corner, float(table[args.corner]["vdd"]),
                   spicerun.header(table[args.corner]), spicerun.cell_netlists(), folder)
 
@@ -559,6 +589,10 @@ def main(argv=None):
                         help="time a 20 ns slice of the whole transistor deck and stop")
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor loop instead of the event-driven one")
+    parser.add_argument("--step", type=float, default=TMAX,
+                        help="maximum time step of the tuning and transistor runs, in seconds")
+    parser.add_argument("--folder", type=Path,
+                        help="run folder outside signoff, build/loop/CORNER unless given")
     parser.add_argument("--place", metavar="REQUEST",
                         help="place the reference from a pre-run (called by the transistor deck)")
     args = parser.parse_args(argv)
@@ -577,22 +611,24 @@ def main(argv=None):
 
     try:
         before = child_seconds()
-        code, table, cvar, startup_fc = tune(corner, CHANNEL / 1e9)
+        code, table, cvar, startup_fc, tank = tune(corner, CHANNEL / 1e9, args.step)
         cpu["tuning"] = child_seconds() - before
         vctrl_lock = control_for(table, CHANNEL / 1e9)
         print(f"oscillator at {corner.name}: code {code}, vctrl {vctrl_lock:.3f} V for "
               f"{CHANNEL / 1e6:.1f} MHz, tuning {table[0][1]:.4f} to {table[-1][1]:.4f} GHz, "
-              f"varactors {cvar:.0f} fF at vctrl")
+              f"varactors {cvar:.0f} fF at vctrl, tank common mode {tank:.3f} V, "
+              f"maximum step {args.step * 1e12:.0f} ps")
 
         if args.slice:
-            _, steps, seconds, _ = transistor_run(corner, code, word, vctrl_lock, SLICE, "slice")
+            _, steps, seconds, _ = transistor_run(corner, code, word, vctrl_lock, SLICE, tank,
+                                                  "slice", args.step)
             print(f"slice of {SLICE * 1e9:.0f} ns of the whole transistor deck: {steps} steps, "
                   f"{seconds:.1f} s of CPU, {seconds / steps * 1e3:.2f} ms a step")
             return 0
 
         if args.whole:
             wave, steps, seconds, _ = transistor_run(corner, code, word, vctrl_lock, SETTLE_STOP,
-                                                     "whole")
+                                                     tank, "whole", args.step)
             result = judge_whole_run(wave, corner.vdd)
             print(f"whole transistor loop, {SETTLE_STOP * 1e6:.0f} us from the same start "
                   f"({steps} steps, {seconds:.0f} s of CPU):")
@@ -621,15 +657,16 @@ def main(argv=None):
         print(f"phase step of the settling run {step * 1e9:.3f} ns against the model's:")
         print(f"step_error_pct = {error_pct:.2f}")
 
-        stop = PRERUN + (TRANSISTOR_CYCLES + 1.5) * REF_PERIOD + CLEARING_DELAY + REFERENCE_GAP
+        # the placement's finish ends the run; the stop time of tran only bounds it
+        stop = PRERUN + (TRANSISTOR_CYCLES + 4) * REF_PERIOD
         # the oscillator's start-up pushes charge into vctrl, so C2 and C3 start that much lower
         # and reach the lock point once the oscillator runs
         shared = parameters.c2_f + parameters.c3_f + VCTRL_WIRE
         preset = settled["vctrl_final"] + startup_fc * 1e-15 / shared
         print(f"start-up charge {-startup_fc:.1f} fC into vctrl, C2 and C3 preset "
               f"{(preset - settled['vctrl_final']) * 1e3:.1f} mV off the lock point")
-        wave, steps, seconds, placement = transistor_run(corner, code, word, preset, stop,
-                                                         settled=settled,
+        wave, steps, seconds, placement = transistor_run(corner, code, word, preset, stop, tank,
+                                                         tmax=args.step, settled=settled,
                                                          c1_top=settled["vctrl_final"])
         cpu["transistor"] = seconds
         result = judge_transistor_run(wave, corner.vdd, placement["pump"], word,

@@ -42,6 +42,9 @@ cvaractor vctrl 0 $CVAR
 .control
 set num_threads=1
 option method=trap
+* without a shunt on every node the operating point fails at ff, and its transient fallback more
+* than doubled the run's CPU there
+option rshunt=1e9
 * the a-devices would cut trtol to 1, which only adds steps between the edges that are measured
 set xtrtol=7
 set wr_singlescale

@@ -51,6 +51,7 @@ cmixer_n lo_n 0 200f
 ikick xsynth.outn xsynth.outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
 .ic v(xsynth.xvco.tail)={0.24*vdd}
+$TANK
 .ic v(vctrl)=$VCTRL0 v(xsynth.xcore.cp_out)=$VCTRL0 v(xsynth.xcore.xfilter.c1_top)=$C1TOP
 
 * pfd flip-flops cleared, up's as for a low reference
@@ -71,6 +72,7 @@ save v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(
 + v(xsynth.xcore.up) v(xsynth.xcore.dn) i(vdd)
 
 * pre-run, then the reference and pump placed from its divided edges
+* the run stops again once the last judged cycle has passed, well before the stop time of tran
 if $PAUSE = 1
  stop when time = $PRERUN
 end
@@ -84,7 +86,9 @@ if $PAUSE = 1
  set reference = $&reference
  set clearing = $&clearing
  set pump = $&pump
+ set finish = $&finish
  setplot $run
+ stop when time = $finish
  alter vref pulse = [ 0 $VDD $reference 1n 1n 6.8125n 15.625n ]
  alter vclear pulse = [ 0 $VDD $clearing 1n 1n 1.5n 1 ]
  alter vicp3 pulse = [ 0 $ICP3 $pump 100p 100p 1 2 ]

@@ -16,6 +16,9 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vtune tune_drive 0 pwl(0 {vtune} 14n {vtune} 14.2n {vtune+tune_step})
 rtune tune_drive tune_sense 1k
 vsense tune_sense vctrl 0
+* the filter's C3 holds vctrl against the varactors' charge at twice the oscillator frequency, which
+* through 1k alone raised the frequency by 1.9 MHz at tt; it sits before vsense, outside the charge
+xc3 tune_sense 0 sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1 m=1
 * the code is applied after the operating point, which at ff with some codes leaves the prescaler
 * balanced and the transient crawling
 vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n {b3*vdd})
@@ -48,6 +51,7 @@ ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
 * the tail's filter settles over microseconds, so it starts at its oscillating level
 .ic v(xvco.tail)={0.24*vdd}
+$TANK
 
 .control
 set num_threads=1
@@ -65,26 +69,31 @@ foreach code $CODES
  alterparam b0 = $&b0
  foreach tune $TUNES
   alterparam vtune = $tune
-  reset
-  tran 10p 22n 0 10p
-  let vd = v(outp) - v(outn)
-  let t_start = -1
-  let t_end = -1
-  meas tran t_start when vd=0 rise=1 td=8n > /dev/null
-  meas tran t_end when vd=0 rise=21 td=8n > /dev/null
-  if (t_start < 0) | (t_end < 0)
-   echo "no settled oscillation at code $code, vctrl $tune"
-  else
-   let freq = 20/(t_end - t_start)/1e9
-   echo "tuning code $code vctrl $tune ghz $&freq"
+  if $VARACTOR = 0
+   reset
+   tran 10p 22n 0 $TMAX
+   let vd = v(outp) - v(outn)
+   let vcm = (v(outp) + v(outn))/2
+   let t_start = -1
+   let t_end = -1
+   meas tran t_start when vd=0 rise=1 td=8n > /dev/null
+   meas tran t_end when vd=0 rise=21 td=8n > /dev/null
+   if (t_start < 0) | (t_end < 0)
+    echo "no settled oscillation at code $code, vctrl $tune"
+   else
+    let freq = 20/(t_end - t_start)/1e9
+    meas tran tank avg vcm from=$&t_start to=$&t_end > /dev/null
+    echo "tuning code $code vctrl $tune ghz $&freq tank $&tank"
+   end
+   destroy all
   end
-  destroy all
  end
 end
 
 * varactor charge for a 50 mV step at the last code and control voltage, when asked
 * the same run without the step is taken off, so the start-up's own drift cancels
 * the charge that the start-up itself draws through vctrl is reported too
+* the run without the step gives the tuning point as well
 if $VARACTOR = 1
 let charges = vector(2)*0
 let found = 0
@@ -92,7 +101,7 @@ let run = 0
 foreach step 0 0.05
  alterparam tune_step = $step
  reset
- tran 10p 36n 0 10p
+ tran 10p 36n 0 $TMAX
  let vd = v(outp) - v(outn)
  let t_from = -1
  let t_to = -1
@@ -109,6 +118,16 @@ foreach step 0 0.05
   meas tran startup integ i(vsense) from=0 to=10n > /dev/null
   let startup_fc = startup*1e15
   echo "startup charge fc $&startup_fc"
+  let vcm = (v(outp) + v(outn))/2
+  let t_start = -1
+  let t_end = -1
+  meas tran t_start when vd=0 rise=1 td=8n > /dev/null
+  meas tran t_end when vd=0 rise=21 td=8n > /dev/null
+  if (t_start > 0) & (t_end > 0)
+   let freq = 20/(t_end - t_start)/1e9
+   meas tran tank avg vcm from=$&t_start to=$&t_end > /dev/null
+   echo "tuning code $CODES vctrl $TUNES ghz $&freq tank $&tank"
+  end
  end
  destroy all
  let run = run + 1

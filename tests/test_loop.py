@@ -16,10 +16,15 @@ def test_command_word_of_the_middle_channel():
 
 
 def test_tuning_lines_are_read():
-    log = "noise\ntuning code 7 vctrl 0.9000 ghz 1.7512\ntuning code 8 vctrl 0.9000 ghz 1.7301\n"
+    log = ("noise\ntuning code 7 vctrl 0.9000 ghz 1.7512 tank 1.068\n"
+           "tuning code 8 vctrl 0.9000 ghz 1.7301 tank 1.071\n")
     points = loop.tuning_points(log)
-    assert points == [(7, 0.9, 1.7512), (8, 0.9, 1.7301)]
-    assert loop.tuning_points("tuning code 7 vctrl 0.9\n") == []
+    assert points == [(7, 0.9, 1.7512, 1.068), (8, 0.9, 1.7301, 1.071)]
+    assert loop.tuning_points("tuning code 7 vctrl 0.9 ghz 1.7512\n") == []
+
+
+def test_tank_preset_names_both_nodes():
+    assert loop.tank_preset("xsynth.", 1.0684) == ".ic v(xsynth.outp)=1.0684 v(xsynth.outn)=1.0684"
 
 
 def bands(step_mhz=22.0, top_ghz=1.91):
@@ -238,6 +243,8 @@ def test_placement_puts_the_reference_at_the_settled_error(tmp_path):
         assert placement["clearing"] == pytest.approx(cleared + loop.CLEARING_DELAY, abs=1e-12)
         assert placement["pump"] > placement["clearing"]
         assert placement["reference"] >= placement["clearing"] + loop.REFERENCE_GAP
+        last_window = crossing + (loop.TRANSISTOR_CYCLES - 0.5) * loop.REF_PERIOD
+        assert last_window < placement["finish"] < last_window + 5e-9
         assert placement["spread"] < 5e-12
 
 
@@ -256,10 +263,11 @@ def test_placement_without_a_settled_edge_fails(tmp_path):
 
 def test_placement_file_reads_as_ngspice_writes_it(tmp_path):
     path = tmp_path / "placement.raw"
-    loop.write_placement(path, {"reference": 51.2e-9, "clearing": 33.1e-9, "pump": 37.1e-9})
+    loop.write_placement(path, {"reference": 51.2e-9, "clearing": 33.1e-9, "pump": 37.1e-9,
+                                "finish": 195.0e-9})
     lines = path.read_text().splitlines()
-    assert lines[4] == "No. Variables: 3"
-    assert lines[-3:] == [" 0\t5.120000e-08", "\t3.310000e-08", "\t3.710000e-08"]
+    assert lines[4] == "No. Variables: 4"
+    assert lines[-4:] == [" 0\t5.120000e-08", "\t3.310000e-08", "\t3.710000e-08", "\t1.950000e-07"]
 
 
 def test_a_run_without_the_modulator_fails(tmp_path, monkeypatch):
@@ -280,25 +288,32 @@ PAUSED_LOG = """Note: True gmin stepping completed
 doAnalyses: Too many iterations without convergence
 
 tran simulation interrupted
+reference placed from 1 divided edges spread over 0 ps
+14: condition met: stop  when time = 1.9e-07
+doAnalyses: pause requested
+simulation interrupted
 No. of Data Rows : 6232
 """
 
 
-def test_the_one_pause_is_taken_out_of_the_log():
+def test_both_pauses_are_taken_out_of_the_log():
     left = loop.pause_removed(PAUSED_LOG)
     assert "interrupted" not in left and "iterations" not in left
-    assert "Data Rows" in left
-    assert "pause requested" not in loop.pause_removed(
-        PAUSED_LOG.replace("Too many iterations without convergence", "pause requested"))
+    assert "Data Rows" in left and "reference placed" in left
+    assert "pause requested" not in left
+    assert "iterations" not in loop.pause_removed(
+        PAUSED_LOG.replace("pause requested", "Too many iterations without convergence"))
 
 
-def test_a_missing_or_second_pause_fails():
+def test_a_missing_or_third_pause_fails():
     with pytest.raises(loop.SpiceError):
-        loop.pause_removed(PAUSED_LOG.replace("condition met", "condition"))
+        loop.pause_removed(PAUSED_LOG.replace("14: condition met", "14: condition"))
     with pytest.raises(loop.SpiceError):
         loop.pause_removed(PAUSED_LOG + PAUSED_LOG)
     with pytest.raises(loop.SpiceError):
-        loop.pause_removed(PAUSED_LOG.replace("tran simulation interrupted", ""))
+        loop.pause_removed(PAUSED_LOG.replace("tran simulation interrupted", "", 1))
+    with pytest.raises(loop.SpiceError):
+        loop.pause_removed(PAUSED_LOG.replace("\nsimulation interrupted", "\ntimestep too small"))
 
 
 def test_tuning_slope_takes_the_segment_of_the_lock_point():
