@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_table  # noqa: E402
+from measure import MeasureError, crossings, cycle_counts, read_table  # noqa: E402
 
 # the first periods hold the start-up from 0 V
 SETTLE_PERIODS = 4
@@ -27,14 +27,11 @@ def word(p1, p0, s1, s0):
 
 
 def cycles(table, start, stop):
-    """Whole oscillator cycles between two instants, from the clock's interpolated phase.
-    A period that the clock does not span (the power-up edge) gets -1."""
+    """Whole oscillator cycles between two instants; the power-up edge's period gets -1."""
     zeros = crossings(table["time"], table["clock"], 0.0, "rise")
     if zeros.size < 2:
         raise MeasureError("the input clock does not run")
-    phase = np.arange(zeros.size, dtype=float)
-    counts = np.rint(np.interp(stop, zeros, phase) - np.interp(start, zeros, phase)).astype(int)
-    return np.where((start >= zeros[0]) & (stop <= zeros[-1]), counts, -1)
+    return cycle_counts(zeros, start, stop)
 
 
 def arrivals(table, edges, threshold):
