@@ -39,7 +39,7 @@ RESET_RATIO = 27
 SETTLE_STOP = 6e-6
 VCTRL_SPAN = 0.25
 VCTRL_WIRE = 10e-15
-REF_DELAY = 5.3e-9
+REF_DELAY = 5.15e-9
 TRANSISTOR_CYCLES = 10
 SLICE = 20e-9
 
@@ -185,7 +185,7 @@ def run_cosimulated(corner, deck, name, substitutions):
     return figures, log
 
 
-def tune(corner, target_ghz, tmax=TMAX):
+def tune(corner, target_ghz, tmax=TMAX, code=None):
     """Picks a code as the bank search does, then measures its tuning curve inside compliance.
 
     The search reads each code from the bare operating point; the curve and the lock point start
@@ -206,7 +206,10 @@ def tune(corner, target_ghz, tmax=TMAX):
             measured[code] = points[0][2:]
         return measured[code][0]
 
-    code = search_code(at_vmid, target_ghz)
+    if code is None:
+        code = search_code(at_vmid, target_ghz)
+    else:
+        at_vmid(code)
     tank = measured[code][1]
 
     controls = [vmid - VCTRL_SPAN, vmid + VCTRL_SPAN]
@@ -333,14 +336,17 @@ def step_comparison(settled, parameters):
 
     The run starts at the lock frequency with the divided edges off the lock point, which is a
     step of the reference's phase at the first reference edge. The lock point, which the pump's
-    sink sets and the linear model leaves out, is the one value fitted to the run.
+    sink sets and the linear model leaves out, and the size of the step are fitted to the run.
     """
     times = settled["times"] - settled["times"][0]
     underlying = settled["underlying"]
-    settling = 1 - phase_step_response(parameters, 1.0, times)
-    start = underlying[0]
-    lock = float(np.sum(settling * (underlying - start * (1 - settling))) / np.sum(settling ** 2))
-    model = (start - lock) * (1 - settling)
+    response = phase_step_response(parameters, 1.0, times)
+
+    # a single cycle carries up to 100 ps of the modulator's phase, so the step is fitted with the
+    # lock point rather than read from the first cycle
+    design = np.column_stack([np.ones_like(response), response])
+    (lock, step), *_ = np.linalg.lstsq(design, underlying, rcond=None)
+    model = step * response
 
     # the event-driven divider takes each new ratio 0.4 ns into its period, which leaves up to
     # 100 ps of the modulator's phase in single cycles, so both responses are averaged over
@@ -348,7 +354,7 @@ def step_comparison(settled, parameters):
     blocks = underlying.size // AVERAGED
     simulated = (underlying[:blocks * AVERAGED] - lock).reshape(blocks, AVERAGED).mean(axis=1)
     modelled = model[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
-    return measure.step_error_pct(simulated, modelled, start - lock), start - lock
+    return measure.step_error_pct(simulated, modelled, step), float(step)
 
 
 def divided_words(time, p1, p0, s1, s0, edges, level):
@@ -591,6 +597,8 @@ def main(argv=None):
                         help="settle the whole transistor loop instead of the event-driven one")
     parser.add_argument("--step", type=float, default=TMAX,
                         help="maximum time step of the tuning and transistor runs, in seconds")
+    parser.add_argument("--code", type=int, choices=range(16),
+                        help="bank code to measure instead of searching for one")
     parser.add_argument("--folder", type=Path,
                         help="run folder outside signoff, build/loop/CORNER unless given")
     parser.add_argument("--place", metavar="REQUEST",
@@ -611,7 +619,7 @@ def main(argv=None):
 
     try:
         before = child_seconds()
-        code, table, cvar, startup_fc, tank = tune(corner, CHANNEL / 1e9, args.step)
+        code, table, cvar, startup_fc, tank = tune(corner, CHANNEL / 1e9, args.step, args.code)
         cpu["tuning"] = child_seconds() - before
         vctrl_lock = control_for(table, CHANNEL / 1e9)
         print(f"oscillator at {corner.name}: code {code}, vctrl {vctrl_lock:.3f} V for "

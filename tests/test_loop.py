@@ -334,5 +334,9 @@ def test_step_comparison_of_the_model_with_itself_is_zero():
     spiked = dict(settled, underlying=settled["underlying"].copy())
     spiked["underlying"][40] += 100e-12
     assert loop.step_comparison(spiked, parameters)[0] < 2
+    early = dict(settled, underlying=settled["underlying"].copy())
+    early["underlying"][0] += 100e-12
+    error, step = loop.step_comparison(early, parameters)
+    assert error < 2 and step == pytest.approx(-1.2e-9, rel=0.02)
     slower = loop.LoopParameters(**{**vars(parameters), "icp_a": 6.3e-6})
     assert loop.step_comparison(settled, slower)[0] > 20
