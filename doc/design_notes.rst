@@ -258,3 +258,17 @@ frequency by 1.4 MHz against 10 ps, so the step stays at 10 ps. The prescaler's 
 stages replace the whole cell as the load. They cut the time a step by 7.7 and read within 2.3 kHz
 of it, but give a varactor charge 1.0 to 1.4 % low. Frequencies read 18 to 24 ns after rest, as the
 old bench did, had been up to 2.0 MHz high at vmid. Seen in the oscillator bench at tt, ss and ff.
+
+Divider bench over its CPU budget
+---------------------------------
+
+The divider bench took about 34 CPU-minutes a corner at tt and ss and up to 70 at ff. It now runs at
+2.0 GHz only, where every setup window is shortest, with one walk of 164 words that goes twice round
+the closed cycle of all 81 transitions and alternates the arrival word by word, so each transition
+comes once at each arrival. The 1.70 GHz walk is the make target ``divider-slow``. At 25 ps steps
+it took 19.5, 16.6 and 26.5 CPU-minutes at tt, ss and ff, and tolerances changed the Newton
+iterations by 3 % or less. The counters were then rebuilt around a four-flop twisted ring whose
+first bit is div_clk (159 to 120 devices), and estimated wire loads were added to the prescaler's
+CMOS logic, which cut the iterations by 8 %. A 100 ns probe at ff fell from 52 to 31 s, and the
+whole bench took 14.6, 13.8 and 17.3 CPU-minutes, still over the cap at ff. A run at 12.5 ps steps
+at ff agreed count for count with the 25 ps run.
