@@ -272,3 +272,35 @@ first bit is div_clk (159 to 120 devices), and estimated wire loads were added t
 CMOS logic, which cut the iterations by 8 %. A 100 ns probe at ff fell from 52 to 31 s, and the
 whole bench took 14.6, 13.8 and 17.3 CPU-minutes, still over the cap at ff. A run at 12.5 ps steps
 at ff agreed count for count with the 25 ps run.
+
+Loop bench oscillator slow in the transistor run
+------------------------------------------------
+
+The transistor run at tt read 3.2 MHz under the tuning curve at the same vctrl. The tuning deck drove
+vctrl through 1 kΩ alone and measured within 22 ns of start-up. The varactors' charge at twice the
+oscillator frequency rippled vctrl and raised the frequency by 1.9 MHz, the varactor gates, still
+recovering from the tank's common-mode fall of about 45 mV at start-up, held it 1 MHz low, and the
+three-point curve's interpolation added 0.6 MHz. The tuning deck now carries the filter's C3 at vctrl
+and starts the tank at the common mode that the code search measured, and the transistor run reads
+-8.8 kHz at tt.
+
+Trap and the time step
+----------------------
+
+Trap slows an LC oscillator by about (2πfh)²/12, and at tt the tuning deck read 4.9 MHz lower at
+20 ps than at 10 ps. The tuning runs and the transistor run therefore share one maximum step, so
+that the tuning curve and the transistor run see the same oscillator.
+
+Settling run at ff
+------------------
+
+Without a shunt on every node, gmin and source stepping failed at ff and the transient fallback ran
+for minutes. ``option rshunt=1e9`` gives the operating point. A 1 ns maximum step in the settling run
+let the phase error swing between -3 and +3 ns at ss, so the step stays at 200 ps.
+
+Model step read from one cycle
+------------------------------
+
+Reading the step size from the first cycle let that cycle's share of the modulator's phase set the
+model's amplitude, and the agreement read 24.6 % at ff. The step size and the lock point are now
+fitted together by least squares over the settling run.
