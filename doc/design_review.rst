@@ -31,7 +31,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        C2 2.5 pF, R3 18 kΩ, C3 0.7 pF plus the varactors. Holds from 0.65 to 1.5 times the loop gain.
      - Rows bandwidth, phase_margin and peaking at every corner and at both ends of the loop-gain
        budget. A known-answer test of the loop-metric code for the old values.
-     - waits (model)
+     - model rows run at tt, ss and ff: met at tt, bandwidth missed at ss and peaking at ss and ff, at the
+       search's landings; the known-answer test passes
    * - R2
      - A beta-multiplier pump current makes Icp·R1 scale as 1/(µR), 1.24 at ss and 0.76 at ff,
        which uses up the whole window of the rows before Kvco spreads.
@@ -39,7 +40,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Pump reference as a fraction of vdd across a res_high_po matched to R1, so Icp·R1 is a
        resistor ratio. Pump current in 4-bit steps.
      - Model rows at ss and ff, first and last channel, both landing extremes.
-     - waits (model)
+     - model rows run at ss and ff at both landings; Icp·R1 is 0.298, 0.317 and 0.334 V at ss, tt and ff in
+       the loop bench's fit
    * - R3
      - Counting over 256 cycles resolves 6.8 MHz against band steps of 22 to 26 MHz. A plain binary
        search can leave the code 22 to 33 MHz off at ss, past the pump's compliance.
@@ -47,8 +49,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A fifth window keeps the nearer of the last two codes. The oscillator bench sweeps vctrl only
        inside compliance and prints each code's reach above and below vmid.
      - vco bench at every corner, model lock_time at ss, logic bench with counts of M ± 1.
-     - vco bench run at tt, ss and ff, every band inside the band reaching over 18 MHz each way;
-       model and logic parts wait
+     - vco bench run at tt, ss and ff, every code reaching over 18 MHz each way inside compliance; logic
+       bench case R3 passes; model lock_time at ss missed (72.5 µs)
    * - R4
      - In hold, C1 charges through R1 while the PFD keeps pumping into a weak mid-rail divider, so
        vctrl sits 0.2 to 0.4 V off vmid at the first decision.
@@ -57,8 +59,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        first window 1 µs after hold.
      - Hold bench of pump, filter and bias at each corner from C1 at 0 V and at 1.5 V with the
        divided clock 7 % fast. Logic bench check that up and dn stay low in hold.
-     - circuit built, hold bench run outside sign-off at tt, ss, ff and both cross corners, worst
-       error 9.7 mV at ss and -40 °C; logic part waits
+     - hold bench run outside sign-off at tt, ss, ff and both cross corners, worst error 9.7 mV at ss and
+       -40 °C; logic bench case R4 passes
    * - R5
      - A target beyond the end code, an out-of-band word with a legal integer part (26.30), or a
        word changed after the first window end with the pump at a rail and no fault.
@@ -66,7 +68,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - The whole word is range-checked and latched during a search, end codes are checked after
        the fifth window, and a lock timeout sets fault.
      - Logic bench cases for each.
-     - waits (logic)
+     - logic bench cases R5_end_code, R5_word_refused and R5_calibration pass; R5_word_in_search restarts
+       and locks but misses its frequency check by 0.2 kHz, and is listed
    * - R6
      - When the reference stops, the ref_clk logic freezes with lock high while the LO drifts. A
        threshold of two divided edges would trip falsely under the modulator.
@@ -74,7 +77,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A divided-clock watch of 8 edges clears lock, resets the sequencer, sets hold, parks the
        code and sets fault. Release after 16 good reference cycles.
      - Logic bench cases with the reference stopped, and 100,000 locked cycles with no false trip.
-     - waits (logic)
+     - logic bench cases pass: trips after 10 to 11 divided edges in lock, in the second window and while
+       closing, and none in 100,000 locked cycles
    * - R7
      - A channel change across the band leaves the code picked at enable, and the loop never
        relocks.
@@ -82,7 +86,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A word moved by more than a threshold (7 MHz by default) or a persistent loss of lock starts
        a new search.
      - Logic and model case at ss and ff, 1710.2 to 1784.8 MHz and back.
-     - waits (logic, model)
+     - logic bench case R7 passes on the tt parameters (up 30.9 µs, down 40.1 µs, no search for 1747.4 to
+       1747.6 MHz); the model's runs at ss and ff wait
    * - R8
      - Whole-MHz channels put a modulator tone at 500 kHz, and pump mismatch rectifies it to about
        -40 dBc at 10 % mismatch.
@@ -91,7 +96,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        dither sits in the first accumulator. Mismatch is measured at the landing extremes.
      - Rows spur and spur_mismatch over the listed channels, and a planted fault that removes the
        sink.
-     - sink and dither built, rows wait (model)
+     - spur rows run: -78.6 to -82.8 dBc at the corners and -80.7 to -81.2 dBc over 8 mismatch samples; the
+       planted fault waits
    * - R9
      - div_clk runs at up to 80 MHz, and a late load or a capture on a short div_clk pulse lands
        inside its own settling window.
@@ -99,7 +105,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - P and S load at the edge that raises div_clk from a word registered a period earlier, div_clk
        is high for about half its period, and the flow constrains div_clk at 12 ns.
      - divider bench at 1.70 and 2.0 GHz at the earliest and latest arrival, lock_count, flow slack.
-     - divider bench run at the three corners; flow waits
+     - divider bench at 2.0 GHz at both arrivals at tt, ss and ff, and at 1.70 GHz once at tt outside sign-
+       off; lock_count met at every corner; the flow waits
    * - R10
      - The whole transistor loop needs 10 to 15 µs to settle, estimated at 40 to 100 minutes a
        corner.
@@ -108,14 +115,14 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        dividers fitted at the corner around the transistor PFD, pump, filter and bias, and ten
        reference cycles run on transistors alone.
      - The slice's time a step and the loop bench's time a corner, recorded in the README.
-     - slice timed at 49 ms a step; the loop bench's time a corner is in the README
+     - slice timed at 49 ms a step; the loop bench's CPU a corner is in the README
    * - R11
      - Budget arithmetic: 2.8 mA of prescaler is 5 mW, the buffer needs about 5 mW, and the
        phase-error budget carried the stretch oscillator figure.
      - minor
      - Tables corrected to 17.5 mW and 1.1° against 20 mW and 2°.
      - Rows power, phase_error and the goal total_power_mw.
-     - power measured at tt; phase error and the goal wait
+     - power measured at tt (11.76 mW) and the phase error at every corner; the goal waits for the flow
    * - S1
      - A channel change below the re-search threshold can leave the loop outside the pump's
        compliance. At 1.71 V the pump reaches 0.405 V above vmid (16 to 20 MHz), a search may land
@@ -124,7 +131,7 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - The search stores the chosen code's signed miss, and a new search starts when that miss plus
        the total word change since the search exceeds the worst-corner reach.
      - Model rows after a hop as well as after a search.
-     - waits (logic, model)
+     - logic bench case S1 passes; the model's runs after a hop at ss and ff wait
    * - S2
      - The count row can be judged on the schematic prescaler while the drawn one miscounts, because
        a late select in the layout gives a runt on a transition such as 31 to 23.
@@ -140,7 +147,7 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A phase-window signal made beside the PFD, and lock only after an unbroken run long enough to
        cover settling to 1 kHz, with the lock timeout lengthened to match.
      - Logic bench case with the oscillator held 5 MHz off.
-     - waits (logic)
+     - logic bench case S3 passes with a 4 ns window
    * - S4
      - The command word can be captured half-changed during acquisition, when div_clk slides past
        the reference. 26.9969 to 27.0031 can be read as 27.503.
@@ -148,7 +155,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Until lock, the whole word crosses from ref_clk to div_clk through a synchronised handshake,
        and the range check, threshold and search latch act only on transferred words.
      - Logic bench case with skewed word bits at the crossing.
-     - waits (logic)
+     - logic bench case S4 passes: over 411 word changes no other word reached the modulator; a zero-delay
+       simulation cannot tear a word, so the case checks that every capture finds the word still
    * - T1
      - The transistor run meant to start in lock does not. At tt the judged divided edges lead the
        reference by 1.1 ns against a lock point 1.44 ns late, and vctrl falls 110 mV in 200 ns. At
@@ -160,7 +168,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        modulator's known phase.
      - Loop bench at every corner, printing the first judged cycle's phase error, the mean phase
        error, vctrl's drift and the frequency error beside the counts.
-     - waits (loop bench)
+     - loop bench at tt, ss and ff: counts and signs right, vctrl drift -1.9 to +2.6 mV; the judged cycles
+       start about 100 ps ahead of the settled phase error, and at ff the oscillator runs 5.7 MHz
+       above its tuning curve, both listed
    * - T2
      - At ff the divided edge sits 0 to 90 ps after an oscillator crossing, so counting crossings
        between divided edges read 26 and then 28 for two words of 27.
@@ -168,14 +178,14 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Count from the oscillator's interpolated phase with window boundaries in mid-cycle, as the
        divider bench does.
      - A test with a divided edge a few ps either side of a crossing, and lock_count at every corner.
-     - waits (loop bench)
+     - test with a divided edge 3 ps either side of a crossing passes; lock_count met at every corner
    * - T3
      - The oscillator measured 78 to 83 MHz/V and 0.82 to 1.05 pF of varactor load, so the built
        filter at 20 µA gives 310 to 328 kHz of closed-loop bandwidth, over the 300 kHz limit.
      - major
      - The pump current is re-centred on 200 kHz from the measured gain, at code 5 (12.5 µA).
      - Model rows bandwidth, phase_margin and peaking over the bands' gains and the channels.
-     - waits (model)
+     - pump at code 5; model rows met at tt, with the misses at ss and ff listed under R1
    * - T4
      - The first sign-off run took 111 CPU-minutes for three benches, and the remaining benches,
        extraction and faults would not fit CI's 120 minutes on 2 cores.
@@ -183,14 +193,14 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Every bench keeps what its row needs and no more, at most 15 CPU-minutes a bench and corner
        and 120 CPU-minutes for the whole run.
      - The README's CPU table from a whole run, measured with ``/usr/bin/time``.
-     - waits (whole run)
+     - CPU table in the README from the sign-off run: 125 CPU-minutes for the benches, over 120, listed
    * - U1
      - Lock after 64 cycles inside a window of 3 to 4 ns declares lock on an oscillator 5 MHz off,
        whose edge slips 45 ps a cycle and stays inside the window for 110 to 167 cycles.
      - major
      - Lock after an unbroken run of 256 cycles.
      - Logic bench case S3 at the widest window.
-     - waits (logic)
+     - logic bench case S3 passes
    * - U2
      - Starting the transistor run with hold asserted shorts R1 and ties the filter to vmid, so
        vctrl starts 8.5 to 9 MHz low at tt.
@@ -198,7 +208,7 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Hold only the PFD, through initial conditions on its flip-flops, and keep pump and filter
        preset at the lock point.
      - T1's run.
-     - waits (loop bench)
+     - T1's run
    * - U3
      - The CPU budget did not close: the loop bench at ff takes about 18 CPU-minutes, and a model
        fit that repeated the oscillator bench's sweep would add more.
@@ -206,7 +216,7 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A CPU budget table in the plan, the ff loop bench under its cap before anything is added, and
        a fit that measures each block with short transients.
      - The README's CPU table from a whole run.
-     - waits (whole run)
+     - CPU table in the README from the sign-off run; the ff loop bench took 15.5 CPU-minutes, listed
    * - U4
      - Placing the reference from one divided edge can leave the mean 1.1 ns off, because each edge
        carries the modulator's wander of -1.11 to +1.14 ns.
@@ -214,4 +224,4 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Place it from the mean of a pre-run's edges less the modulator's known cumulative phase, and
        print the mean phase error over the judged cycles.
      - T1's run.
-     - waits (loop bench)
+     - T1's run, which prints the mean phase error over the judged cycles

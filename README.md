@@ -2,8 +2,8 @@
 
 esparto-synth is a fractional-N frequency synthesizer IP for the transmit LO of a DCS-1800 handset,
 designed at transistor level in SKY130 for 1.8 V ±5 % and -40 to 85 °C. It ports a published
-0.18 µm design, in which a third-order MASH modulator dithers a phase-switching prescaler around a
-complementary LC oscillator. A 64 MHz reference and a command word with a 22-bit fraction set the
+0.18 µm design, in which a third-order MASH modulator dithers a phase-switching prescaler and TSPC
+counters around a complementary LC oscillator. A 64 MHz reference and a command word with a 22-bit fraction set the
 output anywhere from 1.705 to 1.790 GHz, which covers channels 1710.2 to 1784.8 MHz, into a mixer
 load of 200 fF per side.
 
@@ -22,90 +22,168 @@ program counter divides the mux output by P (5 to 7) and the swallow counter iss
 steps, so the instantaneous ratio is 4P + S, from 23 to 31. The modulator, clocked by the divided
 clock, sets P and S each period so that the average ratio equals the command word.
 
+The logic (`esparto_digital`) starts the synthesizer from enable, waits 5 µs for the bias and the
+oscillator's tail filter, and searches the bank with the loop held: hold puts the PFD in reset,
+shorts R1 and ties the filter to vmid, and each window counts divided edges against 256 reference
+cycles with the modulator running. A 4-bit binary search is followed by a fifth window that keeps
+the nearer of the last two codes. The loop then closes, and lock is declared after 256 unbroken
+reference cycles in which the phase-window cell saw no PFD pulse wider than its window. A word moved
+by more than the re-search threshold, or past the chosen code's reach, starts a new search.
+
 ## Results
 
-Every figure below is from schematic simulation in ngspice on the kit's models, with estimated wire
-loads and no layout. The oscillator and divider rows come from `signoff run signoff/esparto.toml` in a
-clean clone (the sign-off run below). The loop rows come from `signoff sim signoff/esparto.toml loop`
-at each corner, run after the bank code was moved past the operating point (see the design notes),
-because the sign-off run's loop bench at ff was stopped. Rows of the specification
-that have no figure yet are listed in `signoff/pending` with their reasons.
+Every figure is from ngspice on the kit's models, either on the schematic with estimated wire loads
+and no layout, or from the real-number model fitted to block simulations at the same corner, as the
+Source column says. Phase noise and phase error are estimates from simulated impulse sensitivity and
+device noise. Unless a row says otherwise, the figures come from `signoff run signoff/esparto.toml`
+in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 
-| Row | Figure | tt | ss | ff | Limit | Run |
+| Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| osc_low | lowest frequency, 16 codes inside compliance | 1.561 GHz | 1.484 GHz | 1.647 GHz | at most 1.705 GHz | vco bench |
-| osc_high | highest frequency | 1.963 GHz | 1.877 GHz | 2.055 GHz | at least 1.790 GHz | vco bench |
-| osc_overlap | least overlap of adjacent codes | 32.5 MHz | 25.4 MHz | 35.8 MHz | at least 1 MHz | vco bench |
-| count | count errors, 9 ratios, 81 transitions, 335 periods | 0 | 0 | 0 | 0 | divider bench |
-| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 12.3 ps | 10.1 ps | 15.0 ps | at most 50 ps | loop bench, settling run |
-| lock_count | divided periods with a wrong count | 0 of 11 | 0 of 11 | 2 of 11, missed | 0 | loop bench, transistor run |
-| lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 10 of 10, missed | 0 | loop bench, transistor run |
-| power | supply power of the analog blocks in lock, mixer load included | 11.8 mW | 10.2 mW | 13.3 mW | at most 20 mW at tt | loop bench, transistor run |
+| osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.561 GHz | 1.483 GHz | 1.647 GHz | at most 1.705 GHz | schematic, vco |
+| osc_high | highest frequency | 1.962 GHz | 1.876 GHz | 2.054 GHz | at least 1.790 GHz | schematic, vco |
+| osc_overlap | least overlap of adjacent codes | 32.4 MHz | 26.1 MHz | 35.8 MHz | at least 1 MHz | schematic, vco |
+| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 165 | 0 of 164 | 0 of 164 | 0 | schematic, divider |
+| bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 161 to 185 kHz | 65.9 to 206 kHz, missed | 129 to 198 kHz | 120 to 300 kHz | model, model |
+| phase_margin | least phase margin | 66.6° | 55.4° | 57.3° | at least 55° | model, model |
+| peaking | greatest peaking | 1.71 dB | 2.89 dB, missed | 2.67 dB, missed | at most 2 dB | model, model |
+| phase_error | integrated phase error, 10 kHz to 32 MHz | 1.63° | 1.72° | 2.36°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
+| spur | worst fractional spur, pump mismatch of the corner | -81.1 dBc | -82.8 dBc | -78.6 dBc | at most -40 dBc | model, model |
+| spur_mismatch | worst fractional spur, 8 mismatch samples | -80.7 to -81.2 dBc | | | at most -40 dBc | model, spur |
+| lock_time | enable to within 1 kHz, bank search included | 59.0 µs | 72.5 µs, missed | 63.5 µs | at most 70 µs | model, model |
+| osc_noise | oscillator phase noise at 1 MHz | -114.0 dBc/Hz | -114.5 dBc/Hz | -111.5 dBc/Hz | at most -110 dBc/Hz (stretch -115) | schematic, estimate, pn |
+| power | supply power of the analog blocks in lock, mixer load included | 11.76 mW | | | at most 20 mW at tt | schematic, loop (transistor run) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 19.8 ps | 18.1 ps | 12.9 ps | at most 50 ps | schematic, loop (settling run) |
+| lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
+| lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
+| agreement | model against the settling run on a phase step | 5.25 % | 2.39 % | 15.5 % | at most 20 % | schematic and model, loop |
+| logic_bench | failed cases of the logic bench | 1 of 15, missed | | | 0 | RTL and model, logic |
+| logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
+| route, setup_slack, hold_slack | the logic's flow | not built | | | | |
 
-The transistor run misses at ff. Its divided edge led the reference by 2.5 to 4 ns, yet the PFD held
-up high for about 12.7 ns a cycle, so the pump drove vctrl from 0.81 to 1.14 V and the oscillator
-ran 14 MHz fast, and two divided periods near the start counted 26 and 28 for a word of 27. The
-settling run at ff, with the same PFD, pump and filter, locks, and the divider bench at ff counts
-correctly. The cause has not been found. Both rows stand in `signoff/pending`.
+The logic bench's one failing case (R5_word_in_search) restarts the search after a word changed
+during it and locks, but the oscillator reads 20.2 kHz off 2048 cycles after lock against the case's
+20 kHz, because lock is declared while the loop is still settling. The model's misses are at the
+landings that the search allows: at ss the landing above the target sits 9 to 47 mV past the pump's
+compliance, where code 4's gain falls to about 26 MHz/V, and at ff the landings below it run at 40 to
+46 MHz/V. The phase error at ff is set by the oscillator's flicker noise, and the lock time at ss by
+the 5 µs that the bias and the oscillator's tail filter need before the first search window.
 
-The oscillator bench gives a gain of 82.7, 78.4 and 81.5 MHz/V at vmid (tt, ss, ff) and a varactor
-load of 0.90, 0.84 and 1.01 pF at vctrl, with the oscillator core at 4.3 mW and the output buffer at
-3.6 mW at tt. Gain and load are above the plan's first-cut values (50 MHz/V, and 0.7 pF for C3 with
-the varactors), so the loop filter is to be redesigned from them when the loop model is built. The
-divider draws 1.77 mA at tt.
+The loop is judged in two runs at each corner, because the whole transistor loop takes about 49 ms
+a step (`make slice`) and would need hours a corner to settle. The settling run puts an event-driven
+oscillator and divider (one XSPICE d_osc at the divided rate, driven by the corner's measured tuning
+curve and the real modulator through d_cosim) around the transistor reference buffer, PFD, pump,
+filter and bias. It starts 0.3 to 0.4 ns from the lock point and runs 6 µs, and its response is
+compared with the model's response to the same phase step (row agreement). The transistor run then
+starts every block as transistors in lock: the PFD's flip-flops begin with up and dn low, pump and
+filter are preset at the settled point, a short pre-run gives divided edges, and the reference is
+placed from their mean less the modulator's known phase. Ten reference cycles are judged. Counts are
+read from the oscillator's interpolated phase with window boundaries in mid-cycle.
 
-The loop bench measures the blocks at its corner first. It picks the bank code as the bank search
-does, measures that code's tuning curve with the real prescaler and buffer as loads, and measures
-the varactors' charge. The settling run then puts an event-driven oscillator and divider around the
-transistor reference buffer, PFD, pump, filter and bias. The oscillator and divider are one XSPICE
-d_osc at the divided rate, driven by the measured tuning curve and by the real modulator through
-d_cosim. It runs 8 µs from a phase error of about 0.7 ns against the lock point, which sits about
-1.5 ns late because of the pump's constant sink. The transistor run starts every block, modulator
-included, from the settled control voltage, and judges ten reference cycles after 25 ns.
+| Transistor run | tt | ss | ff |
+|---|---|---|---|
+| bank code, vctrl at 1747.4 MHz | 6, 0.788 V | 4, 1.084 V | 10, 1.010 V |
+| settled phase error (settling run) | 1.473 ns | 1.475 ns | 1.750 ns |
+| mean phase error over the judged cycles, less the modulator's phase | 1.334 ns | 1.409 ns | 1.275 ns |
+| vctrl drift over the judged cycles | -1.9 mV | -0.6 mV | +2.6 mV |
+| oscillator frequency error | -20.7 kHz | +385 kHz | +5701 kHz |
 
-A 20 ns slice of the whole transistor deck took 2272 steps and 112 s of CPU at tt, 49 ms a step
-(`make slice`, with other simulations on the machine), and the transistor run of the loop bench took
-about 20,700 steps in 590 s. A whole transistor loop settling over 15 µs would take about
-1.7 million steps, over 12 hours a corner, so the two-run form serves in its place. `make
-whole-loop` runs the whole transistor loop for 8 µs at tt. That target has not been run.
+Every figure of this table was read off that corner's own waveforms in the sign-off run. The judged
+cycles start about 100 ps earlier than the settled phase error, because the reference buffer's delay
+is 917 ps in the transistor run against 814 ps in the settling run at its 200 ps maximum step. At ff
+the oscillator runs 5.7 MHz above the tuning curve at the same vctrl, and the tank's common mode sits
+at 1.123 V against 1.104 V in the tuning run, so the real pump and bias load the oscillator's bias
+differently from the tuning run's stand-in. The cause has not been confirmed. The count and sign rows
+still hold there.
 
-| Bench, one corner, in the sign-off run | Wall time with 8 runs side by side |
-|---|---|
-| vco | 21 to 25 minutes |
-| divider | 33 to 37 minutes at tt and ss, about 70 minutes at ff |
-| loop | about 23 minutes |
+The model takes every parameter from short block runs at its corner: pump currents and sink at the
+landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
+from 15 oscillator points, fitted with a square term in the bank. Bandwidth, margin and peaking are
+the worst over the first, middle and last channel and the two landings that the search allows
+(half a band step plus one count from the chosen code's vmid frequency). The misses are at the
+landings, where the oscillator's gain falls at the ends of the control range, and are listed in
+`signoff/pending` with their figures.
 
-The whole sign-off run took 73 minutes on 8 cores. Its CPU time, about 255 minutes without a stalled
-run that was stopped, would take about 130 minutes on a machine of 2 cores, which is over the time
-that CI allows there. That is listed in `signoff/pending`.
+## CPU
+
+CPU is user plus system time of every process. The total comes from `/usr/bin/time -v` around
+`.ci/run`, and the split by bench and corner from the process table sampled every second during
+that run.
+
+The sign-off run in a clean clone took 26.5 minutes on 8 cores and 129.7 CPU-minutes for the whole
+of `.ci/run` (7688 s user, 91 s system), which would take about 65 to 70 minutes on 2 cores. The
+benches of `signoff/esparto.toml` took about 125 CPU-minutes, 5 over the 120 that the plan allows,
+and the divider and loop benches pass 15 CPU-minutes at ff. Both stand in `signoff/pending`.
+
+| Bench | tt | ss | ff | Total |
+|---|---|---|---|---|
+| vco | 3.9 | 3.7 | 4.3 | 11.9 |
+| divider | 15.0 | 13.9 | 16.9 | 45.7 |
+| loop | 10.8 | 9.1 | 15.5 | 35.4 |
+| model | 6.8 | 6.4 | 7.6 | 21.3 |
+| pn | 2.3 | 2.3 | 2.5 | 7.1 |
+| spur, 8 samples at tt | 2.0 | | | 2.0 |
+| logic and reset, no corner | 1.5 | | | 1.5 |
+| all benches | | | | 124.9 |
+| logic testbenches, pytest, netlists and builds | | | | 4.8 |
+| whole `.ci/run` | | | | 129.7 |
 
 ## Tools
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and Icarus's
-`ivlng.so`, xschem, Icarus Verilog, Python 3.11 with NumPy and pytest, GNU make, and `signoff`,
-the sign-off command that judges every row of the specification. Only a last line of
+`ivlng.so`, xschem, Icarus Verilog, Python 3.11 with NumPy, Matplotlib and pytest, GNU make, and
+`signoff`, the sign-off command that judges every row of the specification. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT`.
 
 ## Use
 
-`make` netlists every xschem leaf into `build/xschem`, compiles the logic for ngspice's d_cosim into
-`build/logic`, and runs the loop bench at the typical corner, which prints its lock figures.
-`make test` runs the logic testbench, the tests of the measurement code and `signoff run` on each
-configuration in `signoff/`. `.ci/run` installs what these need and calls `make test`.
+| Command | What it does |
+|---|---|
+| `make` | netlists every xschem leaf into `build/xschem`, compiles the logic and the model, and runs the loop bench at the typical corner |
+| `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run` on each configuration in `signoff/`; `.ci/run` installs what these need and calls it |
+| `make slice` | times a 20 ns slice of the whole transistor deck at the typical corner |
+| `make whole-loop` | runs the whole transistor loop for its settling time at the typical corner; it takes hours and has not been run |
+| `make divider-slow` | the divider walk at 1.70 GHz, outside sign-off |
+| `make logic-bench`, `make reset-bench` | the logic bench around the model, and the reset test |
 
-`make slice` times a 20 ns slice of the whole transistor deck at the typical corner.
+## Registers
+
+The register port is synchronous to ref_clk. Reads are combinational on `reg_addr`.
+
+| Address | Register | Field | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | enable | 0 | 1 | register enable, combined with the enable pin |
+| | | manual | 1 | 0 | manual band: no search, the bank takes the manual code |
+| | | restart | 2 | 0 | a 1 starts a new search (in manual band, closes the loop again), reads 0 |
+| | | manual code | 7:4 | 8 | bank code in manual band |
+| 0x1 | pump | icp | 3:0 | 5 | pump current code, 2.5 µA a step |
+| 0x2 | search window | M | 11:0 | 256 | reference cycles a count window, at least 16 |
+| 0x3 | threshold | threshold | 15:0 | 448 | re-search threshold on the word change since the search, in steps of 1024 word LSBs (15.625 kHz), 7 MHz at reset |
+| 0x4 | reach | reach | 15:0 | 1024 | the pump's worst-corner reach from vmid in the same steps, 16 MHz at reset |
+| 0x5 | lock detection | run length | 11:0 | 256 | clean reference cycles needed for lock |
+| | | loss count | 15:12 | 4 | consecutive wide pulses that drop lock |
+| 0x6 | status, read | lock, fault, hold, reference lost, divider lost | 4:0 | 0, 0, 1, 0, 0 | live flags |
+| | | state | 7:5 | 0 | 0 idle, 1 bias, 2 search, 3 closing, 4 lock watch, 5 locked, 6 fault, 7 reference lost |
+| | | search window | 10:8 | 0 | window 0 to 4 |
+| | | counting | 11 | 0 | 1 while a window counts, 0 while it settles |
+| | | bank | 15:12 | 8 | bank code |
+| 0x7 | search result, read | chosen code | 3:0 | 8 | code chosen by the last search |
+| | | miss | 15:8 | 0 | signed count less M, limited to ±127 |
+| 0x8 | fault cause, write 1 to clear | word refused, end code, lock timeout, reference lost, divider lost | 4:0 | 0 | sticky record of each cause |
+
+Other addresses read 0.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells, one block a schematic |
-| spice | levels above the leaves, the coil's pi model, the logic's co-simulation wrappers |
-| rtl | the modulator in SystemVerilog |
-| model | the modulator's top for co-simulation in ngspice |
-| bench | ngspice decks, the loop script and the measurement code |
+| spice | levels above the leaves, the coil's pi model, the co-simulation wrappers |
+| rtl | the logic in SystemVerilog: registers, sequencer with bank search and lock detection, watches, modulator |
+| model | real-number SystemVerilog block models and the lock-time run, the Python loop model, its fit, noise budget and spur run, the fitted tt parameters |
+| bench | ngspice decks and the bench scripts with their measurement code |
 | tb | logic testbenches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table, design notes |
-| tests | tests of the measurement code, with their inputs in tests/cases |
+| doc | design review table, design notes, phase-noise plot |
+| tests | tests of the measurement and model code, with their inputs in tests/cases |
