@@ -22,6 +22,7 @@ from measure import MeasureError  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from model import fit  # noqa: E402
 from model.loop import LoopParameters, phase_step_response  # noqa: E402
+from model.spur import command_word, mean_ratio  # noqa: E402
 
 ROOT = spicerun.ROOT
 BENCH = ROOT / "bench"
@@ -73,10 +74,6 @@ class Corner:
     folder: Path
 
 
-def command_word(channel):
-    return round(channel / REFERENCE * 2 ** FRACTION_BITS)
-
-
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
@@ -104,18 +101,13 @@ def modulator_ratios(word, count):
     return np.array(ratios)
 
 
-def modulator_average(word):
-    integer = 26 if word >> FRACTION_BITS < 27 else 27
-    return integer + ((word & FRACTION_MASK) | 1) / 2 ** FRACTION_BITS
-
-
 def modulator_phase(word, count, skip=1024, span=8192):
     """Oscillator cycles that each divided edge carries from the modulator, against its long-run mean.
 
     Entry k belongs to the edge that starts the period of ratio k.
     """
     ratios = modulator_ratios(word, max(count, skip + span))
-    phase = np.concatenate(([0.0], np.cumsum(ratios - modulator_average(word))))
+    phase = np.concatenate(([0.0], np.cumsum(ratios - mean_ratio(word))))
     return phase[:count] - phase[skip:skip + span].mean()
 
 
@@ -137,7 +129,7 @@ def modulator_offsets(data, vdd, word, edges, index):
     if np.any(words != expected):
         raise MeasureError(f"divided words {words.tolist()} do not follow the modulator's "
                            f"{expected.tolist()}")
-    period = REF_PERIOD / modulator_average(word)
+    period = REF_PERIOD / mean_ratio(word)
     return period * modulator_phase(word, int(index[-1]) + 1)[index]
 
 
@@ -298,7 +290,7 @@ def settle(corner, code, table, word, cvar_ff):
     if np.any(np.abs(div[np.minimum(paired, div.size - 1)] - starts[released] - errors[released])
               > 1e-15):
         raise MeasureError("a phase error of the settling run has no divided edge after the release")
-    period = REF_PERIOD / modulator_average(word)
+    period = REF_PERIOD / mean_ratio(word)
     underlying = errors[released] - period * modulator_phase(word, int(paired[-1]) + 2)[paired + 1]
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9),
@@ -328,7 +320,7 @@ def loop_parameters(corner, table, vctrl_lock, cvar_ff, word):
     return LoopParameters(kvco_hz_per_v=tuning_slope(table, vctrl_lock), icp_a=(up + dn) / 2,
                           r1_ohm=ladder["r1_ohm"], c1_f=ladder["c1_f"], c2_f=ladder["c2_f"],
                           r3_ohm=ladder["r3_ohm"], c3_f=ladder["c3_f"] + cvar_ff * 1e-15,
-                          ratio=modulator_average(word), ref_hz=REFERENCE)
+                          ratio=mean_ratio(word), ref_hz=REFERENCE)
 
 
 def step_comparison(settled, parameters):
@@ -390,7 +382,7 @@ def place_reference(data, vdd, word, settled_error, buffer_delay):
     # after the pause, so the edges to come are predicted from the words
     last = edges.size - 1
     ratios = modulator_ratios(word, last + 4)[last:]
-    coming = edges[-1] + np.concatenate(([0.0], np.cumsum(ratios))) * REF_PERIOD / modulator_average(word)
+    coming = edges[-1] + np.concatenate(([0.0], np.cumsum(ratios))) * REF_PERIOD / mean_ratio(word)
     clearing = float(coming[coming + CLEARING_DELAY >= data["time"][-1] + PAUSE_MARGIN][0]
                      + CLEARING_DELAY)
     earliest = clearing + REFERENCE_GAP + buffer_delay + settled_error - phase
@@ -550,7 +542,7 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
     last_cycle = (t >= ref[-2]) & (t <= ref[-1])
     drift = (measure.time_average(t[last_cycle], data["v(vctrl)"][last_cycle])
              - measure.time_average(t[first_cycle], data["v(vctrl)"][first_cycle]))
-    target = REFERENCE * modulator_average(word)
+    target = REFERENCE * mean_ratio(word)
     frequency = measure.frequency(oscillator[(oscillator >= span[0]) & (oscillator <= span[1])])
     return {"count_errors": count_errors, "periods_counted": int(counts.size),
             "wrong_corrections": wrong, "cycles_judged": int(np.count_nonzero(keep)),

@@ -71,7 +71,7 @@ def test_divided_word_decodes_program_and_swallow():
 
 
 WORD = loop.command_word(loop.CHANNEL)
-OSC_PERIOD = loop.REF_PERIOD / loop.modulator_average(WORD)
+OSC_PERIOD = loop.REF_PERIOD / loop.mean_ratio(WORD)
 FIRST = 40e-9
 
 
@@ -132,8 +132,8 @@ def test_modulator_sequence_averages_to_the_word():
     ratios = loop.modulator_ratios(WORD, 20000)
     assert ratios[0] == loop.RESET_RATIO
     assert set(ratios.tolist()) <= set(range(23, 32))
-    assert np.mean(ratios[1000:]) == pytest.approx(loop.modulator_average(WORD), abs=1e-3)
-    assert loop.modulator_average(WORD) == pytest.approx(1747.4e6 / 64e6, abs=1e-6)
+    assert np.mean(ratios[1000:]) == pytest.approx(loop.mean_ratio(WORD), abs=1e-3)
+    assert loop.mean_ratio(WORD) == pytest.approx(1747.4e6 / 64e6, abs=1e-6)
     phase = loop.modulator_phase(WORD, 20000)
     assert np.abs(phase).max() < 3
     assert abs(np.mean(phase[1000:9000])) < 0.05
@@ -340,3 +340,13 @@ def test_step_comparison_of_the_model_with_itself_is_zero():
     assert error < 2 and step == pytest.approx(-1.2e-9, rel=0.02)
     slower = loop.LoopParameters(**{**vars(parameters), "icp_a": 6.3e-6})
     assert loop.step_comparison(settled, slower)[0] > 20
+
+
+def test_modulator_copy_follows_the_rtl(tmp_path):
+    # the rtl run prints from the fifth divided edge after reset on
+    from model import spur
+    program = spur.compile_sequence(tmp_path)
+    for channel in (1710.2e6, 1747.4e6, 1784.8e6):
+        word = loop.command_word(channel)
+        rtl = spur.modulator_sequence(program, word, 600)
+        assert loop.modulator_ratios(word, 604)[5:].tolist() == rtl.tolist()
