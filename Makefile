@@ -10,6 +10,7 @@ PYTHON    ?= python3
 include rtl/logic.mk
 include model/model.mk
 include bench/divider.mk
+include bench/cross.mk
 
 all: views
 	$(PYTHON) bench/loop.py --corner tt
