@@ -62,7 +62,7 @@ module esparto_registers (
             window_length <= 12'd256;
             threshold <= THRESHOLD_RESET;
             reach <= REACH_RESET;
-            run_length <= 12'd256;
+            run_length <= 12'd768;
             loss_count <= 4'd4;
             fault_cause <= '0;
         end else begin

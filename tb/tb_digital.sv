@@ -363,7 +363,7 @@ module tb_digital;
         repeat (8) @(negedge ref_clk);
         check(!lock && dut.state == WATCH, "four wide pulses clear lock");
         window_forced = 1'b0;
-        wait_state(LOCKED, 600, found);
+        wait_state(LOCKED, 1100, found);
         check(found, "relocks after a short loss");
 
         window_forced = 1'b1;
@@ -485,7 +485,7 @@ module tb_digital;
                 2: check(reg_rdata == 16'd256, "search window resets to 256");
                 3: check(reg_rdata == 16'd448, "threshold resets to 7 MHz");
                 4: check(reg_rdata == 16'd1024, "reach resets to 16 MHz");
-                default: check(reg_rdata == 16'h4100, "lock detection resets to 256 and 4");
+                default: check(reg_rdata == 16'h4300, "lock detection resets to 768 and 4");
             endcase
         end
         reg_addr = 4'h6;
