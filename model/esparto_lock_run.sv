@@ -72,6 +72,9 @@ module esparto_lock_run;
                  chosen_code, now_s() * 1.0e6 - START_S * 1.0e6, chosen_miss_hz / 1.0e6);
     end
 
+    always @(posedge lock)
+        $display("lock flag at %.2f us", now_s() * 1.0e6 - START_S * 1.0e6);
+
     // landing: the search keeps code K with the target half a band step and one count above or
     // below its vmid frequency, the widest miss the fifth window allows. Code K's curve is moved
     // there, and the codes past it on the target's side are moved a further two counts away, since

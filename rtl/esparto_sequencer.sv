@@ -46,14 +46,16 @@ module esparto_sequencer (
     localparam logic [12:0] BIAS_CYCLES = 13'd320;
     localparam logic [12:0] SETTLE_CYCLES = 13'd64;
     localparam logic [12:0] CLOSE_CYCLES = 13'd16;
-    localparam logic [10:0] LOCK_TIMEOUT = 11'd2047;
+    // a landing past the compliance at ss raised lock 31 us after closing, so the
+    // timeout allows 64 us
+    localparam logic [11:0] LOCK_TIMEOUT = 12'd4095;
     localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
     localparam logic signed [14:0] END_CODE_LIMIT = 15'sd3;
     localparam logic signed [14:0] MISS_LIMIT = 15'sd31;
     localparam logic signed [14:0] STATUS_LIMIT = 15'sd127;
 
     logic [12:0] timer;
-    logic [10:0] lock_timer;
+    logic [11:0] lock_timer;
     logic [11:0] run_count;
     logic [3:0]  high_count;
     logic        relock;
@@ -67,6 +69,8 @@ module esparto_sequencer (
     logic [3:0]  previous_code;
     logic [3:0]  bit_mask, kept;
     logic        too_fast;
+    logic signed [14:0] lead;
+    logic        early_end;
     logic        keep_fifth;
     logic [3:0]  final_code;
     logic signed [14:0] final_miss, final_size;
@@ -108,7 +112,15 @@ module esparto_sequencer (
         end
     end
 
-    assign too_fast = miss > 0;
+    // early decision
+    // the first three windows only choose a direction, so they end once the count runs
+    // three edges ahead of or behind the cycles counted. The modulator moves a count by
+    // at most 1.3 edges, so the whole window could not have decided the other way.
+    // The edge difference is stale in the first counted cycle
+    assign lead = $signed({1'b0, edges}) - $signed({2'b00, timer});
+    assign early_end = window_index < 3'd3 && timer != '0 && (lead >= 15'sd3 || lead <= -15'sd3);
+
+    assign too_fast = early_end ? lead > 0 : miss > 0;
     assign bit_mask = FIRST_TRIAL >> window_index;
     assign kept = too_fast ? trial : (trial & ~bit_mask);
 
@@ -124,7 +136,8 @@ module esparto_sequencer (
                  || state == FAULT;
     assign closed = state == CLOSE || state == WATCH || state == LOCKED;
     assign bias_done = state == BIAS && timer == BIAS_CYCLES - 1;
-    assign window_done = state == SEARCH && counting_window && timer == {1'b0, window_length} + 13'd1;
+    assign window_done = state == SEARCH && counting_window
+                      && (early_end || timer == {1'b0, window_length} + 13'd1);
     assign search_end = window_done && window_index == 3'd4;
     assign lock_timeout = state == WATCH && lock_timer == LOCK_TIMEOUT;
     assign word_changed = word_valid != search_word;

@@ -220,18 +220,33 @@ module tb_digital;
     endtask
 
     // window span
-    // an oscillator exactly five counts off an integer word must read five,
-    // which a window one cycle long or short would not
+    // code 9 sits a whole number of counts off an integer word and is judged in the
+    // fourth window, which counts the whole length. It must read that number, which a
+    // window one cycle long or short would not. Code 8, about four counts higher, ends
+    // the first window early when it is more than three counts off
     task automatic span_case(int counts);
-        real code_8_hz;
+        real code_9_hz;
+        int first_cycles;
 
-        code_8_hz = 1728.0e6 * (1.0 + counts / 256.0);
-        power_up(code_8_hz + 8 * CODE_STEP_HZ, 1728.0e6);
+        code_9_hz = 1728.0e6 * (1.0 + counts / 256.0);
+        power_up(code_9_hz + 9 * CODE_STEP_HZ, 1728.0e6);
         fcw = 27'(32'd27 << 22);
-        wait (dut.sequencer.window_index == 3'd1);
-        $display("first window at %0d counts off reads %0d", counts,
-                 $signed(dut.sequencer.previous_miss));
-        check($signed(dut.sequencer.previous_miss) == counts,
+        wait (dut.sequencer.counting_window == 1'b1);
+        first_cycles = 0;
+        while (dut.sequencer.window_index == 3'd0) begin
+            @(negedge ref_clk);
+            first_cycles++;
+        end
+        if (counts >= 0)
+            check(first_cycles < 256 && dut.sequencer.trial == 4'd12,
+                  "first window well off ends early and keeps code 8's bit");
+        else
+            check(first_cycles > 256 && dut.sequencer.trial == 4'd12,
+                  "first window two counts off counts the whole length and keeps code 8's bit");
+        wait (dut.sequencer.window_index == 3'd4);
+        $display("first window ended after %0d cycles, fourth window at %0d counts off reads %0d",
+                 first_cycles, counts, $signed(dut.sequencer.previous_miss));
+        check(dut.sequencer.previous_code == 4'd9 && $signed(dut.sequencer.previous_miss) == counts,
               $sformatf("window reads %0d counts exactly", counts));
     endtask
 
@@ -345,7 +360,7 @@ module tb_digital;
         window_forced = 1'b1;
         wait_state(WATCH, 4000, found);
         started = $realtime;
-        wait_state(FAULT, 2100, found);
+        wait_state(FAULT, 4200, found);
         check(found && fault && !lock, "lock timeout sets fault");
         $display("lock timeout after %.0f reference cycles in watch",
                  (($realtime - started) / (2 * REF_HALF_NS)));
@@ -367,7 +382,7 @@ module tb_digital;
         check(found, "relocks after a short loss");
 
         window_forced = 1'b1;
-        wait_state(SEARCH, 2200, found);
+        wait_state(SEARCH, 4200, found);
         check(found, "persistent loss of lock starts a search");
         window_forced = 1'b0;
         wait_state(LOCKED, 4000, found);
@@ -515,7 +530,7 @@ module tb_digital;
         // fault causes
         // a lost lock searches once more before the timeout sets fault
         window_forced = 1'b1;
-        wait_state(FAULT, 8000, found);
+        wait_state(FAULT, 12000, found);
         check(found, "lock timeout after the second search");
         window_forced = 1'b0;
         @(negedge ref_clk) reg_addr = 4'h8;
@@ -540,8 +555,8 @@ module tb_digital;
         search_case(2100.0e6, 1705.1e6);
         search_case(1850.0e6, 1741.0e6);
 
-        span_case(5);
-        span_case(-5);
+        span_case(2);
+        span_case(-2);
         span_case(1);
 
         end_code_case(1745.0e6, 1775.0e6, 0);
