@@ -48,6 +48,8 @@ cmixer_n lo_n 0 200f
 .control
 set num_threads=1
 option method=trap
+* a 1 g shunt on every node gives the prescaler an operating point at ff, where gmin and source stepping fail
+option rshunt=1e9
 save v(outp) v(outn) v(lo_p) v(lo_n) v(vdd_buf) i(vbuf)
 tran 10p 50n 0 10p
 let vd = v(outp) - v(outn)
@@ -76,14 +78,16 @@ let swing_pct_p = 100*(high_p - low_p)/supply
 let swing_pct_n = 100*(high_n - low_n)/supply
 print swing_pct_p swing_pct_n
 
-* edges and duty cycle of lo_p
-meas tran rise_20 when v(lo_p)=$v20 rise=1 td=$from
-meas tran rise_80 when v(lo_p)=$v80 rise=1 td=$from
-meas tran fall_80 when v(lo_p)=$v80 fall=1 td=$from
-meas tran fall_20 when v(lo_p)=$v20 fall=1 td=$from
+* duty cycle and edges of lo_p, each edge timed from the middle of the one before
 meas tran p_rise when v(lo_p)=$vm rise=1 td=$from
-meas tran p_fall when v(lo_p)=$vm fall=1 td=$from
-meas tran p_next when v(lo_p)=$vm rise=2 td=$from
+set edge = $&p_rise
+meas tran p_fall when v(lo_p)=$vm fall=1 td=$edge
+meas tran fall_80 when v(lo_p)=$v80 fall=1 td=$edge
+meas tran fall_20 when v(lo_p)=$v20 fall=1 td=$edge
+set edge = $&p_fall
+meas tran p_next when v(lo_p)=$vm rise=1 td=$edge
+meas tran rise_20 when v(lo_p)=$v20 rise=1 td=$edge
+meas tran rise_80 when v(lo_p)=$v80 rise=1 td=$edge
 let rise_ps = (rise_80 - rise_20)*1e12
 let fall_ps = (fall_20 - fall_80)*1e12
 let duty_pct = 100*(p_fall - p_rise)/(p_next - p_rise)
