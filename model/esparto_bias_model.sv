@@ -11,9 +11,13 @@ module esparto_bias_model (
     real vmid_v;
     real start_s;
 
-    initial begin
+    task load();
         vmid_v = real_parameter("vmid_v");
         start_s = real_parameter("bias_start_s");
+    endtask
+
+    initial begin
+        load();
         ready = 1'b0;
         vmid = 0.0;
     end

@@ -29,13 +29,17 @@ module esparto_filter_model #(
 
     real last_s;
 
-    initial begin
+    task load();
         vdd = real_parameter("vdd_v");
         r1 = real_parameter("r1_ohm");
         c1 = real_parameter("c1_f");
         c2 = real_parameter("c2_f");
         r3 = real_parameter("r3_ohm");
         c3 = real_parameter("c3_f");
+    endtask
+
+    initial begin
+        load();
         v1 = 0.0;
         v2 = 0.0;
         v3 = 0.0;

@@ -1,8 +1,6 @@
 `timescale 1ns / 1fs
 
-module esparto_loop_model #(
-    parameter real WINDOW_S = 3.5e-9
-) (
+module esparto_loop_model (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -14,6 +12,8 @@ module esparto_loop_model #(
     output logic        lock,
     output logic        fault
 );
+
+    import esparto_model_pkg::*;
 
     logic       ready;
     logic       div_clk;
@@ -29,6 +29,16 @@ module esparto_loop_model #(
     real vin, vctrl;
     real frequency, phase, phase_time;
 
+    // another corner's parameters, taken while the bench holds the loop in reset
+    task automatic switch_parameters(string file);
+        switch_parameter_file(file);
+        bias.load();
+        pump.load();
+        filter.load();
+        oscillator.load();
+        lockwin.load();
+    endtask
+
     esparto_bias_model bias (.enable(enable), .ready(ready), .vmid(vmid));
 
     esparto_pump_model pump (
@@ -36,7 +46,7 @@ module esparto_loop_model #(
         .up(up), .dn(dn), .current(current)
     );
 
-    esparto_lockwin_model #(.WINDOW_S(WINDOW_S)) lockwin (
+    esparto_lockwin_model lockwin (
         .up(up), .dn(dn), .ref_clk(ref_clk), .window(window)
     );
 

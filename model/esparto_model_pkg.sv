@@ -18,12 +18,37 @@ package esparto_model_pkg;
         return seconds * 1.0e9;
     endfunction
 
-    // parameter file
+    // parameter file, or the one a bench has switched to
+    string switched_file = "";
+
+    function automatic void switch_parameter_file(string file);
+        switched_file = file;
+    endfunction
+
     function automatic string parameter_file();
         string file;
+        if (switched_file != "")
+            return switched_file;
         if (!$value$plusargs("params=%s", file))
             $fatal(1, "no parameter file, give +params=FILE");
         return file;
+    endfunction
+
+    function automatic bit has_parameter(string name);
+        string line, key, text;
+        int fd;
+
+        fd = $fopen(parameter_file(), "r");
+        if (fd == 0)
+            $fatal(1, "cannot open the parameter file %s", parameter_file());
+        while ($fgets(line, fd)) begin
+            if ($sscanf(line, "%s %s", key, text) == 2 && key == name) begin
+                $fclose(fd);
+                return 1'b1;
+            end
+        end
+        $fclose(fd);
+        return 1'b0;
     endfunction
 
     function automatic string text_parameter(string name);

@@ -27,7 +27,7 @@ module esparto_osc_model (
     real forced_hz;
     event retune;
 
-    initial begin
+    task load();
         vdd = real_parameter("vdd_v");
         vmid = real_parameter("vmid_v");
         for (int code = 0; code < 16; code++) begin
@@ -37,6 +37,10 @@ module esparto_osc_model (
             shift_hz[code] = 0.0;
         end
         forced_hz = 0.0;
+    endtask
+
+    initial begin
+        load();
         frequency = 0.0;
         phase = 0.0;
         phase_time = 0.0;

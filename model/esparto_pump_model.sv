@@ -21,12 +21,16 @@ module esparto_pump_model (
 
     logic clearing;
 
-    initial begin
+    task load();
         lsb_a = real_parameter("icp_lsb_a");
         sink_a = real_parameter("sink_a");
         fitted_code = real_parameter("icp_code");
         mismatch = real_parameter("mismatch");
         reset_s = real_parameter("reset_s");
+    endtask
+
+    initial begin
+        load();
         up = 1'b0;
         dn = 1'b0;
         clearing = 1'b0;

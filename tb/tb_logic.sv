@@ -10,6 +10,9 @@ module tb_logic;
     localparam real POLL_NS = 10.0;
     localparam int  LONG_CYCLES = 100000;
 
+    // the cell's widest threshold, at ss and -40 C
+    localparam real WIDEST_WINDOW_S = 4.39e-9;
+
     localparam logic [3:0] STATUS = 4'h6;
 
     localparam int SEARCH = 2;
@@ -84,7 +87,7 @@ module tb_logic;
         #1 rst_n = 1'b0;
         enable = 1'b0;
         fcw = word_of(channel_hz);
-        loop.lockwin.width_s = 3.5e-9;
+        loop.lockwin.width_s = loop.lockwin.threshold_s;
         #200;
         rst_n = 1'b1;
         #100;
@@ -415,18 +418,25 @@ module tb_logic;
         searched = searches - earlier;
     endtask
 
-    task automatic case_r7();
-        real first_us, up_us, down_us, begin_us;
-        int up_searches, down_searches, small_searches, drops = 0;
+    task automatic band_hops(string name);
+        real first_us, up_us, down_us;
+        int up_searches, down_searches;
 
         start(1710.2e6);
         wait_lock(80.0, first_us);
         hop(1784.8e6, up_us, up_searches);
         hop(1710.2e6, down_us, down_searches);
-        report("R7_band_hops", first_us >= 0.0 && up_us >= 0.0 && up_us < 70.0 && up_searches > 0
-                               && down_us >= 0.0 && down_us < 70.0 && down_searches > 0,
+        report(name, first_us >= 0.0 && up_us >= 0.0 && up_us < 70.0 && up_searches > 0
+                     && down_us >= 0.0 && down_us < 70.0 && down_searches > 0,
                $sformatf("first lock %.1f us, up %.1f us with %0d searches, down %.1f us with %0d searches",
                          first_us, up_us, up_searches, down_us, down_searches));
+    endtask
+
+    task automatic case_r7();
+        real first_us, begin_us;
+        int small_searches, drops = 0;
+
+        band_hops("R7_band_hops");
 
         start(1747.4e6);
         wait_lock(80.0, first_us);
@@ -443,14 +453,19 @@ module tb_logic;
                          small_searches, drops));
     endtask
 
-    // S1: a search left far off, then hops under the threshold
-    task automatic case_s1();
-        int code, toward, away;
+    // S1: a search left 14.5 MHz off, then hops under the threshold
+    // the first code below 1747.4 MHz is moved to 14.5 MHz under it and the code above to
+    // 23.4 MHz over it, which keeps the curves in order at every corner
+    task automatic case_s1(string name);
+        int below, code, toward, away;
         real waited_us, begin_us, miss_hz;
 
         start(1747.4e6);
-        loop.oscillator.shift_hz[6] = 5.0e6;
-        loop.oscillator.shift_hz[7] = -10.0e6;
+        below = 15;
+        for (int k = 14; k >= 1; k--)
+            if (vmid_hz(k) < 1747.4e6) below = k;
+        loop.oscillator.shift_hz[below] = 1747.4e6 - 14.5e6 - loop.oscillator.f_mid[below];
+        loop.oscillator.shift_hz[below - 1] = 1747.4e6 + 23.4e6 - loop.oscillator.f_mid[below - 1];
         -> loop.oscillator.retune;
         wait_search_end(40.0, code);
         miss_hz = code >= 0 ? vmid_hz(code) - 1747.4e6 : 0.0;
@@ -470,10 +485,33 @@ module tb_logic;
         while (now_us() - begin_us < 10.0) #(POLL_NS);
         away = searches - away;
 
-        report("S1", code == 7 && waited_us >= 0.0 && toward == 0 && away >= 1,
-               $sformatf("code %0d at %.1f MHz from 1747.4, hop of -6.8 MHz gave %0d searches, +6.8 MHz gave %0d",
-                         code, miss_hz / 1.0e6, toward, away));
+        report(name, code == below && waited_us >= 0.0 && toward == 0 && away >= 1,
+               $sformatf("code %0d (code %0d moved) at %.1f MHz from 1747.4, hop of -6.8 MHz gave %0d searches, +6.8 MHz gave %0d",
+                         code, below, miss_hz / 1.0e6, toward, away));
         clear_oscillator();
+    endtask
+
+    // R7's band hops and S1 on another corner's parameters
+    task automatic other_corner(string corner);
+        string file;
+        bit given;
+
+        if (corner == "ss") given = $value$plusargs("ss_params=%s", file);
+        else given = $value$plusargs("ff_params=%s", file);
+        if (!given) begin
+            report({"R7_band_hops_", corner}, 1'b0, {"no parameter file, give +", corner, "_params=FILE"});
+            report({"S1_", corner}, 1'b0, {"no parameter file, give +", corner, "_params=FILE"});
+            return;
+        end
+
+        enable = 1'b0;
+        rst_n = 1'b0;
+        #100;
+        loop.switch_parameters(file);
+        if (text_parameter("corner") != corner)
+            $fatal(1, "%s holds corner %s, not %s", file, text_parameter("corner"), corner);
+        band_hops({"R7_band_hops_", corner});
+        case_s1({"S1_", corner});
     endtask
 
     // S3: oscillator held 5 MHz off at the widest window
@@ -483,7 +521,7 @@ module tb_logic;
         real begin_us;
 
         start(1747.4e6);
-        loop.lockwin.width_s = 4.0e-9;
+        loop.lockwin.width_s = WIDEST_WINDOW_S;
         loop.oscillator.forced_hz = 1747.4e6 + 5.0e6;
         -> loop.oscillator.retune;
         wait_state(CLOSE, 40.0, seen);
@@ -493,7 +531,8 @@ module tb_logic;
             if (lock === 1'b1) locked_cycles++;
         end
         report("S3", seen && locked_cycles == 0,
-               $sformatf("4 ns window, 40 us after closing: %0d cycles with lock", locked_cycles));
+               $sformatf("%.2f ns window, 40 us after closing: %0d cycles with lock",
+                         to_ns(WIDEST_WINDOW_S), locked_cycles));
         clear_oscillator();
     endtask
 
@@ -556,7 +595,8 @@ module tb_logic;
 
     initial begin
         fcw = word_of(1747.4e6);
-        $display("parameters %s (corner %s)", parameter_file(), text_parameter("corner"));
+        $display("parameters %s (corner %s), phase window %.2f ns", parameter_file(),
+                 text_parameter("corner"), to_ns(loop.lockwin.threshold_s));
 
         if (selected("R3")) case_r3();
         if (selected("R5")) begin
@@ -567,10 +607,14 @@ module tb_logic;
         end
         if (selected("R6")) case_r6();
         if (selected("R7")) case_r7();
-        if (selected("S1")) case_s1();
+        if (selected("S1")) case_s1("S1");
         if (selected("S3")) case_s3();
         if (selected("S4")) case_s4();
         if (selected("R6_long")) case_r6_long();
+        if (selected("corners")) begin
+            other_corner("ss");
+            other_corner("ff");
+        end
 
         report("R4", hold_pulses == 0 && hold_windows > 0 && first_worst_v < 0.046
                      && later_worst_v < 0.046,
