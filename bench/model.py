@@ -25,7 +25,7 @@ COIL_Q = 10.0
 LOCK_RUN = ROOT / "build" / "model" / "esparto_lock_run.vvp"
 LOCK_TIME = re.compile(r"^lock_time_us = (\S+)$", re.M)
 LOCKED = re.compile(r"^lock = ([01])$", re.M)
-SEARCH = re.compile(r"^search: code (\d+) at \S+ us, vmid frequency (\S+) MHz from the target$", re.M)
+SEARCH = re.compile(r"^search: code (\d+) at (\S+) us, vmid frequency (\S+) MHz from the target$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -134,13 +134,30 @@ def lock_runs(parameter_file, cases, folder):
         result = subprocess.run(["vvp", "-n", str(LOCK_RUN), f"+params={parameter_file}"] + arguments,
                                 capture_output=True, text=True, cwd=folder)
         output = result.stdout + result.stderr
-        match, locked, search = LOCK_TIME.search(output), LOCKED.search(output), SEARCH.search(output)
-        if result.returncode != 0 or not match or not locked or locked.group(1) != "1" or not search:
+        if result.returncode != 0:
             raise BenchError(f"lock run {label} failed: {output.strip().splitlines()[-1:]}")
-        times.append((float(match.group(1)), label))
-        print(f"lock run {label}: search kept code {search.group(1)} at "
-              f"{float(search.group(2)):+.2f} MHz from the target, lock {float(match.group(1)):.2f} us")
+        run = lock_outcome(output, label)
+        times.append((run["lock_us"], label))
+        print(f"lock run {label}: search kept code {run['code']} at {run['miss_mhz']:+.2f} MHz from "
+              f"the target, loop closed at {run['closed_us']:.2f} us, within 1 kHz "
+              f"{run['tail_us']:.2f} us later, lock {run['lock_us']:.2f} us")
     return max(times)
+
+
+def lock_outcome(output, label):
+    """Code kept, its vmid miss, the time the loop closed and the settling tail after it."""
+    match, locked, search = LOCK_TIME.search(output), LOCKED.search(output), SEARCH.search(output)
+    if not match or not locked or locked.group(1) != "1" or not search:
+        raise BenchError(f"lock run {label} failed: {output.strip().splitlines()[-1:]}")
+    try:
+        lock_us, closed_us = float(match.group(1)), float(search.group(2))
+        miss_mhz = float(search.group(3))
+    except ValueError:
+        raise BenchError(f"lock run {label} printed a garbled time") from None
+    if not 0 < closed_us < lock_us:
+        raise BenchError(f"lock run {label}: the loop closed at {closed_us} us, lock at {lock_us} us")
+    return {"code": int(search.group(1)), "miss_mhz": miss_mhz, "closed_us": closed_us,
+            "lock_us": lock_us, "tail_us": lock_us - closed_us}
 
 
 def main(argv=None):

@@ -10,7 +10,11 @@ xbias_p vdd iref_p vmid_p tail_vco_p tail_psc_p vdd 0 esparto_bias
 xvco_tail_p tail_vco_p tail_vco_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
 xpsc_tail_p tail_psc_p tail_psc_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
 xpfd ref_p div_p 0 up_p upb_p dn_p dnb_p vdd 0 esparto_pfd
-xcp_p up_p upb_p dn_p dnb_p out_p 0 vmid_p iref_p $ICP3 $ICP2 $ICP1 $ICP0 vdd 0 esparto_cp
+xcp_p up_p upb_p dn_p dnb_p out_p 0 vmid_p iref_p icp3 icp2 icp1 icp0 vdd 0 esparto_cp
+vicp3 icp3 0 $ICP3
+vicp2 icp2 0 $ICP2
+vicp1 icp1 0 $ICP1
+vicp0 icp0 0 $ICP0
 cw_up up_p 0 3f
 cw_dn dn_p 0 3f
 vout_p out_p 0 {vdd/2}

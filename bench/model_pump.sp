@@ -30,7 +30,7 @@ vout out 0 {vpump}
 xbias_f vdd iref_f vmid_f tail_vco_f tail_psc_f vdd 0 esparto_bias
 xvco_tail_f tail_vco_f tail_vco_f 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
 xpsc_tail_f tail_psc_f tail_psc_f 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
-xcp_f 0 on 0 on in_f 0 vmid_f iref_f $ICP3 $ICP2 $ICP1 $ICP0 vdd 0 esparto_cp
+xcp_f 0 on 0 on in_f 0 vmid_f iref_f icp3 icp2 icp1 icp0 vdd 0 esparto_cp
 xfilter in_f vctrl_f 0 vmid_f vdd 0 esparto_filter
 cw_cp_out in_f 0 10f
 lchoke in_f vmid_f 1e6

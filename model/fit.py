@@ -34,6 +34,9 @@ VCTRL_WIRE_F = 10e-15
 PUMP = re.compile(r"^pump vctrl (\S+) off (\S+) up (\S+) dn (\S+)$")
 TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) hz (\S+) swing (\S+)$")
 NO_OSCILLATION = re.compile(r"^no settled oscillation at code (\S+) vctrl (\S+)$")
+PRESCALER = re.compile(r"^\.subckt esparto_prescaler (.*)$", re.I | re.M)
+PRESCALER_INPUT = re.compile(r"^(XMB|XX[A-D][A-Z]*)\s", re.I)
+PRESCALER_INPUT_DEVICES = 37
 SINGLE = {"vmid": re.compile(r"^bias vmid (\S+)$"),
           "varactor": re.compile(r"^varactor farad (\S+)$"),
           "varactor_settling": re.compile(r"^varactor settling farad (\S+)$")}
@@ -280,6 +283,29 @@ def tank_points_wanted(vdd, vmid):
     return voltages, wanted
 
 
+# oscillator load
+
+def prescaler_input(cells):
+    """The prescaler's bias and its two CML divide-by-2 stages, taken from the cell's netlist as a
+    subcircuit of their own with the ports inp, inn, ibias, vdd and vss."""
+    match = PRESCALER.search(cells)
+    if not match:
+        raise FitError("no esparto_prescaler subcircuit in the cell netlists")
+    ports = match.group(1).split()
+    if ports != ["inp", "inn", "step", "mux_out", "ibias", "vdd", "vss"]:
+        raise FitError(f"esparto_prescaler has the ports {' '.join(ports)}")
+    body = cells[match.end():].split("\n.ends", 1)[0]
+    devices = []
+    for line in re.sub(r"\n\+\s*", " ", body).splitlines():
+        if PRESCALER_INPUT.match(line.strip()):
+            devices.append(line.strip())
+    if len(devices) != PRESCALER_INPUT_DEVICES:
+        raise FitError(f"{len(devices)} devices of the prescaler's input stages found, "
+                       f"not {PRESCALER_INPUT_DEVICES}")
+    return "\n".join([".subckt esparto_prescaler_input inp inn ibias vdd vss"] + devices
+                      + [".ends esparto_prescaler_input"])
+
+
 # parameter file
 
 NAMES = (["corner", "vdd_v", "vmid_v", "ref_hz"]
@@ -360,7 +386,8 @@ def measure(corner):
     rounded = tuple(round(v, 3) for v in voltages)
     points = " ".join(f"{10000 * code + round(v * 1000)}" for code, v in wanted)
     log = run_deck(corner, "model_vco.sp", "vco",
-                   {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "15n"})
+                   {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "15n",
+                    "PRESCALER_INPUT": prescaler_input(corner.cells)})
     measured = [(code, round(v, 3), hz) for code, v, hz in tuning_points(log)]
     if len(measured) != len(wanted):
         raise FitError(f"{len(measured)} of {len(wanted)} tuning points came back")

@@ -87,3 +87,23 @@ def test_spur_bench_extremes_come_from_the_parameter_curves():
     assert curves.frequency(7, 0.9) == pytest.approx(model.frequency(7, 0.9))
     low, high = spur_bench.landing_extremes(curves, 0.9, 1.8)
     assert 0.45 < low < 0.9 < high < 1.35
+
+
+def lock_log(closed, lock, locked=1):
+    return (f"search: code 4 at {closed} us, vmid frequency -19.83 MHz from the target\n"
+            f"cycle_rms_khz = 5.90\nlock_time_us = {lock}\nlock = {locked}\n")
+
+
+def test_lock_run_gives_the_tail_after_the_loop_closed():
+    run = bench.lock_outcome(lock_log("30.25", "72.53"), "above")
+    assert run["code"] == 4
+    assert run["miss_mhz"] == pytest.approx(-19.83)
+    assert run["tail_us"] == pytest.approx(42.28)
+    assert bench.lock_outcome(lock_log("12.00", "40.00"), "below")["tail_us"] == pytest.approx(28.0)
+
+
+def test_lock_run_unlocked_garbled_or_closing_late_fails():
+    for output in (lock_log("30.25", "72.53", locked=0), lock_log("30.25", "72.53").replace("lock = 1", ""),
+                   lock_log("x", "72.53"), lock_log("80.00", "72.53"), ""):
+        with pytest.raises(bench.BenchError):
+            bench.lock_outcome(output, "case")

@@ -157,3 +157,35 @@ def test_garbled_parameter_files_fail():
         fit.read_parameters(CASES / "model_params_garbled.txt")
     with pytest.raises(fit.FitError):
         fit.write_parameters("/dev/null", {"corner": "tt"}, "command")
+
+
+def prescaler_netlist(latches="ABCD", ports="inp inn step mux_out ibias vdd vss"):
+    lines = [".subckt esparto_nothing a b", "XXAT a b vss vss nfet", ".ends esparto_nothing",
+             f".subckt esparto_prescaler {ports}", "Cw_ph0 ph0 vss 3f m=1",
+             "XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2",
+             "+ nf=1 m=1"]
+    for latch in latches:
+        for name in ("T", "C", "CB", "D", "DB", "L", "LB", "R", "RB"):
+            lines.append(f"XX{latch}{name} n1 n2 n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4")
+    lines += ["XK0C cqb k0_x sky130_fd_pr__cap_mim_m3_1 w=6 l=6", ".ends esparto_prescaler"]
+    return "\n".join(lines) + "\n"
+
+
+def test_prescaler_input_keeps_the_bias_and_both_cml_stages():
+    text = fit.prescaler_input(prescaler_netlist())
+    lines = text.splitlines()
+    assert lines[0] == ".subckt esparto_prescaler_input inp inn ibias vdd vss"
+    assert lines[-1] == ".ends esparto_prescaler_input"
+    assert len(lines) == 2 + 37
+    assert lines[1] == "XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1"
+    assert not any(line.startswith(("XK0C", "Cw_ph0")) for line in lines)
+    assert lines.count("XXAT n1 n2 n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4") == 1
+
+
+def test_prescaler_input_missing_or_changed_fails():
+    with pytest.raises(fit.FitError):
+        fit.prescaler_input(prescaler_netlist(latches="ABC"))
+    with pytest.raises(fit.FitError):
+        fit.prescaler_input(prescaler_netlist(ports="inp inn mux_out ibias vdd vss"))
+    with pytest.raises(fit.FitError):
+        fit.prescaler_input(prescaler_netlist().replace("esparto_prescaler ", "esparto_other "))
