@@ -17,7 +17,7 @@ $(MODEL_BUILD)/esparto_lock_run.vvp: $(MODEL_SOURCES) model/esparto_lock_run.sv 
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s esparto_lock_run -o $@ $^
 
-$(MODEL_BUILD)/tb_logic.vvp: $(MODEL_SOURCES) tb/tb_logic.sv $(MODEL_RTL)
+$(MODEL_BUILD)/tb_logic.vvp: $(MODEL_SOURCES) tb/esparto_tb_pkg.sv tb/tb_logic.sv $(MODEL_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s tb_logic -o $@ $^
 

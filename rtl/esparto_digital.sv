@@ -30,14 +30,13 @@ module esparto_digital (
     localparam logic [3:0]  MISSING_EDGES = 4'd8;
     localparam logic [4:0]  GOOD_EDGES = 5'd16;
 
-    logic [1:0]  ref_reset_sync_reg, sequencer_reset_sync_reg, div_reset_sync_reg;
     logic        sequencer_clear_n, ref_rst_n, sequencer_rst_n, div_rst_n;
 
-    logic [1:0]  enable_sync_reg, window_sync_reg;
-    logic [1:0]  acknowledge_sync_reg, direct_ack_sync_reg, reference_lost_sync_reg;
-    logic [1:0][13:0] edge_gray_sync_reg;
+    logic        enable_synced, window_synced;
+    logic        acknowledge_synced, direct_ack_synced, reference_lost_synced;
+    logic [13:0] edge_gray_synced;
     logic [1:0]  request_sync_reg, direct_sync_reg;
-    logic [1:0][3:0] ref_gray_sync_reg;
+    logic [3:0]  ref_gray_synced;
 
     // register block
     logic        control_enable, manual, restart;
@@ -76,50 +75,24 @@ module esparto_digital (
     // resets
     // the sequencer also clears while the reference is lost, since its own
     // clock has stopped. The register block and the word path keep their state
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            ref_reset_sync_reg <= '0;
-        else
-            ref_reset_sync_reg <= {ref_reset_sync_reg[0], 1'b1};
-    end
-
-    always_ff @(posedge ref_clk or negedge sequencer_clear_n) begin
-        if (!sequencer_clear_n)
-            sequencer_reset_sync_reg <= '0;
-        else
-            sequencer_reset_sync_reg <= {sequencer_reset_sync_reg[0], 1'b1};
-    end
-
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n)
-            div_reset_sync_reg <= '0;
-        else
-            div_reset_sync_reg <= {div_reset_sync_reg[0], 1'b1};
-    end
+    esparto_sync ref_reset_sync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
+    esparto_sync sequencer_reset_sync (.clk(ref_clk), .rst_n(sequencer_clear_n), .d(1'b1),
+                                       .q(sequencer_rst_n));
+    esparto_sync div_reset_sync (.clk(div_clk), .rst_n(rst_n), .d(1'b1), .q(div_rst_n));
 
     assign sequencer_clear_n = rst_n && !reference_lost;
-    assign ref_rst_n = ref_reset_sync_reg[1];
-    assign sequencer_rst_n = sequencer_reset_sync_reg[1];
-    assign div_rst_n = div_reset_sync_reg[1];
 
     // reference-domain synchronisers
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            enable_sync_reg <= '0;
-            window_sync_reg <= '0;
-            acknowledge_sync_reg <= '0;
-            direct_ack_sync_reg <= '0;
-            reference_lost_sync_reg <= '0;
-            edge_gray_sync_reg <= '0;
-        end else begin
-            enable_sync_reg <= {enable_sync_reg[0], enable};
-            window_sync_reg <= {window_sync_reg[0], window};
-            acknowledge_sync_reg <= {acknowledge_sync_reg[0], acknowledge};
-            direct_ack_sync_reg <= {direct_ack_sync_reg[0], direct_sync_reg[1]};
-            reference_lost_sync_reg <= {reference_lost_sync_reg[0], reference_lost};
-            edge_gray_sync_reg <= {edge_gray_sync_reg[0], edge_gray};
-        end
-    end
+    esparto_sync enable_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(enable), .q(enable_synced));
+    esparto_sync window_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(window), .q(window_synced));
+    esparto_sync acknowledge_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(acknowledge),
+                                   .q(acknowledge_synced));
+    esparto_sync direct_ack_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(direct_sync_reg[1]),
+                                  .q(direct_ack_synced));
+    esparto_sync reference_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(reference_lost),
+                                      .q(reference_lost_synced));
+    esparto_sync #(.WIDTH(14)) edge_gray_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(edge_gray),
+                                               .q(edge_gray_synced));
 
     esparto_registers registers (
         .ref_clk(ref_clk),
@@ -141,7 +114,7 @@ module esparto_digital (
         .lock(lock),
         .fault(fault),
         .hold(hold),
-        .reference_lost(reference_lost_sync_reg[1]),
+        .reference_lost(reference_lost_synced),
         .divider_lost(divider_lost),
         .state(status_state),
         .window_index(window_index),
@@ -152,7 +125,7 @@ module esparto_digital (
         .fault_events(fault_events)
     );
 
-    assign run = enable_sync_reg[1] && control_enable;
+    assign run = enable_synced && control_enable;
 
     esparto_sequencer sequencer (
         .ref_clk(ref_clk),
@@ -166,7 +139,7 @@ module esparto_digital (
         .reach(reach),
         .run_length(run_length),
         .loss_count(loss_count),
-        .window(window_sync_reg[1]),
+        .window(window_synced),
         .edge_count(edge_count),
         .word_valid(word_valid),
         .sent_word(sent_word),
@@ -187,8 +160,8 @@ module esparto_digital (
         .timeout_event(timeout_event)
     );
 
-    assign status_state = reference_lost_sync_reg[1] ? REFERENCE_LOST_STATE : state;
-    assign fault_events = {divider_lost, reference_lost_sync_reg[1], timeout_event,
+    assign status_state = reference_lost_synced ? REFERENCE_LOST_STATE : state;
+    assign fault_events = {divider_lost, reference_lost_synced, timeout_event,
                            end_code_event, word_refused};
     assign fault = faulted || divider_lost || word_refused || reference_lost;
 
@@ -197,7 +170,7 @@ module esparto_digital (
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
             bank <= 4'd8;
-        else if (!reference_lost_sync_reg[1])
+        else if (!reference_lost_synced)
             bank <= code;
     end
 
@@ -220,8 +193,8 @@ module esparto_digital (
     // until lock a word goes over by toggle handshake and stays still until it
     // is acknowledged. In lock the divided side takes every word directly
     assign target_word = searching ? search_word : word_valid;
-    assign transfer_pending = request != acknowledge_sync_reg[1];
-    assign direct_mode = direct_request && direct_ack_sync_reg[1];
+    assign transfer_pending = request != acknowledge_synced;
+    assign direct_mode = direct_request && direct_ack_synced;
     assign word_delivered = !transfer_pending && sent_word == search_word;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -237,7 +210,7 @@ module esparto_digital (
 
             if (direct_mode) begin
                 sent_word <= word_valid;
-            end else if (!direct_request && !direct_ack_sync_reg[1] && !transfer_pending
+            end else if (!direct_request && !direct_ack_synced && !transfer_pending
                          && target_word != sent_word) begin
                 sent_word <= target_word;
                 request <= !request;
@@ -289,14 +262,14 @@ module esparto_digital (
             edge_gray_seen <= '0;
             edge_count <= '0;
         end else begin
-            edge_gray_seen <= edge_gray_sync_reg[1];
+            edge_gray_seen <= edge_gray_synced;
             for (int i = 0; i < 14; i++)
-                edge_count[i] <= ^(edge_gray_sync_reg[1] >> i);
+                edge_count[i] <= ^(edge_gray_synced >> i);
         end
     end
 
     // divider watch
-    assign divided_edge_seen = edge_gray_sync_reg[1] != edge_gray_seen;
+    assign divided_edge_seen = edge_gray_synced != edge_gray_seen;
     assign divider_lost = silent_cycles == MISSING_EDGES;
 
     always_ff @(posedge ref_clk or negedge sequencer_rst_n) begin
@@ -324,18 +297,19 @@ module esparto_digital (
         end
     end
 
-    assign ref_edge_seen = ref_gray_sync_reg[1] != ref_gray_seen;
+    esparto_sync #(.WIDTH(4)) ref_gray_sync (.clk(div_clk), .rst_n(div_rst_n), .d(ref_gray),
+                                             .q(ref_gray_synced));
+
+    assign ref_edge_seen = ref_gray_synced != ref_gray_seen;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            ref_gray_sync_reg <= '0;
             ref_gray_seen <= '0;
             missing_edges <= '0;
             good_edges <= '0;
             reference_lost <= 1'b0;
         end else begin
-            ref_gray_sync_reg <= {ref_gray_sync_reg[0], ref_gray};
-            ref_gray_seen <= ref_gray_sync_reg[1];
+            ref_gray_seen <= ref_gray_synced;
 
             if (ref_edge_seen)
                 missing_edges <= '0;

@@ -2,9 +2,8 @@
 
 module tb_digital;
 
-    localparam real REF_HZ = 64.0e6;
-    localparam real REF_HALF_NS = 7.8125;
-    localparam real ONE = 4194304.0;
+    import esparto_tb_pkg::*;
+
     localparam real CODE_STEP_HZ = 26.8e6;
     localparam real REACH_HZ = 18.0e6;
     localparam real WINDOW_HZ = 0.2e6;
@@ -16,27 +15,8 @@ module tb_digital;
     localparam logic [2:0] LOCKED = 3'd5;
     localparam logic [2:0] FAULT = 3'd6;
 
-    logic        ref_clk = 1'b0;
-    logic        div_clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        enable = 1'b0;
-    logic [26:0] fcw;
-    logic [3:0]  reg_addr = 4'h6;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_write = 1'b0;
-    logic [15:0] reg_rdata;
-    logic        window;
-    logic [1:0]  p, s;
-    logic [3:0]  bank;
-    logic        hold;
-    logic [3:0]  icp;
-    logic        lock;
-    logic        fault;
+    `include "esparto_digital_harness.svh"
 
-    int passed = 0;
-    int failed = 0;
-
-    bit  ref_running = 1'b1;
     bit  div_running = 1'b1;
     bit  window_forced = 1'b0;
     bit  loop_open = 1'b0;
@@ -45,42 +25,9 @@ module tb_digital;
     real pull_hz = 0.0;
     real oscillator_hz;
 
-    esparto_digital dut (
-        .ref_clk(ref_clk),
-        .div_clk(div_clk),
-        .rst_n(rst_n),
-        .enable(enable),
-        .fcw(fcw),
-        .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_write(reg_write),
-        .reg_rdata(reg_rdata),
-        .window(window),
-        .p(p),
-        .s(s),
-        .bank(bank),
-        .hold(hold),
-        .icp(icp),
-        .lock(lock),
-        .fault(fault)
-    );
-
     function automatic real code_hz(int code);
         return top_hz - CODE_STEP_HZ * code;
     endfunction
-
-    function automatic logic [26:0] word_of(real hz);
-        return 27'($rtoi(hz / REF_HZ * ONE + 0.5));
-    endfunction
-
-    // reference
-    always begin
-        if (ref_running) begin
-            ref_clk = 1'b1;
-            #(REF_HALF_NS) ref_clk = 1'b0;
-        end
-        #(REF_HALF_NS);
-    end
 
     // loop
     // the pull toward the target is a first-order settle limited to the reach,
@@ -145,15 +92,6 @@ module tb_digital;
                 closest_capture = $realtime - word_changed_at;
         end
     end
-
-    task automatic check(bit condition, string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     task automatic wait_state(logic [2:0] wanted, int cycles, output bit found);
         found = 1'b0;

@@ -3,9 +3,8 @@
 module tb_logic;
 
     import esparto_model_pkg::*;
+    import esparto_tb_pkg::*;
 
-    localparam real REF_HZ = 64.0e6;
-    localparam real ONE = 4194304.0;
     localparam int  M = 256;
     localparam real POLL_NS = 10.0;
     localparam int  LONG_CYCLES = 100000;
@@ -49,10 +48,6 @@ module tb_logic;
 
     function automatic real now_us();
         return $realtime * 1.0e-3;
-    endfunction
-
-    function automatic logic [26:0] word_of(real hz);
-        return 27'($rtoi(hz / REF_HZ * ONE + 0.5));
     endfunction
 
     // +case=NAME runs one group of cases
@@ -243,22 +238,29 @@ module tb_logic;
         report("R3", wrong == 0, $sformatf("%0d wrong; target:chosen%s", wrong, detail));
     endtask
 
+    // bank code unchanged over a number of reference cycles
+    task automatic code_held(int cycles, output bit held);
+        logic [3:0] parked;
+
+        parked = loop.bank;
+        held = 1'b1;
+        repeat (cycles) begin
+            @(posedge ref_clk);
+            if (loop.bank !== parked) held = 1'b0;
+        end
+    endtask
+
     // R5
     task automatic case_r5_end_code();
         int code;
-        logic [3:0] parked;
-        bit parked_held = 1'b1;
+        bit parked_held;
 
         start(1784.8e6);
         for (int k = 0; k < 16; k++)
             loop.oscillator.shift_hz[k] = 1784.8e6 - 30.0e6 - loop.oscillator.f_mid[0];
         -> loop.oscillator.retune;
         wait_search_end(40.0, code);
-        parked = loop.bank;
-        repeat (640) begin
-            @(posedge ref_clk);
-            if (loop.bank !== parked) parked_held = 1'b0;
-        end
+        code_held(640, parked_held);
         report("R5_end_code", code == 0 && fault === 1'b1 && lock === 1'b0 && parked_held,
                $sformatf("code %0d, fault %b, lock %b, code held for 10 us %b",
                          code, fault, lock, parked_held));
@@ -304,18 +306,13 @@ module tb_logic;
 
     task automatic case_r5_calibration();
         int code;
-        logic [3:0] parked;
-        bit parked_held = 1'b1;
+        bit parked_held;
 
         start(1747.4e6);
         loop.oscillator.forced_hz = 2.1e9;
         -> loop.oscillator.retune;
         wait_search_end(40.0, code);
-        parked = loop.bank;
-        repeat (640) begin
-            @(posedge ref_clk);
-            if (loop.bank !== parked) parked_held = 1'b0;
-        end
+        code_held(640, parked_held);
         report("R5_calibration", code == 15 && fault === 1'b1 && lock === 1'b0 && parked_held,
                $sformatf("oscillator held at 2.1 GHz: code %0d, fault %b, lock %b, code held %b",
                          code, fault, lock, parked_held));

@@ -2,6 +2,10 @@
 
 module tb_mash;
 
+    import esparto_tb_pkg::check;
+    import esparto_tb_pkg::passed;
+    import esparto_tb_pkg::failed;
+
     localparam int RUN_CYCLES = 1 << 18;
     localparam int SETTLE_CYCLES = 8;
     localparam longint ONE = 64'd1 << 22;
@@ -10,9 +14,6 @@ module tb_mash;
     logic        rst_n;
     logic [26:0] fcw;
     logic [1:0]  p, s;
-
-    int passed = 0;
-    int failed = 0;
 
     esparto_mash dut (.div_clk(div_clk), .rst_n(rst_n), .fcw(fcw), .p(p), .s(s));
 
@@ -67,15 +68,6 @@ module tb_mash;
             model_third_d1 = model_carry[2];
         end
     end
-
-    task automatic check(bit condition, string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     // reset
     task automatic reset_test();

@@ -2,7 +2,8 @@
 
 module tb_reset;
 
-    localparam real REF_HALF_NS = 7.8125;
+    import esparto_tb_pkg::*;
+
     localparam real TARGET_HZ = 1747.4e6;
     localparam real TOP_CODE_HZ = 1963.0e6;
     localparam real CODE_STEP_HZ = 26.8e6;
@@ -12,47 +13,10 @@ module tb_reset;
     localparam logic [3:0] STATUS = 4'h6;
     localparam logic [3:0] SEARCH_RESULT = 4'h7;
 
+    `include "esparto_digital_harness.svh"
 
-    logic        ref_clk = 1'b0;
-    logic        div_clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        enable = 1'b0;
-    logic [26:0] fcw;
-    logic [3:0]  reg_addr = STATUS;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_write = 1'b0;
-    logic [15:0] reg_rdata;
-    logic        window = 1'b0;
-    logic [1:0]  p, s;
-    logic [3:0]  bank;
-    logic        hold;
-    logic [3:0]  icp;
-    logic        lock;
-    logic        fault;
-
-    bit ref_running = 1'b1;
     bit reached [STATES];
     bit unknown [STATES][OUTPUTS];
-
-    esparto_digital dut (
-        .ref_clk(ref_clk),
-        .div_clk(div_clk),
-        .rst_n(rst_n),
-        .enable(enable),
-        .fcw(fcw),
-        .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_write(reg_write),
-        .reg_rdata(reg_rdata),
-        .window(window),
-        .p(p),
-        .s(s),
-        .bank(bank),
-        .hold(hold),
-        .icp(icp),
-        .lock(lock),
-        .fault(fault)
-    );
 
     function automatic string state_name(int index);
         case (index)
@@ -85,15 +49,6 @@ module tb_reset;
     function automatic bit is_known(logic [15:0] value);
         return (^value) !== 1'bx;
     endfunction
-
-    // reference
-    always begin
-        if (ref_running) begin
-            ref_clk = 1'b1;
-            #(REF_HALF_NS) ref_clk = 1'b0;
-        end
-        #(REF_HALF_NS);
-    end
 
     // oscillator and divider
     // the oscillator sits at its code's frequency in hold and on the target
@@ -223,7 +178,7 @@ module tb_reset;
         int unknown_outputs;
         int states_reached;
 
-        fcw = 27'($rtoi(TARGET_HZ / 64.0e6 * 4194304.0 + 0.5));
+        fcw = word_of(TARGET_HZ);
 
         for (int index = 0; index < STATES; index++)
             visit(index);
