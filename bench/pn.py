@@ -22,7 +22,9 @@ TANK = BENCH / "pn_tank.sp"
 
 CHANNEL = 1747.4e6
 OFFSET = 1e6
-OFFSETS = (1e5, 3e5, 1e6, 3e6, 1e7)
+BASEBAND_START = 1e4
+BASEBAND_STOP = 31.7e6
+BASEBAND_PER_DECADE = 2
 BOLTZMANN = 1.380649e-23
 
 TANK_RESISTANCE = 500.0
@@ -60,8 +62,10 @@ GOLDEN = (np.sqrt(5) - 1) / 2
 
 # Source nodes are held already, and the coil's inner node meets outp through the coil, which is
 # a short at DC, so a choke there would close a loop of shorts and make the matrix singular.
-HOLD_SKIP = {"0", "outp", "outn", "vdd_osc", "vdd_buf", "vdd_psc", "tune_drive", "step_drive",
-             "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive", "xcoil.mid"}
+HOLD_SKIP = {"0", "outp", "outn", "vdd_osc", "vdd_buf", "vdd_psc", "vdd_bias", "tune_drive",
+             "step_drive", "en_drive", "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive",
+             "xcoil.mid"}
+BIAS_BLOCK = "xbias."
 NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
 FLICKER = re.compile(r"^onoise[._](.+)[._]1overf$")
 ESTIMATE_NOTE = ("pn_1mhz_dbc is an estimate from the simulated impulse sensitivity and .noise at "
@@ -324,8 +328,8 @@ def white_dbc(rates, offset):
     return 10 * np.log10(np.mean(rates) / (2 * (2 * np.pi * offset) ** 2))
 
 
-def flicker_dbc(gamma_p, gamma_n, density_p, density_n, density_d, q_max, offset):
-    """Flicker noise at the offset, each device's transfer keeping its sign over the cycle.
+def baseband_rates(gamma_p, gamma_n, density_p, density_n, density_d, q_max):
+    """Each device's density of d(phi)/dt from its noise at one baseband offset.
 
     Baseband noise turns into phase through the cycle's mean of the weighted transfer. .noise
     gives magnitudes only, so each device's transfer into outp is taken as positive at every
@@ -336,14 +340,23 @@ def flicker_dbc(gamma_p, gamma_n, density_p, density_n, density_d, q_max, offset
                                                0, None)
                                        for value in (density_p, density_n, density_d))
     if density_p.size == 0 or not density_p.shape == density_n.shape == density_d.shape:
-        raise PnError("no flicker densities")
+        raise PnError("no baseband densities")
     weight_p = np.asarray(gamma_p, dtype=float)[:, None] / q_max
     weight_n = np.asarray(gamma_n, dtype=float)[:, None] / q_max
     cross = np.sum(density_p + density_n - density_d, axis=0)
     sign = np.where(cross >= 0, 1.0, -1.0)
     transfer = weight_p * np.sqrt(density_p) + sign * weight_n * np.sqrt(density_n)
-    rate = np.sum(np.mean(transfer, axis=0) ** 2)
-    return 10 * np.log10(max(rate, 1e-300) / (2 * (2 * np.pi * offset) ** 2))
+    return np.mean(transfer, axis=0) ** 2
+
+
+def rate_dbc(rate, offset):
+    return float(10 * np.log10(max(rate, 1e-300) / (2 * (2 * np.pi * offset) ** 2)))
+
+
+def flicker_dbc(gamma_p, gamma_n, density_p, density_n, density_d, q_max, offset):
+    """Flicker noise at the offset, each device's transfer keeping its sign over the cycle."""
+    rates = baseband_rates(gamma_p, gamma_n, density_p, density_n, density_d, q_max)
+    return rate_dbc(np.sum(rates), offset)
 
 
 def flicker_bound_dbc(device_rates, offset):
@@ -359,12 +372,19 @@ def add_dbc(*levels):
     return float(10 * np.log10(sum(10 ** (level / 10) for level in levels)))
 
 
-def spectrum(white_1mhz, flicker_1mhz, offsets=OFFSETS):
-    """White falls 20 dB a decade and flicker 30 dB a decade from their values at 1 MHz."""
+def total_curve(white_1mhz, offsets, baseband_dbc):
+    """White noise falling 20 dB a decade from its value at 1 MHz, with the baseband curve."""
     offsets = np.asarray(offsets, dtype=float)
     white = white_1mhz - 20 * np.log10(offsets / OFFSET)
-    flicker = flicker_1mhz - 30 * np.log10(offsets / OFFSET)
-    return 10 * np.log10(10 ** (white / 10) + 10 ** (flicker / 10))
+    return 10 * np.log10(10 ** (white / 10) + 10 ** (np.asarray(baseband_dbc) / 10))
+
+
+def at_offset(offsets, levels, offset=OFFSET):
+    offsets = np.asarray(offsets, dtype=float)
+    index = int(np.argmin(np.abs(np.log10(offsets / offset))))
+    if abs(np.log10(offsets[index] / offset)) > 0.005:
+        raise PnError(f"no swept offset at {offset / 1e6:g} MHz")
+    return float(np.asarray(levels)[index])
 
 
 def bias_instants(path, count=INSTANTS):
@@ -418,6 +438,11 @@ def instant_lines(tank, nodes, frequency, wave):
             lines.append("setplot noise1")
             lines.append(f"wrdata {wave}_{instant}_{output} all")
             lines.append("destroy all")
+            lines.append(f"noise v(sense_{output}) vinput dec {BASEBAND_PER_DECADE} "
+                         f"{BASEBAND_START:.6e} {BASEBAND_STOP:.6e} 1")
+            lines.append("setplot noise1")
+            lines.append(f"wrdata {wave}_{instant}_{output}_swept all")
+            lines.append("destroy all")
         lines.append(f'echo "noise instant {instant} written"')
     return "\n".join(lines)
 
@@ -439,6 +464,29 @@ def read_noise(path):
         if match:
             flicker[match.group(1)] = values[0] ** 2
     return {"offset_total": total[0], "carrier_total": total[1], "flicker": flicker}
+
+
+def read_swept(path):
+    """Swept offsets and each device's whole density there (A^2/Hz).
+
+    A device's whole density is the column named as its 1/f generator without the suffix.
+    """
+    data = measure.read_table(path, ["onoise_spectrum"])
+    frequency = data.get("frequency")
+    if frequency is None or frequency.size < 2:
+        raise PnError(f"{path}: expected a sweep of offsets")
+    devices = {}
+    for name in data:
+        match = FLICKER.match(name)
+        if not match:
+            continue
+        whole = name[:-len("_1overf")]
+        if whole not in data:
+            raise PnError(f"{path}: no whole density beside {name}")
+        devices[match.group(1)] = data[whole] ** 2
+    if not devices:
+        raise PnError(f"{path}: no device generators")
+    return {"frequency": frequency, "devices": devices}
 
 
 def run_deck(deck, name, header_text, cell_text, folder, substitutions):
@@ -501,14 +549,47 @@ def frozen_noise(header_text, cell_text, folder, frequency, circuit=OSCILLATOR):
     run_deck("pn_noise.sp", "noise", header_text, cell_text, folder,
              {"CIRCUIT": circuit, "HOLDS": hold_lines(nodes),
               "INSTANTS": instant_lines(tank, nodes, frequency, wave)})
-    densities = []
+    densities, swept = [], []
     for instant in range(len(phases)):
         densities.append({output: read_noise(f"{wave}_{instant}_{output}")
                           for output in ("p", "n", "d")})
-    return phases, densities
+        swept.append({output: read_swept(f"{wave}_{instant}_{output}_swept")
+                      for output in ("p", "n", "d")})
+    return phases, densities, swept
 
 
-def estimate(isf, phases, densities, offset=OFFSET, flicker_sources=True):
+def baseband_curve(gamma_p, gamma_n, swept, q_max, block=BIAS_BLOCK):
+    """Phase noise from every device's baseband noise at each swept offset, and from one block.
+
+    The whole density of each device is taken, thermal parts included, because the bias block's
+    noise reaches the tank only at baseband. A core device's white noise is then counted twice
+    through the sensitivity's mean, which adds under 0.5 dB to the white part.
+    """
+    offsets = swept[0]["p"]["frequency"]
+    devices = sorted(swept[0]["p"]["devices"])
+    columns = {}
+    for output in ("p", "n", "d"):
+        rows = []
+        for entry in swept:
+            if entry[output]["frequency"].shape != offsets.shape or not np.allclose(
+                    entry[output]["frequency"], offsets):
+                raise PnError("the swept offsets differ between the frozen instants")
+            try:
+                rows.append([entry[output]["devices"][device] for device in devices])
+            except KeyError as missing:
+                raise PnError(f"device {missing} is missing at one frozen instant") from None
+        columns[output] = np.array(rows)
+    inside = np.array([block in device for device in devices])
+    total, part = [], []
+    for index, offset in enumerate(offsets):
+        rates = baseband_rates(gamma_p, gamma_n, columns["p"][:, :, index],
+                               columns["n"][:, :, index], columns["d"][:, :, index], q_max)
+        total.append(rate_dbc(np.sum(rates), offset))
+        part.append(rate_dbc(np.sum(rates[inside]), offset))
+    return np.asarray(offsets, dtype=float), np.array(total), np.array(part)
+
+
+def estimate(isf, phases, densities, swept, offset=OFFSET, flicker_sources=True):
     q_max = isf["q_max"]
     gamma_p = series(isf["coefficients"], phases)
     gamma_n = series(isf["coefficients"], (np.asarray(phases) + 0.5) % 1.0)
@@ -531,11 +612,20 @@ def estimate(isf, phases, densities, offset=OFFSET, flicker_sources=True):
     else:
         flicker = bound = -np.inf
 
+    offsets, baseband, bias = baseband_curve(gamma_p, gamma_n, swept, q_max)
+    levels = total_curve(white, offsets, baseband)
+    rest = total_curve(white, offsets, 10 * np.log10(np.clip(10 ** (baseband / 10)
+                                                             - 10 ** (bias / 10), 1e-300, None)))
+
     gamma_rms, gamma_dc = isf_figures(isf["coefficients"])
     white_density = np.mean(carrier["d"]) / 4
     flicker_density = float(np.mean(np.sum(parts["d"], axis=1)) / 4) if devices else 0.0
     return {"white": white, "flicker": flicker, "flicker_bound": bound,
-            "total": add_dbc(white, flicker),
+            "total": at_offset(offsets, levels, offset),
+            "baseband": at_offset(offsets, baseband, offset),
+            "bias": at_offset(offsets, bias, offset),
+            "without_bias": at_offset(offsets, rest, offset),
+            "offsets": offsets, "levels": levels, "bias_levels": bias, "rest_levels": rest,
             "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "white_density": white_density,
             "flicker_density": flicker_density}
 
@@ -549,11 +639,15 @@ def oscillator_noise(header_text, cell_text, vdd, folder):
     time, differential = read_differential(folder / "kick_0")
     amplitude = float(np.max(np.abs(differential[time >= FIRST_KICK])))
     isf = sensitivity(reference, kicked, centres, nodes, amplitude)
-    phases, densities = frozen_noise(header_text, cell_text, folder, isf["frequency"])
-    result = estimate(isf, phases, densities)
-    levels = spectrum(result["white"], result["flicker"])
-    return {"pn_1mhz_dbc": result["total"], "offsets_hz": list(OFFSETS),
-            "pn_dbc": [float(level) for level in levels],
+    phases, densities, swept = frozen_noise(header_text, cell_text, folder, isf["frequency"])
+    result = estimate(isf, phases, densities, swept)
+    return {"pn_1mhz_dbc": result["total"],
+            "offsets_hz": [float(offset) for offset in result["offsets"]],
+            "pn_dbc": [float(level) for level in result["levels"]],
+            "bias_pn_dbc": [float(level) for level in result["bias_levels"]],
+            "without_bias_pn_dbc": [float(level) for level in result["rest_levels"]],
+            "baseband_1mhz_dbc": result["baseband"], "bias_1mhz_dbc": result["bias"],
+            "without_bias_1mhz_dbc": result["without_bias"],
             "white_1mhz_dbc": result["white"], "flicker_1mhz_dbc": result["flicker"],
             "flicker_bound_1mhz_dbc": result["flicker_bound"],
             "gamma_rms": result["gamma_rms"], "gamma_dc": result["gamma_dc"],
@@ -574,8 +668,8 @@ def tank_check(header_text, temperature, folder):
     time, differential = read_differential(folder / "kick_0")
     amplitude = float(np.max(np.abs(differential[time >= FIRST_KICK])))
     isf = sensitivity(reference, kicked, centres, nodes, amplitude)
-    phases, densities = frozen_noise(header_text, "", folder, isf["frequency"], TANK)
-    result = estimate(isf, phases, densities, flicker_sources=False)
+    phases, densities, swept = frozen_noise(header_text, "", folder, isf["frequency"], TANK)
+    result = estimate(isf, phases, densities, swept, flicker_sources=False)
     expected = leeson_dbc(TANK_RESISTANCE, TANK_CAPACITANCE, amplitude, OFFSET, temperature)
     return result, expected, isf, amplitude
 
@@ -628,6 +722,11 @@ def main(argv=None):
     print(f"pn_1mhz_dbc = {result['pn_1mhz_dbc']:.2f}")
     print(ESTIMATE_NOTE)
     print(f"pn_white_1mhz_dbc = {result['white_1mhz_dbc']:.2f}")
+    print(f"pn_baseband_1mhz_dbc = {result['baseband_1mhz_dbc']:.2f}")
+    print("the bias block's devices alone, through the tail mirror, and the estimate without them:")
+    print(f"pn_bias_1mhz_dbc = {result['bias_1mhz_dbc']:.2f}")
+    print(f"pn_without_bias_1mhz_dbc = {result['without_bias_1mhz_dbc']:.2f}")
+    print(f"bias_adds_db = {result['pn_1mhz_dbc'] - result['without_bias_1mhz_dbc']:.2f}")
     print(f"pn_flicker_1mhz_dbc = {result['flicker_1mhz_dbc']:.2f}")
     print("the flicker part takes each device's transfer into a tank node to keep its sign over "
           "the cycle; with no cancellation over the cycle at all it would be at most:")
@@ -640,8 +739,9 @@ def main(argv=None):
     print(f"tank_flicker_1mhz_pa_rthz = {np.sqrt(result['flicker_density']) * 1e12:.3f}")
     print(f"slow_share = {result['slow_share']:.3f}")
     print(f"slow_tau_ns = {result['slow_tau_s'] * 1e9:.2f}")
-    for offset, level in zip(result["offsets_hz"], result["pn_dbc"]):
+    for offset, level, bias in zip(result["offsets_hz"], result["pn_dbc"], result["bias_pn_dbc"]):
         print(f"pn_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
+        print(f"pn_bias_dbc_at_{offset / 1e3:.0f}khz = {bias:.2f}")
     return 0
 
 

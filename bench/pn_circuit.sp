@@ -1,11 +1,18 @@
 .param vtune=0.9 b3=0 b2=0 b1=0 b0=0
 
-* supplies and bias as in the oscillator bench
+* supplies
 vosc vdd_osc 0 dc {vdd}
 vbuf vdd_buf 0 dc {vdd}
 vpsc vdd_psc 0 dc {vdd}
-ibias vdd_osc ibias dc 20u
-ipsc vdd_psc ibias_psc dc 20u
+vbias vdd_bias 0 dc {vdd}
+
+* bias block enabled through the logic's output impedance, its reference loaded as the pump does
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+xbias en iref vmid ibias ibias_psc vdd_bias 0 esparto_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cw_ibias ibias 0 10f
+cw_ibias_psc ibias_psc 0 20f
 
 * control voltage and bank code through the logic's output impedance
 vtune tune_drive 0 dc {vtune}

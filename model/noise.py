@@ -125,6 +125,25 @@ def phase_error(params, oscillator_offsets_hz, oscillator_pn_dbc, sink_a, reset_
 
 
 
+def split_source(frequency_hz, sources, name, offsets_hz, whole_dbc, part_dbc, part_name):
+    """One source split in two by the share that a part of its own curve has at each offset."""
+    if name not in sources:
+        raise ValueError(f"no source named {name}")
+    whole = interpolate_dbc(offsets_hz, whole_dbc, frequency_hz)
+    part = interpolate_dbc(offsets_hz, part_dbc, frequency_hz)
+    if np.any(part > whole + 0.01):
+        raise ValueError(f"the part of {name} exceeds its whole curve")
+    share = np.minimum(10 ** ((part - whole) / 10), 1.0)
+    split = {}
+    for key, density in sources.items():
+        if key == name:
+            split[name] = density * (1 - share)
+            split[part_name] = density * share
+        else:
+            split[key] = density
+    return split
+
+
 def write_table(path, frequency_hz, sources):
     """Offsets and each source's single-sideband level in dBc/Hz, the total last."""
     names = list(sources) + ["total"]

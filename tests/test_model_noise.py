@@ -67,3 +67,52 @@ def test_leeson_falls_twenty_db_a_decade():
     levels = noise.leeson_dbc(np.array([1e5, 1e6]), 1.75e9, 1.2, 4e-9, 10.0)
     assert levels[0] - levels[1] == pytest.approx(20, abs=1e-6)
     assert -140 < levels[1] < -110
+
+
+def test_split_moves_the_part_s_share():
+    frequency = np.array([1e5, 1e6])
+    sources = {"oscillator": np.array([4e-9, 2e-12]), "pump": np.array([1e-10, 1e-10])}
+    offsets = [1e5, 1e6]
+    split = noise.split_source(frequency, sources, "oscillator", offsets, [-80.0, -110.0],
+                               [-83.0103, -120.0], "oscillator bias")
+    assert split["oscillator bias"] == pytest.approx([2e-9, 2e-13], rel=1e-4)
+    assert split["oscillator"] == pytest.approx([2e-9, 1.8e-12], rel=1e-4)
+    assert split["pump"] is sources["pump"]
+    assert sum(split.values()) == pytest.approx(sum(sources.values()))
+
+
+def test_split_refuses_a_part_above_its_whole_or_a_missing_source():
+    frequency = np.array([1e5, 1e6])
+    sources = {"oscillator": np.array([4e-9, 2e-12])}
+    with pytest.raises(ValueError):
+        noise.split_source(frequency, sources, "oscillator", [1e5, 1e6], [-80.0, -110.0],
+                           [-70.0, -120.0], "oscillator bias")
+    with pytest.raises(ValueError):
+        noise.split_source(frequency, sources, "pump", [1e5, 1e6], [-80.0, -110.0],
+                           [-90.0, -120.0], "pump part")
+
+
+def test_plot_reads_the_pn_bench_curves(tmp_path):
+    from model import plot_noise
+    log = tmp_path / "command.log"
+    log.write_text("pn_dbc_at_1000khz = -110.00\npn_bias_dbc_at_1000khz = -113.00\n"
+                   "pn_dbc_at_100khz = -80.00\npn_bias_dbc_at_100khz = -90.00\n")
+    offsets, whole, part = plot_noise.read_bias_curves(log)
+    assert offsets == [1e5, 1e6]
+    assert whole == [-80.0, -110.0]
+    assert part == [-90.0, -113.0]
+    log.write_text("pn_dbc_at_1000khz = -110.00\npn_dbc_at_100khz = -80.00\n")
+    with pytest.raises(ValueError):
+        plot_noise.read_bias_curves(log)
+
+
+def test_plot_refuses_a_garbled_table(tmp_path):
+    from model import plot_noise
+    table = tmp_path / "phase_noise_tt.csv"
+    table.write_text("offset_hz,oscillator,total\n1e4,-90,-90\n1e5,abc,-100\n")
+    with pytest.raises(ValueError):
+        plot_noise.read_table(table)
+    table.write_text("offset_hz,oscillator,total\n1e4,-90,-90\n1e5,-100,-100\n")
+    offsets, columns = plot_noise.read_table(table)
+    assert offsets == pytest.approx([1e4, 1e5])
+    assert columns["oscillator"] == pytest.approx([-90.0, -100.0])

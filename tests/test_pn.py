@@ -133,11 +133,21 @@ def test_flicker_bound_is_coherent_over_the_cycle():
         pn.flicker_bound_dbc(np.array([]), 1e6)
 
 
-def test_spectrum_slopes():
-    levels = pn.spectrum(-120.0, -200.0, offsets=(1e6, 1e7))
-    assert levels[0] == pytest.approx(-120.0, abs=1e-6)
-    assert levels[1] == pytest.approx(-140.0, abs=1e-6)
+def test_total_curve_slopes():
+    offsets = (1e5, 1e6, 1e7)
+    levels = pn.total_curve(-120.0, offsets, np.full(3, -400.0))
+    assert levels == pytest.approx([-100.0, -120.0, -140.0], abs=1e-6)
+    levels = pn.total_curve(-120.0, offsets, np.array([-90.0, -120.0, -150.0]))
+    assert levels[1] == pytest.approx(-116.990, abs=1e-3)
+    assert levels[0] == pytest.approx(pn.add_dbc(-100.0, -90.0), abs=1e-9)
     assert pn.add_dbc(-120.0, -120.0) == pytest.approx(-116.990, abs=1e-3)
+
+
+def test_one_megahertz_is_picked_from_the_sweep():
+    offsets = [1e4, 3.1623e5, 1e6, 3.1623e6]
+    assert pn.at_offset(offsets, [1.0, 2.0, 3.0, 4.0]) == 3.0
+    with pytest.raises(PnError):
+        pn.at_offset([1e5, 3e6], [1.0, 2.0])
 
 
 def test_kicks_recover_the_sensitivity():
@@ -213,6 +223,63 @@ def test_noise_file_without_the_carrier_fails(tmp_path):
     path.write_text("frequency onoise_spectrum\n1e6 2e-11\n2e6 2e-11\n3e6 2e-11\n")
     with pytest.raises(PnError):
         pn.read_noise(path)
+
+
+def test_swept_noise_file_is_read():
+    swept = pn.read_swept(CASES / "pn_swept.txt")
+    assert swept["frequency"] == pytest.approx([1e5, 1e6])
+    assert swept["devices"]["m.xvco.xmd.msky130_fd_pr__nfet_01v8"] == pytest.approx(
+        [9e-22, 1e-22])
+    assert swept["devices"]["r.xbias.xrs.x0.rbody"] == pytest.approx([4e-22, 1e-22])
+
+
+def test_swept_noise_file_without_devices_fails(tmp_path):
+    path = tmp_path / "noise_0_p_swept"
+    path.write_text("frequency onoise_spectrum\n1e5 2e-11\n1e6 2e-11\n")
+    with pytest.raises(PnError):
+        pn.read_swept(path)
+    with pytest.raises(MeasureError):
+        pn.read_swept(tmp_path / "noise_1_p_swept")
+
+
+def swept_instants(tail, bias, instants=16):
+    """Two devices steering current into outp at every instant, as a tail and the bias do."""
+    offsets = np.array([1e5, 1e6])
+    entries = []
+    for _ in range(instants):
+        devices = {"m.xvco.xmt.m": tail * np.ones(2), "m.xbias.xmvco.m": bias * np.ones(2)}
+        zero = {name: np.zeros(2) for name in devices}
+        entries.append({"p": {"frequency": offsets, "devices": devices},
+                        "n": {"frequency": offsets, "devices": zero},
+                        "d": {"frequency": offsets, "devices": devices}})
+    return offsets, entries
+
+
+def test_bias_block_share_is_split_out():
+    gamma = np.full(16, 0.1)
+    offsets, entries = swept_instants(3e-22, 1e-22)
+    found, total, bias = pn.baseband_curve(gamma, -gamma, entries, Q_MAX)
+    assert found == pytest.approx(offsets)
+    # 0.01 * 4e-22 / Q_MAX^2 over 2 (2 pi 1e6)^2, and the bias a quarter of it
+    expected = 10 * np.log10(0.01 * 4e-22 / Q_MAX ** 2 / (2 * (2 * np.pi * 1e6) ** 2))
+    assert total[1] == pytest.approx(expected, abs=1e-6)
+    assert total[0] == pytest.approx(expected + 20, abs=1e-6)
+    assert bias[1] == pytest.approx(expected - 6.021, abs=1e-3)
+    _, swapped, other = pn.baseband_curve(gamma, -gamma, swept_instants(1e-22, 3e-22)[1], Q_MAX)
+    assert swapped == pytest.approx(total)
+    assert other[1] == pytest.approx(expected - 1.249, abs=1e-3)
+
+
+def test_swept_offsets_must_agree():
+    gamma = np.full(16, 0.1)
+    _, entries = swept_instants(3e-22, 1e-22)
+    entries[5]["p"] = {"frequency": np.array([1e5, 2e6]), "devices": entries[5]["p"]["devices"]}
+    with pytest.raises(PnError):
+        pn.baseband_curve(gamma, -gamma, entries, Q_MAX)
+    _, entries = swept_instants(3e-22, 1e-22)
+    del entries[3]["d"]["devices"]["m.xbias.xmvco.m"]
+    with pytest.raises(PnError):
+        pn.baseband_curve(gamma, -gamma, entries, Q_MAX)
 
 
 def test_code_choice_follows_the_capacitance():
