@@ -43,27 +43,42 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=p26 lab=vss}
 T {as MN1} 340 40 0 0 0.2 0.2 {}
 
 T {tail and bias filter} -260 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=MD L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 170 0 1 {name=p27 lab=ibias}
-C {devices/lab_pin.sym} -220 200 0 0 {name=p28 lab=ibias}
-C {devices/lab_pin.sym} -180 230 0 1 {name=p29 lab=vss}
-C {devices/lab_pin.sym} -180 200 0 1 {name=p30 lab=vss}
-T {mirror unit for the 20 uA input} -160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=MT L=0.5 W=4 nf=2 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -460 200 0 0 {name=MD1 L=0.5 W=4 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -440 170 0 1 {name=p201 lab=ibias}
+C {devices/lab_pin.sym} -480 200 0 0 {name=p202 lab=ibias}
+C {devices/lab_pin.sym} -440 230 0 1 {name=p203 lab=md_1}
+C {devices/lab_pin.sym} -440 200 0 1 {name=p204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -460 300 0 0 {name=MD2 L=0.5 W=4 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -440 270 0 1 {name=p205 lab=md_1}
+C {devices/lab_pin.sym} -480 300 0 0 {name=p206 lab=ibias}
+C {devices/lab_pin.sym} -440 330 0 1 {name=p207 lab=md_2}
+C {devices/lab_pin.sym} -440 300 0 1 {name=p208 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -460 400 0 0 {name=MD3 L=0.5 W=4 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -440 370 0 1 {name=p209 lab=md_2}
+C {devices/lab_pin.sym} -480 400 0 0 {name=p210 lab=ibias}
+C {devices/lab_pin.sym} -440 430 0 1 {name=p211 lab=md_3}
+C {devices/lab_pin.sym} -440 400 0 1 {name=p212 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -460 500 0 0 {name=MD4 L=0.5 W=4 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -440 470 0 1 {name=p213 lab=md_3}
+C {devices/lab_pin.sym} -480 500 0 0 {name=p214 lab=ibias}
+C {devices/lab_pin.sym} -440 530 0 1 {name=p215 lab=vss}
+C {devices/lab_pin.sym} -440 500 0 1 {name=p216 lab=vss}
+T {mirror input of sixteen units, four in series and four in parallel, for the unit's W/L at 16 times its area against flicker noise} -420 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=MT L=0.5 W=4 nf=2 mult=98 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 170 0 1 {name=p31 lab=tail}
 C {devices/lab_pin.sym} 130 200 0 0 {name=p32 lab=bias_filtered}
 C {devices/lab_pin.sym} 170 230 0 1 {name=p33 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=p34 lab=vss}
-T {112 units, so the core with its dividers draws 2.4 mA at tt; L 0.5 against flicker noise} 190 240 0 0 0.2 0.2 {}
+T {98 units, as the stacked input's gate sits 14 mV higher than one unit's; L 0.5 against flicker noise} 190 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 400 0 0 {name=RF L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 370 0 1 {name=p35 lab=ibias}
 C {devices/lab_pin.sym} -100 430 0 1 {name=p36 lab=bias_filtered}
 C {devices/lab_pin.sym} -120 400 0 0 {name=p37 lab=vss}
-T {160 k, with CF a 300 kHz pole on the mirror noise} -80 450 0 0 0.2 0.2 {}
+T {160 k, with CF a 170 to 280 kHz pole on the mirror noise} -80 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 400 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 370 0 1 {name=p38 lab=bias_filtered}
 C {devices/lab_pin.sym} 150 430 0 1 {name=p39 lab=vss}
-T {3.3 pF, filter time constant 0.5 us} 170 450 0 0 0.2 0.2 {}
+T {3.3 pF, filter time constant 0.6 to 0.9 us over the corners} 170 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=p40 lab=tail}
 C {devices/lab_pin.sym} 400 430 0 1 {name=p41 lab=vss}
