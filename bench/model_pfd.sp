@@ -3,7 +3,8 @@ model fit pfd reset pulse and bias start
 vsup vdd 0 {vdd}
 
 * pfd at zero phase error into the pump, 1 ns rise through 1 kohm
-vclock clock_src 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)
+* four reference cycles, then the clock rests so that the bias start runs on without pfd edges
+vclock clock_src 0 pwl(0 0 1n 0 1.1n {vdd} 8.8125n {vdd} 8.9125n 0 16.625n 0 16.725n {vdd} 24.4375n {vdd} 24.5375n 0 32.25n 0 32.35n {vdd} 40.0625n {vdd} 40.1625n 0 47.875n 0 47.975n {vdd} 55.6875n {vdd} 55.7875n 0)
 rref clock_src ref_p 1k
 rdiv clock_src div_p 1k
 xbias_p vdd iref_p vmid_p tail_vco_p tail_psc_p vdd 0 esparto_bias
@@ -30,7 +31,7 @@ cw_vmid_s vmid_s 0 20f
 
 .control
 set num_threads=1
-tran 5p 300n 0 50p
+tran 5p 200n 0 50p
 let vm = v(vdd)[0]/2
 meas tran up_rise when v(up_p)=$&vm rise=1 td=31n
 meas tran up_fall when v(up_p)=$&vm fall=1 td=31n
