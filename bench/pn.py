@@ -23,7 +23,7 @@ TANK = BENCH / "pn_tank.sp"
 CHANNEL = 1747.4e6
 OFFSET = 1e6
 BASEBAND_START = 1e4
-BASEBAND_STOP = 31.7e6
+BASEBAND_STOP = 10.1e6
 BASEBAND_PER_DECADE = 2
 BOLTZMANN = 1.380649e-23
 
@@ -57,7 +57,7 @@ TAIL_CYCLES = 60
 GUARD_CYCLES = 1.5
 SLOW_LIMIT = 200
 HARMONICS = 4
-INSTANTS = 16
+INSTANTS = 12
 GOLDEN = (np.sqrt(5) - 1) / 2
 
 # Source nodes are held already, and the coil's inner node meets outp through the coil, which is

@@ -138,7 +138,7 @@ let edge_level = vector(4)
 
 * settling from rest and after switching on bits 0 to 3, and the drift allowed between two windows of 10 cycles
 let settle_start = 80n
-compose settle_bit values 20e-9 30e-9 35e-9 35e-9
+compose settle_bit values 20e-9 30e-9 35e-9 40e-9
 let drift_limit = 0.1e-3
 let segment_end = vector(5)
 

@@ -70,15 +70,15 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=p32 lab=bias_filtered}
 C {devices/lab_pin.sym} 170 230 0 1 {name=p33 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=p34 lab=vss}
 T {98 units, as the stacked input's gate sits 14 mV higher than one unit's; L 0.5 against flicker noise} 190 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -100 400 0 0 {name=RF L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 400 0 0 {name=RF L=37.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 370 0 1 {name=p35 lab=ibias}
 C {devices/lab_pin.sym} -100 430 0 1 {name=p36 lab=bias_filtered}
 C {devices/lab_pin.sym} -120 400 0 0 {name=p37 lab=vss}
-T {160 k, with CF a 170 to 280 kHz pole on the mirror noise} -80 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 400 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {40 k, low for its thermal noise at the tail gate} -80 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 400 0 0 {name=CF model=cap_mim_m3_1 W=92 L=92 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 370 0 1 {name=p38 lab=bias_filtered}
 C {devices/lab_pin.sym} 150 430 0 1 {name=p39 lab=vss}
-T {3.3 pF, filter time constant 0.6 to 0.9 us over the corners} 170 450 0 0 0.2 0.2 {}
+T {17 pF, filter time constant 0.55 to 0.9 us over the corners, a 180 to 290 kHz pole on the mirror noise} 170 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=p40 lab=tail}
 C {devices/lab_pin.sym} 400 430 0 1 {name=p41 lab=vss}
