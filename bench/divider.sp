@@ -8,8 +8,8 @@ esparto divider bench: prescaler and counters over every ratio and transition, w
 .param f_clock=2.0e9
 .param swing=0.5 r_logic=1k t_edge=100p
 
-* start-up and the walk take about 4510 input cycles
-.csparam tstop={4540 / f_clock}
+* the last judged edge comes about 4530 input cycles in, and the rest leaves room for a slower start
+.csparam tstop={4560 / f_clock}
 
 * supply and bias
 vsupply vdd 0 {vdd}
@@ -65,7 +65,9 @@ set num_threads=1
 option klu
 * the a-devices would cut trtol to 1 and triple the run, and the bench counts whole cycles
 set xtrtol=7
-option reltol=5e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* bypass skips the transistors that sit still between divided edges and saves about a fifth of the run.
+* it judges stillness by reltol, and at 5e-3 the bias mirror's gate crept 11 mV high, so reltol is 1e-3.
+option bypass=1 reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 * 25 ps steps take the fewest newton iterations here and count as 12.5 ps steps do. 100 ps steps miscount.
 * the run starts from 0 V everywhere, as at power-up, which also tests the self-start
 tran 25p $&tstop 0 25p uic
