@@ -48,14 +48,14 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 270 0 1 {name=l13 sig_type=std_logic lab=r1_4}
-C {devices/lab_pin.sym} 1480 330 0 1 {name=l14 sig_type=std_logic lab=c1_top}
+C {devices/lab_pin.sym} 1480 330 0 1 {name=l14 sig_type=std_logic lab=r1_5}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=94 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 270 0 1 {name=l16 sig_type=std_logic lab=c1_top}
-C {devices/lab_pin.sym} 1800 330 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 300 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 270 0 1 {name=l18 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 2120 330 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=68 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 270 0 1 {name=l16 sig_type=std_logic lab=c1_top}
+C {devices/lab_pin.sym} 2440 330 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 300 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 270 0 1 {name=l18 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 2760 330 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 520 0 0 {name=R3
 L=76.5
 model=res_high_po_1p41
@@ -64,7 +64,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 490 0 1 {name=l20 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 200 550 0 1 {name=l21 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 180 520 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 520 0 0 {name=C3 model=cap_mim_m3_1 W=18.6 L=18.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 520 0 0 {name=C3 model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 490 0 1 {name=l23 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 520 550 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=Mholdbn
@@ -175,17 +175,35 @@ C {devices/lab_pin.sym} 1820 710 0 1 {name=l45 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1780 740 0 0 {name=l46 sig_type=std_logic lab=holdb}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l47 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1820 740 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1800 300 0 0 {name=R1_5
+L=20.5
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 270 0 1 {name=l49 sig_type=std_logic lab=r1_5}
+C {devices/lab_pin.sym} 1800 330 0 1 {name=l50 sig_type=std_logic lab=r1_6}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2120 300 0 0 {name=R1_6
+L=20.5
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l52 sig_type=std_logic lab=r1_6}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l53 sig_type=std_logic lab=c1_top}
+C {devices/lab_pin.sym} 2100 300 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {zero} 160 210 0 0 0.2 0.2 {}
 T {unit shared with Rref, 5 of 5 kohm} 230 340 0 0 0.2 0.2 {}
 T {unit shared with Rref, 5 of 5 kohm} 550 340 0 0 0.2 0.2 {}
 T {unit shared with Rref, 5 of 5 kohm} 870 340 0 0 0.2 0.2 {}
 T {unit shared with Rref, 5 of 5 kohm} 1190 340 0 0 0.2 0.2 {}
 T {unit shared with Rref, 5 of 5 kohm} 1510 340 0 0 0.2 0.2 {}
-T {94 of 1.82 pF, 171 pF} 1830 340 0 0 0.2 0.2 {}
-T {2 of 1.26 pF, 2.5 pF} 2150 340 0 0 0.2 0.2 {}
+T {unit shared with Rref, 5 of 5 kohm} 1830 340 0 0 0.2 0.2 {}
+T {unit shared with Rref, 5 of 5 kohm} 2150 340 0 0 0.2 0.2 {}
+T {68 of 1.82 pF, 124 pF, keeps R1 C1 for the settling tail} 2470 340 0 0 0.2 0.2 {}
+T {1 of 1.26 pF, 1.3 pF} 2790 340 0 0 0.2 0.2 {}
 T {third pole} 160 430 0 0 0.2 0.2 {}
 T {18 kohm, same width as R1} 230 560 0 0 0.2 0.2 {}
-T {0.7 pF, varactors add the rest} 550 560 0 0 0.2 0.2 {}
+T {0.35 pF, varactors add the rest} 550 560 0 0 0.2 0.2 {}
 T {hold switches} 160 650 0 0 0.2 0.2 {}
 T {minimum, static} 250 780 0 0 0.2 0.2 {}
 T {minimum, static} 570 780 0 0 0.2 0.2 {}
