@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l22 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l23 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=Mcore1
-L=8
-W=8
+L=4
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 180 520 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=Mcore2
-L=8
-W=8
+L=4
+W=4
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,8 +164,8 @@ C {devices/lab_pin.sym} 840 490 0 1 {name=l33 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 840 550 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 520 0 0 {name=Mcore3
-L=4
-W=16
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,8 +182,8 @@ C {devices/lab_pin.sym} 1140 520 0 0 {name=l37 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 550 0 1 {name=l38 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1180 520 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 520 0 0 {name=Mcore4
-L=4
-W=16
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,8 +254,8 @@ C {devices/lab_pin.sym} 820 740 0 0 {name=l53 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 860 770 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 740 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=Mvco
-L=4
-W=16
+L=2
+W=8
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,8 +272,8 @@ C {devices/lab_pin.sym} 180 960 0 0 {name=l57 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l58 sig_type=std_logic lab=ibias_vco}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=Mpsc
-L=4
-W=16
+L=2
+W=8
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -697,7 +697,7 @@ T {minimum, static pull-down} 1210 340 0 0 0.2 0.2 {}
 T {minimum, holds start-up off} 1530 340 0 0 0.2 0.2 {}
 T {minimum, parks the pump reference} 1850 340 0 0 0.2 0.2 {}
 T {beta multiplier} 160 430 0 0 0.2 0.2 {}
-T {diode, 10 uA with Rs, at W/L 1 and 64 um2 against flicker noise in the oscillator's tail} 250 560 0 0 0.2 0.2 {}
+T {diode, 10 uA with Rs, at W/L 1 for twice the overdrive against flicker noise in the oscillator's tail} 250 560 0 0 0.2 0.2 {}
 T {4x Mcore1 for the log ratio} 570 560 0 0 0.2 0.2 {}
 T {sets 10 uA in the core} 870 560 0 0 0.2 0.2 {}
 T {mirror, long for output resistance} 1210 560 0 0 0.2 0.2 {}
