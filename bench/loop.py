@@ -37,7 +37,7 @@ AVERAGED = 8
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 RESET_RATIO = 27
 
-SETTLE_STOP = 6e-6
+SETTLE_STOP = 5e-6
 VCTRL_SPAN = 0.25
 VCTRL_WIRE = 10e-15
 REF_DELAY = 5.15e-9
@@ -48,14 +48,21 @@ SLICE = 20e-9
 # tuning runs and the transistor run share one maximum step
 TMAX = 20e-12
 
-# the pre-run stops at PRERUN and averages the divided edges after SETTLED
+# the pre-run stops at PRERUN and averages the divided edges after SETTLED; its one reference
+# edge at PROBE times the buffer at the transistor run's own step
 PRERUN = 25e-9
 SETTLED = 8e-9
+PROBE = 10e-9
 CLEARING_DELAY = 2e-9
 PAUSE_MARGIN = 0.2e-9
 PUMP_DELAY = 4e-9
 REFERENCE_GAP = 6e-9
-FINISH_MARGIN = 2e-9
+FINISH_MARGIN = 0.5e-9
+# the phase window is captured on ref_clk's fall, so each judged cycle reads it three quarters on
+WINDOW_SAMPLE = 0.75
+# single divided edges of the transistor divider step by about 30 ps with the selected phase, so
+# the start is read over roughly one turn of the four phases
+START_CYCLES = 4
 QUIET = 1.0
 
 COSIMULATED = "esparto_mash_cosim running"
@@ -186,12 +193,13 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     vmid = corner.vdd / 2
     measured = {}
     step = f"{tmax:.3e}"
+    supply = f"{corner.vdd:.3f}"
 
     def at_vmid(code):
         if code not in measured:
             _, log = run_deck(corner, "loop_vco.sp", f"tune_code{code}",
                               {"CODES": str(code), "TUNES": f"{vmid:.4f}", "VARACTOR": 0,
-                               "TMAX": step, "TANK": ""})
+                               "TMAX": step, "TANK": "", "VDD": supply})
             points = tuning_points(log)
             if not points:
                 raise MeasureError(f"code {code} did not oscillate at vmid")
@@ -207,7 +215,7 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     controls = [vmid - VCTRL_SPAN, vmid + VCTRL_SPAN]
     _, log = run_deck(corner, "loop_vco.sp", "tune_curve",
                       {"CODES": str(code), "TUNES": " ".join(f"{v:.4f}" for v in controls),
-                       "VARACTOR": 0, "TMAX": step, "TANK": tank_preset("", tank)})
+                       "VARACTOR": 0, "TMAX": step, "TANK": tank_preset("", tank), "VDD": supply})
     table = sorted((vctrl, ghz) for _, vctrl, ghz, _ in tuning_points(log))
     if len(table) != len(controls):
         raise MeasureError(f"{len(table)} of {len(controls)} tuning points oscillated at code {code}")
@@ -215,7 +223,7 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     vctrl_lock = control_for(table, target_ghz)
     _, log = run_deck(corner, "loop_vco.sp", "tune_varactor",
                       {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}", "VARACTOR": 1,
-                       "TMAX": step, "TANK": tank_preset("", tank)})
+                       "TMAX": step, "TANK": tank_preset("", tank), "VDD": supply})
     varactor = VARACTOR.search(log)
     startup = STARTUP.search(log)
     lock_point = tuning_points(log)
@@ -223,7 +231,7 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
         raise MeasureError("the lock point gave no frequency or no varactor charge")
     table += [(vctrl, ghz) for _, vctrl, ghz, _ in lock_point
               if min(abs(vctrl - known) for known, _ in table) > 1e-3]
-    return code, sorted(table), float(varactor.group(1)), float(startup.group(1)), tank
+    return code, sorted(table), float(varactor.group(1)), float(startup.group(1)), lock_point[0][3]
 
 
 def search_code(frequency_at, target_ghz, bits=4):
@@ -293,6 +301,7 @@ def settle(corner, code, table, word, cvar_ff):
     period = REF_PERIOD / mean_ratio(word)
     underlying = errors[released] - period * modulator_phase(word, int(paired[-1]) + 2)[paired + 1]
     return {"settled_ps": measure.settled_ps(errors, WINDOW),
+            "drift_less_modulator_ps": measure.settled_ps(underlying, WINDOW),
             "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9),
             "frequency_error_khz": frequency_error / 1e3,
             "buffer_delay": float(np.mean(np.mod(ref - REF_DELAY, REF_PERIOD))),
@@ -364,6 +373,18 @@ def pulse_widths(time, wave, level, starts, period):
     return measure.cycle_charges(time, high, starts, period)
 
 
+def buffer_delay(data, vdd, probe):
+    """Delay from the probe's source edge to ref_clk's rise, at the pre-run's own time step."""
+    rises = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
+    rises = rises[rises > probe]
+    if rises.size == 0:
+        raise MeasureError(f"ref_clk does not rise after the probe edge at {probe * 1e9:.1f} ns")
+    delay = float(rises[0] - probe)
+    if not 0 < delay < REF_PERIOD / 2:
+        raise MeasureError(f"a reference buffer delay of {delay * 1e9:.3f} ns")
+    return delay
+
+
 def place_reference(data, vdd, word, settled_error, buffer_delay):
     """Reference, clearing edge and pump switch-on from the pre-run's divided edges.
 
@@ -378,19 +399,21 @@ def place_reference(data, vdd, word, settled_error, buffer_delay):
     phases = edges[index] - offsets - index * REF_PERIOD
     phase = float(np.mean(phases))
 
-    # the clearing edge must follow the last divided edge before the reference, which may come
-    # after the pause, so the edges to come are predicted from the words
+    # the clearing edge must follow the last divided edge before the reference by CLEARING_DELAY
+    # and come that much before the next one, and the edges to come are predicted from the words
     last = edges.size - 1
     ratios = modulator_ratios(word, last + 4)[last:]
     coming = edges[-1] + np.concatenate(([0.0], np.cumsum(ratios))) * REF_PERIOD / mean_ratio(word)
-    clearing = float(coming[coming + CLEARING_DELAY >= data["time"][-1] + PAUSE_MARGIN][0]
-                     + CLEARING_DELAY)
+    candidates = np.maximum(coming[:-1] + CLEARING_DELAY, data["time"][-1] + PAUSE_MARGIN)
+    clearing = float(candidates[candidates + CLEARING_DELAY <= coming[1:]][0])
     earliest = clearing + REFERENCE_GAP + buffer_delay + settled_error - phase
     cycle = int(np.ceil(earliest / REF_PERIOD))
     reference = phase - settled_error + cycle * REF_PERIOD - buffer_delay
-    finish = reference + buffer_delay + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + FINISH_MARGIN
+    finish = (reference + buffer_delay + (TRANSISTOR_CYCLES - 1 + WINDOW_SAMPLE) * REF_PERIOD
+              + FINISH_MARGIN)
     return {"reference": reference, "clearing": clearing, "pump": clearing + PUMP_DELAY,
-            "finish": finish, "edges": int(index.size), "spread": float(np.ptp(phases))}
+            "finish": finish, "edges": int(index.size), "spread": float(np.ptp(phases)),
+            "buffer_delay": buffer_delay}
 
 
 def write_placement(path, placement):
@@ -408,13 +431,15 @@ def write_placement(path, placement):
 def place(request_path):
     """The pre-run's placement, called by ngspice from the transistor deck's pause."""
     request = json.loads(Path(request_path).read_text())
-    data = measure.read_table(request["prewave"], ["v(div_clk)", "v(p1)", "v(p0)", "v(s1)", "v(s0)"])
+    data = measure.read_table(request["prewave"],
+                              ["v(div_clk)", "v(ref_clk)", "v(p1)", "v(p0)", "v(s1)", "v(s0)"])
+    delay = buffer_delay(data, request["vdd"], request["probe"])
     placement = place_reference(data, request["vdd"], request["word"], request["settled_error"],
-                                request["buffer_delay"])
+                                delay)
     Path(request["result"]).write_text(json.dumps(placement))
     write_placement(request["placement"], placement)
     print(f"reference placed from {placement['edges']} divided edges spread over "
-          f"{placement['spread'] * 1e12:.0f} ps")
+          f"{placement['spread'] * 1e12:.0f} ps, buffer delay {delay * 1e12:.0f} ps")
 
 
 # ngspice reports the pause of a deck with event-driven devices as an iteration limit
@@ -467,7 +492,7 @@ def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tm
     substitutions.update({f"BANK{index}": f"{corner.vdd * bit:.3f}"
                           for index, bit in zip((3, 2, 1, 0), bits(code, 4))})
     if settled is None:
-        substitutions.update({"REFERENCE": f"{REF_DELAY:.3e}", "CLEARING": QUIET, "PUMP": 0})
+        substitutions.update({"REFERENCE": f"{REF_DELAY:.3e}", "PROBE": QUIET, "PUMP": 0})
     else:
         request = corner.folder / f"{name}_request.json"
         result = corner.folder / f"{name}_placement.json"
@@ -475,10 +500,10 @@ def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tm
             path.unlink(missing_ok=True)
         request.write_text(json.dumps({
             "prewave": str(substitutions["PREWAVE"]), "vdd": corner.vdd, "word": word,
-            "settled_error": settled["phase_error_ns"] * 1e-9,
-            "buffer_delay": settled["buffer_delay"], "result": str(result),
+            "settled_error": settled["phase_error_ns"] * 1e-9, "probe": PROBE,
+            "result": str(result),
             "placement": str(substitutions["PLACEMENT"])}))
-        substitutions.update({"REFERENCE": QUIET, "CLEARING": QUIET, "PUMP": QUIET,
+        substitutions.update({"REFERENCE": QUIET, "PROBE": f"{PROBE:.3e}", "PUMP": QUIET,
                               "PLACER": f"{sys.executable} {BENCH / 'loop.py'} --place {request}"})
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -498,7 +523,8 @@ def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tm
 
 def judge_transistor_run(wave, vdd, first, word, settled_error):
     names = ["v(xsynth.outp)", "v(xsynth.outn)", "v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(p1)",
-             "v(p0)", "v(s1)", "v(s0)", "v(xsynth.xcore.up)", "v(xsynth.xcore.dn)", "i(vdd)"]
+             "v(p0)", "v(s1)", "v(s0)", "v(xsynth.xcore.up)", "v(xsynth.xcore.dn)", "v(window)",
+             "i(vdd)"]
     data = measure.read_table(wave, names)
     t = data["time"]
     level = vdd / 2
@@ -534,6 +560,9 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
     # each error less the edge's offset from the modulator, which the settled mean already averages
     paired = np.array([np.argmin(np.abs(div - (start + error))) for start, error in zip(starts, errors)])
     offsets = modulator_offsets(data, vdd, word, div, paired)
+    underlying = errors - offsets
+
+    window = measure.high_count(t, data["v(window)"], level, ref + WINDOW_SAMPLE * REF_PERIOD)
 
     span = (ref[0], ref[-1])
     inside = (t >= span[0]) & (t <= span[1])
@@ -547,9 +576,11 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
     return {"count_errors": count_errors, "periods_counted": int(counts.size),
             "wrong_corrections": wrong, "cycles_judged": int(np.count_nonzero(keep)),
             "power_mw": -current * vdd * 1e3,
-            "phase_error_ns": float(np.mean(errors - offsets) * 1e9),
+            "phase_error_ns": float(np.mean(underlying) * 1e9),
             "raw_phase_error_ns": float(np.mean(errors) * 1e9),
             "settled_phase_error_ns": settled_error * 1e9,
+            "start_offset_ps": float((np.mean(underlying[:START_CYCLES]) - settled_error) * 1e12),
+            "window_cycles": window,
             "vctrl_drift_mv": drift * 1e3,
             "frequency_error_khz": (frequency - target) / 1e3,
             "frequency_ghz": frequency / 1e9}
@@ -616,7 +647,7 @@ def main(argv=None):
         vctrl_lock = control_for(table, CHANNEL / 1e9)
         print(f"oscillator at {corner.name}: code {code}, vctrl {vctrl_lock:.3f} V for "
               f"{CHANNEL / 1e6:.1f} MHz, tuning {table[0][1]:.4f} to {table[-1][1]:.4f} GHz, "
-              f"varactors {cvar:.0f} fF at vctrl, tank common mode {tank:.3f} V, "
+              f"varactors {cvar:.0f} fF at vctrl, tank common mode {tank:.3f} V at lock, "
               f"maximum step {args.step * 1e12:.0f} ps")
 
         if args.slice:
@@ -642,6 +673,7 @@ def main(argv=None):
         print("settling run (event-driven oscillator and divider fitted at this corner, "
               "transistor reference buffer, PFD, pump, filter and bias):")
         print(f"settled_ps = {settled['settled_ps']:.3f}")
+        print(f"settle_drift_less_modulator_ps = {settled['drift_less_modulator_ps']:.3f}")
         print(f"settle_phase_error_ns = {settled['phase_error_ns']:.4f}")
         print(f"settle_frequency_error_khz = {settled['frequency_error_khz']:.3f}")
 
@@ -674,14 +706,18 @@ def main(argv=None):
         print(f"transistor run ({TRANSISTOR_CYCLES} reference cycles on transistors alone, "
               f"started in lock from a pre-run of {placement['edges']} divided edges, "
               "modulator acting):")
-        for name in ("count_errors", "periods_counted", "wrong_corrections", "cycles_judged"):
+        for name in ("count_errors", "periods_counted", "wrong_corrections", "cycles_judged",
+                     "window_cycles"):
             print(f"{name} = {result[name]}")
         print(f"power_mw = {result['power_mw']:.3f}")
         print(f"transistor_phase_error_ns = {result['phase_error_ns']:.4f}")
         print(f"transistor_raw_phase_error_ns = {result['raw_phase_error_ns']:.4f}")
+        print(f"transistor_start_offset_ps = {result['start_offset_ps']:.1f}")
         print(f"transistor_vctrl_drift_mv = {result['vctrl_drift_mv']:.2f}")
         print(f"transistor_frequency_error_khz = {result['frequency_error_khz']:.1f}")
         print(f"transistor_frequency_ghz = {result['frequency_ghz']:.5f}")
+        print(f"reference buffer delay {placement['buffer_delay'] * 1e12:.0f} ps in the transistor "
+              f"run's pre-run, {settled['buffer_delay'] * 1e12:.0f} ps in the settling run")
         print(f"transistor run took {steps} steps")
         print("CPU by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
     except (SpiceError, MeasureError, fit.FitError, ValueError) as error:

@@ -26,13 +26,19 @@ ricp2 icp2_drive icp2 1k
 ricp1 icp1_drive icp1 1k
 ricp0 icp0_drive icp0 1k
 
-xcore ref_in div_clk ref_clk vctrl hold en icp3 icp2 icp1 icp0 ibias_vco ibias_psc vdd 0 esparto_core
+xcore ref_in div_clk ref_clk vctrl hold en icp3 icp2 icp1 icp0 ibias_vco ibias_psc window vdd 0
++ esparto_core
 xosc vctrl div_clk vdd 0 esparto_osc_div_beh fcw=$FCW
 cw_div_clk div_clk 0 20f
 
 * the oscillator's and prescaler's bias inputs
 xload_vco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xload_psc ibias_psc ibias_psc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+
+* the logic's window input and its route
+cw_window window 0 10f
+xwindow_n window_b window 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xwindow_p window_b window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the varactors' load at vctrl, from the oscillator bench
 cvaractor vctrl 0 $CVAR
@@ -42,6 +48,7 @@ cvaractor vctrl 0 $CVAR
 .control
 set num_threads=1
 option method=trap
+option klu
 * without a shunt on every node the operating point fails at ff, and its transient fallback more
 * than doubled the run's CPU there
 option rshunt=1e9

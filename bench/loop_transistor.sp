@@ -11,8 +11,9 @@ vdd vdd 0 {vdd}
 * 64 MHz reference through 50 ohm with 1 ns edges
 * it stays low through the pre-run, which places it; the single edge of vclear comes first and
 * resets the PFD, which the pre-run's divided edges have left with dn high
+* in the pre-run vclear gives one probe edge, which times the reference buffer at this step
 vref ref_drive clear_drive pulse(0 {vdd} $REFERENCE 1n 1n 6.8125n 15.625n)
-vclear clear_drive 0 pulse(0 {vdd} $CLEARING 1n 1n 1.5n 1)
+vclear clear_drive 0 pulse(0 {vdd} $PROBE 1n 1n 1.5n 1)
 rref ref_drive ref_in 50
 
 * preset codes through the logic's output impedance
@@ -39,9 +40,13 @@ rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
-xsynth ref_in lo_p lo_n ref_clk div_clk vctrl p1 p0 s1 s0 bank3 bank2 bank1 bank0
+xsynth ref_in lo_p lo_n ref_clk div_clk vctrl window p1 p0 s1 s0 bank3 bank2 bank1 bank0
 + icp3 icp2 icp1 icp0 hold en vdd 0 esparto_synth
 xmash div_clk p1 p0 s1 s0 vdd 0 esparto_mash_cosim fcw=$FCW
+
+* the logic's window input
+xwindow_n window_b window 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xwindow_p window_b window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mixer load
 cmixer_p lo_p 0 200f
@@ -63,13 +68,14 @@ $TANK
 .control
 set num_threads=1
 option method=trap
+option klu
 * the a-devices would cut trtol to 1, which only adds steps between the edges that are measured
 set xtrtol=7
 option rshunt=1e9
 set wr_singlescale
 set wr_vecnames
 save v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)
-+ v(xsynth.xcore.up) v(xsynth.xcore.dn) i(vdd)
++ v(xsynth.xcore.up) v(xsynth.xcore.dn) v(window) i(vdd)
 
 * pre-run, then the reference and pump placed from its divided edges
 * the run stops again once the last judged cycle has passed, well before the stop time of tran
@@ -80,7 +86,7 @@ tran 10p $STOP 0 $TMAX
 if $PAUSE = 1
  delete all
  set run = $curplot
- wrdata $PREWAVE v(div_clk) v(p1) v(p0) v(s1) v(s0)
+ wrdata $PREWAVE v(div_clk) v(ref_clk) v(p1) v(p0) v(s1) v(s0)
  shell $PLACER
  load $PLACEMENT
  set reference = $&reference
@@ -101,7 +107,7 @@ end
 let points = length(time)
 echo "transient points $&points"
 wrdata $WAVE v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)
-+ v(xsynth.xcore.up) v(xsynth.xcore.dn) i(vdd)
++ v(xsynth.xcore.up) v(xsynth.xcore.dn) v(window) i(vdd)
 .endc
 
 .end

@@ -2,8 +2,6 @@ loop oscillator tuning: codes and control voltages at the corner, loaded as in t
 
 .include $ROOT/spice/esparto_coil.sp
 
-.param vtune=0.9 tune_step=0 b3=0 b2=0 b1=0 b0=0
-
 vdd vdd 0 {vdd}
 
 * bias as in the loop
@@ -13,7 +11,7 @@ xbias en iref vmid ibias_vco ibias_psc vdd 0 esparto_bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * control voltage and bank code through the logic's output impedance
-vtune tune_drive 0 pwl(0 {vtune} 14n {vtune} 14.2n {vtune+tune_step})
+vtune tune_drive 0 pwl(0 0.9 14n 0.9 14.2n 0.9)
 rtune tune_drive tune_sense 1k
 vsense tune_sense vctrl 0
 * the filter's C3 holds vctrl against the varactors' charge at twice the oscillator frequency, which
@@ -21,10 +19,10 @@ vsense tune_sense vctrl 0
 xc3 tune_sense 0 sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1 m=1
 * the code is applied after the operating point, which at ff with some codes leaves the prescaler
 * balanced and the transient crawling
-vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n {b3*vdd})
-vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n {b2*vdd})
-vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n {b1*vdd})
-vbank0 bank0_drive 0 pwl(0 0 0.5n 0 0.6n {b0*vdd})
+vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n 0)
+vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n 0)
+vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n 0)
+vbank0 bank0_drive 0 pwl(0 0 0.5n 0 0.6n 0)
 rbank3 bank3_drive bank3 1k
 rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k
@@ -56,21 +54,23 @@ $TANK
 .control
 set num_threads=1
 option method=trap
+option klu
 option rshunt=1e9
 save v(outp) v(outn) i(vsense)
+* each point is set by alter on its sources, because reset would drop the tank's and the tail's
+* presets and leave the oscillator reading its start-up from the bare operating point
 foreach code $CODES
- let b3 = floor($code/8)
- let b2 = floor($code/4) - 2*floor($code/8)
- let b1 = floor($code/2) - 2*floor($code/4)
- let b0 = $code - 2*floor($code/2)
- alterparam b3 = $&b3
- alterparam b2 = $&b2
- alterparam b1 = $&b1
- alterparam b0 = $&b0
+ let b3 = floor($code/8)*$VDD
+ let b2 = (floor($code/4) - 2*floor($code/8))*$VDD
+ let b1 = (floor($code/2) - 2*floor($code/4))*$VDD
+ let b0 = ($code - 2*floor($code/2))*$VDD
+ alter vbank3 pwl = [ 0 0 0.5n 0 0.6n $&b3 ]
+ alter vbank2 pwl = [ 0 0 0.5n 0 0.6n $&b2 ]
+ alter vbank1 pwl = [ 0 0 0.5n 0 0.6n $&b1 ]
+ alter vbank0 pwl = [ 0 0 0.5n 0 0.6n $&b0 ]
  foreach tune $TUNES
-  alterparam vtune = $tune
+  alter vtune pwl = [ 0 $tune 14n $tune 14.2n $tune ]
   if $VARACTOR = 0
-   reset
    tran 10p 22n 0 $TMAX
    let vd = v(outp) - v(outn)
    let vcm = (v(outp) + v(outn))/2
@@ -99,8 +99,8 @@ let charges = vector(2)*0
 let found = 0
 let run = 0
 foreach step 0 0.05
- alterparam tune_step = $step
- reset
+ let stepped = $TUNES + $step
+ alter vtune pwl = [ 0 $TUNES 14n $TUNES 14.2n $&stepped ]
  tran 10p 36n 0 $TMAX
  let vd = v(outp) - v(outn)
  let t_from = -1

@@ -128,6 +128,18 @@ def cycle_charges(time, current, starts, period):
     return np.interp(ends, time, charge) - np.interp(starts, time, charge)
 
 
+def high_count(time, value, level, instants):
+    """Instants at which value, interpolated linearly, stands above level."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("sampling needs equal arrays of two or more samples")
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("an instant lies outside the waveform")
+    return int(np.count_nonzero(np.interp(instants, time, value) > level))
+
+
 def time_average(time, value):
     """Mean over time of a waveform sampled at uneven steps."""
     time = np.asarray(time, dtype=float)

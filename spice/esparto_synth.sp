@@ -1,7 +1,8 @@
 * analog top: core, oscillator with its coil, divider and output buffer
-.subckt esparto_synth ref_in lo_p lo_n ref_clk div_clk vctrl p1 p0 s1 s0
+.subckt esparto_synth ref_in lo_p lo_n ref_clk div_clk vctrl window p1 p0 s1 s0
 + bank3 bank2 bank1 bank0 icp3 icp2 icp1 icp0 hold en vdd vss
-xcore ref_in div_clk ref_clk vctrl hold en icp3 icp2 icp1 icp0 ibias_vco ibias_psc vdd vss esparto_core
+xcore ref_in div_clk ref_clk vctrl hold en icp3 icp2 icp1 icp0 ibias_vco ibias_psc window
++ vdd vss esparto_core
 xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco vdd vss esparto_vco
 xcoil outp outn vss esparto_coil
 xdivider outp outn p1 p0 s1 s0 div_clk ibias_psc vdd vss esparto_divider
@@ -12,6 +13,7 @@ cw_outp outp vss 15f
 cw_outn outn vss 15f
 cw_vctrl vctrl vss 10f
 cw_div_clk div_clk vss 20f
+cw_window window vss 10f
 cw_ibias_vco ibias_vco vss 10f
 cw_ibias_psc ibias_psc vss 20f
 .ends esparto_synth

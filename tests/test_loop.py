@@ -85,7 +85,8 @@ def locked_edges(count, start=5e-9, short_at=None):
 
 
 def write_locked_run(path, lag=1.4e-9, up_width=1.4e-9, dn_width=0.2e-9, short_at=None,
-                     crossing_after=3e-12, words=None, slope=0.0, stop=None):
+                     crossing_after=3e-12, words=None, slope=0.0, stop=None, window_after=(),
+                     probe=None):
     """A locked loop at the middle channel: the divided edges lag the reference by lag once the
     modulator's phase is taken off."""
     stop = stop or FIRST + (loop.TRANSISTOR_CYCLES + 2) * loop.REF_PERIOD
@@ -117,7 +118,11 @@ def write_locked_run(path, lag=1.4e-9, up_width=1.4e-9, dn_width=0.2e-9, short_a
                "v(s1)": VDD * (swallow // 2), "v(s0)": VDD * (swallow % 2),
                "v(xsynth.xcore.up)": pulses(ref_edges, up_width),
                "v(xsynth.xcore.dn)": pulses(ref_edges + up_width - dn_width, dn_width),
+               "v(window)": pulses(ref_edges[list(window_after)] + loop.REF_PERIOD / 2,
+                                   loop.REF_PERIOD),
                "i(vdd)": np.full(t.size, -5e-3)}
+    if probe is not None:
+        columns["v(ref_clk)"] = pulses([probe], 2e-9)
     names = ["time"] + list(columns)
     np.savetxt(path, np.column_stack([t] + list(columns.values())), header=" ".join(names),
                comments="")
@@ -169,6 +174,17 @@ def test_phase_error_less_the_modulator_is_the_lag_either_way(tmp_path):
         result = judge(wave)
         assert result["phase_error_ns"] == pytest.approx(lag * 1e9, abs=0.01)
         assert result["raw_phase_error_ns"] != pytest.approx(lag * 1e9, abs=0.01)
+        assert result["start_offset_ps"] == pytest.approx((lag - 1.4e-9) * 1e12, abs=5)
+
+
+def test_window_counts_the_judged_cycles_that_raise_it(tmp_path):
+    quiet = tmp_path / "quiet.txt"
+    ref = write_locked_run(quiet)
+    assert judge(quiet)["window_cycles"] == 0
+    judged = np.nonzero(ref >= FIRST)[0]
+    raised = tmp_path / "raised.txt"
+    write_locked_run(raised, window_after=(judged[0] - 1, judged[3], judged[4]))
+    assert judge(raised)["window_cycles"] == 2
 
 
 def test_vctrl_drift_has_its_sign(tmp_path):
@@ -238,14 +254,36 @@ def test_placement_puts_the_reference_at_the_settled_error(tmp_path):
         following = edges[edges > crossing][0]
         index = int(np.nonzero(edges == following)[0][0])
         assert following - OSC_PERIOD * phase[index] - crossing == pytest.approx(settled, abs=2e-12)
-        end = data["time"][-1] + loop.PAUSE_MARGIN - loop.CLEARING_DELAY
-        cleared = edges[edges >= end][0]
-        assert placement["clearing"] == pytest.approx(cleared + loop.CLEARING_DELAY, abs=1e-12)
+        last = edges[edges <= data["time"][-1]][-1]
+        cleared = max(last + loop.CLEARING_DELAY, data["time"][-1] + loop.PAUSE_MARGIN)
+        assert placement["clearing"] == pytest.approx(cleared, abs=1e-12)
+        assert placement["clearing"] + loop.CLEARING_DELAY <= edges[edges > last][0]
         assert placement["pump"] > placement["clearing"]
         assert placement["reference"] >= placement["clearing"] + loop.REFERENCE_GAP
         last_window = crossing + (loop.TRANSISTOR_CYCLES - 0.5) * loop.REF_PERIOD
         assert last_window < placement["finish"] < last_window + 5e-9
         assert placement["spread"] < 5e-12
+
+
+def test_clearing_follows_the_pause_or_the_last_edge_whichever_is_later(tmp_path):
+    edges, _, _ = locked_edges(8)
+    data = prerun(tmp_path, stop=edges[2] + 6e-9)
+    early = loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+    assert early["clearing"] == pytest.approx(data["time"][-1] + loop.PAUSE_MARGIN, abs=1e-12)
+    late = loop.place_reference(prerun(tmp_path, stop=edges[2] + 1e-9), VDD, WORD, 1.4e-9, 1.3e-9)
+    assert late["clearing"] == pytest.approx(edges[2] + loop.CLEARING_DELAY, abs=1e-12)
+
+
+def test_buffer_delay_from_the_probe_edge(tmp_path):
+    wave = tmp_path / "prerun.txt"
+    write_locked_run(wave, stop=30e-9, probe=loop.PROBE + 0.86e-9)
+    data = measure.read_table(wave)
+    assert loop.buffer_delay(data, VDD, loop.PROBE) == pytest.approx(0.86e-9, abs=6e-12)
+    with pytest.raises(MeasureError):
+        loop.buffer_delay(data, VDD, 29e-9)
+    write_locked_run(wave, stop=30e-9, probe=loop.PROBE + 9e-9)
+    with pytest.raises(MeasureError):
+        loop.buffer_delay(measure.read_table(wave), VDD, loop.PROBE)
 
 
 def test_clearing_waits_for_an_edge_due_just_after_the_pause(tmp_path):

@@ -147,6 +147,32 @@ def test_table_reads_names_and_rejects_bad_files(tmp_path):
         measure.read_table(empty)
 
 
+def test_high_count_reads_a_flag_three_quarters_into_each_cycle():
+    time, flag = square(REF_PERIOD, 0.5, 10, delay=REF_PERIOD / 2)
+    starts = np.arange(9) * REF_PERIOD
+    assert measure.high_count(time, flag, 0.9, starts + 0.75 * REF_PERIOD) == 9
+    assert measure.high_count(time, flag, 0.9, starts + 0.25 * REF_PERIOD) == 0
+    assert measure.high_count(time, 1.8 - flag, 0.9, starts + 0.75 * REF_PERIOD) == 0
+
+
+def test_high_count_of_single_high_cycles():
+    time = np.linspace(0, 10 * REF_PERIOD, 10001)
+    flag = np.where((time > 2.5 * REF_PERIOD) & (time < 3.9 * REF_PERIOD), 1.8, 0.0)
+    flag += np.where((time > 7.6 * REF_PERIOD) & (time < 7.9 * REF_PERIOD), 1.8, 0.0)
+    instants = (np.arange(9) + 0.75) * REF_PERIOD
+    assert measure.high_count(time, flag, 0.9, instants) == 3
+
+
+def test_high_count_rejects_instants_outside_and_garbled_input():
+    time, flag = square(REF_PERIOD, 0.5, 4)
+    with pytest.raises(MeasureError):
+        measure.high_count(time, flag, 0.9, [5 * REF_PERIOD])
+    with pytest.raises(MeasureError):
+        measure.high_count(time, flag, 0.9, [])
+    with pytest.raises(MeasureError):
+        measure.high_count(time, flag[:-1], 0.9, [REF_PERIOD])
+
+
 def test_time_average_weights_uneven_steps():
     time = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 10e-9])
     value = np.array([1.0, 1.0, 1.0, 1.0, 1.0])
