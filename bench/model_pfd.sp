@@ -31,7 +31,9 @@ cw_vmid_s vmid_s 0 20f
 
 .control
 set num_threads=1
-tran 5p 200n 0 50p
+
+* reset pulse on fine steps
+tran 5p 60n 0 50p
 let vm = v(vdd)[0]/2
 meas tran up_rise when v(up_p)=$&vm rise=1 td=31n
 meas tran up_fall when v(up_p)=$&vm fall=1 td=31n
@@ -39,6 +41,10 @@ meas tran dn_rise when v(dn_p)=$&vm rise=1 td=31n
 meas tran dn_fall when v(dn_p)=$&vm fall=1 td=31n
 let reset_width = ((up_fall - up_rise) + (dn_fall - dn_rise))/2
 echo "pfd reset $&reset_width"
+destroy all
+
+* the bias start takes about 320 ns at tt, so it runs to 1.5 us on coarser steps
+tran 0.1n 1.5u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata $BIAS_WAVE v(tail_vco_s) v(tail_vco_p)
