@@ -60,8 +60,7 @@ REFERENCE_GAP = 6e-9
 FINISH_MARGIN = 0.5e-9
 # the phase window is captured on ref_clk's fall, so each judged cycle reads it three quarters on
 WINDOW_SAMPLE = 0.75
-# single divided edges of the transistor divider step by about 30 ps with the selected phase, so
-# the start is read over roughly one turn of the four phases
+# single judged cycles step by up to 100 ps from one to the next, so the start is read over four
 START_CYCLES = 4
 QUIET = 1.0
 

@@ -16,7 +16,7 @@ rtune tune_drive tune_sense 1k
 vsense tune_sense vctrl 0
 * the filter's C3 holds vctrl against the varactors' charge at twice the oscillator frequency, which
 * through 1k alone raised the frequency by 1.9 MHz at tt; it sits before vsense, outside the charge
-xc3 tune_sense 0 sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1 m=1
+xc3 tune_sense 0 sky130_fd_pr__cap_mim_m3_1 W=13.2 L=13.2 MF=1 m=1
 * the code is applied after the operating point, which at ff with some codes leaves the prescaler
 * balanced and the transient crawling
 vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n 0)
