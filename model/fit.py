@@ -18,7 +18,7 @@ COMPLIANCE_V = 0.45
 
 # the pump is also measured this far past its compliance, so that a landing the tank reaches only
 # just outside it is still judged there, and printed as past it, rather than dropped
-OVERRUN_V = 0.05
+OVERRUN_V = 0.1
 FIT_CODES = (0, 1, 2, 4, 8, 15, 7)
 SWEPT_CODES = (0, 7, 15)
 CHECK_CODE = 11
