@@ -55,6 +55,11 @@ def judge(path):
     if divided.max() - divided.min() < 0.5:
         raise MeasureError(f"{path}: div_clk never switches")
     edges = crossings(table["time"], divided, threshold, "rise")
+
+    # a run that ends inside the input cycle after a divided edge cannot count that edge's period
+    clock = crossings(table["time"], table["clock"], 0.0, "rise")
+    if clock.size:
+        edges = edges[edges <= clock[-1]]
     if edges.size < 2 * SETTLE_PERIODS:
         raise MeasureError(f"{path}: too few divided edges")
 

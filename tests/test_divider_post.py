@@ -159,6 +159,17 @@ def test_power_up_edge_before_the_clock_is_not_judged(tmp_path):
     assert figures["periods_checked"] == PERIODS + 1
 
 
+def test_period_cut_by_the_end_of_the_run_is_not_judged(tmp_path):
+    words, labels = run()
+    edges = 5e-9 + 0.3e-9 + CLOCK_PERIOD * np.cumsum([0] + words)
+    table = waveforms(words, labels)
+    write(tmp_path, table[table[:, 0] <= edges[-2] + 0.1e-9])
+    code, figures = judge(tmp_path)
+    assert code == 0
+    assert figures["count_errors"] == 0
+    assert figures["periods_checked"] == PERIODS - 1
+
+
 def test_missing_file_fails(tmp_path):
     assert judge(tmp_path)[0] != 0
 
