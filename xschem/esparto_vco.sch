@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} -480 500 0 0 {name=p214 lab=ibias}
 C {devices/lab_pin.sym} -440 530 0 1 {name=p215 lab=vss}
 C {devices/lab_pin.sym} -440 500 0 1 {name=p216 lab=vss}
 T {mirror input of sixteen units, four in series and four in parallel, for the unit's W/L at 16 times its area against flicker noise} -420 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=MT L=0.5 W=4 nf=2 mult=98 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=MT L=0.5 W=4 nf=2 mult=95 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 170 0 1 {name=p31 lab=tail}
 C {devices/lab_pin.sym} 130 200 0 0 {name=p32 lab=bias_filtered}
 C {devices/lab_pin.sym} 170 230 0 1 {name=p33 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=p34 lab=vss}
-T {98 units, as the stacked input's gate sits 14 mV higher than one unit's; L 0.5 against flicker noise} 190 240 0 0 0.2 0.2 {}
+T {95 units, as the stacked input's gate sits 14 mV higher than one unit's; L 0.5 against flicker noise} 190 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 400 0 0 {name=RF L=37.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 370 0 1 {name=p35 lab=ibias}
 C {devices/lab_pin.sym} -100 430 0 1 {name=p36 lab=bias_filtered}
