@@ -193,12 +193,14 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     measured = {}
     step = f"{tmax:.3e}"
     supply = f"{corner.vdd:.3f}"
+    prescaler = fit.prescaler_input(corner.cells)
 
     def at_vmid(code):
         if code not in measured:
             _, log = run_deck(corner, "loop_vco.sp", f"tune_code{code}",
                               {"CODES": str(code), "TUNES": f"{vmid:.4f}", "VARACTOR": 0,
-                               "TMAX": step, "TANK": "", "VDD": supply})
+                               "TMAX": step, "TANK": "", "VDD": supply,
+                               "PRESCALER_INPUT": prescaler})
             points = tuning_points(log)
             if not points:
                 raise MeasureError(f"code {code} did not oscillate at vmid")
@@ -214,7 +216,8 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     controls = [vmid - VCTRL_SPAN, vmid + VCTRL_SPAN]
     _, log = run_deck(corner, "loop_vco.sp", "tune_curve",
                       {"CODES": str(code), "TUNES": " ".join(f"{v:.4f}" for v in controls),
-                       "VARACTOR": 0, "TMAX": step, "TANK": tank_preset("", tank), "VDD": supply})
+                       "VARACTOR": 0, "TMAX": step, "TANK": tank_preset("", tank), "VDD": supply,
+                       "PRESCALER_INPUT": prescaler})
     table = sorted((vctrl, ghz) for _, vctrl, ghz, _ in tuning_points(log))
     if len(table) != len(controls):
         raise MeasureError(f"{len(table)} of {len(controls)} tuning points oscillated at code {code}")
@@ -222,7 +225,8 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     vctrl_lock = control_for(table, target_ghz)
     _, log = run_deck(corner, "loop_vco.sp", "tune_varactor",
                       {"CODES": str(code), "TUNES": f"{vctrl_lock:.4f}", "VARACTOR": 1,
-                       "TMAX": step, "TANK": tank_preset("", tank), "VDD": supply})
+                       "TMAX": step, "TANK": tank_preset("", tank), "VDD": supply,
+                       "PRESCALER_INPUT": prescaler})
     varactor = VARACTOR.search(log)
     startup = STARTUP.search(log)
     lock_point = tuning_points(log)

@@ -28,14 +28,12 @@ rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
-* prescaler with its select held; the counters load only its output
-vstep step_drive 0 0
-rstep step_drive step 1k
-
+* the tank drives only the prescaler's bias and two CML stages, taken from the cell's netlist as in
+* the model bench, which cuts each tuning run to about a third
 xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco vdd 0 esparto_vco
 xcoil outp outn 0 esparto_coil
-xprescaler outp outn step mux_out ibias_psc vdd 0 esparto_prescaler
-ccounters mux_out 0 10f
+xprescaler outp outn ibias_psc vdd 0 esparto_prescaler_input
+$PRESCALER_INPUT
 xbuffer outp outn lo_p lo_n vdd 0 esparto_buffer
 cmixer_p lo_p 0 200f
 cmixer_n lo_n 0 200f
