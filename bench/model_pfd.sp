@@ -43,8 +43,8 @@ let reset_width = ((up_fall - up_rise) + (dn_fall - dn_rise))/2
 echo "pfd reset $&reset_width"
 destroy all
 
-* the bias start takes about 320 ns at tt, so it runs to 1.5 us on coarser steps
-tran 0.1n 1.5u 0 0.5n
+* the bias start takes about 100 ns, so it runs to 0.8 us on 1 ns steps
+tran 0.1n 0.8u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata $BIAS_WAVE v(tail_vco_s) v(tail_vco_p)

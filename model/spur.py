@@ -1,5 +1,6 @@
 """Fractional spurs from the real modulator sequence through the pump's charge and the loop."""
 
+import functools
 import re
 import subprocess
 from dataclasses import dataclass
@@ -65,8 +66,9 @@ def read_ratios(text):
     return values
 
 
+@functools.lru_cache(maxsize=16)
 def modulator_sequence(program, word, cycles):
-    """The RTL modulator's ratio for each divided period, from Icarus."""
+    """The RTL modulator's ratio for each divided period, from Icarus, kept for the next pump."""
     result = subprocess.run(["vvp", "-n", str(program), f"+fcw={word}", f"+cycles={cycles}"],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -74,6 +76,7 @@ def modulator_sequence(program, word, cycles):
     ratios = read_ratios(result.stdout)
     if ratios.size != cycles:
         raise SpurError(f"the modulator run gave {ratios.size} of {cycles} ratios")
+    ratios.setflags(write=False)
     return ratios
 
 
@@ -124,16 +127,26 @@ def simulate(params, pump, ratios, average_ratio):
     transition, forcing = cycle_map(params)
     carrier = average_ratio * params.ref_hz
     wander = np.cumsum(ratios - average_ratio)
-    state = np.zeros(4)
     lock_error = pump.sink_a / params.ref_hz / pump.up_a
-    state[3] = wander[0] - lock_error * carrier
-    errors = np.empty(ratios.size)
-    phase = np.empty(ratios.size)
-    for k in range(ratios.size):
-        errors[k] = (wander[k] - state[3]) / carrier
-        phase[k] = state[3]
-        state[0] += pump_charge(errors[k], pump) / params.c2_f
-        state = transition @ state - forcing * pump.sink_a
+
+    # plain floats, since numpy's call overhead on a 4 x 4 step is ten times the arithmetic
+    (t00, t01, t02, t03), (t10, t11, t12, t13), (t20, t21, t22, t23), (t30, t31, t32, t33) = \
+        transition.tolist()
+    f0, f1, f2, f3 = (forcing * pump.sink_a).tolist()
+    up, dn, reset, c2 = pump.up_a, pump.dn_a, pump.reset_s, params.c2_f
+    s0 = s1 = s2 = 0.0
+    s3 = float(wander[0] - lock_error * carrier)
+    errors, phase = [], []
+    for drift in wander.tolist():
+        error = (drift - s3) / carrier
+        errors.append(error)
+        phase.append(s3)
+        s0 += (up * (max(error, 0.0) + reset) - dn * (max(-error, 0.0) + reset)) / c2
+        s0, s1, s2, s3 = (t00 * s0 + t01 * s1 + t02 * s2 + t03 * s3 - f0,
+                          t10 * s0 + t11 * s1 + t12 * s2 + t13 * s3 - f1,
+                          t20 * s0 + t21 * s1 + t22 * s2 + t23 * s3 - f2,
+                          t30 * s0 + t31 * s1 + t32 * s2 + t33 * s3 - f3)
+    errors, phase = np.array(errors), np.array(phase)
     if not np.all(np.isfinite(errors)) or np.max(np.abs(errors[-RECORD_CYCLES:])) > 0.5 / params.ref_hz:
         raise SpurError("the loop did not hold lock in the spur run")
     return errors, phase
