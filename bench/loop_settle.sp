@@ -45,6 +45,12 @@ cvaractor vctrl 0 $CVAR
 
 .ic v(vctrl)=$VCTRL0 v(xcore.cp_out)=$VCTRL0 v(xcore.xfilter.c1_top)=$VCTRL0
 
+* pfd flip-flops cleared as in the transistor run; at tt the operating point left dn high, so the
+* first reference edge only cleared it and every divided edge then waited a whole cycle in dn
+.ic v(xcore.xpfd.up_a)={vdd} v(xcore.xpfd.up_b)={vdd} v(xcore.xpfd.up_c)={vdd}
++ v(xcore.xpfd.up_d)=0 v(xcore.xpfd.up_q)=0 v(xcore.xpfd.up_qb)={vdd}
++ v(xcore.xpfd.dn_b)={vdd} v(xcore.xpfd.dn_q)=0 v(xcore.xpfd.dn_qb)={vdd}
+
 .control
 set num_threads=1
 option method=trap
