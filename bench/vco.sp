@@ -30,7 +30,7 @@ xcoil outp outn 0 esparto_coil
 * start-up kick, 0.2 pC across the tank
 ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
-* The tail starts at its oscillating level. From the DC point (0.1 V) its rise pumps charge into the 0.5 us tail filter, and the frequency would creep for microseconds.
+* The tail starts at its oscillating level. From the DC point (0.1 V) its rise pumps charge into the tail filter, and the frequency would creep for microseconds.
 .ic v(xdut.tail)={0.24*vdd}
 
 * output buffer into the mixer
