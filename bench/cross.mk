@@ -3,12 +3,15 @@ CROSS_BENCHES := refbuf pfd cp hold buffer lockwin vco
 CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),$(CROSS_CORNERS:%=build/cross/$(bench)_%.log))
 CROSS_DIVIDER := $(CROSS_CORNERS:%=build/cross/divider_%.log)
 
-.PHONY: cross
+.PHONY: cross cross-blocks cross-divider
 
-cross: $(CROSS_RUNS) $(CROSS_DIVIDER)
+# the divider takes about 15 cpu-minutes a run, so it starts after every other bench, failed ones included
+cross:
+	@$(MAKE) -k cross-blocks; blocks=$$?; $(MAKE) -k cross-divider; divider=$$?; test $$blocks -eq 0 -a $$divider -eq 0
 
-# the divider takes about 15 cpu-minutes a run, so it waits for every other bench
-$(CROSS_DIVIDER): | $(CROSS_RUNS)
+cross-blocks: $(CROSS_RUNS)
+
+cross-divider: $(CROSS_DIVIDER)
 
 build/cross/%.log: $(NETLISTS) signoff/esparto_cross.toml build/logic/divider_pattern.vvp
 	@mkdir -p $(@D)
