@@ -304,3 +304,185 @@ Model step read from one cycle
 Reading the step size from the first cycle let that cycle's share of the modulator's phase set the
 model's amplitude, and the agreement read 24.6 % at ff. The step size and the lock point are now
 fitted together by least squares over the settling run.
+
+Lock declared in the loop's frequency tail
+------------------------------------------
+
+Case R5_word_in_search of the logic bench read 1765.0202 MHz 2048 cycles after lock, against
+1765.0 MHz within 20 kHz. When the loop closes, the divided edge leads the reference by about
+2.5 ns, inside the window, so no wide pulse is flagged, while the proportional path pulls the
+oscillator 3.5 MHz low. The loop overshoots by 123 kHz about 7 µs later and decays with R1 C1
+(4.3 µs at tt). A lock run of 256 cycles ended 4.25 µs after closing, in that tail, which a phase
+window cannot see. A closing wait of 512 cycles passed the case but was taken back, because it does
+not follow the last wide pulse and R5_word_refused still locked 11 kHz off. The lock run's reset
+value is now 768 cycles, about three R1 C1 time constants, and every case passes. A landing at ss
+then raised lock 30.8 µs after closing, so the lock timeout went from 2047 to 4095 cycles. Runs in
+``build/logic4``.
+
+Bank search over the lock-time budget at ss
+-------------------------------------------
+
+The lock-time run gave 72.5 µs at ss against 70 µs. Counting the first three windows over half
+their length cut it to 66.8 µs but failed case R3, which puts the neighbouring codes one count
+away. The first three windows now keep their length but end once the count runs three edges ahead
+of or behind the cycles counted. The modulator moves a count by about 1.3 edges at most, so the
+decision is the whole window's, R3 passes, and the search ends 4 to 7 µs sooner. Lock-time runs
+gave 53.7, 66.7 and 57.6 µs at tt, ss and ff on the parameters of that time.
+
+Floating pump bits in the model's block runs
+--------------------------------------------
+
+The pump's current bits in the model bench's filter and PFD runs were written as node names, so
+they floated and every operating point fell back to a transient start. They are tied to their
+sources now. With the tank loaded by the prescaler's bias and CML stages alone and the varactor
+step reusing the last tuning run, the block runs at ss took 68 s of CPU against 256 s, frequencies
+within 30 kHz of the whole cell. The loop bench's pump run, which reuses the same deck, had the same
+fault.
+
+Peaking at the search's landings
+--------------------------------
+
+At ss the oscillator's gain falls from about 100 MHz/V at 0.45 V to 23 to 29 MHz/V where the
+landings above the target sit, so one pump setting spans a loop gain of 3.9 to 1. The pump itself
+still gives 10.26 µA up and 10.65 µA down at 1.31 V, within 1 % of its value at vmid, so a wider
+compliance would not help. A filter with R1 at 35 kΩ, C2 at one unit and C3 halved met peaking at
+ss (1.77 dB) but lengthened R1 C1 from 5.6 to 7.8 µs and the lock time at ss from 72.5 to 86.7 µs,
+and was taken back (``build/model4/a2_ss``). The filter kept has R1 at 35 kΩ and C1 at 68 units
+(124 pF), so R1 C1 is unchanged, with C2 at 1.3 pF and C3 at 0.35 pF. On the blocks of that time it
+took peaking from 2.89 to 2.27 dB at ss and from 2.67 to 2.11 dB at ff and margin to 62 and 63°,
+and saved about 24,000 µm² of capacitor. No filter and pump setting found by a search over the
+linear model keeps every landing within 300 kHz, 55° and 2 dB with the lowest bandwidth over
+91 kHz at ss, so the remaining misses need a flatter oscillator gain.
+
+Phase noise read low
+--------------------
+
+The pn bench fed the tail mirror from a noiseless 20 µA, read only the 1/f generators at 1 MHz and
+extended that point downward at 30 dB a decade. The tail filter's resistor and the bias block reach
+the tank only at baseband and were lost, and the mirror's noise passes the filter below its 200 to
+270 kHz corner, so the curve under 1 MHz read up to 14 dB low. With the real bias block and a sweep
+of every device's whole density from 10 kHz, the same circuit gave -107.7 and -105.7 dBc/Hz at tt and
+ff and a phase error of 9.1 and 11.4° (``build/signoff/noise4_pn1_*``), against -114.0 and -111.5
+dBc/Hz and 1.63 and 2.36° before.
+
+The mirror input became sixteen units, four in series and four in parallel, for sixteen times the
+area at the same W/L, which took the oscillator's own share from 6.4 to 2.3° at tt. A quarter of the
+filter resistor with a larger capacitor was taken back, because code 13 at ff then drifted past the
+oscillator bench's settling check. The beta multiplier's core nfets went to W/L 1 (4/4) with Rs from
+30 to 52 µm. A core with its diode pair at 8/8 did better (2.74 and 3.63° at tt and ff against
+3.47 and 4.83° on the same operating points) and still fits the 5 µs bias wait at ss, but it
+settles in 0.33 µs, it first stopped the model bench's 300 ns bias run, and it was run only after
+the oscillator and bias had been fixed for the other benches, so it is recorded here and not
+built. The tail went from 112 to 95 units to hold its current at ss. The bias
+block still gives most of the phase error (3.1 to 4.4°), because the tail filter's time constant
+of 0.55 to 0.9 µs, held short by the 5 µs bias wait, passes its noise. A tail filter with a switch
+that shorts its resistor during the bias wait would allow a far longer time constant. Runs in
+``build/noise4`` and ``build/signoff/noise4_*``.
+
+Tuning presets dropped by reset
+-------------------------------
+
+At ff the transistor run's oscillator ran 5.7 MHz above the loop bench's tuning curve at the same
+vctrl. The tuning deck set each point with ``alterparam`` and ``reset``, and ``reset`` reloaded the
+circuit without its ``.ic`` lines, so every point was read during a start from the bare operating
+point (tail at 0.178 V against its 0.454 V preset). At code 10 and 1.000 V the deck read 1.74664 GHz
+with the reset, 1.75254 GHz without it, and the transistor run 1.75309 GHz. The deck now sets each
+point with ``alter`` on its sources, and the error at ff is +286 kHz. The model bench's tuning deck
+uses the same reset; setting its points with ``alter`` moved them by at most 20 kHz at tt and ff, so
+it was left as it is. Runs ``build/loop4`` and ``build/signoff/loop4_ff_*``.
+
+Reference buffer delay in the settling run
+------------------------------------------
+
+The transistor run started about 100 ps ahead of the settled phase error, because the reference was
+placed with the buffer delay of the settling run. At its 200 ps maximum step the buffer's Schmitt
+trigger switches inside one step, and the delay there read 617 to 807 ps at ff against 860 ps in
+the transistor run at 20 ps steps. The placement now takes the delay from one probe edge in the
+transistor run's own pre-run. The judged cycles then start 41 to 49 ps above the settled phase
+error, because single divided cycles in the transistor run carry a sawtooth of about 30 ps down a
+period of 27 and 100 ps back at a period of 28, which the settling run's divider does not have. Its
+cause was not found.
+
+Wrong sign in the settling run at tt
+------------------------------------
+
+After the filter and the oscillator's tail changed, the settling run at tt read a drift of 272 ps and
+a step error of 248 %. The operating point left the PFD's dn high, the first reference edge only
+cleared it, and each divided edge set dn again until the next reference edge, so vctrl fell 365 mV
+in 200 ns and the loop slipped. The settling deck had no preset for the PFD's flip-flops. It now
+clears them as the transistor deck does. Run ``build/signoff/loop4_tt_3``.
+
+Loop bench over its CPU budget at ff
+------------------------------------
+
+The settling run at ff needs 7.5 Newton iterations a time point against 4.6 at tt, mostly in the
+reference buffer's edges. Bypass and gear were rejected (bypass moved vctrl by 0.3 V), and a looser
+reltol gave nothing. KLU changes no tolerance and saved about 22 %. The tuning runs load the tank
+with the prescaler's bias and CML stages only, which read within 40 kHz of the whole cell at a fifth
+of the CPU, and the settling run is 5 µs instead of 6. The phase-window cell, placed beside the PFD,
+adds about 60 % to the settling run at ff. The bench took 8.4, 8.5 and 13.3 CPU-minutes at tt, ss
+and ff against 10.8, 9.1 and 15.5 (``build/signoff/loop4_*_final``).
+
+Agreement at ff
+---------------
+
+The model's step response and the settling run's parted by 15.6 % at ff before the tuning deck's
+presets were kept. With the corrected curve the oscillator's gain there reads 70.1 MHz/V against
+78.8, and with the phase-window cell on the PFD, every run since has read 20.1 to 20.7 %, over the
+20 % allowed. Cutting the settling run from 6 to 5 µs is not the cause: the 6 µs run read 18.9 %
+cut at 5 µs and 18.8 % at 6 µs. The cause has not been found.
+
+Oscillator that does not start at ss and -40 °C
+-----------------------------------------------
+
+At ss, 1.71 V and -40 °C the oscillator bench gave no settled oscillation at 23 of its 48 points.
+From rest the complementary pair's gate-source voltages at its quiescent current take almost the
+whole supply, the tail sits in triode at 11 to 14 mV, and the negative conductance left is less
+than the tank's loss once the bank adds capacitance. With the real bias's 11.7 µA only code 0
+starts. A tank already running keeps running when bank bits switch on. Runs
+``build/signoff/cross_vco_ss_cold`` and ``build/cross/debug``.
+
+An AC screen of the tank's admittance at rest, with the real bias, the coil, the prescaler and the
+buffer, found 43 of 48 points without negative conductance at ss and -40 °C and none at the other
+corners screened. Five variants of the pairs were tried, each starting all 48 points there: both
+pairs low-Vt, the nfet pair low-Vt at 60 or 80 µm, the pfet pair low-Vt, and the nfet pair low-Vt
+with the pfet pair widened to 200 µm. Each cost 3.3 to 5.0 dB of phase noise at tt (-106.3 to
+-108.0 dBc/Hz at 1 MHz against -111.3), through a larger common-mode sensitivity of the impulse
+response (0.111 to 0.162 against 0.098) rather than larger noise densities, and three of them
+left codes 13 to 15 drifting past the oscillator bench's settling check after the top bank bit
+switched. None was kept. A start-up aid that acts only at rest has not been tried. Runs
+``build/startup`` and ``build/signoff/startup_*``.
+
+Prescaler converters at the cross corners
+-----------------------------------------
+
+At ss, 85 °C, with low resistors and capacitors the divider bench gave one divided edge and no
+more. Both CML stages divide, but the self-biased CML-to-CMOS converters do not switch: the low
+load resistors give less swing for the bench's 20 µA, and the converters' coupling capacitor and
+feedback resistor pass less of it to the first inverter, whose gain is lowest at ss and 85 °C. The
+bias's own 31.3 µA there restores the CML swing but not the switching. At ss and -40 °C the bench
+passes on its 20 µA but the converters stop on the bias's 11.7 µA. Run
+``build/signoff/cross_divider_ss_rc_low`` and ``build/cross/debug/divider``.
+
+Output buffer bench without an operating point
+----------------------------------------------
+
+The new output-buffer bench found no operating point at ff with high resistors and capacitors, and
+its transient fallback ran for over 5 minutes. It now sets ``rshunt`` as the other benches with the
+prescaler on the tank do. Its first edge measure started at the tank's first rising zero crossing,
+which can fall inside a falling edge of lo_p, and read a fall time of -466 ps. Each edge is now
+timed from the middle of the edge before it.
+
+Divider bench at its CPU cap
+----------------------------
+
+The divider bench took 15.0 to 16.9 CPU-minutes a corner. Its walk needs about 4530 input cycles,
+so the simulated time cannot shrink, and Newton iterations stay near five a step whatever the
+tolerances. 20 or 30 ps steps and gear cost as much or more. Bypass of still transistors saved 24 %
+at ff and 15 % at ss in runs side by side, but at reltol 5e-3 it let the prescaler's bias node
+drift 11 mV and moved a select-path margin by 8.2 ps, so reltol went to 1e-3 with it. Against a
+tight run (10 ps, reltol 1e-4) every count matched and no select margin moved by more than 4.7 ps.
+The longer run then ended 0.32 ns after a divided edge at ss, and the post script counted that cut
+period as a wrong count; a period that the run ends inside is now left out. The bench took 13.3,
+13.3 and 15.0 CPU-minutes at tt, ss and ff (``build/signoff/div4_*``). A larger cut needs cheaper
+transistor evaluation in the prescaler and counters.

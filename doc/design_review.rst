@@ -31,8 +31,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        C2 2.5 pF, R3 18 kΩ, C3 0.7 pF plus the varactors. Holds from 0.65 to 1.5 times the loop gain.
      - Rows bandwidth, phase_margin and peaking at every corner and at both ends of the loop-gain
        budget. A known-answer test of the loop-metric code for the old values.
-     - model rows run at tt, ss and ff: met at tt, bandwidth missed at ss and peaking at ss and ff, at the
-       search's landings; the known-answer test passes
+     - model rows run at tt, ss and ff on the built filter (R1 35 kΩ, C1 124 pF, C2 1.3 pF, C3 0.35 pF
+       plus the varactors): met at tt, bandwidth missed at ss and peaking at ss and ff, at the search's
+       landings, where the oscillator's gain spans 3.9 to 1; the known-answer test passes
    * - R2
      - A beta-multiplier pump current makes Icp·R1 scale as 1/(µR), 1.24 at ss and 0.76 at ff,
        which uses up the whole window of the rows before Kvco spreads.
@@ -50,7 +51,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        inside compliance and prints each code's reach above and below vmid.
      - vco bench at every corner, model lock_time at ss, logic bench with counts of M ± 1.
      - vco bench run at tt, ss and ff, every code reaching over 18 MHz each way inside compliance; logic
-       bench case R3 passes; model lock_time at ss missed (72.5 µs)
+       bench case R3 passes; model lock_time met at ss after the first three windows were allowed to end
+       early
    * - R4
      - In hold, C1 charges through R1 while the PFD keeps pumping into a weak mid-rail divider, so
        vctrl sits 0.2 to 0.4 V off vmid at the first decision.
@@ -59,8 +61,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        first window 1 µs after hold.
      - Hold bench of pump, filter and bias at each corner from C1 at 0 V and at 1.5 V with the
        divided clock 7 % fast. Logic bench check that up and dn stay low in hold.
-     - hold bench run outside sign-off at tt, ss, ff and both cross corners, worst error 9.7 mV at ss and
-       -40 °C; logic bench case R4 passes
+     - hold bench run outside sign-off at tt, ss, ff and the four cross corners, worst error 30.4 mV at ss
+       and -40 °C with C1 from 0 V; logic bench case R4 passes
    * - R5
      - A target beyond the end code, an out-of-band word with a legal integer part (26.30), or a
        word changed after the first window end with the pump at a rail and no fault.
@@ -68,8 +70,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - The whole word is range-checked and latched during a search, end codes are checked after
        the fifth window, and a lock timeout sets fault.
      - Logic bench cases for each.
-     - logic bench cases R5_end_code, R5_word_refused and R5_calibration pass; R5_word_in_search restarts
-       and locks but misses its frequency check by 0.2 kHz, and is listed
+     - logic bench cases R5_end_code, R5_word_refused, R5_calibration and R5_word_in_search pass, the last
+       after the lock run was raised to 768 cycles
    * - R6
      - When the reference stops, the ref_clk logic freezes with lock high while the LO drifts. A
        threshold of two divided edges would trip falsely under the modulator.
@@ -86,8 +88,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A word moved by more than a threshold (7 MHz by default) or a persistent loss of lock starts
        a new search.
      - Logic and model case at ss and ff, 1710.2 to 1784.8 MHz and back.
-     - logic bench case R7 passes on the tt parameters (up 30.9 µs, down 40.1 µs, no search for 1747.4 to
-       1747.6 MHz); the model's runs at ss and ff wait
+     - logic bench cases R7_band_hops on the tt, ss and ff parameters pass (up 33.1, 43.8 and 41.6 µs, down
+       42.3, 32.2 and 40.4 µs), and R7_small_hop starts no search
    * - R8
      - Whole-MHz channels put a modulator tone at 500 kHz, and pump mismatch rectifies it to about
        -40 dBc at 10 % mismatch.
@@ -131,7 +133,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - The search stores the chosen code's signed miss, and a new search starts when that miss plus
        the total word change since the search exceeds the worst-corner reach.
      - Model rows after a hop as well as after a search.
-     - logic bench case S1 passes; the model's runs after a hop at ss and ff wait
+     - logic bench cases S1, S1_ss and S1_ff pass: a hop of -6.8 MHz starts no search and one of +6.8 MHz
+       starts one
    * - S2
      - The count row can be judged on the schematic prescaler while the drawn one miscounts, because
        a late select in the layout gives a runt on a transition such as 31 to 23.
@@ -147,7 +150,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A phase-window signal made beside the PFD, and lock only after an unbroken run long enough to
        cover settling to 1 kHz, with the lock timeout lengthened to match.
      - Logic bench case with the oscillator held 5 MHz off.
-     - logic bench case S3 passes with a 4 ns window
+     - logic bench case S3 passes; lock now needs 768 cycles, which covers the loop's frequency tail at the cell's widest window of the five corners, 4.39 ns; the cell reaches
+       4.65 ns at ff with high resistors, where a 5 MHz error still crosses it within 207 cycles
    * - S4
      - The command word can be captured half-changed during acquisition, when div_clk slides past
        the reference. 26.9969 to 27.0031 can be read as 27.503.
@@ -168,9 +172,10 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        modulator's known phase.
      - Loop bench at every corner, printing the first judged cycle's phase error, the mean phase
        error, vctrl's drift and the frequency error beside the counts.
-     - loop bench at tt, ss and ff: counts and signs right, vctrl drift -1.9 to +2.6 mV; the judged cycles
-       start about 100 ps ahead of the settled phase error, and at ff the oscillator runs 5.7 MHz
-       above its tuning curve, both listed
+     - loop bench at tt, ss and ff: counts and signs right, vctrl drift and frequency error printed; the
+       placement takes the buffer delay from the transistor run's own pre-run, and the judged cycles start
+       41 to 49 ps above the settled phase error, listed; the 5.7 MHz at ff came from the tuning deck
+       and is gone
    * - T2
      - At ff the divided edge sits 0 to 90 ps after an oscillator crossing, so counting crossings
        between divided edges read 26 and then 28 for two words of 27.
@@ -200,7 +205,7 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - major
      - Lock after an unbroken run of 256 cycles.
      - Logic bench case S3 at the widest window.
-     - logic bench case S3 passes
+     - logic bench case S3 passes; lock now needs 768 cycles, which covers the loop's frequency tail
    * - U2
      - Starting the transistor run with hold asserted shorts R1 and ties the filter to vmid, so
        vctrl starts 8.5 to 9 MHz low at tt.

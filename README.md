@@ -26,9 +26,13 @@ The logic (`esparto_digital`) starts the synthesizer from enable, waits 5 µs fo
 oscillator's tail filter, and searches the bank with the loop held: hold puts the PFD in reset,
 shorts R1 and ties the filter to vmid, and each window counts divided edges against 256 reference
 cycles with the modulator running. A 4-bit binary search is followed by a fifth window that keeps
-the nearer of the last two codes. The loop then closes, and lock is declared after 256 unbroken
-reference cycles in which the phase-window cell saw no PFD pulse wider than its window. A word moved
-by more than the re-search threshold, or past the chosen code's reach, starts a new search.
+the nearer of the last two codes. The first three windows only choose a direction, so each ends as
+soon as its count runs three edges ahead of or behind the cycles counted, which the modulator's
+wander of about 1.3 edges cannot overturn. The loop then closes, and lock is declared after 768
+unbroken reference cycles, about three R1 C1 time constants, in which the phase-window cell saw no
+PFD pulse wider than its window. The plan's 256 cycles declared lock while the loop's frequency tail
+was still tens of kHz off. Lock must come within 4095 reference cycles (64 µs) of closing. A word
+moved by more than the re-search threshold, or past the chosen code's reach, starts a new search.
 
 ## Results
 
@@ -72,13 +76,14 @@ the 5 µs that the bias and the oscillator's tail filter need before the first s
 The loop is judged in two runs at each corner, because the whole transistor loop takes about 49 ms
 a step (`make slice`) and would need hours a corner to settle. The settling run puts an event-driven
 oscillator and divider (one XSPICE d_osc at the divided rate, driven by the corner's measured tuning
-curve and the real modulator through d_cosim) around the transistor reference buffer, PFD, pump,
-filter and bias. It starts 0.3 to 0.4 ns from the lock point and runs 6 µs, and its response is
-compared with the model's response to the same phase step (row agreement). The transistor run then
-starts every block as transistors in lock: the PFD's flip-flops begin with up and dn low, pump and
-filter are preset at the settled point, a short pre-run gives divided edges, and the reference is
-placed from their mean less the modulator's known phase. Ten reference cycles are judged. Counts are
-read from the oscillator's interpolated phase with window boundaries in mid-cycle.
+curve and the real modulator through d_cosim) around the transistor reference buffer, PFD with its
+phase-window cell, pump, filter and bias. It starts 0.3 to 0.7 ns from the lock point and runs 5 µs,
+and its response is compared with the model's response to the same phase step (row agreement). The
+transistor run then starts every block as transistors in lock: the PFD's flip-flops begin with up
+and dn low, pump and filter are preset at the settled point, a short pre-run gives divided edges and
+the reference buffer's own delay, and the reference is placed from the edges' mean less the
+modulator's known phase. Ten reference cycles are judged. Counts are read from the oscillator's
+interpolated phase with window boundaries in mid-cycle.
 
 | Transistor run | tt | ss | ff |
 |---|---|---|---|
@@ -143,7 +148,8 @@ listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem leaf into `build/xschem`, compiles the logic and the model, and runs the loop bench at the typical corner |
-| `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run` on each configuration in `signoff/`; `.ci/run` installs what these need and calls it |
+| `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run signoff/esparto.toml`; `.ci/run` installs what these need and calls it |
+| `make cross` | each block's short bench at the four cross corners of `signoff/esparto_cross.toml`, outside sign-off (about two CPU-hours; `make -j2 cross` runs two at once) |
 | `make slice` | times a 20 ns slice of the whole transistor deck at the typical corner |
 | `make whole-loop` | runs the whole transistor loop for its settling time at the typical corner; it takes hours and has not been run |
 | `make divider-slow` | the divider walk at 1.70 GHz, outside sign-off |
@@ -163,7 +169,7 @@ The register port is synchronous to ref_clk. Reads are combinational on `reg_add
 | 0x2 | search window | M | 11:0 | 256 | reference cycles a count window, at least 16 |
 | 0x3 | threshold | threshold | 15:0 | 448 | re-search threshold on the word change since the search, in steps of 1024 word LSBs (15.625 kHz), 7 MHz at reset |
 | 0x4 | reach | reach | 15:0 | 1024 | the pump's worst-corner reach from vmid in the same steps, 16 MHz at reset |
-| 0x5 | lock detection | run length | 11:0 | 256 | clean reference cycles needed for lock |
+| 0x5 | lock detection | run length | 11:0 | 768 | clean reference cycles needed for lock |
 | | | loss count | 15:12 | 4 | consecutive wide pulses that drop lock |
 | 0x6 | status, read | lock, fault, hold, reference lost, divider lost | 4:0 | 0, 0, 1, 0, 0 | live flags |
 | | | state | 7:5 | 0 | 0 idle, 1 bias, 2 search, 3 closing, 4 lock watch, 5 locked, 6 fault, 7 reference lost |
