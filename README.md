@@ -30,7 +30,7 @@ the nearer of the last two codes. The first three windows only choose a directio
 soon as its count runs three edges ahead of or behind the cycles counted, which the modulator's
 wander of about 1.3 edges cannot overturn. The loop then closes, and lock is declared after 768
 unbroken reference cycles, about three R1 C1 time constants, in which the phase-window cell saw no
-PFD pulse wider than its window. The plan's 256 cycles declared lock while the loop's frequency tail
+PFD pulse wider than its window. A run of 256 cycles declared lock while the loop's frequency tail
 was still tens of kHz off. Lock must come within 4095 reference cycles (64 µs) of closing. A word
 moved by more than the re-search threshold, or past the chosen code's reach, starts a new search.
 
@@ -44,34 +44,35 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.561 GHz | 1.483 GHz | 1.647 GHz | at most 1.705 GHz | schematic, vco |
-| osc_high | highest frequency | 1.962 GHz | 1.876 GHz | 2.054 GHz | at least 1.790 GHz | schematic, vco |
-| osc_overlap | least overlap of adjacent codes | 32.4 MHz | 26.1 MHz | 35.8 MHz | at least 1 MHz | schematic, vco |
-| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 165 | 0 of 164 | 0 of 164 | 0 | schematic, divider |
-| bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 161 to 185 kHz | 65.9 to 206 kHz, missed | 129 to 198 kHz | 120 to 300 kHz | model, model |
-| phase_margin | least phase margin | 66.6° | 55.4° | 57.3° | at least 55° | model, model |
-| peaking | greatest peaking | 1.71 dB | 2.89 dB, missed | 2.67 dB, missed | at most 2 dB | model, model |
-| phase_error | integrated phase error, 10 kHz to 32 MHz | 1.63° | 1.72° | 2.36°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
-| spur | worst fractional spur, pump mismatch of the corner | -81.1 dBc | -82.8 dBc | -78.6 dBc | at most -40 dBc | model, model |
-| spur_mismatch | worst fractional spur, 8 mismatch samples | -80.7 to -81.2 dBc | | | at most -40 dBc | model, spur |
-| lock_time | enable to within 1 kHz, bank search included | 59.0 µs | 72.5 µs, missed | 63.5 µs | at most 70 µs | model, model |
-| osc_noise | oscillator phase noise at 1 MHz | -114.0 dBc/Hz | -114.5 dBc/Hz | -111.5 dBc/Hz | at most -110 dBc/Hz (stretch -115) | schematic, estimate, pn |
-| power | supply power of the analog blocks in lock, mixer load included | 11.76 mW | | | at most 20 mW at tt | schematic, loop (transistor run) |
-| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 19.8 ps | 18.1 ps | 12.9 ps | at most 50 ps | schematic, loop (settling run) |
+| osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.561 GHz | 1.483 GHz | 1.648 GHz | at most 1.705 GHz | schematic, vco |
+| osc_high | highest frequency | 1.961 GHz | 1.874 GHz | 2.056 GHz | at least 1.790 GHz | schematic, vco |
+| osc_overlap | least overlap of adjacent codes | 32.4 MHz | 25.6 MHz | 36.5 MHz | at least 1 MHz | schematic, vco |
+| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 166 | 0 of 164 | 0 of 165 | 0 | schematic, divider |
+| bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 220 to 253 kHz | 90.1 to 295 kHz, missed | 158 to 278 kHz | 120 to 300 kHz | model, model |
+| phase_margin | least phase margin | 70.5° | 63.5° | 62.3° | at least 55° | model, model |
+| peaking | greatest peaking | 1.28 dB | 2.12 dB, missed | 2.19 dB, missed | at most 2 dB | model, model |
+| phase_error | integrated phase error, 10 kHz to 32 MHz | 3.45°, missed | 4.76°, missed | 3.78°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
+| spur | worst fractional spur, pump mismatch of the corner | -76.2 dBc | -78.0 dBc | -73.8 dBc | at most -40 dBc | model, model |
+| spur_mismatch | worst fractional spur, 8 mismatch samples | -76.3 to -75.8 dBc | | | at most -40 dBc | model, spur |
+| lock_time | enable to within 1 kHz, bank search included | 54.3 µs | 64.3 µs | 51.5 µs | at most 70 µs | model, model |
+| osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.3 dBc/Hz | -110.9 dBc/Hz | -108.6 dBc/Hz, missed | at most -110 dBc/Hz (stretch -115) | schematic, estimate, pn |
+| power | supply power of the analog blocks in lock, mixer load included | 11.58 mW | | | at most 20 mW at tt | schematic, loop (transistor run) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 12.8 ps | 22.0 ps | 40.3 ps | at most 50 ps | schematic, loop (settling run) |
 | lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
 | lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
-| agreement | model against the settling run on a phase step | 5.25 % | 2.39 % | 15.5 % | at most 20 % | schematic and model, loop |
-| logic_bench | failed cases of the logic bench | 1 of 15, missed | | | 0 | RTL and model, logic |
+| agreement | model against the settling run on a phase step | 4.61 % | 5.19 % | 20.65 %, missed | at most 20 % | schematic and model, loop |
+| logic_bench | failed cases of the logic bench, 19 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
 | route, setup_slack, hold_slack | the logic's flow | not built | | | | |
 
-The logic bench's one failing case (R5_word_in_search) restarts the search after a word changed
-during it and locks, but the oscillator reads 20.2 kHz off 2048 cycles after lock against the case's
-20 kHz, because lock is declared while the loop is still settling. The model's misses are at the
-landings that the search allows: at ss the landing above the target sits 9 to 47 mV past the pump's
-compliance, where code 4's gain falls to about 26 MHz/V, and at ff the landings below it run at 40 to
-46 MHz/V. The phase error at ff is set by the oscillator's flicker noise, and the lock time at ss by
-the 5 µs that the bias and the oscillator's tail filter need before the first search window.
+The model's bandwidth and peaking misses are at the landings that the search allows. At ss the
+oscillator's gain falls from about 100 MHz/V at 0.45 V to 23 to 29 MHz/V where the landings above
+the target sit, a loop-gain spread of 3.9 to 1, and no filter and pump setting found keeps every
+landing within 300 kHz, 55° and 2 dB. The phase-noise estimate now carries the bias block, fed
+into the oscillator's tail mirror, and the noise that reaches the tank at baseband. The bias block
+gives 3.1 to 4.4° of the phase error, because the tail filter's time constant of 0.55 to 0.9 µs,
+held short by the 5 µs bias wait, passes its noise. The agreement at ff misses by 0.65 %, and its
+cause has not been found. `doc/design_notes.rst` records the attempts on each miss.
 
 The loop is judged in two runs at each corner, because the whole transistor loop takes about 49 ms
 a step (`make slice`) and would need hours a corner to settle. The settling run puts an event-driven
@@ -87,19 +88,22 @@ interpolated phase with window boundaries in mid-cycle.
 
 | Transistor run | tt | ss | ff |
 |---|---|---|---|
-| bank code, vctrl at 1747.4 MHz | 6, 0.788 V | 4, 1.084 V | 10, 1.010 V |
-| settled phase error (settling run) | 1.473 ns | 1.475 ns | 1.750 ns |
-| mean phase error over the judged cycles, less the modulator's phase | 1.334 ns | 1.409 ns | 1.275 ns |
-| vctrl drift over the judged cycles | -1.9 mV | -0.6 mV | +2.6 mV |
-| oscillator frequency error | -20.7 kHz | +385 kHz | +5701 kHz |
+| bank code, vctrl at 1747.4 MHz | 7, 1.050 V | 4, 1.071 V | 10, 0.885 V |
+| settled phase error (settling run) | 1.496 ns | 1.474 ns | 1.751 ns |
+| mean phase error over the judged cycles, less the modulator's phase | 1.529 ns | 1.511 ns | 1.790 ns |
+| start of the judged cycles against the settled phase error | +40.9 ps | +49.1 ps | +44.4 ps |
+| vctrl drift over the judged cycles | -0.63 mV | +2.25 mV | +2.73 mV |
+| oscillator frequency error | +345 kHz | +540 kHz | +286 kHz |
+| judged cycles with the phase window flagged | 0 of 10 | 0 of 10 | 0 of 10 |
+| reference buffer delay, transistor pre-run and settling run | 920, 819 ps | 994, 911 ps | 864, 688 ps |
 
-Every figure of this table was read off that corner's own waveforms in the sign-off run. The judged
-cycles start about 100 ps earlier than the settled phase error, because the reference buffer's delay
-is 917 ps in the transistor run against 814 ps in the settling run at its 200 ps maximum step. At ff
-the oscillator runs 5.7 MHz above the tuning curve at the same vctrl, and the tank's common mode sits
-at 1.123 V against 1.104 V in the tuning run, so the real pump and bias load the oscillator's bias
-differently from the tuning run's stand-in. The cause has not been confirmed. The count and sign rows
-still hold there.
+Every figure of this table was read by the loop bench off that corner's own waveforms in the
+sign-off run. The reference is placed with the buffer delay of the transistor run's own pre-run,
+because at the settling run's 200 ps maximum step the buffer switches inside one step. The judged
+cycles still start 41 to 49 ps above the settled phase error: single divided cycles of the
+transistor run carry a sawtooth of about 30 ps down a period of 27 and 100 ps back at 28, which the
+settling run's divider does not have, and its cause has not been found. The count and sign rows
+hold at every corner.
 
 The model takes every parameter from short block runs at its corner: pump currents and sink at the
 landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
@@ -109,31 +113,62 @@ the worst over the first, middle and last channel and the two landings that the 
 landings, where the oscillator's gain falls at the ends of the control range, and are listed in
 `signoff/pending` with their figures.
 
+## Cross corners
+
+Each block's shortest bench was run once outside sign-off at the four crossings of the supply,
+temperature and passive ranges (`make cross`, configuration `signoff/esparto_cross.toml`), on the
+schematic. The runs were made while the oscillator's tail and the bias core were being changed, so
+the oscillator, bias and hold figures come from netlists before the final bias core and the tail at
+95 units. An AC screen of the final oscillator at rest, with the real bias, repeated the failure at
+ss and -40 °C (43 of 48 points without negative conductance). The block benches have no row of their
+own and are read against the block's design target.
+
+| Block | Figure | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low | Target | Result |
+|---|---|---|---|---|---|---|---|
+| Oscillator | lowest and highest frequency, least overlap | no start from rest at most codes | 1.651, 2.047 GHz, 30.9 MHz | 1.480, 1.878 GHz, 27.7 MHz | 1.653, 2.048 GHz, 32.6 MHz | the osc rows | fails at ss, -40 °C |
+| Divider | count errors, 2.0 GHz | 0 of 164 | 0 of 164 | 0 of 165 | no divided edge | 0 | fails at ss, passives low |
+| Reference buffer | 10-90 % rise and fall, duty cycle | 140, 83 ps, 50.6 % | 112, 82 ps, 50.1 % | 98, 60 ps, 50.4 % | 133, 98 ps, 50.3 % | under the 1 ns input edge, near 50 % | met |
+| PFD | reset pulse, gain at ±10 ps | 268 ps, 1.06 | 226 ps, 1.02 | 180 ps, 0.87 | 281 ps, 1.16 | no dead zone | met |
+| Pump | Icp R1 at vmid, code 8 | 0.472 V | 0.482 V | 0.533 V | 0.479 V | within 7 % of 0.506 V | met |
+| Pump | sink against the current at vmid | 7.8 % | 11.2 % | 11.0 % | 8.5 % | positive, about 10 % | met |
+| Filter and hold | vctrl from vmid 1 µs after hold, C1 from 0 V | -30.4 mV | 0.0 mV | -12.5 mV | -0.3 mV | within 46 mV | met |
+| Bias | start after enable, oscillator tail current | 233 ns, 11.7 µA | 94 ns, 29.7 µA | 185 ns, 11.4 µA | 122 ns, 31.3 µA | inside 5 µs, 20 µA designed | start met, current recorded |
+| Output buffer | swing of lo_p against vdd, duty cycle | 98.5 %, 44.5 % | 101.8 %, 48.1 % | 102.5 %, 46.7 % | 99.3 %, 46.9 % | full swing into 200 fF | met |
+| Phase window | threshold, flags at the lock phase | 4.39 ns, 0 | 3.53 ns, 0 | 4.65 ns, 0 | 3.39 ns, 0 | above the pulses in lock | met |
+
+At ss and -40 °C the complementary pair's gate-source voltages at rest take almost the whole
+supply, so the oscillator starts from rest only at the lowest codes, although a running tank keeps
+running as bank bits switch on. Low-Vt pairs start it but cost 3.3 to 5 dB of phase noise at tt and
+were not kept. At ss and 85 °C with low passives the prescaler's CML-to-CMOS converters leave the
+phases at the rail; a wider converter made them switch but left them at 94 % duty there. Both
+stand in `signoff/pending` with the loop, model and 1.70 GHz runs not yet made at the crossings,
+and `doc/design_notes.rst` records the attempts.
+
 ## CPU
 
 CPU is user plus system time of every process. The total comes from `/usr/bin/time -v` around
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
-that run.
+that run, which misses processes shorter than a second.
 
-Two runs of `.ci/run` in a clean clone on the same sources gave the same figures. They took 26.5
-and 27.3 minutes on 8 cores, and 129.7 and 140.1 CPU-minutes for the whole of `.ci/run` (7688 s and
-8309 s user, 91 s and 98 s system), which is estimated at 65 to 75 minutes on 2 cores. In the first
-run, split below, the benches of `signoff/esparto.toml` took about 125 CPU-minutes, 5 over the 120
-that the plan allows, and the divider and loop benches passed 15 CPU-minutes at ff. Both stand in
-`signoff/pending`.
+`.ci/run` in a clean clone took 22.4 minutes on 8 cores and 102.7 CPU-minutes (6063 s user, 99 s
+system), which is estimated at about 55 minutes on 2 cores. The benches of `signoff/esparto.toml`
+took about 97 CPU-minutes, within the 120 that the plan allows, and none passed 15 at one corner.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| vco | 3.9 | 3.7 | 4.3 | 11.9 |
-| divider | 15.0 | 13.9 | 16.9 | 45.7 |
-| loop | 10.8 | 9.1 | 15.5 | 35.4 |
-| model | 6.8 | 6.4 | 7.6 | 21.3 |
-| pn | 2.3 | 2.3 | 2.5 | 7.1 |
-| spur, 8 samples at tt | 2.0 | | | 2.0 |
-| logic and reset, no corner | 1.5 | | | 1.5 |
-| all benches | | | | 124.9 |
-| logic testbenches, pytest, netlists and builds | | | | 4.8 |
-| whole `.ci/run`, first run | | | | 129.7 |
+| vco | 4.0 | 3.7 | 4.3 | 12.0 |
+| divider | 11.9 | 11.2 | 12.8 | 35.9 |
+| loop | 8.3 | 7.4 | 12.3 | 28.1 |
+| model | 3.8 | 3.8 | 4.0 | 11.6 |
+| pn | 2.7 | 2.4 | 2.6 | 7.7 |
+| spur, 8 samples at tt | 0.4 sampled (1.5 timed alone) | | | 0.4 |
+| all benches with corners | | | | 95.7 |
+| logic and reset benches, logic testbenches, pytest, netlists and builds | | | | 5.7 |
+| whole `.ci/run`, sampled | | | | 101.4 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 102.7 |
+
+`make cross` is not part of `.ci/run`. One pass took about 121 CPU-minutes, 51 of them in the
+divider.
 
 ## Tools
 
