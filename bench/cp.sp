@@ -25,13 +25,15 @@ rdn dn_src dn 1k
 rdnb dnb_src dnb 1k
 vout out 0 0.9
 
-* five units of the filter's R1
+* seven units of the filter's R1
 vr1 r1_0 0 0.5
 xr1_0 r1_0 r1_1 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
 xr1_1 r1_1 r1_2 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
 xr1_2 r1_2 r1_3 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
 xr1_3 r1_3 r1_4 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
-xr1_4 r1_4 0 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
+xr1_4 r1_4 r1_5 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
+xr1_5 r1_5 r1_6 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
+xr1_6 r1_6 0 0 sky130_fd_pr__res_high_po_1p41 l=20.5 mult=1 m=1
 
 * pfd at zero phase error, output held at each compliance end and at mid-rail
 vclock clock_src 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)

@@ -120,7 +120,9 @@ temperature and passive ranges (`make cross`, configuration `signoff/esparto_cro
 schematic. The runs were made while the oscillator's tail and the bias core were being changed, so
 the oscillator, bias and hold figures come from netlists before the final bias core and the tail at
 95 units. An AC screen of the final oscillator at rest, with the real bias, repeated the failure at
-ss and -40 °C (43 of 48 points without negative conductance). The block benches have no row of their
+ss and -40 °C (43 of 48 points without negative conductance). The pump bench still carried five
+units of R1, the filter's value before it went to seven, which leaves the spread of Icp R1 over the
+corners unchanged; with seven units it reads 0.708 V at tt. The block benches have no row of their
 own and are read against the block's design target.
 
 | Block | Figure | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low | Target | Result |
@@ -129,7 +131,7 @@ own and are read against the block's design target.
 | Divider | count errors, 2.0 GHz | 0 of 164 | 0 of 164 | 0 of 165 | no divided edge | 0 | fails at ss, passives low |
 | Reference buffer | 10-90 % rise and fall, duty cycle | 140, 83 ps, 50.6 % | 112, 82 ps, 50.1 % | 98, 60 ps, 50.4 % | 133, 98 ps, 50.3 % | under the 1 ns input edge, near 50 % | met |
 | PFD | reset pulse, gain at ±10 ps | 268 ps, 1.06 | 226 ps, 1.02 | 180 ps, 0.87 | 281 ps, 1.16 | no dead zone | met |
-| Pump | Icp R1 at vmid, code 8 | 0.472 V | 0.482 V | 0.533 V | 0.479 V | within 7 % of 0.506 V | met |
+| Pump | Icp R1 at vmid, code 8, over five units of R1 | 0.472 V | 0.482 V | 0.533 V | 0.479 V | within 7 % of 0.506 V at tt | met |
 | Pump | sink against the current at vmid | 7.8 % | 11.2 % | 11.0 % | 8.5 % | positive, about 10 % | met |
 | Filter and hold | vctrl from vmid 1 µs after hold, C1 from 0 V | -30.4 mV | 0.0 mV | -12.5 mV | -0.3 mV | within 46 mV | met |
 | Bias | start after enable, oscillator tail current | 233 ns, 11.7 µA | 94 ns, 29.7 µA | 185 ns, 11.4 µA | 122 ns, 31.3 µA | inside 5 µs, 20 µA designed | start met, current recorded |
