@@ -82,8 +82,8 @@ def modulator_sequence(program, word, cycles):
 
 def pump_charge(error_s, pump):
     """Net charge into the filter in one cycle; error is the divided edge less the reference."""
-    late = np.maximum(error_s, 0.0)
-    early = np.maximum(-error_s, 0.0)
+    late = max(error_s, 0.0)
+    early = max(-error_s, 0.0)
     return pump.up_a * (late + pump.reset_s) - pump.dn_a * (early + pump.reset_s)
 
 
@@ -133,7 +133,7 @@ def simulate(params, pump, ratios, average_ratio):
     (t00, t01, t02, t03), (t10, t11, t12, t13), (t20, t21, t22, t23), (t30, t31, t32, t33) = \
         transition.tolist()
     f0, f1, f2, f3 = (forcing * pump.sink_a).tolist()
-    up, dn, reset, c2 = pump.up_a, pump.dn_a, pump.reset_s, params.c2_f
+    c2 = params.c2_f
     s0 = s1 = s2 = 0.0
     s3 = float(wander[0] - lock_error * carrier)
     errors, phase = [], []
@@ -141,7 +141,7 @@ def simulate(params, pump, ratios, average_ratio):
         error = (drift - s3) / carrier
         errors.append(error)
         phase.append(s3)
-        s0 += (up * (max(error, 0.0) + reset) - dn * (max(-error, 0.0) + reset)) / c2
+        s0 += pump_charge(error, pump) / c2
         s0, s1, s2, s3 = (t00 * s0 + t01 * s1 + t02 * s2 + t03 * s3 - f0,
                           t10 * s0 + t11 * s1 + t12 * s2 + t13 * s3 - f1,
                           t20 * s0 + t21 * s1 + t22 * s2 + t23 * s3 - f2,
