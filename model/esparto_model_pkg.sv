@@ -34,24 +34,8 @@ package esparto_model_pkg;
         return file;
     endfunction
 
-    function automatic bit has_parameter(string name);
-        string line, key, text;
-        int fd;
-
-        fd = $fopen(parameter_file(), "r");
-        if (fd == 0)
-            $fatal(1, "cannot open the parameter file %s", parameter_file());
-        while ($fgets(line, fd)) begin
-            if ($sscanf(line, "%s %s", key, text) == 2 && key == name) begin
-                $fclose(fd);
-                return 1'b1;
-            end
-        end
-        $fclose(fd);
-        return 1'b0;
-    endfunction
-
-    function automatic string text_parameter(string name);
+    // one scan of the file for a name; an empty text means that the file has none
+    function automatic string find_parameter(string name);
         string file, line, key, text;
         int fd;
 
@@ -66,8 +50,20 @@ package esparto_model_pkg;
             end
         end
         $fclose(fd);
-        $fatal(1, "%s has no %s", file, name);
         return "";
+    endfunction
+
+    function automatic bit has_parameter(string name);
+        return find_parameter(name) != "";
+    endfunction
+
+    function automatic string text_parameter(string name);
+        string text;
+
+        text = find_parameter(name);
+        if (text == "")
+            $fatal(1, "%s has no %s", parameter_file(), name);
+        return text;
     endfunction
 
     function automatic real real_parameter(string name);
