@@ -198,8 +198,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Every bench keeps what its row needs and no more, at most 15 CPU-minutes a bench and corner
        and 120 CPU-minutes for the whole run.
      - The README's CPU table from a whole run, measured with ``/usr/bin/time``.
-     - CPU table in the README from the sign-off run: about 97 CPU-minutes for the benches and 102.7 for
-       the whole of ``.ci/run``, no bench over 15 at one corner
+     - CPU table in the README from two sign-off runs with equal figures: about 96 and 124 CPU-minutes
+       for the benches, the second over 120 with the divider and the loop at ff over 15, listed
    * - U1
      - Lock after 64 cycles inside a window of 3 to 4 ns declares lock on an oscillator 5 MHz off,
        whose edge slips 45 ps a cycle and stays inside the window for 110 to 167 cycles.
@@ -222,8 +222,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A CPU budget table in the plan, the ff loop bench under its cap before anything is added, and
        a fit that measures each block with short transients.
      - The README's CPU table from a whole run.
-     - CPU table in the README from the sign-off run; the loop bench took 12.3 CPU-minutes at ff and the
-       model bench 3.8 to 4.0 a corner
+     - CPU table in the README from two sign-off runs; the loop bench took 12.3 and 15.2 CPU-minutes at
+       ff and the model bench 3.8 to 5.6 a corner
    * - U4
      - Placing the reference from one divided edge can leave the mean 1.1 ns off, because each edge
        carries the modulator's wander of -1.11 to +1.14 ns.

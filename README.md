@@ -148,26 +148,33 @@ and `doc/design_notes.rst` records the attempts.
 
 ## CPU
 
-CPU is user plus system time of every process. The total comes from `/usr/bin/time -v` around
+CPU is user plus system time of every process. The totals come from `/usr/bin/time -v` around
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
-that run, which misses processes shorter than a second.
+those runs, which misses processes shorter than a second.
 
-`.ci/run` in a clean clone took 22.4 minutes on 8 cores and 102.7 CPU-minutes (6063 s user, 99 s
-system), which is estimated at about 55 minutes on 2 cores. The benches of `signoff/esparto.toml`
-took about 97 CPU-minutes, within the 120 that the plan allows, and none passed 15 at one corner.
+Two runs of `.ci/run` in a clean clone, on commits that differ only in the spur run's and the model
+package's code layout, gave the same figures for every row. They took 22.4 and 28.1 minutes on
+8 cores and 102.7 and 131.6 CPU-minutes (6063 and 7776 s user, 99 and 122 s system), which is
+estimated at 55 to 70 minutes on 2 cores. Every bench took about 30 % more CPU in the second run on
+the same figures, so the machine's speed, not the work, moved. In the first run the benches of
+`signoff/esparto.toml` took about 96 CPU-minutes and none passed 15 at one corner. In the second
+they took about 124, over the 120 that the plan allows, and the divider at every corner and the
+loop at ff passed 15. Both stand in `signoff/pending`.
 
-| Bench | tt | ss | ff | Total |
-|---|---|---|---|---|
-| vco | 4.0 | 3.7 | 4.3 | 12.0 |
-| divider | 11.9 | 11.2 | 12.8 | 35.9 |
-| loop | 8.3 | 7.4 | 12.3 | 28.1 |
-| model | 3.8 | 3.8 | 4.0 | 11.6 |
-| pn | 2.7 | 2.4 | 2.6 | 7.7 |
-| spur, 8 samples at tt | 0.4 sampled (1.5 timed alone) | | | 0.4 |
-| all benches with corners | | | | 95.7 |
-| logic and reset benches, logic testbenches, pytest, netlists and builds | | | | 5.7 |
-| whole `.ci/run`, sampled | | | | 101.4 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 102.7 |
+| Bench | tt | ss | ff | Total, first run | Total, second run |
+|---|---|---|---|---|---|
+| vco | 4.0, 4.9 | 3.7, 4.6 | 4.3, 5.4 | 12.0 | 15.0 |
+| divider | 11.9, 15.7 | 11.2, 15.1 | 12.8, 16.8 | 35.9 | 47.6 |
+| loop | 8.3, 10.4 | 7.4, 9.1 | 12.3, 15.2 | 28.1 | 34.7 |
+| model | 3.8, 5.6 | 3.8, 5.0 | 4.0, 5.3 | 11.6 | 15.9 |
+| pn | 2.7, 3.6 | 2.4, 3.4 | 2.6, 3.7 | 7.7 | 10.7 |
+| spur, 8 samples at tt | 0.4, 0.5 (1.5 timed alone) | | | 0.4 | 0.5 |
+| all benches with corners | | | | 95.7 | 124.4 |
+| logic and reset benches, logic testbenches, pytest, netlists and builds | | | | 5.7 | 6.1 |
+| whole `.ci/run`, sampled | | | | 101.4 | 130.5 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 102.7 | 131.6 |
+
+Each cell of the corners gives the first run, then the second.
 
 `make cross` is not part of `.ci/run`. One pass took about 121 CPU-minutes, 51 of them in the
 divider.
