@@ -64,6 +64,9 @@ WINDOW_SAMPLE = 0.75
 START_CYCLES = 4
 QUIET = 1.0
 
+PREWAVE = ["v(div_clk)", "v(ref_clk)", "v(p1)", "v(p0)", "v(s1)", "v(s0)", "v(xsynth.outp)",
+           "v(xsynth.outn)", "v(xsynth.xdivider.mux)"]
+
 COSIMULATED = "esparto_mash_cosim running"
 POINTS = re.compile(r"^transient points (\d+)$", re.M)
 TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) ghz (\S+) tank (\S+)$")
@@ -388,18 +391,64 @@ def buffer_delay(data, vdd, probe):
     return delay
 
 
+def phase_skew(oscillator, mux):
+    """Each mux edge's lag behind the mean of the prescaler's four phases, in oscillator cycles,
+    and the four phases' own lags.
+
+    An edge's phase class is its oscillator cycle modulo 4, counted from the edges' mean position
+    within a cycle, so that a class never splits across a crossing.
+    """
+    if np.size(mux) == 0:
+        raise MeasureError("no mux edge inside the oscillator's crossings")
+    cycle = np.interp(mux, oscillator, np.arange(oscillator.size))
+    centre = np.angle(np.mean(np.exp(2j * np.pi * cycle))) / (2 * np.pi)
+    whole = np.rint(cycle - centre)
+    residual = cycle - centre - whole
+    classes = whole.astype(int) % 4
+    missing = sorted(set(range(4)) - set(classes.tolist()))
+    if missing:
+        raise MeasureError(f"no mux edge of prescaler phase {missing} relative to the others")
+    lags = np.array([residual[classes == phase].mean() for phase in range(4)])
+    lags -= lags.mean()
+    return lags[classes], lags
+
+
+def skew_corrections(oscillator, mux, edges):
+    """Time to add to each divided edge to bring it to the mean of the four prescaler phases.
+
+    The counters take each divided edge from the last mux edge before it, so a divided edge carries
+    that mux edge's lag behind the phases' mean.
+    """
+    oscillator = np.asarray(oscillator, dtype=float)
+    mux = np.asarray(mux, dtype=float)
+    if oscillator.size < 2:
+        raise MeasureError("the oscillator has fewer than two crossings")
+    mux = mux[(mux > oscillator[0]) & (mux < oscillator[-1])]
+    edge_lags, lags = phase_skew(oscillator, mux)
+    period = (oscillator[-1] - oscillator[0]) / (oscillator.size - 1)
+    trigger = np.searchsorted(mux, edges) - 1
+    if np.any(trigger < 0) or np.any(np.asarray(edges) - mux[np.maximum(trigger, 0)] > 5 * period):
+        raise MeasureError("a divided edge has no mux edge within a prescaler period before it")
+    return -edge_lags[trigger] * period, lags * period
+
+
 def place_reference(data, vdd, word, settled_error, buffer_delay):
     """Reference, clearing edge and pump switch-on from the pre-run's divided edges.
 
-    Each edge less its known offset from the modulator gives the divider's own phase, and the
-    reference is placed so that the divided edges lag it by the settled phase error.
+    Each edge less its known offset from the modulator and its prescaler phase's skew gives the
+    divider's own phase, and the reference is placed so that the divided edges lag it by the
+    settled phase error.
     """
     edges = modulator_edges(data["time"], data["v(div_clk)"], vdd / 2)
     index = np.nonzero(edges > SETTLED)[0]
     if index.size == 0:
         raise MeasureError(f"no divided edge in the pre-run after {SETTLED * 1e9:.0f} ns")
     offsets = modulator_offsets(data, vdd, word, edges, index)
-    phases = edges[index] - offsets - index * REF_PERIOD
+    oscillator = measure.crossings(data["time"], data["v(xsynth.outp)"] - data["v(xsynth.outn)"],
+                                   0.0)
+    mux = measure.crossings(data["time"], data["v(xsynth.xdivider.mux)"], vdd / 2)
+    corrections, skew = skew_corrections(oscillator[oscillator > SETTLED / 2], mux, edges[index])
+    phases = edges[index] - offsets - index * REF_PERIOD + corrections
     phase = float(np.mean(phases))
 
     # the clearing edge must follow the last divided edge before the reference by CLEARING_DELAY
@@ -416,7 +465,8 @@ def place_reference(data, vdd, word, settled_error, buffer_delay):
               + FINISH_MARGIN)
     return {"reference": reference, "clearing": clearing, "pump": clearing + PUMP_DELAY,
             "finish": finish, "edges": int(index.size), "spread": float(np.ptp(phases)),
-            "buffer_delay": buffer_delay}
+            "buffer_delay": buffer_delay, "skew": skew.tolist(),
+            "correction": float(np.mean(corrections))}
 
 
 def write_placement(path, placement):
@@ -434,15 +484,15 @@ def write_placement(path, placement):
 def place(request_path):
     """The pre-run's placement, called by ngspice from the transistor deck's pause."""
     request = json.loads(Path(request_path).read_text())
-    data = measure.read_table(request["prewave"],
-                              ["v(div_clk)", "v(ref_clk)", "v(p1)", "v(p0)", "v(s1)", "v(s0)"])
+    data = measure.read_table(request["prewave"], PREWAVE)
     delay = buffer_delay(data, request["vdd"], request["probe"])
     placement = place_reference(data, request["vdd"], request["word"], request["settled_error"],
                                 delay)
     Path(request["result"]).write_text(json.dumps(placement))
     write_placement(request["placement"], placement)
     print(f"reference placed from {placement['edges']} divided edges spread over "
-          f"{placement['spread'] * 1e12:.0f} ps, buffer delay {delay * 1e12:.0f} ps")
+          f"{placement['spread'] * 1e12:.0f} ps, moved {placement['correction'] * 1e12:.1f} ps "
+          f"to the mean of the prescaler phases, buffer delay {delay * 1e12:.0f} ps")
 
 
 # ngspice reports the pause of a deck with event-driven devices as an iteration limit
@@ -583,6 +633,7 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
             "raw_phase_error_ns": float(np.mean(errors) * 1e9),
             "settled_phase_error_ns": settled_error * 1e9,
             "start_offset_ps": float((np.mean(underlying[:START_CYCLES]) - settled_error) * 1e12),
+            "mean_offset_ps": float((np.mean(underlying) - settled_error) * 1e12),
             "window_cycles": window,
             "vctrl_drift_mv": drift * 1e3,
             "frequency_error_khz": (frequency - target) / 1e3,
@@ -716,9 +767,13 @@ def main(argv=None):
         print(f"transistor_phase_error_ns = {result['phase_error_ns']:.4f}")
         print(f"transistor_raw_phase_error_ns = {result['raw_phase_error_ns']:.4f}")
         print(f"transistor_start_offset_ps = {result['start_offset_ps']:.1f}")
+        print(f"transistor_mean_offset_ps = {result['mean_offset_ps']:.1f}")
         print(f"transistor_vctrl_drift_mv = {result['vctrl_drift_mv']:.2f}")
         print(f"transistor_frequency_error_khz = {result['frequency_error_khz']:.1f}")
         print(f"transistor_frequency_ghz = {result['frequency_ghz']:.5f}")
+        print("prescaler phases' mux edges against their mean "
+              f"{', '.join(f'{lag * 1e12:+.1f}' for lag in placement['skew'])} ps in the pre-run, "
+              f"reference moved {placement['correction'] * 1e12:+.1f} ps to their mean")
         print(f"reference buffer delay {placement['buffer_delay'] * 1e12:.0f} ps in the transistor "
               f"run's pre-run, {settled['buffer_delay'] * 1e12:.0f} ps in the settling run")
         print(f"transistor run took {steps} steps")

@@ -75,7 +75,7 @@ option rshunt=1e9
 set wr_singlescale
 set wr_vecnames
 save v(xsynth.outp) v(xsynth.outn) v(ref_clk) v(div_clk) v(vctrl) v(p1) v(p0) v(s1) v(s0)
-+ v(xsynth.xcore.up) v(xsynth.xcore.dn) v(window) i(vdd)
++ v(xsynth.xcore.up) v(xsynth.xcore.dn) v(window) i(vdd) v(xsynth.xdivider.mux)
 
 * pre-run, then the reference and pump placed from its divided edges
 * the run stops again once the last judged cycle has passed, well before the stop time of tran
@@ -86,7 +86,7 @@ tran 10p $STOP 0 $TMAX
 if $PAUSE = 1
  delete all
  set run = $curplot
- wrdata $PREWAVE v(div_clk) v(ref_clk) v(p1) v(p0) v(s1) v(s0)
+ wrdata $PREWAVE v(div_clk) v(ref_clk) v(p1) v(p0) v(s1) v(s0) v(xsynth.outp) v(xsynth.outn) v(xsynth.xdivider.mux)
  shell $PLACER
  load $PLACEMENT
  set reference = $&reference

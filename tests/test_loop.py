@@ -84,19 +84,36 @@ def locked_edges(count, start=5e-9, short_at=None):
     return start + cycles * OSC_PERIOD, ratios, loop.modulator_phase(WORD, count + 1)
 
 
+def mux_cycles(ratios, count):
+    """Oscillator cycles of the mux edges, two before each divided edge and one prescaler period
+    apart, five cycles for each swallow step."""
+    cycles = list(range(-2, -40, -4))[::-1]
+    for ratio in ratios[:count]:
+        program, swallow = divmod(int(ratio), 4)
+        cycles += [cycles[-1] + 5 * (step + 1) for step in range(swallow)]
+        cycles += [cycles[-1] + 4 * (step + 1) for step in range(program - swallow)]
+    return np.array(cycles)
+
+
 def write_locked_run(path, lag=1.4e-9, up_width=1.4e-9, dn_width=0.2e-9, short_at=None,
                      crossing_after=3e-12, words=None, slope=0.0, stop=None, window_after=(),
-                     probe=None):
+                     probe=None, skew=(0.0, 0.0, 0.0, 0.0)):
     """A locked loop at the middle channel: the divided edges lag the reference by lag once the
-    modulator's phase is taken off."""
+    modulator's phase is taken off, on the mean of the prescaler phases' skews."""
     stop = stop or FIRST + (loop.TRANSISTOR_CYCLES + 2) * loop.REF_PERIOD
     t = np.arange(0, stop, 5e-12)
-    edges, ratios, phase = locked_edges(int(stop / loop.REF_PERIOD) + 2, short_at=short_at)
-    edges = edges[edges < stop]
+    count = int(stop / loop.REF_PERIOD) + 2
+    edges, ratios, phase = locked_edges(count, short_at=short_at)
+    skew = np.asarray(skew)
+    mux = mux_cycles(ratios, count)
+    mux_edges = edges[0] + (mux + 0.3) * OSC_PERIOD + skew[mux % 4]
+    ref_edges = edges - OSC_PERIOD * phase[:edges.size] - lag + skew.mean()
+    edges = edges + skew[(np.round((edges - edges[0]) / OSC_PERIOD).astype(int) - 2) % 4]
+    keep = edges < stop
+    edges, ref_edges = edges[keep], ref_edges[keep]
     if words is not None:
         ratios = words
-    osc = np.sin(2 * np.pi * (t - edges[0] - crossing_after) / OSC_PERIOD)
-    ref_edges = edges - OSC_PERIOD * phase[:edges.size] - lag
+    osc = np.sin(2 * np.pi * (t - edges[0] + skew[-2] - crossing_after) / OSC_PERIOD)
 
     def pulses(starts, width):
         wave = np.zeros(t.size)
@@ -120,7 +137,8 @@ def write_locked_run(path, lag=1.4e-9, up_width=1.4e-9, dn_width=0.2e-9, short_a
                "v(xsynth.xcore.dn)": pulses(ref_edges + up_width - dn_width, dn_width),
                "v(window)": pulses(ref_edges[list(window_after)] + loop.REF_PERIOD / 2,
                                    loop.REF_PERIOD),
-               "i(vdd)": np.full(t.size, -5e-3)}
+               "i(vdd)": np.full(t.size, -5e-3),
+               "v(xsynth.xdivider.mux)": pulses(mux_edges[mux_edges >= 0], 2 * OSC_PERIOD)}
     if probe is not None:
         columns["v(ref_clk)"] = pulses([probe], 2e-9)
     names = ["time"] + list(columns)
@@ -175,6 +193,7 @@ def test_phase_error_less_the_modulator_is_the_lag_either_way(tmp_path):
         assert result["phase_error_ns"] == pytest.approx(lag * 1e9, abs=0.01)
         assert result["raw_phase_error_ns"] != pytest.approx(lag * 1e9, abs=0.01)
         assert result["start_offset_ps"] == pytest.approx((lag - 1.4e-9) * 1e12, abs=5)
+        assert result["mean_offset_ps"] == pytest.approx((lag - 1.4e-9) * 1e12, abs=5)
 
 
 def test_window_counts_the_judged_cycles_that_raise_it(tmp_path):
@@ -388,3 +407,56 @@ def test_modulator_copy_follows_the_rtl(tmp_path):
         word = loop.command_word(channel)
         rtl = spur.modulator_sequence(program, word, 600)
         assert loop.modulator_ratios(word, 604)[5:].tolist() == rtl.tolist()
+
+
+def test_phase_skew_reads_each_prescaler_phase():
+    oscillator = np.arange(300) * OSC_PERIOD
+    skew = np.array([0.0, 30e-12, 60e-12, 100e-12])
+    cycles = mux_cycles(loop.modulator_ratios(WORD, 6), 6) + 40
+    mux = (cycles + 0.3) * OSC_PERIOD + skew[cycles % 4]
+    edge_lags, lags = loop.phase_skew(oscillator, mux)
+    assert lags * OSC_PERIOD == pytest.approx(skew - skew.mean(), abs=0.5e-12)
+    assert edge_lags * OSC_PERIOD == pytest.approx(skew[cycles % 4] - skew.mean(), abs=0.5e-12)
+
+
+def test_phase_skew_on_either_side_of_a_crossing():
+    oscillator = np.arange(300) * OSC_PERIOD
+    skew = np.array([100e-12, 60e-12, 30e-12, 0.0])
+    cycles = mux_cycles(loop.modulator_ratios(WORD, 6), 6) + 40
+    mux = (cycles + 0.95) * OSC_PERIOD + skew[cycles % 4]
+    edge_lags, _ = loop.phase_skew(oscillator, mux)
+    assert edge_lags * OSC_PERIOD == pytest.approx(skew[cycles % 4] - skew.mean(), abs=0.5e-12)
+
+
+def test_placement_takes_the_mean_of_the_prescaler_phases(tmp_path):
+    edges, _, phase = locked_edges(8)
+    wave = tmp_path / "prerun.txt"
+    for skew in ((0.0, 30e-12, 60e-12, 100e-12), (100e-12, 60e-12, 30e-12, 0.0)):
+        write_locked_run(wave, stop=40e-9, skew=skew)
+        placement = loop.place_reference(measure.read_table(wave), VDD, WORD, 1.4e-9, 1.3e-9)
+        crossing = placement["reference"] + 1.3e-9
+        following = edges[edges > crossing][0]
+        index = int(np.nonzero(edges == following)[0][0])
+        mean = following + np.mean(skew) - OSC_PERIOD * phase[index]
+        assert mean - crossing == pytest.approx(1.4e-9, abs=2e-12)
+        # the pulses switch between samples 5 ps apart, so each edge is read to 2.5 ps
+        assert sorted(np.array(placement["skew"]) + np.mean(skew)) == \
+            pytest.approx(sorted(skew), abs=3e-12)
+        assert abs(placement["correction"]) > 10e-12
+
+
+def test_skew_without_every_phase_or_a_mux_edge_fails():
+    oscillator = np.arange(300) * OSC_PERIOD
+    cycles = np.arange(40, 160, 4)
+    with pytest.raises(MeasureError):
+        loop.phase_skew(oscillator, (cycles + 0.3) * OSC_PERIOD)
+    with pytest.raises(MeasureError):
+        loop.phase_skew(oscillator, np.array([]))
+    mux = (mux_cycles(loop.modulator_ratios(WORD, 6), 6) + 40.3) * OSC_PERIOD
+    with pytest.raises(MeasureError):
+        loop.skew_corrections(oscillator, mux, [mux[0] - OSC_PERIOD])
+    with pytest.raises(MeasureError):
+        loop.skew_corrections(oscillator, mux, [mux[-1] + 10 * OSC_PERIOD])
+    with pytest.raises(MeasureError):
+        loop.skew_corrections(oscillator[:1], mux, [mux[5]])
+    assert loop.skew_corrections(oscillator, mux, [mux[5] + OSC_PERIOD])[0] == pytest.approx([0.0])
