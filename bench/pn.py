@@ -9,10 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+# the project root goes first, because bench/model.py would hide the model package
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model.fit import FitError, prescaler_load  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -56,6 +59,7 @@ TAIL_CYCLES = 60
 # crossings this soon after a kick still carry the amplitude's fast recovery
 GUARD_CYCLES = 1.5
 SLOW_LIMIT = 200
+TAU_REFINEMENT = 30
 HARMONICS = 4
 INSTANTS = 12
 GOLDEN = (np.sqrt(5) - 1) / 2
@@ -63,8 +67,7 @@ GOLDEN = (np.sqrt(5) - 1) / 2
 # Source nodes are held already, and the coil's inner node meets outp through the coil, which is
 # a short at DC, so a choke there would close a loop of shorts and make the matrix singular.
 HOLD_SKIP = {"0", "outp", "outn", "vdd_osc", "vdd_buf", "vdd_psc", "vdd_bias", "tune_drive",
-             "step_drive", "en_drive", "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive",
-             "xcoil.mid"}
+             "en_drive", "bank0_drive", "bank1_drive", "bank2_drive", "bank3_drive", "xcoil.mid"}
 BIAS_BLOCK = "xbias."
 NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
 FLICKER = re.compile(r"^onoise[._](.+)[._]1overf$")
@@ -207,18 +210,38 @@ def kick_responses(times, shifts, centres, phases, period, guard=GUARD_CYCLES, t
     after = since > 0
     if np.count_nonzero(keep) < centres.size + basis.shape[1] + 2:
         raise PnError("too few crossings between the kicks to fit their responses")
-    best = None
-    for tau in taus if taus is not None else period * np.geomspace(1, SLOW_LIMIT, 40):
+
+    def trial(tau):
         slow = np.where(after, 1 - np.exp(-np.clip(since, 0, None) / tau), 0.0) @ basis
         matrix = np.hstack([after.astype(float), slow])[keep]
         solution, _, rank, _ = np.linalg.lstsq(matrix, shifts[keep], rcond=None)
         if rank < matrix.shape[1]:
-            continue
-        residual = float(np.sqrt(np.mean((matrix @ solution - shifts[keep]) ** 2)))
-        if best is None or residual < best[0]:
-            best = (residual, tau, solution)
-    if best is None:
+            return None
+        return float(np.sqrt(np.mean((matrix @ solution - shifts[keep]) ** 2))), tau, solution
+
+    grid = list(taus if taus is not None else period * np.geomspace(1, SLOW_LIMIT, 40))
+    tried = [trial(tau) for tau in grid]
+    if all(result is None for result in tried):
         raise PnError("the kick responses could not be separated")
+    index = min((slot for slot, result in enumerate(tried) if result is not None),
+                key=lambda slot: tried[slot][0])
+    best = tried[index]
+
+    # The estimate moves by about 0.5 dB between neighbouring grid points, and the residual can
+    # be nearly level across them, so the time constant is refined between its neighbours.
+    if taus is None and 0 < index < len(grid) - 1:
+        low, high = np.log(grid[index - 1]), np.log(grid[index + 1])
+        for _ in range(TAU_REFINEMENT):
+            inner = high - GOLDEN * (high - low), low + GOLDEN * (high - low)
+            left, right = trial(np.exp(inner[0])), trial(np.exp(inner[1]))
+            if left is None or right is None:
+                break
+            if left[0] < right[0]:
+                high = inner[1]
+                best = min(best, left, key=lambda result: result[0])
+            else:
+                low = inner[0]
+                best = min(best, right, key=lambda result: result[0])
     residual, tau, solution = best
     prompt = solution[:centres.size]
     slow = basis @ solution[centres.size:]
@@ -634,6 +657,7 @@ def oscillator_noise(header_text, cell_text, vdd, folder):
     """Phase noise of the oscillator at the lock point for the middle channel, as an estimate."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    cell_text = cell_text + "\n" + prescaler_load(cell_text) + "\n"
     code, vctrl, tuned = tune(header_text, cell_text, vdd, folder)
     reference, kicked, centres, nodes = kick_runs(header_text, cell_text, code, vctrl, folder)
     time, differential = read_differential(folder / "kick_0")
@@ -712,7 +736,7 @@ def main(argv=None):
         return 0
     try:
         result = oscillator_noise(header_text, cell_text, vdd, folder)
-    except (SpiceError, MeasureError, PnError) as error:
+    except (SpiceError, MeasureError, PnError, FitError) as error:
         print(f"pn bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -34,14 +34,13 @@ cw_outn outn 0 15f
 cw_inp outp 0 12f
 cw_inn outn 0 12f
 
-* loads: buffer into the mixer, prescaler with its select held
+* loads: buffer into the mixer, the prescaler's CML stages and converter inputs
+* The stages past the converters' first inverters are left out, which cuts each kick run to a
+* quarter. The converters' inputs stay, because the latches alone moved the estimate at tt.
 xbuffer outp outn lo_p lo_n vdd_buf 0 esparto_buffer
 cmixer_p lo_p 0 200f
 cmixer_n lo_n 0 200f
-vstep step_drive 0 dc 0
-rstep step_drive step 1k
-xprescaler outp outn step mux_out ibias_psc vdd_psc 0 esparto_prescaler
-ccounters mux_out 0 10f
+xprescaler outp outn ibias_psc vdd_psc 0 esparto_prescaler_load
 
 * start-up kick across the tank
 ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)

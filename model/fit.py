@@ -37,6 +37,8 @@ NO_OSCILLATION = re.compile(r"^no settled oscillation at code (\S+) vctrl (\S+)$
 PRESCALER = re.compile(r"^\.subckt esparto_prescaler (.*)$", re.I | re.M)
 PRESCALER_INPUT = re.compile(r"^(XMB|XX[A-D][A-Z]*)\s", re.I)
 PRESCALER_INPUT_DEVICES = 37
+PRESCALER_LOAD = re.compile(r"^(XMB|XX[A-D][A-Z]*|XK[0-3](C|R|P1|N1))\s", re.I)
+PRESCALER_LOAD_DEVICES = 53
 SINGLE = {"vmid": re.compile(r"^bias vmid (\S+)$"),
           "varactor": re.compile(r"^varactor farad (\S+)$"),
           "varactor_settling": re.compile(r"^varactor settling farad (\S+)$")}
@@ -288,6 +290,18 @@ def tank_points_wanted(vdd, vmid):
 def prescaler_input(cells):
     """The prescaler's bias and its two CML divide-by-2 stages, taken from the cell's netlist as a
     subcircuit of their own with the ports inp, inn, ibias, vdd and vss."""
+    return prescaler_part(cells, PRESCALER_INPUT, PRESCALER_INPUT_DEVICES,
+                          "esparto_prescaler_input", "input stages")
+
+
+def prescaler_load(cells):
+    """The input stages with each converter's coupling capacitor, feedback resistor and first
+    inverter, which load the quadrature latches as the whole cell does."""
+    return prescaler_part(cells, PRESCALER_LOAD, PRESCALER_LOAD_DEVICES,
+                          "esparto_prescaler_load", "input stages and converter inputs")
+
+
+def prescaler_part(cells, pattern, count, name, description):
     match = PRESCALER.search(cells)
     if not match:
         raise FitError("no esparto_prescaler subcircuit in the cell netlists")
@@ -297,13 +311,11 @@ def prescaler_input(cells):
     body = cells[match.end():].split("\n.ends", 1)[0]
     devices = []
     for line in re.sub(r"\n\+\s*", " ", body).splitlines():
-        if PRESCALER_INPUT.match(line.strip()):
+        if pattern.match(line.strip()):
             devices.append(line.strip())
-    if len(devices) != PRESCALER_INPUT_DEVICES:
-        raise FitError(f"{len(devices)} devices of the prescaler's input stages found, "
-                       f"not {PRESCALER_INPUT_DEVICES}")
-    return "\n".join([".subckt esparto_prescaler_input inp inn ibias vdd vss"] + devices
-                      + [".ends esparto_prescaler_input"])
+    if len(devices) != count:
+        raise FitError(f"{len(devices)} devices of the prescaler's {description} found, not {count}")
+    return "\n".join([f".subckt {name} inp inn ibias vdd vss"] + devices + [f".ends {name}"])
 
 
 # parameter file

@@ -159,7 +159,7 @@ def test_garbled_parameter_files_fail():
         fit.write_parameters("/dev/null", {"corner": "tt"}, "command")
 
 
-def prescaler_netlist(latches="ABCD", ports="inp inn step mux_out ibias vdd vss"):
+def prescaler_netlist(latches="ABCD", ports="inp inn step mux_out ibias vdd vss", converters="0123"):
     lines = [".subckt esparto_nothing a b", "XXAT a b vss vss nfet", ".ends esparto_nothing",
              f".subckt esparto_prescaler {ports}", "Cw_ph0 ph0 vss 3f m=1",
              "XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2",
@@ -167,7 +167,10 @@ def prescaler_netlist(latches="ABCD", ports="inp inn step mux_out ibias vdd vss"
     for latch in latches:
         for name in ("T", "C", "CB", "D", "DB", "L", "LB", "R", "RB"):
             lines.append(f"XX{latch}{name} n1 n2 n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4")
-    lines += ["XK0C cqb k0_x sky130_fd_pr__cap_mim_m3_1 w=6 l=6", ".ends esparto_prescaler"]
+    for phase in converters:
+        for name in ("C", "R", "P1", "N1", "P2", "N2", "I3p", "I3n"):
+            lines.append(f"XK{phase}{name} k{phase}_x k{phase}_y vss sky130_fd_pr__nfet_01v8")
+    lines.append(".ends esparto_prescaler")
     return "\n".join(lines) + "\n"
 
 
@@ -180,6 +183,21 @@ def test_prescaler_input_keeps_the_bias_and_both_cml_stages():
     assert lines[1] == "XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1"
     assert not any(line.startswith(("XK0C", "Cw_ph0")) for line in lines)
     assert lines.count("XXAT n1 n2 n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4") == 1
+
+
+def test_prescaler_load_adds_the_converter_inputs_alone():
+    lines = fit.prescaler_load(prescaler_netlist()).splitlines()
+    assert lines[0] == ".subckt esparto_prescaler_load inp inn ibias vdd vss"
+    assert lines[-1] == ".ends esparto_prescaler_load"
+    assert len(lines) == 2 + 37 + 16
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert {"XK0C", "XK0R", "XK0P1", "XK0N1", "XK3N1"} <= set(names)
+    assert not any(name.startswith(("XK0P2", "XK0N2", "XK0I3", "Cw_")) for name in names)
+
+
+def test_prescaler_load_with_a_converter_missing_fails():
+    with pytest.raises(fit.FitError):
+        fit.prescaler_load(prescaler_netlist(converters="012"))
 
 
 def test_prescaler_input_missing_or_changed_fails():

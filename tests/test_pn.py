@@ -166,6 +166,15 @@ def test_slow_part_is_found():
         assert responses["slow"] * Q_MAX / CHARGE == pytest.approx(slow_truth(phases), abs=0.005)
 
 
+def test_time_constant_between_grid_points_is_refined():
+    grid = PERIOD * np.geomspace(1, pn.SLOW_LIMIT, 40)
+    tau_cycles = float(np.sqrt(grid[15] * grid[16]) / PERIOD)
+    reference, kicked, centres, nodes = synthetic_runs(tau_cycles=tau_cycles)
+    phases, responses = responses_of(reference, kicked, centres, nodes)
+    assert responses["tau"] == pytest.approx(tau_cycles * PERIOD, rel=0.01)
+    assert responses["slow"] * Q_MAX / CHARGE == pytest.approx(slow_truth(phases), abs=0.001)
+
+
 def test_doubled_charge_shows_as_six_db():
     reference, kicked, centres, nodes = synthetic_runs()
     _, _, right = extract(reference, kicked, centres, nodes)
