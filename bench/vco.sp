@@ -13,7 +13,7 @@ vtune tune_drive 0 pwl(0 {vdd/2} 20n {vdd/2} 20.5n {vdd/2})
 rtune tune_drive tune_feed 1k
 vsense tune_feed vctrl dc 0
 
-* bank bits, each run starting from code 0 and switching bits on with 100 ps edges
+* bank bits, switched on with 100 ps edges
 vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n 0)
 vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n 0)
 vbank1 bank1_drive 0 pwl(0 0 0.5n 0 0.6n 0)
@@ -32,6 +32,14 @@ ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 
 * The tail starts at its oscillating level. From the DC point (0.1 V) its rise pumps charge into the tail filter, and the frequency would creep for microseconds.
 .ic v(xdut.tail)={0.24*vdd}
+
+* The tank also starts at the common mode it settles to when it oscillates. From its rest level, about 75 mV higher at tt, the drop couples through the 2.9 pF capacitors onto the varactor gates, which then take about 80 ns to recover. The bench sets tank_start from the common mode it last read, and starts its first run at 0.58 vdd.
+.param tank_start={0.58*vdd}
+.ic v(outp)={tank_start} v(outn)={tank_start}
+
+* As the swing builds up, the varactors' nonlinear charge moves the mean of their gates as well, by up to about 20 mV at vmid. The gates therefore start shifted by gate_start, which the bench learns from the gate's recovery in earlier runs.
+.param gate_start={0.65*vdd}
+.ic v(xdut.gate_p)={gate_start} v(xdut.gate_n)={gate_start}
 
 * output buffer into the mixer
 xbuffer outp outn lo_p lo_n vdd_buf 0 esparto_buffer
@@ -114,8 +122,6 @@ XXDRB dqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
 
 .control
 set num_threads=1
-option method=trap
-save v(outp) v(outn) v(vdd_osc) i(vosc) i(vbuf) i(vsense)
 set failed = 0
 
 * Results live in the constants plot, made before any analysis, because every run's own plot is destroyed after it.
@@ -128,25 +134,43 @@ let fh = vector(16)*0 - 1
 let power = vector(2)*0 - 1
 let gain = vector(4)*0 - 1
 let worst_drift = 0
+let min_swing = 1e3
+let stopped = 0
+let tank_level = vector(16)*0 - 1
+let tank_last = 0
+let gate_rest = 0
+let gate_shift = 0
 
-* Each run starts from rest at one control voltage and then only switches bank bits on, one at a time. A bit switched off leaves its plates near ground to recharge through 80 k for hundreds of nanoseconds, and a step of vctrl couples onto the AC-coupled varactor gates, which take about 55 ns to come within 0.1 MHz. The codes are therefore cut into six chains, run at each voltage.
-compose order values 0 1 3 7 15 2 6 14 4 5 13 8 9 11 10 12
-compose first values 1 0 0 0 0 1 0 0 1 0 0 1 0 0 1 1
+* Each run starts from rest at one control voltage and then only switches bank bits on, one at a time. A bit switched off leaves its plates near ground to recharge through 80 k for hundreds of nanoseconds, and a step of vctrl couples onto the AC-coupled varactor gates, which take about 55 ns to come within 0.1 MHz. The codes are therefore cut into six chains, run at each voltage, and bit 3 only ever switches on at the start of a chain, where its large swing change costs no settling.
+compose order values 0 1 5 2 3 4 6 7 8 9 13 10 11 12 14 15
+compose first values 1 0 0 1 0 1 0 0 1 0 0 1 0 1 0 0
 compose weight values 1 2 4 8
 let edge_time = vector(4)
 let edge_level = vector(4)
+let start_level = vector(4)
 
-* settling from rest and after switching on bits 0 to 3, and the drift allowed between two windows of 10 cycles
-let settle_start = 80n
-compose settle_bit values 20e-9 30e-9 35e-9 40e-9
-let drift_limit = 0.1e-3
-let segment_end = vector(5)
+* settling from rest and after switching on bits 0 to 3, at 0.45 V, vmid and vdd - 0.45 V
+* At the ends of the compliance the frequency drifts about half as much after a start or a bit step as at vmid, so the ends get shorter runs.
+compose settle_start values 40e-9 45e-9 40e-9
+compose settle_end values 18e-9 27e-9 35e-9 35e-9
+compose settle_mid values 20e-9 30e-9 40e-9 40e-9
+let segment_end = vector(6)
+
+* read windows and the drift allowed between them
+let cycles = 10
+let drift_limit = 0.1e-3*cycles/10
+
+* The prescaler's two CML input stages steer 95 % of their tail to one side at 0.29 V of differential input at tt and ss and 0.22 V at ff, at each corner's oscillating common mode of 1.05, 0.96 and 1.12 V. A point counts as running only if the tank's differential peak stays above 0.3 V and falls by no more than 2 % from one read window to the next, where a tank of Q 10 without gain loses about 95 %.
+let swing_limit = 0.3
+let decay_limit = 0.02
 
 * rails of the compliance
 op
 let vsupply[0] = v(vdd_osc)
 let vmid[0] = vsupply/2
 let vhigh[0] = vsupply - 0.45
+let tank_last[0] = 0.58*vsupply
+let gate_rest[0] = v(xdut.gate_p)
 destroy all
 
 foreach point 0 1 2
@@ -159,7 +183,6 @@ foreach point 0 1 2
  if $point = 2
   let tune = vhigh
  end
- alter @vtune[pwl] = [ 0 $&tune 20n $&tune 20.5n $&tune ]
  let k = 0
  while k < 16
 
@@ -173,7 +196,7 @@ foreach point 0 1 2
   end
 
   * end of each code's segment
-  let segment_end[0] = settle_start
+  let segment_end[0] = settle_start[$point]
   let j = 1
   while j < n
    let added = order[k + j] - order[k + j - 1]
@@ -181,15 +204,44 @@ foreach point 0 1 2
    while weight[bit] < added
     let bit = bit + 1
    end
-   let segment_end[j] = segment_end[j - 1] + settle_bit[bit]
+   if $point = 1
+    let segment_end[j] = segment_end[j - 1] + settle_mid[bit]
+   else
+    let segment_end[j] = segment_end[j - 1] + settle_end[bit]
+   end
    let j = j + 1
   end
 
+  * start level of the tank
+  * A reset reloads the circuit with the new tank_start and drops every alter, save and option made before it.
+  let start_code = order[k]
+  let level = tank_last
+  if tank_level[start_code] > 0
+   let level = tank_level[start_code]
+  end
+  alterparam tank_start = $&level
+  * A shift learned at another voltage, or across a change of bit 3, misleads more than it helps.
+  if k = 0
+   let gate_shift = 0
+  else
+   if floor(start_code/8) <> floor(order[k - 1]/8)
+    let gate_shift = 0
+   end
+  end
+  let level = gate_rest + gate_shift
+  alterparam gate_start = $&level
+  reset
+  option method=trap
+  save v(outp) v(outn) v(xdut.gate_p) v(xdut.gate_n) i(vosc) i(vbuf) i(vsense)
+  alter @vtune[pwl] = [ 0 $&tune 20n $&tune 20.5n $&tune ]
+
   * each bit switches on where the chain first needs it
+  * Bits of the chain's first code are on from the operating point, because plates pulled down after the start would drag the tank's common mode for about 10 ns.
   let bit = 0
   while bit < 4
    let edge_time[bit] = 0.5n
    let edge_level[bit] = 0
+   let start_level[bit] = 0
    let j = n - 1
    while j >= 0
     let code = order[k + j]
@@ -197,7 +249,7 @@ foreach point 0 1 2
     if floor(code/size) - 2*floor(code/(2*size)) = 1
      let edge_level[bit] = vsupply
      if j = 0
-      let edge_time[bit] = 0.5n
+      let start_level[bit] = vsupply
      else
       let edge_time[bit] = segment_end[j - 1]
      end
@@ -209,25 +261,42 @@ foreach point 0 1 2
   let t_edge = edge_time[3]
   let t_top = t_edge + 0.1n
   let level = edge_level[3]
-  alter @vbank3[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let low = start_level[3]
+  alter @vbank3[pwl] = [ 0 $&low $&t_edge $&low $&t_top $&level ]
   let t_edge = edge_time[2]
   let t_top = t_edge + 0.1n
   let level = edge_level[2]
-  alter @vbank2[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let low = start_level[2]
+  alter @vbank2[pwl] = [ 0 $&low $&t_edge $&low $&t_top $&level ]
   let t_edge = edge_time[1]
   let t_top = t_edge + 0.1n
   let level = edge_level[1]
-  alter @vbank1[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let low = start_level[1]
+  alter @vbank1[pwl] = [ 0 $&low $&t_edge $&low $&t_top $&level ]
   let t_edge = edge_time[0]
   let t_top = t_edge + 0.1n
   let level = edge_level[0]
-  alter @vbank0[pwl] = [ 0 0 $&t_edge 0 $&t_top $&level ]
+  let low = start_level[0]
+  alter @vbank0[pwl] = [ 0 $&low $&t_edge $&low $&t_top $&level ]
 
   let t_stop = segment_end[n - 1]
   tran 10p $&t_stop 0 10p
+  rusage traniter tranpoints
   let vd = v(outp) - v(outn)
+  let vc = (v(outp) + v(outn))/2
+  let vg = (v(xdut.gate_p) + v(xdut.gate_n))/2
 
-  * two windows of 10 cycles just before each code step
+  * gate offset left 10 ns after the start
+  let t_e = -1
+  let t_f = -1
+  meas tran t_e when vd=0 rise=1 td=10n > /dev/null
+  meas tran t_f when vd=0 rise=11 td=10n > /dev/null
+  let gate_early = 0
+  if (t_e > 0) & (t_f > t_e) & (t_f < segment_end[0] - 15n)
+   meas tran gate_early avg vg from=$&t_e to=$&t_f > /dev/null
+  end
+
+  * two read windows just before each code step
   * A measured time comes back with seven digits, so late in a run the difference of two times moves in steps of 0.1 ps, or 30 kHz over 10 cycles. Each window is therefore one trig and targ measure.
   let j = 0
   while j < n
@@ -239,32 +308,67 @@ foreach point 0 1 2
    let t_y = -1
    meas tran t_x when vd=0 rise=1 td=$&td > /dev/null
    meas tran t_y when vd=0 rise=11 td=$&td > /dev/null
+   let t_a = -1
    let t_b = -1
    let t_c = -1
    let first_window = -1
    let second_window = -1
+   let swing_a = -1
+   let swing_b = -1
    if (t_x > 0) & (t_y > t_x)
-    let td = t_end - 2.2*(t_y - t_x)
-    meas tran t_b when vd=0 rise=11 td=$&td > /dev/null
-    meas tran t_c when vd=0 rise=21 td=$&td > /dev/null
-    meas tran first_window trig vd val=0 rise=1 td=$&td targ vd val=0 rise=11 td=$&td > /dev/null
-    meas tran second_window trig vd val=0 rise=11 td=$&td targ vd val=0 rise=21 td=$&td > /dev/null
+    let td = t_end - 0.22*cycles*(t_y - t_x)
+    let middle = cycles + 1
+    let last = 2*cycles + 1
+    meas tran t_a when vd=0 rise=1 td=$&td > /dev/null
+    meas tran t_b when vd=0 rise=$&middle td=$&td > /dev/null
+    meas tran t_c when vd=0 rise=$&last td=$&td > /dev/null
+    meas tran first_window trig vd val=0 rise=1 td=$&td targ vd val=0 rise=$&middle td=$&td > /dev/null
+    meas tran second_window trig vd val=0 rise=$&middle td=$&td targ vd val=0 rise=$&last td=$&td > /dev/null
    end
-   if (t_b < 0) | (t_c < 0) | (t_c > t_end) | (first_window <= 0) | (second_window <= 0)
+   if (t_a < 0) | (t_b < t_a) | (t_c < t_b) | (t_c > t_end) | (first_window <= 0) | (second_window <= 0)
     echo "no settled oscillation at code $code, vctrl $&tune"
     set failed = 1
+    let stopped = stopped + 1
     let freq = 0
+    let t_a = t_end - 5n
+    meas tran swing_a pp vd from=$&t_a to=$&t_end > /dev/null
+    if swing_a/2 < min_swing
+     let min_swing = swing_a/2
+    end
    else
-    let freq = 10/second_window/1e9
-    let drift = freq - 10/first_window/1e9
+    meas tran swing_a pp vd from=$&t_a to=$&t_b > /dev/null
+    meas tran swing_b pp vd from=$&t_b to=$&t_c > /dev/null
+    meas tran tank_mean avg vc from=$&t_b to=$&t_c > /dev/null
+    let swing_a = swing_a/2
+    let swing_b = swing_b/2
+    let freq = cycles/second_window/1e9
+    let drift = freq - cycles/first_window/1e9
     let drift_mhz = drift*1e3
-    echo "code $code, vctrl $&tune V: $&freq GHz, drift $&drift_mhz MHz in 10 cycles"
+    echo "code $code, vctrl $&tune V: $&freq GHz, drift $&drift_mhz MHz in $&cycles cycles, swing $&swing_a then $&swing_b V, common mode $&tank_mean V"
     if abs(drift) > drift_limit
      echo "oscillation not settled at code $code, vctrl $&tune"
      set failed = 1
     end
     if abs(drift) > worst_drift
      let worst_drift = abs(drift)
+    end
+
+    * swing against the prescaler's input
+    if (swing_b < swing_limit) | (swing_b < (1 - decay_limit)*swing_a)
+     echo "oscillator not running at code $code, vctrl $&tune: swing $&swing_a then $&swing_b V"
+     set failed = 1
+     let stopped = stopped + 1
+    end
+    if min(swing_a, swing_b) < min_swing
+     let min_swing = min(swing_a, swing_b)
+    end
+    let tank_level[code] = tank_mean
+    let tank_last = tank_mean
+
+    * The offset read at 10 to 15 ns is about 0.4 of the one at the start, over a gate time constant of 15 to 25 ns.
+    if (j = 0) & (gate_early > 0)
+     meas tran gate_read avg vg from=$&t_b to=$&t_c > /dev/null
+     let gate_shift = gate_shift - 2.5*(gate_early - gate_read)
     end
    end
    let slot = order[k + j]
@@ -298,25 +402,32 @@ foreach point 0 1 2
 end
 
 * gain and varactor charge at code 7
-* A reference run stays at vmid - 25 mV while its twin steps to vmid + 25 mV at 20 ns. Their difference cancels the slow drift that the tail filter still leaves in frequency and in charge.
-alter @vbank3[pwl] = [ 0 0 0.5n 0 0.6n 0 ]
+* A reference run stays at vmid - 25 mV while its twin steps to vmid + 25 mV at 10 ns. Their difference cancels the slow drift that the tail filter still leaves in frequency and in charge.
+let level = tank_level[7]
+alterparam tank_start = $&level
+let level = gate_rest
+alterparam gate_start = $&level
+reset
+option method=trap
+save v(outp) v(outn) i(vsense)
+alter @vbank3[pwl] = [ 0 0 1n 0 ]
 let level = vsupply
-alter @vbank2[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
-alter @vbank1[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
-alter @vbank0[pwl] = [ 0 0 0.5n 0 0.6n $&level ]
+alter @vbank2[pwl] = [ 0 $&level 1n $&level ]
+alter @vbank1[pwl] = [ 0 $&level 1n $&level ]
+alter @vbank0[pwl] = [ 0 $&level 1n $&level ]
 let before = vmid - 0.025
 set slot = 0
 foreach step 0 0.05
  let after = before + $step
- alter @vtune[pwl] = [ 0 $&before 20n $&before 20.5n $&after ]
- tran 10p 73n 0 10p
+ alter @vtune[pwl] = [ 0 $&before 10n $&before 10.5n $&after ]
+ tran 10p 63n 0 10p
  let vd = v(outp) - v(outn)
  let t_q = -1
  let t_d = -1
  let window = -1
- meas tran t_q when vd=0 rise=1 td=19n > /dev/null
- meas tran t_d when vd=0 rise=11 td=65n > /dev/null
- meas tran window trig vd val=0 rise=1 td=65n targ vd val=0 rise=11 td=65n > /dev/null
+ meas tran t_q when vd=0 rise=1 td=9n > /dev/null
+ meas tran t_d when vd=0 rise=11 td=55n > /dev/null
+ meas tran window trig vd val=0 rise=1 td=55n targ vd val=0 rise=11 td=55n > /dev/null
  if (t_q < 0) | (t_d < 0) | (window <= 0)
   echo "step run lost its crossings"
   set failed = 1
@@ -336,6 +447,9 @@ foreach step 0 0.05
 end
 
 * figures
+let stopped_points = stopped
+echo "min_swing_v = $&min_swing"
+echo "stopped_points = $&stopped_points"
 if $failed = 0
  let fmin = vecmin(fl)
  if vecmin(fm) < fmin
@@ -398,6 +512,7 @@ if $failed = 0
 else
  echo "vco bench failed: figures withheld"
 end
+rusage traniter tranpoints
 .endc
 
 .end
