@@ -41,6 +41,9 @@ SETTLE_STOP = 5e-6
 VCTRL_SPAN = 0.25
 VCTRL_WIRE = 10e-15
 REF_DELAY = 5.15e-9
+REF_EDGE = 1e-9
+REF_HIGH = 6.8125e-9
+REF_SEGMENTS = 4
 TRANSISTOR_CYCLES = 10
 SLICE = 20e-9
 
@@ -268,6 +271,21 @@ def icp_bits(vdd):
     return {f"ICP{index}": f"{vdd * bit:.3f}" for index, bit in zip((3, 2, 1, 0), bits(ICP_CODE, 4))}
 
 
+def reference_source(delay, vdd, segments=REF_SEGMENTS):
+    """The reference's pulse as a repeating PWL with each 1 ns edge in equal straight segments.
+
+    Every vertex is a breakpoint, so the solver enters the buffer's Schmitt trigger switching on a
+    short step instead of crossing it in one 200 ps step; the waveform is the pulse's own.
+    """
+    if delay <= 0 or segments < 1:
+        raise ValueError(f"a reference delayed {delay:.3e} s in {segments} segments")
+    steps = np.arange(segments + 1) / segments
+    rise = [(delay + step * REF_EDGE, vdd * step) for step in steps]
+    fall = [(delay + REF_EDGE + REF_HIGH + step * REF_EDGE, vdd * (1 - step)) for step in steps]
+    points = [(0.0, 0.0)] + rise + fall + [(delay + REF_PERIOD, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + f") r={delay:.6e}"
+
+
 def pfd_phase_errors(data, vdd):
     """Reference edges and t_div - t_ref at the PFD's inputs."""
     ref = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
@@ -279,7 +297,8 @@ def settle(corner, code, table, word, cvar_ff):
     vctrl0 = control_for(table, CHANNEL / 1e9)
     wave = corner.folder / "settle.txt"
     substitutions = {"OSC_MODEL": oscillator_model(table), "FCW": word,
-                     "VCTRL0": f"{vctrl0:.4f}", "REF_DELAY": f"{REF_DELAY:.3e}",
+                     "VCTRL0": f"{vctrl0:.4f}",
+                     "REFERENCE_SOURCE": reference_source(REF_DELAY, corner.vdd),
                      "STOP": f"{SETTLE_STOP:.3e}", "WAVE": wave, "CVAR": f"{cvar_ff:.2f}f"}
     substitutions.update(icp_bits(corner.vdd))
     run_cosimulated(corner, "loop_settle.sp", "settle", substitutions)

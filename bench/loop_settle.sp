@@ -1,6 +1,6 @@
 loop settling run: transistor reference path, pfd, pump, filter and bias around the event-driven oscillator and divider
 
-.include $ROOT/spice/esparto_core.sp
+.include $ROOT/bench/loop_settle_core.sp
 .include $ROOT/spice/esparto_mash_cosim.sp
 .include $ROOT/spice/esparto_settle_beh.sp
 
@@ -8,8 +8,8 @@ $OSC_MODEL
 
 vdd vdd 0 {vdd}
 
-* 64 MHz reference through 50 ohm with 1 ns edges
-vref ref_drive 0 pulse(0 {vdd} $REF_DELAY 1n 1n 6.8125n 15.625n)
+* 64 MHz reference through 50 ohm with 1 ns edges, each edge in four straight segments
+vref ref_drive 0 $REFERENCE_SOURCE
 rref ref_drive ref_in 50
 
 * preset codes through the logic's output impedance
@@ -26,19 +26,14 @@ ricp2 icp2_drive icp2 1k
 ricp1 icp1_drive icp1 1k
 ricp0 icp0_drive icp0 1k
 
-xcore ref_in div_clk ref_clk vctrl hold en icp3 icp2 icp1 icp0 ibias_vco ibias_psc window vdd 0
-+ esparto_core
+xcore ref_in div_clk ref_clk vctrl hold en icp3 icp2 icp1 icp0 ibias_vco ibias_psc vdd 0
++ esparto_settle_core
 xosc vctrl div_clk vdd 0 esparto_osc_div_beh fcw=$FCW
 cw_div_clk div_clk 0 20f
 
 * the oscillator's and prescaler's bias inputs
 xload_vco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xload_psc ibias_psc ibias_psc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-
-* the logic's window input and its route
-cw_window window 0 10f
-xwindow_n window_b window 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xwindow_p window_b window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the varactors' load at vctrl, from the oscillator bench
 cvaractor vctrl 0 $CVAR

@@ -460,3 +460,56 @@ def test_skew_without_every_phase_or_a_mux_edge_fails():
     with pytest.raises(MeasureError):
         loop.skew_corrections(oscillator[:1], mux, [mux[5]])
     assert loop.skew_corrections(oscillator, mux, [mux[5] + OSC_PERIOD])[0] == pytest.approx([0.0])
+
+
+def element_lines(path):
+    """The netlist's lines with their continuations joined, comments and blank lines left out."""
+    lines = []
+    for line in (loop.ROOT / path).read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def test_settling_core_is_the_product_core_less_the_phase_window():
+    product = element_lines("spice/esparto_core.sp")
+    settling = element_lines("bench/loop_settle_core.sp")
+    ports = product[0].split()[2:]
+    assert settling[0].split()[2:] == [port for port in ports if port != "window"]
+    kept = [line for line in product[1:-1] if not line.startswith("xlockwin ")]
+    assert len(kept) == len(product) - 3
+    assert [line for line in settling if line in kept] == kept
+
+
+def pulse_level(time, delay, vdd):
+    """The reference's pulse(0 vdd delay 1n 1n 6.8125n 15.625n) by hand."""
+    phase = np.mod(time - delay, loop.REF_PERIOD)
+    level = np.interp(phase, [0, 1e-9, 7.8125e-9, 8.8125e-9, loop.REF_PERIOD], [0, vdd, vdd, 0, 0])
+    return np.where(time < delay, 0.0, level)
+
+
+def pwl_level(source, time):
+    """A repeating PWL source's level, read from its netlist text."""
+    body, repeat = source[len("pwl("):].split(") r=")
+    values = np.array([float(field) for field in body.split()]).reshape(-1, 2)
+    start = float(repeat)
+    span = values[-1, 0] - start
+    folded = np.where(time < values[-1, 0], time, start + np.mod(time - start, span))
+    return np.interp(folded, values[:, 0], values[:, 1])
+
+
+def test_reference_source_is_the_pulse():
+    time = np.linspace(0, 10 * loop.REF_PERIOD, 20001)
+    for delay, vdd in ((5.15e-9, 1.8), (2.3e-9, 1.71)):
+        source = loop.reference_source(delay, vdd)
+        assert pwl_level(source, time) == pytest.approx(pulse_level(time, delay, vdd), abs=1e-4)
+        vertices = np.array([float(field) for field in source[4:].split(")")[0].split()])
+        assert vertices.size == 2 * (2 * (loop.REF_SEGMENTS + 1) + 2)
+    assert pwl_level(loop.reference_source(5.15e-9, 1.8), np.array([5.65e-9]))[0] == \
+        pytest.approx(0.9, abs=1e-4)
+    with pytest.raises(ValueError):
+        loop.reference_source(0.0, 1.8)
