@@ -158,7 +158,7 @@ let segment_end = vector(6)
 
 * read windows and the drift allowed between them
 let cycles = 10
-let drift_limit = 0.1e-3*cycles/10
+let drift_limit = 0.1e-3
 
 * The prescaler's two CML input stages steer 95 % of their tail to one side at 0.29 V of differential input at tt and ss and 0.22 V at ff, at each corner's oscillating common mode of 1.05, 0.96 and 1.12 V. A point counts as running only if the tank's differential peak stays above 0.3 V and falls by no more than 2 % from one read window to the next, where a tank of Q 10 without gain loses about 95 %.
 let swing_limit = 0.3
@@ -236,7 +236,7 @@ foreach point 0 1 2
   alter @vtune[pwl] = [ 0 $&tune 20n $&tune 20.5n $&tune ]
 
   * each bit switches on where the chain first needs it
-  * Bits of the chain's first code are on from the operating point, because plates pulled down after the start would drag the tank's common mode for about 10 ns.
+  * Bits of the chain's first code are on from the operating point, because plates pulled down after the start drag the tank's common mode and the varactor gates with it.
   let bit = 0
   while bit < 4
    let edge_time[bit] = 0.5n
