@@ -400,8 +400,8 @@ trigger switches inside one step, and the delay there read 617 to 807 ps at ff a
 the transistor run at 20 ps steps. The placement now takes the delay from one probe edge in the
 transistor run's own pre-run. The judged cycles then start 41 to 49 ps above the settled phase
 error, because single divided cycles in the transistor run carry a sawtooth of about 30 ps down a
-period of 27 and 100 ps back at a period of 28, which the settling run's divider does not have. Its
-cause was not found.
+period of 27 and 100 ps back at a period of 28, which the settling run's divider does not have. The
+note on the divider's phase-dependent delay gives its cause and fix.
 
 Wrong sign in the settling run at tt
 ------------------------------------
@@ -420,7 +420,8 @@ reference buffer's edges. Bypass and gear were rejected (bypass moved vctrl by 0
 reltol gave nothing. KLU changes no tolerance and saved about 22 %. The tuning runs load the tank
 with the prescaler's bias and CML stages only, which read within 40 kHz of the whole cell at a fifth
 of the CPU, and the settling run is 5 µs instead of 6. The phase-window cell, placed beside the PFD,
-adds about 60 % to the settling run at ff. The bench took 8.4, 8.5 and 13.3 CPU-minutes at tt, ss
+was then put at about 60 % of the settling run at ff, which a later count of its Newton iterations
+did not bear out (see the note on agreement at ff). The bench took 8.4, 8.5 and 13.3 CPU-minutes at tt, ss
 and ff against 10.8, 9.1 and 15.5 (``build/signoff/loop4_*_final``).
 
 Agreement at ff
@@ -430,7 +431,8 @@ The model's step response and the settling run's parted by 15.6 % at ff before t
 presets were kept. With the corrected curve the oscillator's gain there reads 70.1 MHz/V against
 78.8, and with the phase-window cell on the PFD, every run since has read 20.1 to 20.7 %, over the
 20 % allowed. Cutting the settling run from 6 to 5 µs is not the cause: the 6 µs run read 18.9 %
-cut at 5 µs and 18.8 % at 6 µs. The cause has not been found.
+cut at 5 µs and 18.8 % at 6 µs. The cause was the reference buffer's coarse edges at the settling
+run's step, as the note on agreement at ff from the reference's coarse edges records.
 
 Oscillator that does not start at ss and -40 °C
 -----------------------------------------------
@@ -486,3 +488,90 @@ The longer run then ended 0.32 ns after a divided edge at ss, and the post scrip
 period as a wrong count; a period that the run ends inside is now left out. The bench took 13.3,
 13.3 and 15.0 CPU-minutes at tt, ss and ff (``build/signoff/div4_*``). A larger cut needs cheaper
 transistor evaluation in the prescaler and counters.
+
+Phase-dependent delay of the divider
+------------------------------------
+
+The transistor run at tt placed its reference from one divided edge and started 41 ps above the
+settled phase error (45 and 49 ps at ss and ff). Its divided edges came 380, 351, 324 and 288 ps
+after the oscillator's rising crossing as the select went round the prescaler's four phases, and
+repeated exactly. Probes of the divider alone at word 25 (``build/div5/run_*``) found the four
+phases leaving the converters within 1.2 ps of each other, and the spread in the mux's output
+NAND4, whose nfets were stacked in the order of m0 to m3, so that an edge from ph3 charged the three
+inner nodes above it and one from ph0 none. From each phase to mux_out the delay was 251, 286, 316
+and 341 ps, a spread at div_clk of 90, 110 and 79 ps at tt, ss and ff. Such a spread follows the
+select and is a fractional spur source that the model does not carry. Two NAND2 gates of the phase
+pairs and a NOR2, each with its stack repeated with the inputs swapped, replaced the NAND4 and its
+inverter, and the spread fell to 2.2, 3.3 and 1.4 ps. The select path's setup margin grew where ph3
+had set it and no other margin moved by more than 0.6 ps.
+
+The sign-off walk at tt then still spread the divided edge over 20 ps with the program count P. G1
+read j0 only when P was 7, so the Miller charge of its inputs loaded j0 on those loads alone. G1
+now reads its own copy of j0 from div_clk_b, and the walk's spread is 10 ps
+(``build/signoff/div5_tt_final1``).
+
+The transistor run now reads each phase's mux edges in its pre-run against their mean and moves
+the placing edge by its phase's lag, so that a skew left in a drawn prescaler cannot shift the
+start. Runs ``build/signoff/loop5_*``.
+
+Phase-noise estimate and the kick placement
+-------------------------------------------
+
+The phase-noise runs loaded the tank with the whole prescaler, 249 devices, where every other run
+on the tank uses its input stages. They now use its bias, its four CML latches and each converter's
+coupling capacitor, feedback resistor and first inverter, 53 devices, and the pn bench takes about
+a quarter of its CPU (``build/signoff/model5_pn_*``). The slow part of each kick's response was
+fitted with a time constant picked from a grid 14.5 % apart, and at ss two grid points tied to the
+fifth digit, so that a small change of load tipped the estimate by 0.55 dB. The time constant is
+now refined between its neighbours. The estimate moved by -0.21, +0.45 and +0.20 dB at tt, ss and
+ff, and phase_error by -0.08, +0.25 and +0.09 deg.
+
+The estimate depends on where in the cycle the kicks fall. Moving the first kick from 0.1 to 0.35
+of a cycle moved the ss estimate from -110.46 to -113.31 dBc/Hz (``build/model5/load_a_ss_off35``),
+where the prompt part of the response agreed within 0.03 and the fit of the slow part decided the
+result. One exponential over a 96 ns run is likely too short for slower states such as the tail
+filter's 0.55 to 0.9 µs, but that has not been shown. The estimate therefore carries an uncertainty
+of a few dB until the slow part's fit is repaired, and ``signoff/pending`` lists it.
+
+Oscillator bench taking a dying tank as running
+-----------------------------------------------
+
+The oscillator bench judged each point by the drift of its zero crossings alone. Run at ss, 1.71 V
+and -40 °C, it accepted 25 of its 48 points, among them code 2 at 0.45 V, where a single start
+swung 86 mV peak to peak at 20 to 30 ns and 9.5 mV at 70 to 80 ns (``build/vco5/probe5_ss_cold``).
+A point now runs only if the tank's differential peak stays above 0.3 V, over the 0.29 V at which
+the prescaler's input pairs steer 95 % of their tail at tt and ss, and falls by less than 2 %
+between its two read windows. The bench prints the least swing and the stopped points and withholds
+its figures if any point stops. At that corner it finds 14 points running and 34 stopped
+(``build/signoff/vco5_ss_cold_final1``). A copy with the tail fed 4 µA rang at about 0.1 V, passed
+the drift test at 24 points, and failed the swing test at all 48.
+
+The same bench now starts each run at the tank's oscillating common mode and at a varactor gate
+level learned from earlier runs, with the first code's bits on from the operating point, and runs
+chains that never switch bit 3 after a start. It took 39 % less CPU at every corner beside the old
+deck, and no frequency moved by more than 0.27 MHz (``build/signoff/vco5_*_final1``).
+
+Agreement at ff from the reference's coarse edges
+-------------------------------------------------
+
+Agreement at ff read 20.65 %, and the settling run at ff read 40 ps of drift. A tight rerun of the
+same settling deck at a 50 ps maximum step for the whole 5 µs (``build/loop5/tight_ff``, read by the
+bench's own code) read 2.13 % and 0.62 ps. At the 200 ps maximum step the reference buffer's Schmitt
+trigger switched inside one or two time points, which put ref_clk's edges about 100 ps early and
+scattered them by 31 to 45 ps, and held the lock point 82 ps under the tight run's at tt. The
+reference's 1 ns edges are now given as a four-segment PWL whose vertices are breakpoints, so the
+solver comes into each switching on a short step, and the waveform is the pulse's own. The bench
+reads 2.89, 4.05 and 2.17 % at tt, ss and ff, and 1.62 ps settled at ff, within 1 ps and 0.1 points
+of the tight runs at tt and ff. No tight run was made at ss.
+
+The settling run now loads the PFD with the phase-window cell's NOR and inverter input stages and
+their wires (``bench/loop_settle_core.sp``) instead of the whole cell, whose window is judged in the
+transistor run. The cell cost 7.5 % of the settling run's Newton iterations at ff and about 22 % of
+its CPU, less than the 60 % that an earlier note gave. The trigger's edges alone cost 39 % of the
+iterations, and the loop bench fell by only 9, 3 and 26 % at tt, ss and ff beside the old bench
+(``build/signoff/loop5_*_1`` against ``build/loop5/reftree``).
+
+The transistor run's judged cycles now start 5 and 8 ps under the settled phase error at tt and ss
+and 4 ps over it at ff in the sign-off run, and their mean lies 17 and 22 ps under it at tt and ss. The transistor oscillator runs 360
+and 460 kHz above the tuning deck's curve at the same vctrl, since the tuning deck loads the tank
+with the prescaler's input stages only, and the divided edges come 3 to 4 ps a cycle earlier.

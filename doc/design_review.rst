@@ -173,9 +173,10 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Loop bench at every corner, printing the first judged cycle's phase error, the mean phase
        error, vctrl's drift and the frequency error beside the counts.
      - loop bench at tt, ss and ff: counts and signs right, vctrl drift and frequency error printed; the
-       placement takes the buffer delay from the transistor run's own pre-run, and the judged cycles start
-       41 to 49 ps above the settled phase error, listed; the 5.7 MHz at ff came from the tuning deck
-       and is gone
+       placement takes the buffer delay from the transistor run's own pre-run and moves the placing edge
+       to the mean of the prescaler's phases, and the judged cycles start -5.1, -7.9 and +3.5 ps from the
+       settled phase error; the 41 to 49 ps before came from the mux's stacking order, now balanced;
+       the 5.7 MHz at ff came from the tuning deck and is gone
    * - T2
      - At ff the divided edge sits 0 to 90 ps after an oscillator crossing, so counting crossings
        between divided edges read 26 and then 28 for two words of 27.
@@ -198,8 +199,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Every bench keeps what its row needs and no more, at most 15 CPU-minutes a bench and corner
        and 120 CPU-minutes for the whole run.
      - The README's CPU table from a whole run, measured with ``/usr/bin/time``.
-     - CPU table in the README from two sign-off runs with equal figures: about 96 and 124 CPU-minutes
-       for the benches, the second over 120 with the divider and the loop at ff over 15, listed
+     - CPU table in the README from three sign-off runs: the benches took 96, 124 and, in the last,
+       100 CPU-minutes, within 120; the divider took 15.3 to 17.3 a corner in the last, over 15, listed
    * - U1
      - Lock after 64 cycles inside a window of 3 to 4 ns declares lock on an oscillator 5 MHz off,
        whose edge slips 45 ps a cycle and stays inside the window for 110 to 167 cycles.
@@ -222,8 +223,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A CPU budget table in the plan, the ff loop bench under its cap before anything is added, and
        a fit that measures each block with short transients.
      - The README's CPU table from a whole run.
-     - CPU table in the README from two sign-off runs; the loop bench took 12.3 and 15.2 CPU-minutes at
-       ff and the model bench 3.8 to 5.6 a corner
+     - CPU table in the README from three sign-off runs; in the last the loop bench took 9.3 to 12.2
+       CPU-minutes a corner and the model bench 2.4 to 2.7
    * - U4
      - Placing the reference from one divided edge can leave the mean 1.1 ns off, because each edge
        carries the modulator's wander of -1.11 to +1.14 ns.

@@ -47,20 +47,20 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.561 GHz | 1.483 GHz | 1.648 GHz | at most 1.705 GHz | schematic, vco |
 | osc_high | highest frequency | 1.961 GHz | 1.874 GHz | 2.056 GHz | at least 1.790 GHz | schematic, vco |
 | osc_overlap | least overlap of adjacent codes | 32.4 MHz | 25.6 MHz | 36.5 MHz | at least 1 MHz | schematic, vco |
-| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 166 | 0 of 164 | 0 of 165 | 0 | schematic, divider |
+| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 164 | 0 of 164 | 0 of 164 | 0 | schematic, divider |
 | bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 220 to 253 kHz | 90.1 to 295 kHz, missed | 158 to 278 kHz | 120 to 300 kHz | model, model |
 | phase_margin | least phase margin | 70.5° | 63.5° | 62.3° | at least 55° | model, model |
 | peaking | greatest peaking | 1.28 dB | 2.12 dB, missed | 2.19 dB, missed | at most 2 dB | model, model |
-| phase_error | integrated phase error, 10 kHz to 32 MHz | 3.45°, missed | 4.76°, missed | 3.78°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
+| phase_error | integrated phase error, 10 kHz to 32 MHz | 3.37°, missed | 5.01°, missed | 3.86°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
 | spur | worst fractional spur, pump mismatch of the corner | -76.2 dBc | -78.0 dBc | -73.8 dBc | at most -40 dBc | model, model |
 | spur_mismatch | worst fractional spur, 8 mismatch samples | -76.3 to -75.8 dBc | | | at most -40 dBc | model, spur |
 | lock_time | enable to within 1 kHz, bank search included | 54.3 µs | 64.3 µs | 51.5 µs | at most 70 µs | model, model |
-| osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.3 dBc/Hz | -110.9 dBc/Hz | -108.6 dBc/Hz, missed | at most -110 dBc/Hz (stretch -115) | schematic, estimate, pn |
-| power | supply power of the analog blocks in lock, mixer load included | 11.58 mW | | | at most 20 mW at tt | schematic, loop (transistor run) |
-| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 12.8 ps | 22.0 ps | 40.3 ps | at most 50 ps | schematic, loop (settling run) |
+| osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.5 dBc/Hz | -110.45 dBc/Hz | -108.4 dBc/Hz, missed | at most -110 dBc/Hz (stretch -115) | schematic, estimate, pn |
+| power | supply power of the analog blocks in lock, mixer load included | 11.60 mW | | | at most 20 mW at tt | schematic, loop (transistor run) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 13.3 ps | 24.8 ps | 1.6 ps | at most 50 ps | schematic, loop (settling run) |
 | lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
 | lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
-| agreement | model against the settling run on a phase step | 4.61 % | 5.19 % | 20.65 %, missed | at most 20 % | schematic and model, loop |
+| agreement | model against the settling run on a phase step | 2.89 % | 4.05 % | 2.17 % | at most 20 % | schematic and model, loop |
 | logic_bench | failed cases of the logic bench, 19 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
 | route, setup_slack, hold_slack | the logic's flow | not built | | | | |
@@ -71,39 +71,48 @@ the target sit, a loop-gain spread of 3.9 to 1, and no filter and pump setting f
 landing within 300 kHz, 55° and 2 dB. The phase-noise estimate now carries the bias block, fed
 into the oscillator's tail mirror, and the noise that reaches the tank at baseband. The bias block
 gives 3.1 to 4.4° of the phase error, because the tail filter's time constant of 0.55 to 0.9 µs,
-held short by the 5 µs bias wait, passes its noise. The agreement at ff misses by 0.65 %, and its
-cause has not been found. `doc/design_notes.rst` records the attempts on each miss.
+held short by the 5 µs bias wait, passes its noise. The estimate also moves with where in the cycle
+the charge kicks fall, by 2.9 dB at ss between kicks from 0.1 and from 0.35 of a cycle, because one
+exponential fits the slow part of each kick's response, so the osc_noise figure at ss, 0.45 dB
+inside its limit, rests on that fit (`signoff/pending`, pn_estimate). `doc/design_notes.rst` records
+the attempts on each miss.
 
 The loop is judged in two runs at each corner, because the whole transistor loop takes about 49 ms
 a step (`make slice`) and would need hours a corner to settle. The settling run puts an event-driven
 oscillator and divider (one XSPICE d_osc at the divided rate, driven by the corner's measured tuning
 curve and the real modulator through d_cosim) around the transistor reference buffer, PFD with its
-phase-window cell, pump, filter and bias. It starts 0.3 to 0.7 ns from the lock point and runs 5 µs,
-and its response is compared with the model's response to the same phase step (row agreement). The
+phase-window cell's input stages, pump, filter and bias, with the reference's 1 ns edges given in
+four segments so that the buffer's trigger is not crossed in one 200 ps step. It starts 0.4 to
+0.7 ns from the lock point and runs 5 µs, and its response is compared with the model's response to
+the same phase step (row agreement). The
 transistor run then starts every block as transistors in lock: the PFD's flip-flops begin with up
 and dn low, pump and filter are preset at the settled point, a short pre-run gives divided edges and
-the reference buffer's own delay, and the reference is placed from the edges' mean less the
-modulator's known phase. Ten reference cycles are judged. Counts are read from the oscillator's
+the reference buffer's own delay, and the reference is placed from the edges less the modulator's
+known phase, each moved to the mean of the prescaler's four phases as the pre-run's mux edges show
+them. Ten reference cycles are judged. Counts are read from the oscillator's
 interpolated phase with window boundaries in mid-cycle.
 
 | Transistor run | tt | ss | ff |
 |---|---|---|---|
 | bank code, vctrl at 1747.4 MHz | 7, 1.050 V | 4, 1.071 V | 10, 0.885 V |
-| settled phase error (settling run) | 1.496 ns | 1.474 ns | 1.751 ns |
-| mean phase error over the judged cycles, less the modulator's phase | 1.529 ns | 1.511 ns | 1.790 ns |
-| start of the judged cycles against the settled phase error | +40.9 ps | +49.1 ps | +44.4 ps |
-| vctrl drift over the judged cycles | -0.63 mV | +2.25 mV | +2.73 mV |
-| oscillator frequency error | +345 kHz | +540 kHz | +286 kHz |
+| settled phase error (settling run) | 1.598 ns | 1.429 ns | 1.800 ns |
+| mean phase error over the judged cycles, less the modulator's phase | 1.582 ns | 1.407 ns | 1.795 ns |
+| start of the judged cycles against the settled phase error | -5.1 ps | -7.9 ps | +3.5 ps |
+| mean of the judged cycles against the settled phase error | -16.7 ps | -22.0 ps | -5.1 ps |
+| vctrl drift over the judged cycles | +0.43 mV | +0.41 mV | +2.71 mV |
+| oscillator frequency error | +358 kHz | +458 kHz | +248 kHz |
+| prescaler phases' mux edges about their mean, pre-run | -0.8 to +0.7 ps | -0.4 to +0.4 ps | -1.2 to +1.2 ps |
 | judged cycles with the phase window flagged | 0 of 10 | 0 of 10 | 0 of 10 |
-| reference buffer delay, transistor pre-run and settling run | 920, 819 ps | 994, 911 ps | 864, 688 ps |
+| reference buffer delay, transistor pre-run and settling run | 920, 893 ps | 994, 977 ps | 864, 839 ps |
 
 Every figure of this table was read by the loop bench off that corner's own waveforms in the
-sign-off run. The reference is placed with the buffer delay of the transistor run's own pre-run,
-because at the settling run's 200 ps maximum step the buffer switches inside one step. The judged
-cycles still start 41 to 49 ps above the settled phase error: single divided cycles of the
-transistor run carry a sawtooth of about 30 ps down a period of 27 and 100 ps back at 28, which the
-settling run's divider does not have, and its cause has not been found. The count and sign rows
-hold at every corner.
+sign-off run. The judged cycles start within 8 ps of the settled phase error. Their mean falls a
+further 12 to 14 ps at tt and ss, because the transistor oscillator runs 360 and 460 kHz above the
+tuning deck's curve at the same vctrl, where the tuning deck loads the tank with the prescaler's
+input stages alone, so the divided edges come 3 to 4 ps a cycle earlier. The divided edge once came
+a different delay after the oscillator's crossing for each prescaler phase, 90 ps apart at tt,
+from the stacking order of the mux's output gate, which `doc/design_notes.rst` records with its
+fix. The count and sign rows hold at every corner.
 
 The model takes every parameter from short block runs at its corner: pump currents and sink at the
 landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
@@ -127,7 +136,7 @@ own and are read against the block's design target.
 
 | Block | Figure | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low | Target | Result |
 |---|---|---|---|---|---|---|---|
-| Oscillator | lowest and highest frequency, least overlap | no start from rest at most codes | 1.651, 2.047 GHz, 30.9 MHz | 1.480, 1.878 GHz, 27.7 MHz | 1.653, 2.048 GHz, 32.6 MHz | the osc rows | fails at ss, -40 °C |
+| Oscillator | lowest and highest frequency, least overlap | no start from rest at most codes (14 of 48 points run, swing check) | 1.651, 2.047 GHz, 30.9 MHz | 1.480, 1.878 GHz, 27.7 MHz | 1.653, 2.048 GHz, 32.6 MHz | the osc rows | fails at ss, -40 °C |
 | Divider | count errors, 2.0 GHz | 0 of 164 | 0 of 164 | 0 of 165 | no divided edge | 0 | fails at ss, passives low |
 | Reference buffer | 10-90 % rise and fall, duty cycle | 140, 83 ps, 50.6 % | 112, 82 ps, 50.1 % | 98, 60 ps, 50.4 % | 133, 98 ps, 50.3 % | under the 1 ns input edge, near 50 % | met |
 | PFD | reset pulse, gain at ±10 ps | 268 ps, 1.06 | 226 ps, 1.02 | 180 ps, 0.87 | 281 ps, 1.16 | no dead zone | met |
@@ -152,29 +161,27 @@ CPU is user plus system time of every process. The totals come from `/usr/bin/ti
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
 those runs, which misses processes shorter than a second.
 
-Two runs of `.ci/run` in a clean clone, on commits that differ only in the spur run's and the model
-package's code layout, gave the same figures for every row. They took 22.4 and 28.1 minutes on
-8 cores and 102.7 and 131.6 CPU-minutes (6063 and 7776 s user, 99 and 122 s system), which is
-estimated at 55 to 70 minutes on 2 cores. Every bench took about 30 % more CPU in the second run on
-the same figures, so the machine's speed, not the work, moved. In the first run the benches of
-`signoff/esparto.toml` took about 96 CPU-minutes and none passed 15 at one corner. In the second
-they took about 124, over the 120 that the plan allows, and the divider at every corner and the
-loop at ff passed 15. Both stand in `signoff/pending`.
+The last run of `.ci/run` in a clean clone, on the commit that cut the oscillator, model, pn and
+settling runs and balanced the prescaler's mux, took 21.8 minutes on 8 cores and 107.7 CPU-minutes
+(6367 s user, 95 s system), which is estimated at 55 to 65 minutes on 2 cores. The benches of
+`signoff/esparto.toml` took about 100 CPU-minutes. Two earlier runs with identical figures to each
+other took 96 and 124 CPU-minutes for the benches, every bench about 30 % slower in the second, so
+the machine's speed moves by that much. The divider, whose walk cannot be shortened and whose
+Newton iterations stay near five a step, took 15.3 to 17.3 CPU-minutes a corner in the last run,
+over the 15 allowed, and 11.2 to 12.8 in the fastest run, and stands in `signoff/pending`.
 
-| Bench | tt | ss | ff | Total, first run | Total, second run |
+| Bench | tt | ss | ff | Total, last run | Totals, two earlier runs |
 |---|---|---|---|---|---|
-| vco | 4.0, 4.9 | 3.7, 4.6 | 4.3, 5.4 | 12.0 | 15.0 |
-| divider | 11.9, 15.7 | 11.2, 15.1 | 12.8, 16.8 | 35.9 | 47.6 |
-| loop | 8.3, 10.4 | 7.4, 9.1 | 12.3, 15.2 | 28.1 | 34.7 |
-| model | 3.8, 5.6 | 3.8, 5.0 | 4.0, 5.3 | 11.6 | 15.9 |
-| pn | 2.7, 3.6 | 2.4, 3.4 | 2.6, 3.7 | 7.7 | 10.7 |
-| spur, 8 samples at tt | 0.4, 0.5 (1.5 timed alone) | | | 0.4 | 0.5 |
-| all benches with corners | | | | 95.7 | 124.4 |
-| logic and reset benches, logic testbenches, pytest, netlists and builds | | | | 5.7 | 6.1 |
-| whole `.ci/run`, sampled | | | | 101.4 | 130.5 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 102.7 | 131.6 |
-
-Each cell of the corners gives the first run, then the second.
+| vco | 2.9 | 2.7 | 3.2 | 8.8 | 12.0, 15.0 |
+| divider | 16.2 | 15.3 | 17.3 | 48.8 | 35.9, 47.6 |
+| loop | 10.1 | 9.3 | 12.2 | 31.6 | 28.1, 34.7 |
+| model | 2.5 | 2.4 | 2.7 | 7.6 | 11.6, 15.9 |
+| pn | 0.9 | 0.9 | 1.0 | 2.8 | 7.7, 10.7 |
+| spur, 8 samples at tt | 0.5 | | | 0.5 | 0.4, 0.5 |
+| all benches with corners | | | | 100.1 | 95.7, 124.4 |
+| logic and reset benches, logic testbenches, pytest, netlists and builds | | | | 6.3 | 5.7, 6.1 |
+| whole `.ci/run`, sampled | | | | 106.4 | 101.4, 130.5 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 107.7 | 102.7, 131.6 |
 
 `make cross` is not part of `.ci/run`. One pass took about 121 CPU-minutes, 51 of them in the
 divider.
