@@ -1,11 +1,14 @@
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS   := build/layout/esparto_prescaler.gds
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= python3
 
 .DEFAULT_GOAL := all
 
-.PHONY: all views netlists test slice whole-loop clean
+.PHONY: all views netlists layout layout-plot test slice whole-loop clean
 
 include rtl/logic.mk
 include model/model.mk
@@ -15,9 +18,11 @@ include bench/cross.mk
 all: views
 	$(PYTHON) bench/loop.py --corner tt
 
-views: netlists logic model build/logic/divider_pattern.vvp
+views: netlists layout logic model build/logic/divider_pattern.vvp build/logic/prescaler_pattern.vvp
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # xschem needs its own folder in HOME, and memory undo when several run together
 build/xschem/%.spice: xschem/%.sch
@@ -25,9 +30,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
 
+# magic writes the gds into its working folder
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || (tail -20 $*.log; exit 1)
+	@test -s $@
+
 test: views logic-test
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/esparto.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 slice: views
 	$(PYTHON) bench/loop.py --corner tt --slice
@@ -38,3 +50,7 @@ whole-loop: views
 
 clean:
 	rm -rf build
+
+# the committed picture of the drawn prescaler; klayout's python module is in the eda python
+layout-plot: build/layout/esparto_prescaler.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/prescaler_layout.png --width 1200 --height 420

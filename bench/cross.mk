@@ -13,7 +13,7 @@ cross-blocks: $(CROSS_RUNS)
 
 cross-divider: $(CROSS_DIVIDER)
 
-build/cross/%.log: $(NETLISTS) signoff/esparto_cross.toml build/logic/divider_pattern.vvp
+build/cross/%.log: $(NETLISTS) $(LAYOUTS) bench/esparto_cross.toml build/logic/divider_pattern.vvp
 	@mkdir -p $(@D)
-	/usr/bin/time -v -o build/cross/$*.time signoff sim signoff/esparto_cross.toml $(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --out build/signoff/cross_$* > $@.part
+	/usr/bin/time -v -o build/cross/$*.time signoff sim bench/esparto_cross.toml $(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --out build/signoff/cross_$* > $@.part
 	mv $@.part $@

@@ -1,19 +1,34 @@
-esparto divider bench: prescaler and counters over every ratio and transition, words at the earliest and latest arrival
+esparto divider bench: prescaler and counters over every ratio and transition, one round of the walk
 
 .include $ROOT/spice/esparto_divider.sp
 
 * sign-off drives 2.0 GHz, the fastest input, where every setup window is shortest. the 1.70 GHz
 * walk (make divider-slow) stays out of sign-off, because the leakage of a tspc node over its 18 %
 * longer period belongs to the cross-corner runs outside ci.
-.param f_clock=2.0e9
+.param f_clock=$F_CLOCK
 .param swing=0.5 r_logic=1k t_edge=100p
 
-* the last judged edge comes about 4530 input cycles in, and the rest leaves room for a slower start
-.csparam tstop={4560 / f_clock}
+* the bias block starts from 0 V with the rest, so the first regular divided edge comes 15 to 35 ns in
+* and the last period that one round needs ends 2390 to 2425 input cycles in. the rest leaves room
+* for a slower drawn prescaler.
+.csparam tstop={2480 / f_clock}
 
-* supply and bias
+* supply
 vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
+
+* bias block, its other outputs loaded as in the synthesizer: the pump's reference diode with the
+* gates of its two mirrors, and the oscillator's stacked tail reference
+xbias vdd iref vmid ibias_vco ibias_out vdd 0 esparto_bias
+vbias_sense ibias_out ibias 0
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=3
+xvco_ref1 ibias_vco ibias_vco vco_ref1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
+xvco_ref2 vco_ref1 ibias_vco vco_ref2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
+xvco_ref3 vco_ref2 ibias_vco vco_ref3 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
+xvco_ref4 vco_ref3 ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
+cw_iref iref 0 10f
+cw_vmid vmid 0 20f
+cw_ibias_vco ibias_vco 0 10f
+cw_ibias ibias 0 20f
 
 * oscillator drive through 50 ohm per side
 vdrive_p drive_p 0 sin({vdd/2} {swing} {f_clock})
@@ -32,7 +47,7 @@ xload_n div_load div_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 aclock [div_clk] [div_digital] threshold
 .model threshold adc_bridge in_low={vdd/2 - 0.01} in_high={vdd/2} rise_delay=1p fall_delay=1p
 apattern [div_digital] [early_p1 early_p0 early_s1 early_s0 late_p1 late_p0 late_s1 late_s0 late_word] pattern
-.model pattern d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/divider_pattern.vvp"] delay=1p
+.model pattern d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/divider_pattern.vvp" "+round=$ROUND"] delay=1p
 
 * arrival at 0.25 ns or 9 ns after the div_clk crossing, bridges and source resistance included
 .model early d_buffer rise_delay=186p fall_delay=186p
@@ -58,7 +73,7 @@ rp0 p0_drive p0 {r_logic}
 rs1 s1_drive s1 {r_logic}
 rs0 s0_drive s0 {r_logic}
 
-.save v(inp) v(inn) v(div_clk) v(p1) v(p0) v(s1) v(s0) v(late) i(vsupply)
+.save v(inp) v(inn) v(div_clk) v(p1) v(p0) v(s1) v(s0) v(late) i(vsupply) i(vbias_sense)
 
 .control
 set num_threads=1
@@ -74,6 +89,11 @@ tran 25p $&tstop 0 25p uic
 let last = length(time) - 1
 let supply_ma = -1000 * integ(i(vsupply))[last] / time[last]
 print supply_ma
+* the bias current just past the settle periods, and settled
+let bias = 1e6 * i(vbias_sense)
+meas tran bias_early_ua avg bias from=100n to=200n
+meas tran bias_ua avg bias from=1u
+print bias_early_ua bias_ua
 set wr_singlescale
 set wr_vecnames
 let clock = v(inp) - v(inn)

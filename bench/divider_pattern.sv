@@ -20,7 +20,7 @@ module divider_pattern (
     reg [4:0] ratio;
     reg [2:0] program_count;
     reg armed;
-    integer index, a, b, n;
+    integer index, a, b, n, round;
 
     // de bruijn order of the ratio pairs, a closed cycle of all 81 transitions
     initial begin
@@ -34,6 +34,8 @@ module divider_pattern (
                 n = n + 2;
             end
         end
+        if (!$value$plusargs("round=%d", round))
+            round = 0;
         armed = 1'b0;
         index = 0;
         early_word = 4'b0111;
@@ -52,8 +54,8 @@ module divider_pattern (
             advance;
     end
 
-    // the arrival alternates word by word, and the cycle has an odd length, so going round it
-    // twice brings every transition once at each arrival
+    // the arrival alternates word by word, and the cycle has an odd length, so a second round
+    // that starts with the other arrival brings every transition once at each arrival
     task advance;
     begin
         armed = 1'b0;
@@ -67,14 +69,14 @@ module divider_pattern (
 
         // the bench delays each half and joins them with an exclusive or, so only the half that
         // carries this word moves, and the other holds what it had delivered
-        if (index % 2) begin
+        if ((index + round) % 2) begin
             late_word = word ^ early_word;
             {late_p1, late_p0, late_s1, late_s0} <= late_word;
         end else begin
             early_word = word ^ late_word;
             {early_p1, early_p0, early_s1, early_s0} <= early_word;
         end
-        late <= index % 2;
+        late <= (index + round) % 2;
     end
     endtask
 endmodule

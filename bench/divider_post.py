@@ -75,26 +75,40 @@ def judge(path):
         loaded = judged[late[judged] == is_late]
         entered = loaded[loaded - 1 >= SETTLE_PERIODS]
         pairs = {(int(a), int(b)) for a, b in zip(words[entered - 1], words[entered])}
-        result[f"ratios_{name}"] = len(set(words[loaded].tolist()) & set(RATIOS))
-        result[f"transitions_{name}"] = len({pair for pair in pairs if set(pair) <= set(RATIOS)})
+        result[f"ratios_{name}"] = set(words[loaded].tolist()) & set(RATIOS)
+        result[f"transitions_{name}"] = {pair for pair in pairs if set(pair) <= set(RATIOS)}
         moved = delays[entered - 1]
         result[f"arrival_{name}"] = moved[np.isfinite(moved)]
-        if not result[f"arrival_{name}"].size:
-            raise MeasureError(f"{path}: no word moved at the {name} arrival")
     return result
 
 
-def main():
+def combine(results):
+    """One walk split over several runs: errors and periods add, coverage is their union."""
+    if not results:
+        raise MeasureError("no divider run to judge")
+    total = {"errors": sum(result["errors"] for result in results),
+             "periods": sum(result["periods"] for result in results)}
+    for name in ARRIVALS:
+        total[f"ratios_{name}"] = set().union(*(result[f"ratios_{name}"] for result in results))
+        total[f"transitions_{name}"] = set().union(*(result[f"transitions_{name}"] for result in results))
+        total[f"arrival_{name}"] = np.concatenate([result[f"arrival_{name}"] for result in results])
+        if not total[f"arrival_{name}"].size:
+            raise MeasureError(f"no word moved at the {name} arrival")
+    return total
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else folder / "divider.txt"
+    paths = [Path(name) for name in argv] or [folder / "divider.txt"]
     try:
-        result = judge(path)
+        result = combine([judge(path) for path in paths])
     except MeasureError as error:
         print(f"divider_post: {error}", file=sys.stderr)
         return 2
 
-    ratios = min(result[f"ratios_{name}"] for name in ARRIVALS)
-    transitions = min(result[f"transitions_{name}"] for name in ARRIVALS)
+    ratios = min(len(result[f"ratios_{name}"]) for name in ARRIVALS)
+    transitions = min(len(result[f"transitions_{name}"]) for name in ARRIVALS)
     print(f"periods_checked = {result['periods']}")
     print(f"ratios_covered = {ratios}")
     print(f"transitions_covered = {transitions}")

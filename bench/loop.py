@@ -60,6 +60,7 @@ CLEARING_DELAY = 2e-9
 PAUSE_MARGIN = 0.2e-9
 PUMP_DELAY = 4e-9
 REFERENCE_GAP = 6e-9
+PREDICTED = 6
 FINISH_MARGIN = 0.5e-9
 # the phase window is captured on ref_clk's fall, so each judged cycle reads it three quarters on
 WINDOW_SAMPLE = 0.75
@@ -451,6 +452,18 @@ def skew_corrections(oscillator, mux, edges):
     return -edge_lags[trigger] * period, lags * period
 
 
+def pfd_state(ref, div):
+    """The PFD after the rising edges at its inputs: 1 with up high, -1 with dn high, 0 cleared.
+
+    Its flip-flops start cleared, and an edge that finds the other side set clears both.
+    """
+    steps = np.concatenate((np.ones(np.size(ref), dtype=int), -np.ones(np.size(div), dtype=int)))
+    state = 0
+    for step in steps[np.argsort(np.concatenate((ref, div)), kind="stable")]:
+        state = max(-1, min(1, state + int(step)))
+    return state
+
+
 def place_reference(data, vdd, word, settled_error, buffer_delay):
     """Reference, clearing edge and pump switch-on from the pre-run's divided edges.
 
@@ -470,16 +483,22 @@ def place_reference(data, vdd, word, settled_error, buffer_delay):
     phases = edges[index] - offsets - index * REF_PERIOD + corrections
     phase = float(np.mean(phases))
 
-    # the clearing edge must follow the last divided edge before the reference by CLEARING_DELAY
-    # and come that much before the next one, and the edges to come are predicted from the words
+    # the clearing edge must find dn high, so it waits for state + 1 divided edges after the pause,
+    # and must follow every divided edge before the reference's own, or that edge holds dn for a
+    # whole cycle. The edges to come are predicted from the words.
+    pause = data["time"][-1]
+    state = pfd_state(measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2),
+                      measure.crossings(data["time"], data["v(div_clk)"], vdd / 2))
     last = edges.size - 1
-    ratios = modulator_ratios(word, last + 4)[last:]
+    ratios = modulator_ratios(word, last + PREDICTED)[last:]
     coming = edges[-1] + np.concatenate(([0.0], np.cumsum(ratios))) * REF_PERIOD / mean_ratio(word)
-    candidates = np.maximum(coming[:-1] + CLEARING_DELAY, data["time"][-1] + PAUSE_MARGIN)
-    clearing = float(candidates[candidates + CLEARING_DELAY <= coming[1:]][0])
-    earliest = clearing + REFERENCE_GAP + buffer_delay + settled_error - phase
-    cycle = int(np.ceil(earliest / REF_PERIOD))
-    reference = phase - settled_error + cycle * REF_PERIOD - buffer_delay
+    for own in range(state + 2, coming.size):
+        clearing = float(max(coming[own - 1] + CLEARING_DELAY, pause + PAUSE_MARGIN))
+        reference = phase - settled_error + (last + own) * REF_PERIOD - buffer_delay
+        if clearing + CLEARING_DELAY <= coming[own] and reference >= clearing + REFERENCE_GAP:
+            break
+    else:
+        raise MeasureError(f"no clearing edge within {PREDICTED} divided edges of the pre-run")
     finish = (reference + buffer_delay + (TRANSISTOR_CYCLES - 1 + WINDOW_SAMPLE) * REF_PERIOD
               + FINISH_MARGIN)
     return {"reference": reference, "clearing": clearing, "pump": clearing + PUMP_DELAY,

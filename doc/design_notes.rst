@@ -466,6 +466,50 @@ bias's own 31.3 µA there restores the CML swing but not the switching. At ss an
 passes on its 20 µA but the converters stop on the bias's 11.7 µA. Run
 ``build/signoff/cross_divider_ss_rc_low`` and ``build/cross/debug/divider``.
 
+Converters on the bias block's current
+--------------------------------------
+
+Fed from the bias block instead of an ideal 20 µA, the converters also stopped at ss and -40 °C,
+where the bias gives 11.8 µA. The standard-Vt first inverter, self-biased at mid-rail on 1.71 V,
+carried 2.5 µA there against 25 µA at tt, its gain at 500 MHz was about one, and the skewed second
+inverter never switched. The same skew left the duty at 58 to 59 % at ss. Both first inverters are
+now low-Vt, carrying 24 µA at ss and -40 °C, and the coupling capacitor's bottom plate moved to the
+latch output, so that its larger parasitic loads the driven side and over 0.9 of the swing reaches
+the inverter. The 31 kΩ feedback resistor put the high-pass corner, with the first inverter's Miller
+gain, at 270 to 470 MHz, close to the phase frequency, so the converter followed the latch output's
+slope as well as its level and the quadrature error reached 14.7 ps at ss with low passives.
+Extra-high poly of the same size moves the corner to 82 to 118 MHz and the error to 4.4 ps there.
+With identical first and second inverters the phases rested at 0.9 to 1.25 V at the operating point
+and the transistor run's pre-run read a first prescaler period of 3.1 oscillator cycles, so the
+second inverter's nfet is doubled and the phases rest high at every corner. The phases now switch
+rail to rail with a duty of 48.5 to 51.3 % at the three sign-off corners and the four crossings, at
+1.70 and 2.0 GHz, and the divider bench counts without error at all seven on the bias block's
+current, with the schematic's wire loads raised to 20 fF on the latch outputs and 21 fF on the
+phases. Runs ``build/conv/base_*``, ``build/conv/a10*`` and ``build/conv/div4_*``.
+
+Wrong sign at ss in the transistor run
+--------------------------------------
+
+With the new converters the transistor run at ss corrected all ten judged cycles with the wrong sign,
+and vctrl fell 240 mV. The pre-run's divided edge came at 18.49 ns, which put the earliest reference
+0.2 ns past one reference period, so the reference was placed a period later, at 46.6 ns, while the
+clearing edge stayed at 25.2 ns. The divided edge at 33.9 ns then fell between the two, set dn and
+held it 13.7 ns, and the PFD paired each reference edge with the divided edge before its own. The
+placement now picks the reference's own divided edge first and puts the clearing edge 2 ns after
+the divided edge before it, no earlier than the pause, and it follows the PFD's state through the
+pre-run's edges so that the clearing edge finds dn high. Any change of the prescaler's timing can
+move the pre-run's edges across that boundary. Runs ``build/loop6/loop_*``.
+
+Divider walk in two runs
+------------------------
+
+The divider's walk, 164 words that go twice round the closed cycle of 81 transitions, was one
+single-threaded run of 10 to 17 CPU-minutes a corner, the longest of the sign-off run. It is now two
+runs side by side, one round of the cycle each, the second starting with the other arrival, and the
+post script judges them together. Each round also starts the bias block from 0 V, which costs about
+200 input cycles of the 2480 that a round runs, so the bench takes a few percent more CPU for half
+the wall time. Run ``build/div6/tt``.
+
 Output buffer bench without an operating point
 ----------------------------------------------
 
@@ -575,3 +619,46 @@ The transistor run's judged cycles now start 5 and 8 ps under the settled phase 
 and 4 ps over it at ff in the sign-off run, and their mean lies 17 and 22 ps under it at tt and ss. The transistor oscillator runs 360
 and 460 kHz above the tuning deck's curve at the same vctrl, since the tuning deck loads the tank
 with the prescaler's input stages only, and the divided edges come 3 to 4 ps a cycle earlier.
+
+Prescaler bench step timing
+---------------------------
+
+The prescaler bench makes ``step`` from transistor copies of the counters' clock buffer, latch and
+step gate. With the flops' clock inputs loaded by their bare 12 µm of gate, step came 13 ps earlier
+than in the divider bench, and 15 µm matches it within 4 ps (259, 332 and 204 ps against 258, 328
+and 205 ps at tt, ss and ff). Without ``rshunt``, gmin stepping at ff put the bias block on another
+operating point (0.42 V against 0.54 V on its pfet gates), so the bench keeps the 1 GΩ shunt. The
+phase-skew figure first centred the edges on their median, which fails when edges fall either side
+of an input crossing, and now takes them about their circular mean. Runs ``build/psc/final2_*``.
+
+Folded resistors lost in extraction
+-----------------------------------
+
+Magic 8.3.629 extracted no device at all from a folded res_high_po_0p35, drawn either as a U or as a
+four-leg serpentine, and gave no warning. Only a straight body between two heads extracted. The
+converters' 30 µm feedback resistors are drawn as two straight 15 µm strips joined in metal1, which
+LVS merges into one. Runs in ``build/layout_a``.
+
+MIM bottom plates beside the converter inputs
+---------------------------------------------
+
+A first block of the four coupling capacitors brought the latch outputs up on metal3 stubs in a
+3.2 µm gap between the plates and broke the bottom plate's spacing to other metal3 (capm.2b in the
+kit's deck, capm.11 in Magic). Each output now reaches its own plate on metal2 and rises on a tab at
+the plate's corner, with 1.5 µm between the capacitor columns and 4.7 µm between the rows.
+
+Logic rows that share a rail
+----------------------------
+
+Rows that share a rail drew their tap contacts where each cell's own width put them, so contacts
+from the two rows partly overlapped, which Magic refuses between subcells. Every logic cell is now
+a multiple of 0.36 µm wide with its rail contacts on a 0.36 µm grid. Padding the cells to that grid
+left 0.375 µm gaps between neighbouring n-implants, which the kit's KLayout deck flagged (nsdm.1)
+and Magic did not, so the padding now goes into a diffusion column at the cell's end and the
+implants merge. A 0.23 µm metal1 jog beside a 0.26 µm via pad left a notch under the metal1
+spacing, and short jogs are now drawn as wide as the via.
+
+Extracting the logic cell with ``ext2spice hierarchy off`` before flattening gave pair01 and
+mux_neg 1.5 times their junction area and made ph0 and ph1 look 4.5 ps slower than ph2 and ph3.
+The flattened cell gives symmetric areas and a spread of 1.8 ps, so any extraction used for timing
+is made from the flattened cell. Runs in ``build/layout_b``.

@@ -6,7 +6,11 @@ requirements and the plan. They worked concrete cases by hand and by arithmetic 
 simulation. A second reading of the plan and the specification added cases S1 to S4, also without
 simulation. The plan was fixed where a case held, and no requirement was eased. Cases T1 to T4
 and U1 to U4 came from reading the first closed loop's netlists and the loop bench's own waveforms at
-tt and ff, and from a second reading of the repairs, also without new simulation.
+tt and ff, and from a second reading of the repairs, also without new simulation. Cases V1 to V6 came
+from reading the loop with its logic and model, its netlists, the model bench's log and the transistor
+run's waveform at tt, and W1 and W2 from cases run against the logic and model at tt in a scratch copy
+with a testbench that the project does not hold. Cases X1 to X5 came from a reading of the changed plan
+by arithmetic on the built filter and the measured tuning curves.
 
 Status gives what has been run for each case in this project. A case marked "waits" has no covering
 run yet, and the part it waits for is listed in ``signoff/pending``.
@@ -233,3 +237,124 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        print the mean phase error over the judged cycles.
      - T1's run.
      - T1's run, which prints the mean phase error over the judged cycles
+   * - V1
+     - The search lands up to about 20 MHz from the chosen code's vmid frequency. At ss the
+       oscillator's gain falls from about 90 MHz/V at 0.60 V to 26 to 29 MHz/V at 1.26 to 1.29 V, so
+       one pump setting spans 3.5 to 1 or more in loop gain (90 to 295 kHz, 2.12 dB), and the landing
+       above code 2 at 1784.8 MHz sits 32 mV past the pump's compliance.
+     - blocker
+     - Keep the loop gain within 2 to 1 over every landing: a varactor flattened over the landing
+       range, a narrower landing, and a pump code set from the search's signed miss where those do
+       not reach. Landings stay 50 mV inside the compliance.
+     - vco bench with the gain at both landing extremes of every in-band code; model rows bandwidth,
+       peaking and lock_time at every corner.
+     - waits: bandwidth and peaking are listed as missed in ``signoff/pending``
+   * - V2
+     - The phase error is the oscillator's, and its close-in noise is the bias block's, passed by a
+       tail filter of 0.55 to 0.9 µs that the 5 µs bias wait holds short.
+     - blocker
+     - A switch across the tail filter's resistor during the bias wait, opened by the sequencer, so
+       the filter's time constant can be 20 to 50 times longer.
+     - pn and model rows at every corner, and the frequency step at the switch's opening.
+     - waits: phase_error and osc_noise are listed in ``signoff/pending``
+   * - V3
+     - The phase-noise estimate moves 2.9 dB at ss with where in the cycle the kicks fall, because one
+       exponential over 96 ns decides the slow part while the slow states settle in microseconds.
+     - major
+     - Take each slow node's share from its static frequency sensitivity times its .noise density,
+       and keep the kicks for the fast part.
+     - A known-answer test of the slow-node sum, and the estimate within 0.5 dB for kicks from 0.1
+       and 0.35 of a cycle.
+     - waits: listed as pn_estimate in ``signoff/pending``
+   * - V4
+     - From rest the oscillator starts at only 14 of 48 points at ss, 1.71 V, -40 °C, the
+       prescaler's converters give no divided edge at ss, 85 °C with low passives, and the benches
+       feed the tail mirror and the prescaler an ideal 20 µA where the bias block gives 11.4 to
+       31.3 µA over the crossings.
+     - blocker
+     - Benches take their bias from the bias cell. The oscillator starts from rest at every code at
+       every crossing, and the converters switch at every crossing with the drawn loads, with a duty
+       cycle within 45 to 55 %.
+     - make cross at the four crossings with every block passing; vco bench with no stopped point at
+       every corner.
+     - CONVERTER_STATUS
+   * - V5
+     - The first layout was made on a side branch and lost. Its extraction showed the CML outputs
+       carrying 16 to 21 fF and the phases 20.6 fF where the schematic estimated 0 and 3 fF, and 117
+       of 152 periods miscounted at ss.
+     - major
+     - Work is committed on main whenever CI is green, and the schematic's wire loads are raised to
+       what the drawing carries before the converters are sized.
+     - The divider bench on the extraction at every corner.
+     - LAYOUT_STATUS
+   * - V6
+     - The model's tuning curve is a quadratic through three control voltages, while the oscillator's
+       curve is an S whose centre moves with the corner, so the model reads 86 to 92 MHz/V where the
+       curve gives about 73 at ss, and 26 to 29 where it gives 15 to 20.
+     - major
+     - Fit the in-band codes' curves from at least seven control voltages, or from a saturating C-V
+       shape, and take each landing's gain from the fitted slope there.
+     - vco bench gain by finite differences at both landing extremes of every in-band code; model rows
+       at the landings from that fit.
+     - waits: listed as review_v6 in ``signoff/pending``
+   * - W1
+     - With the reference stopped in lock, reference-lost trips and holds the code while the clock is
+       absent, but the first reference edge back loads code 8, the search's start, and keeps it while
+       the flag is up, so the oscillator jumps a band in hold.
+     - major
+     - Park the bank until reference-lost has cleared and the restart begins, on the flag as the
+       bank's clock domain sees it.
+     - Logic bench case with the code unchanged from the stop until the new search starts, at stops
+       of 8 and 9 divided edges and of 10 µs.
+     - waits: listed as review_w1 in ``signoff/pending``
+   * - W2
+     - Locked on a legal band-edge word (26.640625 or 27.96875), the divider model's block-average
+       assertion fires in 17 and 4 of 64 blocks of 1024 periods, because the modulator's dither moves
+       a block sum by about three counts.
+     - minor
+     - Hold the long-run average to the word, and a block's average to the word within the
+       modulator's bounded error.
+     - Logic bench cases at both band-edge words with no assertion failure, and one a word LSB outside
+       that is refused.
+     - waits: listed as review_w2 in ``signoff/pending``
+   * - X1
+     - A pump code set from the search's miss goes stale: at ss a word move just under the threshold
+       from a worst landing puts the lock point where the gain is 0.44 of what the code was set for
+       (110 kHz, 2.27 dB), and 1.31 V is past the compliance at 1.71 V.
+     - major
+     - Hold the 2 to 1 window and the compliance margin over the landing plus the threshold, or lower
+       the threshold; a pump code follows the pull at every accepted word change.
+     - Model case at ss with a word moved just under the threshold from each worst landing.
+     - waits: listed as review_x1 in ``signoff/pending``
+   * - X2
+     - A finer count costs more lock time than it saves: two deciding windows of 1024 cycles at ss
+       give 82.5 µs against 70.
+     - major
+     - At most 512 cycles on the two deciding windows, paid for by a shorter bias wait that the
+       bypassed tail filter allows.
+     - Model lock_time at every corner with the wait and windows printed.
+     - waits: the windows are unchanged at 256 cycles, and the bypassed tail filter waits with V2
+   * - X3
+     - The extracted divider bench, one single-threaded run of up to 25 CPU-minutes a corner with the
+       extraction ahead of it, puts CI at about 30 minutes before any fault.
+     - major
+     - Run the walk as two processes a corner, one round of the 81-transition cycle for each arrival,
+       and start the divider first.
+     - The README's CPU table, wall and CPU, from a whole run.
+     - DIVIDER_STATUS
+   * - X4
+     - CI must run ``signoff run`` on every configuration in signoff/, and the crossings'
+       configuration stood there, run by no one in CI.
+     - major
+     - The crossings' configuration moves to bench/, still run by ``make cross``, and CI runs every
+       configuration left in signoff/.
+     - .ci/run's log lists a sign-off run for each file in signoff/.
+     - CONFIG_STATUS
+   * - X5
+     - With a finer count the model can pick a different count than the circuit at a worst landing,
+       which lies on a count boundary, and a pump code taken from the miss then differs by one step.
+     - minor
+     - Take the worst landings' rows at the worse of the pump codes for a miss one count either way,
+       and tighten the tank fit with the count.
+     - Model rows at the worst landings with both codes printed.
+     - waits: the pump code does not follow the miss yet (V1)

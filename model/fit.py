@@ -35,10 +35,34 @@ PUMP = re.compile(r"^pump vctrl (\S+) off (\S+) up (\S+) dn (\S+)$")
 TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) hz (\S+) swing (\S+)$")
 NO_OSCILLATION = re.compile(r"^no settled oscillation at code (\S+) vctrl (\S+)$")
 PRESCALER = re.compile(r"^\.subckt esparto_prescaler (.*)$", re.I | re.M)
-PRESCALER_INPUT = re.compile(r"^(XMB|XX[A-D][A-Z]*)\s", re.I)
-PRESCALER_INPUT_DEVICES = 37
-PRESCALER_LOAD = re.compile(r"^(XMB|XX[A-D][A-Z]*|XK[0-3](C|R|P1|N1))\s", re.I)
-PRESCALER_LOAD_DEVICES = 53
+PRESCALER_PORTS = ["inp", "inn", "step", "mux_out", "ibias", "vdd", "vss"]
+
+# prescaler input stages, by net
+LATCHES = "abcd"
+LATCH_OUTPUTS = ("aq", "aqb", "bq", "bqb", "cq", "cqb", "dq", "dqb")
+LATCH_CLOCKS = {"a": ("inp", "inn"), "b": ("inn", "inp"), "c": ("aq", "aqb"), "d": ("aqb", "aq")}
+CONVERTER_INPUTS = ("cqb", "dqb", "cq", "dq")
+INPUT_NETS = frozenset(["inp", "inn", "ibias", "vdd", "vss", *LATCH_OUTPUTS]
+                       + [f"x{latch}_{node}" for latch in LATCHES for node in "tab"])
+LOAD_NETS = INPUT_NETS | {f"k{phase}_{node}" for phase in range(4) for node in "xy"}
+
+# The schematic's sizes in um (um^2 for capacitors) are typed in, because the extraction splits
+# fingers and renumbers devices, and a device count no longer tells a changed or partly selected
+# cell. Transistors add gate width by model and length, resistors length and capacitors area.
+# The input stages hold the bias 2 and tails 2 x 25 x 2 + 2 x 15 x 2 at 0.5 um, clock pairs
+# 2 x 8 x 2 + 2 x 4 x 2 and data and hold pairs 16 x 4 at 0.15 um, and loads of 18.26 um.
+INPUT_SIZES = {("sky130_fd_pr__nfet_01v8", 0.5): 162.0,
+               ("sky130_fd_pr__nfet_01v8", 0.15): 112.0,
+               ("sky130_fd_pr__res_high_po_0p69", None): 18.26}
+LOAD_SIZES = {**INPUT_SIZES,
+              ("sky130_fd_pr__cap_mim_m3_1", None): 4 * 6.0 * 6.0,
+              ("sky130_fd_pr__res_xhigh_po_0p35", None): 4 * 30.0,
+              ("sky130_fd_pr__pfet_01v8_lvt", 0.35): 4 * 2.0,
+              ("sky130_fd_pr__nfet_01v8_lvt", 0.15): 4 * 1.0}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SPICE_SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+                "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|[^\s'\"{}]+)")
 SINGLE = {"vmid": re.compile(r"^bias vmid (\S+)$"),
           "varactor": re.compile(r"^varactor farad (\S+)$"),
           "varactor_settling": re.compile(r"^varactor settling farad (\S+)$")}
@@ -290,32 +314,168 @@ def tank_points_wanted(vdd, vmid):
 def prescaler_input(cells):
     """The prescaler's bias and its two CML divide-by-2 stages, taken from the cell's netlist as a
     subcircuit of their own with the ports inp, inn, ibias, vdd and vss."""
-    return prescaler_part(cells, PRESCALER_INPUT, PRESCALER_INPUT_DEVICES,
-                          "esparto_prescaler_input", "input stages")
+    return prescaler_part(cells, INPUT_NETS, INPUT_SIZES, "esparto_prescaler_input", False)
 
 
 def prescaler_load(cells):
     """The input stages with each converter's coupling capacitor, feedback resistor and first
     inverter, which load the quadrature latches as the whole cell does."""
-    return prescaler_part(cells, PRESCALER_LOAD, PRESCALER_LOAD_DEVICES,
-                          "esparto_prescaler_load", "input stages and converter inputs")
+    return prescaler_part(cells, LOAD_NETS, LOAD_SIZES, "esparto_prescaler_load", True)
 
 
-def prescaler_part(cells, pattern, count, name, description):
+@dataclass
+class Element:
+    name: str
+    nets: tuple
+    model: str
+    parameters: dict
+    line: str
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise FitError(f"not a number: {text!r}")
+    scale = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SPICE_SCALES[scale]
+
+
+def parse_element(line):
+    """A device (name, nets, model, parameters) or a capacitor (name, two nets, value)."""
+    split = re.search(r"\s\w+\s*=", line)
+    head, tail = (line[:split.start()], line[split.start():]) if split else (line, "")
+    if PARAMETER.sub("", tail).strip():
+        raise FitError(f"unreadable parameters in the prescaler line {line!r}")
+    parameters = {name.lower(): value for name, value in PARAMETER.findall(tail)}
+    tokens = head.lower().split()
+    if tokens[0].startswith("x") and len(tokens) >= 3:
+        return Element(tokens[0], tuple(tokens[1:-1]), tokens[-1], parameters, line)
+    if tokens[0].startswith("c") and len(tokens) == 4:
+        if not np.isfinite(spice_number(tokens[3])):
+            raise FitError(f"capacitor value in the prescaler line {line!r}")
+        return Element(tokens[0], tuple(tokens[1:3]), "", parameters, line)
+    raise FitError(f"the prescaler line {line!r} is neither a device nor a capacitor")
+
+
+def prescaler_elements(cells):
     match = PRESCALER.search(cells)
     if not match:
         raise FitError("no esparto_prescaler subcircuit in the cell netlists")
-    ports = match.group(1).split()
-    if ports != ["inp", "inn", "step", "mux_out", "ibias", "vdd", "vss"]:
+    ports = [port.lower() for port in match.group(1).split()]
+    if ports != PRESCALER_PORTS:
         raise FitError(f"esparto_prescaler has the ports {' '.join(ports)}")
-    body = cells[match.end():].split("\n.ends", 1)[0]
-    devices = []
-    for line in re.sub(r"\n\+\s*", " ", body).splitlines():
-        if pattern.match(line.strip()):
-            devices.append(line.strip())
-    if len(devices) != count:
-        raise FitError(f"{len(devices)} devices of the prescaler's {description} found, not {count}")
-    return "\n".join([f".subckt {name} inp inn ibias vdd vss"] + devices + [f".ends {name}"])
+    body = re.split(r"^\.ends\b", cells[match.end():], maxsplit=1, flags=re.I | re.M)
+    if len(body) != 2:
+        raise FitError("the esparto_prescaler subcircuit has no .ends")
+    elements = []
+    for line in re.sub(r"\n\+\s*", " ", body[0]).splitlines():
+        line = line.strip()
+        if line and not line.startswith("*"):
+            elements.append(parse_element(line))
+    return elements
+
+
+def parameter(element, name, default=None):
+    text = element.parameters.get(name)
+    if text is None:
+        if default is None:
+            raise FitError(f"{element.name} ({element.model}) has no {name}")
+        return default
+    return spice_number(text)
+
+
+def device_size(element):
+    """Kind and size: gate width for a transistor's model and length, length for a resistor and
+    area for a capacitor, each times the instance multiplier m."""
+    model = element.model
+    count = parameter(element, "m", 1.0)
+    if "fet" in model:
+        return (model, round(parameter(element, "l"), 4)), parameter(element, "w") * count
+    if "res" in model:
+        return (model, None), parameter(element, "l") * count
+    if "cap" in model:
+        return (model, None), parameter(element, "w") * parameter(element, "l") * count
+    raise FitError(f"{element.name} is a {model}, which the prescaler's input stages do not hold")
+
+
+def prescaler_part(cells, nets, sizes, name, converters):
+    """Devices whose terminals all lie in nets, or in extraction-internal nets on which every
+    device has its other terminals in nets (a resistor drawn as strips joined in metal, say)."""
+    elements = prescaler_elements(cells)
+    devices = [element for element in elements if element.model]
+    touching = {}
+    for device in devices:
+        for net in set(device.nets):
+            touching.setdefault(net, []).append(device)
+    internal = {net for net, near in touching.items()
+                if net not in nets and net not in PRESCALER_PORTS
+                and all(set(device.nets) - {net} <= nets for device in near)}
+    selected = nets | internal
+    chosen = [device for device in devices if set(device.nets) <= selected]
+    check_part(chosen, nets, sizes, converters)
+
+    lines = [device.line for device in chosen]
+    for capacitor in elements:
+        # a neighbour outside the part is taken as quiet, so its capacitance goes to vss
+        ends = [net if net in selected else "vss" for net in capacitor.nets]
+        if capacitor.model or ends[0] == ends[1]:
+            continue
+        label, *texts, rest = capacitor.line.split(None, 3)
+        texts = [text if net in selected else "vss" for text, net in zip(texts, capacitor.nets)]
+        lines.append(" ".join([label, *texts, rest]))
+    return "\n".join([f".subckt {name} inp inn ibias vdd vss"] + lines + [f".ends {name}"])
+
+
+def check_part(chosen, nets, sizes, converters):
+    """Every listed net carries a device, every latch its clock pair, every converter its coupling
+    capacitor, feedback resistor and first inverter, and the sizes add up to the schematic's."""
+    carried = {net for device in chosen for net in device.nets}
+    bare = sorted(nets - carried)
+    if bare:
+        raise FitError(f"no device of the prescaler's input stages on {', '.join(bare)}")
+
+    def transistor(kind, gate, ends):
+        return any(kind in device.model and len(device.nets) == 4 and device.nets[1] == gate
+                   and {device.nets[0], device.nets[2]} == set(ends) for device in chosen)
+
+    for latch, gates in LATCH_CLOCKS.items():
+        for side, gate in zip("ab", gates):
+            if not transistor("nfet", gate, (f"x{latch}_{side}", f"x{latch}_t")):
+                raise FitError(f"latch {latch} has no clock transistor from {gate} "
+                               f"to x{latch}_{side}")
+
+    if converters:
+        resistors = {}
+
+        def root(net):
+            while resistors.get(net, net) != net:
+                net = resistors[net]
+            return net
+
+        for device in chosen:
+            if "res" in device.model:
+                resistors[root(device.nets[0])] = root(device.nets[1])
+        for phase, source in enumerate(CONVERTER_INPUTS):
+            x, y = f"k{phase}_x", f"k{phase}_y"
+            if not any("cap" in device.model and set(device.nets[:2]) == {x, source}
+                       for device in chosen):
+                raise FitError(f"converter {phase} has no coupling capacitor from {source}")
+            if root(x) != root(y):
+                raise FitError(f"converter {phase} has no feedback resistor from {x} to {y}")
+            if not (transistor("pfet", x, (y, "vdd")) and transistor("nfet", x, (y, "vss"))):
+                raise FitError(f"converter {phase} has no first inverter from {x} to {y}")
+
+    totals = {}
+    for device in chosen:
+        kind, size = device_size(device)
+        totals[kind] = totals.get(kind, 0.0) + size
+    for kind in sorted(set(totals) | set(sizes), key=str):
+        found, wanted = totals.get(kind, 0.0), sizes.get(kind, 0.0)
+        if not np.isclose(found, wanted, rtol=1e-6, atol=1e-6):
+            model, length = kind
+            at = f" at {length} um" if length else ""
+            raise FitError(f"{model}{at} adds up to {found:.4g} in the prescaler's input stages, "
+                           f"not the schematic's {wanted:.4g}")
 
 
 # parameter file

@@ -192,3 +192,63 @@ def test_short_file_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     write(tmp_path, waveforms(*run())[:, :-1], header=HEADER.rsplit(" ", 1)[0])
     assert judge(tmp_path)[0] != 0
+
+
+def half(first):
+    """One round of the walk, as one of the bench's two runs makes it; the second round
+    starts with the other arrival."""
+    walk = cycle() + cycle()[:1]
+    words = [23] * 6 + walk + [23] * 2
+    return words, [(index + first) % 2 for index in range(len(words))]
+
+
+def judge_runs(paths):
+    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)], capture_output=True,
+                          text=True, env={"PATH": "/usr/bin:/bin"})
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    return done.returncode, figures
+
+
+def rounds(tmp_path, count=2):
+    paths = []
+    for first in range(count):
+        folder = tmp_path / f"round{first}"
+        folder.mkdir()
+        paths.append(write(folder, waveforms(*half(first))))
+    return paths
+
+
+def test_two_rounds_cover_the_walk_together(tmp_path):
+    code, figures = judge_runs(rounds(tmp_path))
+    assert code == 0
+    assert figures["transitions_covered"] == 81
+    assert figures["count_errors"] == 0
+    assert figures["periods_checked"] == 2 * (6 + 82 + 2 - 4 - 1)
+
+
+def test_one_round_alone_fails(tmp_path):
+    code, figures = judge_runs(rounds(tmp_path, 1))
+    assert code != 0
+    assert 35 <= figures["transitions_covered"] <= 46
+
+
+def test_errors_of_both_rounds_add(tmp_path):
+    paths = []
+    for first, wrong in ((0, 30), (1, 70)):
+        folder = tmp_path / f"round{first}"
+        folder.mkdir()
+        words, labels = half(first)
+        cycles = list(words)
+        cycles[wrong] += 1
+        paths.append(write(folder, waveforms(words, labels, cycles)))
+    code, figures = judge_runs(paths)
+    assert code == 0
+    assert figures["count_errors"] == 2
+
+
+def test_missing_second_round_fails(tmp_path):
+    paths = rounds(tmp_path, 1)
+    assert judge_runs(paths + [tmp_path / "round1" / "divider.txt"])[0] != 0

@@ -258,10 +258,14 @@ def test_a_cut_run_fails(tmp_path):
         judge(wave)
 
 
-def prerun(tmp_path, stop=40e-9):
+def prerun(tmp_path, stop=40e-9, probe=loop.PROBE + 0.9e-9):
     wave = tmp_path / "prerun.txt"
-    write_locked_run(wave, stop=stop)
+    write_locked_run(wave, stop=stop, probe=probe)
     return measure.read_table(wave)
+
+
+def cut(data, stop):
+    return {name: values[data["time"] < stop] for name, values in data.items()}
 
 
 def test_placement_puts_the_reference_at_the_settled_error(tmp_path):
@@ -312,10 +316,83 @@ def test_clearing_waits_for_an_edge_due_just_after_the_pause(tmp_path):
     assert placement["clearing"] == pytest.approx(edges[2] + loop.CLEARING_DELAY, abs=1e-12)
 
 
+def test_pfd_state_follows_the_order_of_the_edges():
+    assert loop.pfd_state([], []) == 0
+    assert loop.pfd_state([1e-9], []) == 1
+    assert loop.pfd_state([], [1e-9]) == -1
+    assert loop.pfd_state([1e-9], [2e-9]) == 0
+    assert loop.pfd_state([2e-9], [1e-9]) == 0
+    assert loop.pfd_state([11e-9], [3.6e-9, 18.5e-9]) == -1
+    assert loop.pfd_state([11e-9], [3.6e-9, 10e-9]) == 0
+    assert loop.pfd_state([11e-9], [12e-9, 18.5e-9]) == -1
+    assert loop.pfd_state([1e-9, 2e-9], [3e-9]) == 0
+    assert loop.pfd_state([3e-9], [1e-9, 2e-9]) == 0
+    assert loop.pfd_state([1e-9, 3e-9], [2e-9]) == 1
+
+
+def test_clearing_follows_a_divided_edge_due_before_the_reference(tmp_path):
+    # the pause leaves no room for the reference before edges[2], so edges[3] is its own and the
+    # clearing edge must wait for edges[2], which would otherwise hold dn for a whole cycle
+    edges, _, phase = locked_edges(8)
+    for settled, delay in ((1.4e-9, 1.3e-9), (1.3e-9, 1.4e-9)):
+        placement = loop.place_reference(prerun(tmp_path, stop=28e-9), VDD, WORD, settled, delay)
+        assert placement["clearing"] == pytest.approx(edges[2] + loop.CLEARING_DELAY, abs=1e-12)
+        assert placement["pump"] == pytest.approx(placement["clearing"] + loop.PUMP_DELAY)
+        reference = edges[3] - OSC_PERIOD * phase[3] - settled - delay
+        assert placement["reference"] == pytest.approx(reference, abs=2e-12)
+
+
+def test_clearing_waits_for_dn_after_the_probe(tmp_path):
+    edges, _, phase = locked_edges(8)
+    data = prerun(tmp_path, stop=26e-9, probe=edges[1] - 1.5e-9)
+    early = loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+    assert early["clearing"] == pytest.approx(data["time"][-1] + loop.PAUSE_MARGIN, abs=1e-12)
+    assert early["reference"] == pytest.approx(edges[2] - OSC_PERIOD * phase[2] - 2.7e-9, abs=2e-12)
+    data = prerun(tmp_path, stop=26e-9, probe=edges[1] + 1.5e-9)
+    late = loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+    assert late["clearing"] == pytest.approx(edges[2] + loop.CLEARING_DELAY, abs=1e-12)
+    assert late["reference"] == pytest.approx(edges[3] - OSC_PERIOD * phase[3] - 2.7e-9, abs=2e-12)
+
+
+def test_clearing_waits_two_edges_after_an_unpaired_reference(tmp_path):
+    edges, _, phase = locked_edges(8)
+    data = prerun(tmp_path, stop=26e-9, probe=edges[1] + 1.5e-9)
+    t = data["time"]
+    data["v(ref_clk)"] = np.where((t >= edges[1] + 4.5e-9) & (t < edges[1] + 5.5e-9), VDD,
+                                  data["v(ref_clk)"])
+    placement = loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+    assert placement["clearing"] == pytest.approx(edges[3] + loop.CLEARING_DELAY, abs=1e-12)
+    assert placement["reference"] == pytest.approx(edges[4] - OSC_PERIOD * phase[4] - 2.7e-9,
+                                                   abs=2e-12)
+
+
+def test_no_divided_edge_between_the_clearing_and_the_reference_over_a_period(tmp_path):
+    edges, _, phase = locked_edges(8)
+    data = prerun(tmp_path, stop=edges[3] + loop.REF_PERIOD)
+    for pause in np.arange(edges[2] + 0.25e-9, edges[3] + 0.25e-9, 0.5e-9):
+        part = cut(data, pause)
+        placement = loop.place_reference(part, VDD, WORD, 1.6e-9, 1.0e-9)
+        crossing = placement["reference"] + 1.0e-9
+        own = int(np.nonzero(edges > crossing)[0][0])
+        assert edges[own] - OSC_PERIOD * phase[own] - crossing == pytest.approx(1.6e-9, abs=2e-12)
+        cleared = max(edges[own - 1] + loop.CLEARING_DELAY, part["time"][-1] + loop.PAUSE_MARGIN)
+        assert placement["clearing"] == pytest.approx(cleared, abs=1e-12)
+        assert placement["reference"] >= placement["clearing"] + loop.REFERENCE_GAP
+        earlier = edges[own - 1] - OSC_PERIOD * phase[own - 1] - 1.6e-9 - 1.0e-9
+        assert edges[own - 1] < pause or \
+            earlier < part["time"][-1] + loop.PAUSE_MARGIN + loop.REFERENCE_GAP
+
+
 def test_placement_without_a_settled_edge_fails(tmp_path):
     data = prerun(tmp_path, stop=7e-9)
     with pytest.raises(MeasureError):
         loop.place_reference(data, VDD, WORD, 1.4e-9, 1.3e-9)
+
+
+def test_placement_past_the_predicted_edges_fails(tmp_path):
+    data = prerun(tmp_path)
+    with pytest.raises(MeasureError):
+        loop.place_reference(data, VDD, WORD, 8 * loop.REF_PERIOD, 1.3e-9)
 
 
 def test_placement_file_reads_as_ngspice_writes_it(tmp_path):

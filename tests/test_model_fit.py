@@ -159,17 +159,41 @@ def test_garbled_parameter_files_fail():
         fit.write_parameters("/dev/null", {"corner": "tt"}, "command")
 
 
+CLOCKS = {"A": ("inp", "inn"), "B": ("inn", "inp"), "C": ("aq", "aqb"), "D": ("aqb", "aq")}
+DATA = {"A": ("bq", "bqb"), "B": ("aqb", "aq"), "C": ("dqb", "dq"), "D": ("cq", "cqb")}
+LOADS = {"A": (1.94, 2), "B": (2, 2), "C": (2.52, 2.6), "D": (2.6, 2.6)}
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
 def prescaler_netlist(latches="ABCD", ports="inp inn step mux_out ibias vdd vss", converters="0123"):
     lines = [".subckt esparto_nothing a b", "XXAT a b vss vss nfet", ".ends esparto_nothing",
              f".subckt esparto_prescaler {ports}", "Cw_ph0 ph0 vss 3f m=1",
-             "XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2",
+             f"XMB ibias ibias vss vss {NFET} l=0.5 w=2",
              "+ nf=1 m=1"]
     for latch in latches:
-        for name in ("T", "C", "CB", "D", "DB", "L", "LB", "R", "RB"):
-            lines.append(f"XX{latch}{name} n1 n2 n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4")
+        q, qb = f"{latch.lower()}q", f"{latch.lower()}qb"
+        tail, a, b = (f"X{latch}_{node}" for node in "tab")
+        clock = 8 if latch in "AB" else 4
+        lines += [f"XX{latch}T {tail} ibias vss vss {NFET} l=0.5 w=2 m={25 if latch in 'AB' else 15}",
+                  f"XX{latch}C {a} {CLOCKS[latch][0]} {tail} vss {NFET} l=0.15 w={clock}",
+                  f"XX{latch}CB {b} {CLOCKS[latch][1]} {tail} vss {NFET} l=0.15 w={clock}",
+                  f"XX{latch}D {qb} {DATA[latch][0]} {a} vss {NFET} l=0.15 w=4",
+                  f"XX{latch}DB {q} {DATA[latch][1]} {a} vss {NFET} l=0.15 w=4",
+                  f"XX{latch}L {qb} {q} {b} vss {NFET} l=0.15 w=4",
+                  f"XX{latch}LB {q} {qb} {b} vss {NFET} l=0.15 w=4",
+                  f"XX{latch}R {q} vdd vss sky130_fd_pr__res_high_po_0p69 L={LOADS[latch][0]} m=1",
+                  f"XX{latch}RB {qb} vdd vss sky130_fd_pr__res_high_po_0p69 L={LOADS[latch][1]} m=1"]
     for phase in converters:
-        for name in ("C", "R", "P1", "N1", "P2", "N2", "I3p", "I3n"):
-            lines.append(f"XK{phase}{name} k{phase}_x k{phase}_y vss sky130_fd_pr__nfet_01v8")
+        x, y, z = (f"k{phase}_{node}" for node in "xyz")
+        source = ("cqb", "dqb", "cq", "dq")[int(phase)]
+        lines += [f"XK{phase}C {x} {source} sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1",
+                  f"XK{phase}R {y} {x} vss sky130_fd_pr__res_xhigh_po_0p35 L=30 mult=1 m=1",
+                  f"XK{phase}P1 {y} {x} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2",
+                  f"XK{phase}N1 {y} {x} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1",
+                  f"XK{phase}P2 {z} {y} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2",
+                  f"XK{phase}N2 {z} {y} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2",
+                  f"XK{phase}I3p ph{phase} {z} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2",
+                  f"XK{phase}I3n ph{phase} {z} vss vss {NFET} L=0.15 W=1"]
     lines.append(".ends esparto_prescaler")
     return "\n".join(lines) + "\n"
 
@@ -180,9 +204,9 @@ def test_prescaler_input_keeps_the_bias_and_both_cml_stages():
     assert lines[0] == ".subckt esparto_prescaler_input inp inn ibias vdd vss"
     assert lines[-1] == ".ends esparto_prescaler_input"
     assert len(lines) == 2 + 37
-    assert lines[1] == "XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1"
+    assert lines[1] == f"XMB ibias ibias vss vss {NFET} l=0.5 w=2 nf=1 m=1"
     assert not any(line.startswith(("XK0C", "Cw_ph0")) for line in lines)
-    assert lines.count("XXAT n1 n2 n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4") == 1
+    assert lines.count(f"XXAT XA_t ibias vss vss {NFET} l=0.5 w=2 m=25") == 1
 
 
 def test_prescaler_load_adds_the_converter_inputs_alone():
@@ -207,3 +231,98 @@ def test_prescaler_input_missing_or_changed_fails():
         fit.prescaler_input(prescaler_netlist(ports="inp inn mux_out ibias vdd vss"))
     with pytest.raises(fit.FitError):
         fit.prescaler_input(prescaler_netlist().replace("esparto_prescaler ", "esparto_other "))
+
+
+def extracted():
+    return (CASES / "fit_prescaler_extracted.spice").read_text()
+
+
+def without(text, *names):
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if line.split()[0] not in names)
+
+
+def test_extracted_input_stages_by_net():
+    lines = fit.prescaler_input(extracted()).splitlines()
+    assert lines[0] == ".subckt esparto_prescaler_input inp inn ibias vdd vss"
+    assert [line.split()[0] for line in lines[1:50]] == [f"X{number}" for number in range(49)]
+    assert lines[50:-1] == ["Cw0 aq aqb 2.1e-16", "Cw1 inp vss 3e-17", "Cw2 cqb vss 1.2e-16",
+                            "Cw5 inn vss 6.5e-16", "Cw7 vdd vss 2e-15", "Cw8 vss aq 3.3e-17"]
+
+
+def test_extracted_load_keeps_the_resistor_strips_and_their_node():
+    lines = fit.prescaler_load(extracted()).splitlines()
+    names = [line.split()[0] for line in lines[1:-1] if line.startswith("X")]
+    converters = [49, 50, 51, 52, 53, 54, 59, 60, 61, 62, 63, 68, 69, 70, 71, 72,
+                  77, 78, 79, 80, 81]
+    assert names == [f"X{number}" for number in list(range(49)) + converters]
+    assert ("X52 k0_y k0_x vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 "
+            "w=1 l=0.35") in lines
+    assert [line for line in lines if line.startswith("Cw")] == [
+        "Cw0 aq aqb 2.1e-16", "Cw1 inp vss 3e-17", "Cw2 cqb k0_x 1.2e-16",
+        "Cw3 k0_x net_3_0_7 4e-17", "Cw4 net_3_0_7 vss 5e-17", "Cw5 inn vss 6.5e-16",
+        "Cw7 vdd vss 2e-15", "Cw8 vss aq 3.3e-17"]
+
+
+def test_net_names_compare_without_case():
+    text = extracted().replace("xa_t", "XA_T").replace(" inp inn step", " INP INN STEP")
+    assert len(fit.prescaler_input(text).splitlines()) == 2 + 49 + 6
+
+
+def test_extracted_latch_or_converter_missing_fails():
+    latch_d = [f"X{number}" for number in range(39, 47)]
+    with pytest.raises(fit.FitError, match="xd_"):
+        fit.prescaler_input(without(extracted(), *latch_d))
+    with pytest.raises(fit.FitError, match="latch c"):
+        fit.prescaler_input(without(extracted(), "X31", "X32"))
+    with pytest.raises(fit.FitError, match="converter 2"):
+        fit.prescaler_load(without(extracted(), "X68"))
+    with pytest.raises(fit.FitError, match="converter 1"):
+        fit.prescaler_load(without(extracted(), "X61"))
+    with pytest.raises(fit.FitError, match="converter 3"):
+        fit.prescaler_load(without(extracted(), "X81"))
+    assert fit.prescaler_input(without(extracted(), "X68"))
+
+
+def test_extracted_swapped_clock_fails():
+    text = extracted()
+    for number in (9, 10):
+        text = text.replace(f"X{number} xa_a inp", f"X{number} xa_a inn").replace(
+            f"X{number} xa_t inp", f"X{number} xa_t inn")
+    with pytest.raises(fit.FitError, match="latch a"):
+        fit.prescaler_input(text)
+
+
+def test_extracted_sizes_must_match_the_schematic():
+    with pytest.raises(fit.FitError, match="nfet_01v8 at 0.15"):
+        fit.prescaler_input(extracted().replace("X36 xc_b cqb cq vss sky130_fd_pr__nfet_01v8 w=4",
+                                                "X36 xc_b cqb cq vss sky130_fd_pr__nfet_01v8 w=2"))
+    with pytest.raises(fit.FitError, match="nfet_01v8 at 0.5"):
+        fit.prescaler_input(extracted().replace("X8 vss ibias xd_t vss sky130_fd_pr__nfet_01v8 "
+                                                "w=15 l=0.5", "X8 vss ibias xd_t vss "
+                                                "sky130_fd_pr__nfet_01v8 w=15 l=0.5 m=2"))
+    dummy = "X88 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends"
+    with pytest.raises(fit.FitError, match="nfet_01v8 at 0.15"):
+        fit.prescaler_input(extracted().replace(".ends", dummy))
+    with pytest.raises(fit.FitError, match="res_xhigh"):
+        fit.prescaler_load(extracted().replace("X79 net_19_3_7 k3_y vss "
+                                               "sky130_fd_pr__res_xhigh_po_0p35 l=15",
+                                               "X79 net_19_3_7 k3_y vss "
+                                               "sky130_fd_pr__res_xhigh_po_0p35 l=7.5"))
+
+
+def test_garbled_prescaler_netlist_fails():
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.prescaler_input(extracted().replace("X13 aqb bq xa_a vss sky130_fd_pr__nfet_01v8 w=4",
+                                                "X13 aqb bq xa_a vss sky130_fd_pr__nfet_01v8 w=4x"))
+    with pytest.raises(fit.FitError, match="no l"):
+        fit.prescaler_input(extracted().replace("X17 vdd aq vss sky130_fd_pr__res_high_po_0p69 l=1.94",
+                                                "X17 vdd aq vss sky130_fd_pr__res_high_po_0p69"))
+    with pytest.raises(fit.FitError, match="neither"):
+        fit.prescaler_input(extracted().replace("Cw0 aq aqb", "R0 aq aqb"))
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.prescaler_input(extracted().replace("Cw5 inn vss 6.5e-16", "Cw5 inn vss big"))
+    with pytest.raises(fit.FitError, match=".ends"):
+        fit.prescaler_input(extracted().replace(".ends esparto_prescaler", ""))
+    with pytest.raises(fit.FitError):
+        fit.prescaler_input(extracted()[:2000])

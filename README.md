@@ -125,7 +125,7 @@ landings, where the oscillator's gain falls at the ends of the control range, an
 ## Cross corners
 
 Each block's shortest bench was run once outside sign-off at the four crossings of the supply,
-temperature and passive ranges (`make cross`, configuration `signoff/esparto_cross.toml`), on the
+temperature and passive ranges (`make cross`, configuration `bench/esparto_cross.toml`), on the
 schematic. The runs were made while the oscillator's tail and the bias core were being changed, so
 the oscillator, bias and hold figures come from netlists before the final bias core and the tail at
 95 units. An AC screen of the final oscillator at rest, with the real bias, repeated the failure at
@@ -200,7 +200,7 @@ listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT
 |---|---|
 | `make` | netlists every xschem leaf into `build/xschem`, compiles the logic and the model, and runs the loop bench at the typical corner |
 | `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run signoff/esparto.toml`; `.ci/run` installs what these need and calls it |
-| `make cross` | each block's short bench at the four cross corners of `signoff/esparto_cross.toml`, outside sign-off (about two CPU-hours; `make -j2 cross` runs two at once) |
+| `make cross` | each block's short bench at the four cross corners of `bench/esparto_cross.toml`, outside sign-off (about two CPU-hours; `make -j2 cross` runs two at once) |
 | `make slice` | times a 20 ns slice of the whole transistor deck at the typical corner |
 | `make whole-loop` | runs the whole transistor loop for its settling time at the typical corner; it takes hours and has not been run |
 | `make divider-slow` | the divider walk at 1.70 GHz, outside sign-off |
