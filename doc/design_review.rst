@@ -146,7 +146,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Once the prescaler is drawn, its layout is named in the configuration, so the divider bench
        runs every ratio and transition on the extracted netlist at every corner.
      - divider bench on the extracted prescaler.
-     - waits (layout)
+     - the divider bench runs on the extracted prescaler at tt, ss and ff without a count error, and
+       the prescaler bench counts both mux_out and the counters' buffered clock, so that a runt which
+       the buffer turns into an edge is counted
    * - S3
      - Lock can be declared while the loop slips cycles: sampling one clock with the other resolves
        about 7.8 ns, and a 5 MHz error stays inside that window for about 170 cycles.
@@ -277,7 +279,11 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        cycle within 45 to 55 %.
      - make cross at the four crossings with every block passing; vco bench with no stopped point at
        every corner.
-     - CONVERTER_STATUS
+     - the divider and prescaler benches take the bias block's current; the divider bench counted
+       without error at the three sign-off corners and the four crossings with the phases' duty at
+       48.5 to 51.3 %, on the schematic with its wire loads raised (``build/conv/div4_*``); the
+       oscillator still starts at 14 of 48 points at ss and -40 °C, and the oscillator bench still
+       feeds an ideal 20 µA, both listed in ``signoff/pending``
    * - V5
      - The first layout was made on a side branch and lost. Its extraction showed the CML outputs
        carrying 16 to 21 fF and the phases 20.6 fF where the schematic estimated 0 and 3 fF, and 117
@@ -286,7 +292,11 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Work is committed on main whenever CI is green, and the schematic's wire loads are raised to
        what the drawing carries before the converters are sized.
      - The divider bench on the extraction at every corner.
-     - LAYOUT_STATUS
+     - drawn and on main; the schematic's wire loads were raised to 20 and 21 fF before the
+       converters were sized and dropped once the drawing passed LVS; on the extraction the divider
+       bench counts 176 to 178 periods without error at tt, ss and ff and the prescaler bench 73
+       periods at each; the drawing carries 4.6 to 13.3 fF on the latch outputs and 3.3 to 3.4 fF on
+       the phases
    * - V6
      - The model's tuning curve is a quadratic through three control voltages, while the oscillator's
        curve is an S whose centre moves with the corner, so the model reads 86 to 92 MHz/V where the
@@ -341,7 +351,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Run the walk as two processes a corner, one round of the 81-transition cycle for each arrival,
        and start the divider first.
      - The README's CPU table, wall and CPU, from a whole run.
-     - DIVIDER_STATUS
+     - the walk runs as two processes a corner and the divider starts first; the whole
+       ``.ci/run`` took 25.5 minutes and 157 CPU-minutes on 8 cores, but the divider took 28 to 31
+       CPU-minutes a corner on the extraction, over its 25, listed as cpu_budget
    * - X4
      - CI must run ``signoff run`` on every configuration in signoff/, and the crossings'
        configuration stood there, run by no one in CI.
@@ -349,7 +361,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - The crossings' configuration moves to bench/, still run by ``make cross``, and CI runs every
        configuration left in signoff/.
      - .ci/run's log lists a sign-off run for each file in signoff/.
-     - CONFIG_STATUS
+     - the crossings' configuration is ``bench/esparto_cross.toml``, and ``.ci/run`` runs
+       ``signoff run`` on ``signoff/esparto.toml`` and ``signoff/esparto_prescaler.toml``
    * - X5
      - With a finer count the model can pick a different count than the circuit at a worst landing,
        which lies on a count boundary, and a pump code taken from the miss then differs by one step.

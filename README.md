@@ -37,8 +37,8 @@ moved by more than the re-search threshold, or past the chosen code's reach, sta
 ## Results
 
 Every figure is from ngspice on the kit's models, either on the schematic with estimated wire loads
-and no layout, or from the real-number model fitted to block simulations at the same corner, as the
-Source column says. Phase noise and phase error are estimates from simulated impulse sensitivity and
+and the prescaler's extracted layout in place of its schematic, or from the real-number model fitted
+to block simulations at the same corner, as the Source column says. Phase noise and phase error are estimates from simulated impulse sensitivity and
 device noise. Unless a row says otherwise, the figures come from `signoff run signoff/esparto.toml`
 in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 
@@ -47,20 +47,21 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.561 GHz | 1.483 GHz | 1.648 GHz | at most 1.705 GHz | schematic, vco |
 | osc_high | highest frequency | 1.961 GHz | 1.874 GHz | 2.056 GHz | at least 1.790 GHz | schematic, vco |
 | osc_overlap | least overlap of adjacent codes | 32.4 MHz | 25.6 MHz | 36.5 MHz | at least 1 MHz | schematic, vco |
-| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 164 | 0 of 164 | 0 of 164 | 0 | schematic, divider |
-| bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 220 to 253 kHz | 90.1 to 295 kHz, missed | 158 to 278 kHz | 120 to 300 kHz | model, model |
-| phase_margin | least phase margin | 70.5° | 63.5° | 62.3° | at least 55° | model, model |
-| peaking | greatest peaking | 1.28 dB | 2.12 dB, missed | 2.19 dB, missed | at most 2 dB | model, model |
-| phase_error | integrated phase error, 10 kHz to 32 MHz | 3.37°, missed | 5.01°, missed | 3.86°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
-| spur | worst fractional spur, pump mismatch of the corner | -76.2 dBc | -78.0 dBc | -73.8 dBc | at most -40 dBc | model, model |
+| count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 176 | 0 of 176 | 0 of 178 | 0 | extracted prescaler, schematic counters, divider |
+| swallow | prescaler periods of the wrong length, runs of 1 to 3 steps from each phase, 2.0 GHz | 0 of 73 | 0 of 73 | 0 of 73 | 0 | extracted layout, prescaler (`signoff/esparto_prescaler.toml`) |
+| bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 220 to 253 kHz | 90.2 to 295 kHz, missed | 157 to 278 kHz | 120 to 300 kHz | model, model |
+| phase_margin | least phase margin | 70.5° | 63.5° | 62.2° | at least 55° | model, model |
+| peaking | greatest peaking | 1.28 dB | 2.11 dB, missed | 2.19 dB, missed | at most 2 dB | model, model |
+| phase_error | integrated phase error, 10 kHz to 32 MHz | 3.48°, missed | 5.17°, missed | 3.20°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
+| spur | worst fractional spur, pump mismatch of the corner | -76.3 dBc | -78.1 dBc | -73.8 dBc | at most -40 dBc | model, model |
 | spur_mismatch | worst fractional spur, 8 mismatch samples | -76.3 to -75.8 dBc | | | at most -40 dBc | model, spur |
-| lock_time | enable to within 1 kHz, bank search included | 54.3 µs | 64.3 µs | 51.5 µs | at most 70 µs | model, model |
-| osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.5 dBc/Hz | -110.45 dBc/Hz | -108.4 dBc/Hz, missed | at most -110 dBc/Hz (stretch -115) | schematic, estimate, pn |
-| power | supply power of the analog blocks in lock, mixer load included | 11.60 mW | | | at most 20 mW at tt | schematic, loop (transistor run) |
-| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 13.3 ps | 24.8 ps | 1.6 ps | at most 50 ps | schematic, loop (settling run) |
-| lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
-| lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic, loop (transistor run) |
-| agreement | model against the settling run on a phase step | 2.89 % | 4.05 % | 2.17 % | at most 20 % | schematic and model, loop |
+| lock_time | enable to within 1 kHz, bank search included | 54.3 µs | 64.3 µs | 49.9 µs | at most 70 µs | model, model |
+| osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.3 dBc/Hz | -110.4 dBc/Hz | -112.0 dBc/Hz | at most -110 dBc/Hz (stretch -115) | schematic with the extracted prescaler's input stages, estimate, pn |
+| power | supply power of the analog blocks in lock, mixer load included | 11.77 mW | | | at most 20 mW at tt | schematic with the extracted prescaler, loop (transistor run) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 8.4 ps | 18.2 ps | 0.2 ps | at most 50 ps | schematic, loop (settling run) |
+| lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic with the extracted prescaler, loop (transistor run) |
+| lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic with the extracted prescaler, loop (transistor run) |
+| agreement | model against the settling run on a phase step | 2.88 % | 4.04 % | 2.14 % | at most 20 % | schematic and model, loop |
 | logic_bench | failed cases of the logic bench, 19 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
 | route, setup_slack, hold_slack | the logic's flow | not built | | | | |
@@ -73,8 +74,10 @@ into the oscillator's tail mirror, and the noise that reaches the tank at baseba
 gives 3.1 to 4.4° of the phase error, because the tail filter's time constant of 0.55 to 0.9 µs,
 held short by the 5 µs bias wait, passes its noise. The estimate also moves with where in the cycle
 the charge kicks fall, by 2.9 dB at ss between kicks from 0.1 and from 0.35 of a cycle, because one
-exponential fits the slow part of each kick's response, so the osc_noise figure at ss, 0.45 dB
-inside its limit, rests on that fit (`signoff/pending`, pn_estimate). `doc/design_notes.rst` records
+exponential fits the slow part of each kick's response. With the drawn prescaler's input stages on
+the tank, the ff estimate read -112.04 dBc/Hz against -108.37 on their schematic in the same tree,
+with that fit's time constant at 12.3 ns against 10.2 ns, so osc_noise now meets its limit at every
+corner, by 0.41 dB at ss, on that fit (`signoff/pending`, pn_estimate). `doc/design_notes.rst` records
 the attempts on each miss.
 
 The loop is judged in two runs at each corner, because the whole transistor loop takes about 49 ms
@@ -94,25 +97,26 @@ interpolated phase with window boundaries in mid-cycle.
 
 | Transistor run | tt | ss | ff |
 |---|---|---|---|
-| bank code, vctrl at 1747.4 MHz | 7, 1.050 V | 4, 1.071 V | 10, 0.885 V |
-| settled phase error (settling run) | 1.598 ns | 1.429 ns | 1.800 ns |
-| mean phase error over the judged cycles, less the modulator's phase | 1.582 ns | 1.407 ns | 1.795 ns |
-| start of the judged cycles against the settled phase error | -5.1 ps | -7.9 ps | +3.5 ps |
-| mean of the judged cycles against the settled phase error | -16.7 ps | -22.0 ps | -5.1 ps |
-| vctrl drift over the judged cycles | +0.43 mV | +0.41 mV | +2.71 mV |
-| oscillator frequency error | +358 kHz | +458 kHz | +248 kHz |
-| prescaler phases' mux edges about their mean, pre-run | -0.8 to +0.7 ps | -0.4 to +0.4 ps | -1.2 to +1.2 ps |
+| bank code, vctrl at 1747.4 MHz | 6, 0.789 V | 3, 0.743 V | 10, 0.901 V |
+| settled phase error (settling run) | 1.574 ns | 1.357 ns | 1.797 ns |
+| mean phase error over the judged cycles, less the modulator's phase | 1.571 ns | 1.354 ns | 1.792 ns |
+| start of the judged cycles against the settled phase error | +4.6 ps | -2.7 ps | +4.0 ps |
+| mean of the judged cycles against the settled phase error | -2.7 ps | -2.8 ps | -4.7 ps |
+| vctrl drift over the judged cycles | +2.34 mV | +0.62 mV | +3.61 mV |
+| oscillator frequency error | +216 kHz | -65 kHz | +280 kHz |
+| prescaler phases' mux edges about their mean, pre-run | -12.8 to +6.9 ps | -6.7 to +8.7 ps | -4.6 to +3.5 ps |
 | judged cycles with the phase window flagged | 0 of 10 | 0 of 10 | 0 of 10 |
-| reference buffer delay, transistor pre-run and settling run | 920, 893 ps | 994, 977 ps | 864, 839 ps |
+| reference buffer delay, transistor pre-run and settling run | 921, 893 ps | 995, 977 ps | 864, 839 ps |
 
 Every figure of this table was read by the loop bench off that corner's own waveforms in the
-sign-off run. The judged cycles start within 8 ps of the settled phase error. Their mean falls a
-further 12 to 14 ps at tt and ss, because the transistor oscillator runs 360 and 460 kHz above the
-tuning deck's curve at the same vctrl, where the tuning deck loads the tank with the prescaler's
-input stages alone, so the divided edges come 3 to 4 ps a cycle earlier. The divided edge once came
-a different delay after the oscillator's crossing for each prescaler phase, 90 ps apart at tt,
-from the stacking order of the mux's output gate, which `doc/design_notes.rst` records with its
-fix. The count and sign rows hold at every corner.
+sign-off run, with the drawn prescaler's extraction in the transistor run and in the tuning runs'
+tank load. The judged cycles start within 5 ps of the settled phase error and their mean lies within
+5 ps of it. The reference is placed after the divided edge that comes before its own, since a
+reference placed one period later once left a divided edge between the clearing edge and the
+reference at ss, which set dn for a whole cycle (`doc/design_notes.rst`). With the redesigned
+converters the four prescaler phases' mux edges spread up to 20 ps about their mean at tt, against
+under 3 ps before; the placement corrects the start for the spread, and its cause is listed in
+`signoff/pending` (phase_skew). The count and sign rows hold at every corner.
 
 The model takes every parameter from short block runs at its corner: pump currents and sink at the
 landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
@@ -137,7 +141,8 @@ own and are read against the block's design target.
 | Block | Figure | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low | Target | Result |
 |---|---|---|---|---|---|---|---|
 | Oscillator | lowest and highest frequency, least overlap | no start from rest at most codes (14 of 48 points run, swing check) | 1.651, 2.047 GHz, 30.9 MHz | 1.480, 1.878 GHz, 27.7 MHz | 1.653, 2.048 GHz, 32.6 MHz | the osc rows | fails at ss, -40 °C |
-| Divider | count errors, 2.0 GHz | 0 of 164 | 0 of 164 | 0 of 165 | no divided edge | 0 | fails at ss, passives low |
+| Divider | count errors, 2.0 GHz, bias block's own current, schematic with wire loads before the drawing | 0 of 168 | 0 of 169 | 0 of 169 | 0 of 168 | 0 | met |
+| Converters | duty cycle of the four phases at 2.0 GHz, schematic probe | 48.5 to 48.9 % | 49.9 to 50.2 % | 49.1 to 49.6 % | 50.6 to 50.9 % | 45 to 55 % | met |
 | Reference buffer | 10-90 % rise and fall, duty cycle | 140, 83 ps, 50.6 % | 112, 82 ps, 50.1 % | 98, 60 ps, 50.4 % | 133, 98 ps, 50.3 % | under the 1 ns input edge, near 50 % | met |
 | PFD | reset pulse, gain at ±10 ps | 268 ps, 1.06 | 226 ps, 1.02 | 180 ps, 0.87 | 281 ps, 1.16 | no dead zone | met |
 | Pump | Icp R1 at vmid, code 8, over five units of R1 | 0.472 V | 0.482 V | 0.533 V | 0.479 V | within 7 % of 0.506 V at tt | met |
@@ -150,46 +155,79 @@ own and are read against the block's design target.
 At ss and -40 °C the complementary pair's gate-source voltages at rest take almost the whole
 supply, so the oscillator starts from rest only at the lowest codes, although a running tank keeps
 running as bank bits switch on. Low-Vt pairs start it but cost 3.3 to 5 dB of phase noise at tt and
-were not kept. At ss and 85 °C with low passives the prescaler's CML-to-CMOS converters leave the
-phases at the rail; a wider converter made them switch but left them at 94 % duty there. Both
-stand in `signoff/pending` with the loop, model and 1.70 GHz runs not yet made at the crossings,
-and `doc/design_notes.rst` records the attempts.
+were not kept. The prescaler's converters, which once left the phases at the rail at ss and 85 °C
+with low passives and stopped at ss and -40 °C on the bias block's 11.8 µA, are low-Vt inverters
+now, and the divider bench counts without error at every crossing on the bias block's own current
+(`build/conv/div4_*`, before the drawing). The oscillator's start, the drawn prescaler, and the
+loop, model and 1.70 GHz runs at the crossings stand in `signoff/pending`, and
+`doc/design_notes.rst` records the attempts.
 
 ## CPU
 
 CPU is user plus system time of every process. The totals come from `/usr/bin/time -v` around
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
-those runs, which misses processes shorter than a second.
+that run, which misses processes shorter than a second.
 
-The last run of `.ci/run` in a clean clone, on the commit that cut the oscillator, model, pn and
-settling runs and balanced the prescaler's mux, took 21.8 minutes on 8 cores and 107.7 CPU-minutes
-(6367 s user, 95 s system), which is estimated at 55 to 65 minutes on 2 cores. The benches of
-`signoff/esparto.toml` took about 100 CPU-minutes. Two earlier runs with identical figures to each
-other took 96 and 124 CPU-minutes for the benches, every bench about 30 % slower in the second, so
-the machine's speed moves by that much. The divider, whose walk cannot be shortened and whose
-Newton iterations stay near five a step, took 15.3 to 17.3 CPU-minutes a corner in the last run,
-over the 15 allowed, and 11.2 to 12.8 in the fastest run, and stands in `signoff/pending`.
+The last run of `.ci/run` in a clean clone, on the commit that draws the prescaler and simulates its
+extraction, took 25.5 minutes on 8 cores and 157.3 CPU-minutes (9342 s user, 95 s system). The
+benches of `signoff/esparto.toml` took about 148 CPU-minutes against 145, and the divider 27.7 to
+30.9 a corner against 25, which `signoff/pending` lists (cpu_budget). The divider's two walks took
+19.9 CPU-minutes at tt run beside six other processes, and 13.2 on the schematic, so the extraction
+costs about half again and the sign-off run's load, up to 11 runnable processes on the 8 cores,
+about as much once more. The earlier runs' totals below were made on the schematic with the
+converters before.
 
-| Bench | tt | ss | ff | Total, last run | Totals, two earlier runs |
+| Bench | tt | ss | ff | Total, last run | Totals, three earlier runs |
 |---|---|---|---|---|---|
-| vco | 2.9 | 2.7 | 3.2 | 8.8 | 12.0, 15.0 |
-| divider | 16.2 | 15.3 | 17.3 | 48.8 | 35.9, 47.6 |
-| loop | 10.1 | 9.3 | 12.2 | 31.6 | 28.1, 34.7 |
-| model | 2.5 | 2.4 | 2.7 | 7.6 | 11.6, 15.9 |
-| pn | 0.9 | 0.9 | 1.0 | 2.8 | 7.7, 10.7 |
-| spur, 8 samples at tt | 0.5 | | | 0.5 | 0.4, 0.5 |
-| all benches with corners | | | | 100.1 | 95.7, 124.4 |
-| logic and reset benches, logic testbenches, pytest, netlists and builds | | | | 6.3 | 5.7, 6.1 |
-| whole `.ci/run`, sampled | | | | 106.4 | 101.4, 130.5 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 107.7 | 102.7, 131.6 |
+| divider, two walks a corner | 29.0 | 27.7 | 30.9 | 87.6 | 48.8, 35.9, 47.6 |
+| vco | 2.7 | 2.6 | 3.0 | 8.4 | 8.8, 12.0, 15.0 |
+| loop | 10.2 | 9.4 | 11.8 | 31.4 | 31.6, 28.1, 34.7 |
+| model | 3.6 | 3.5 | 3.7 | 10.8 | 7.6, 11.6, 15.9 |
+| pn | 1.8 | 1.7 | 2.0 | 5.5 | 2.8, 7.7, 10.7 |
+| spur, 8 samples at tt | 0.9 | | | 0.9 | 0.5, 0.4, 0.5 |
+| prescaler bench (`signoff/esparto_prescaler.toml`) | 1.0 | 1.1 | 1.1 | 3.3 | |
+| logic and reset benches, logic testbenches, pytest, netlists, layout and builds | | | | 5.9 | 6.3, 5.7, 6.1 |
+| whole `.ci/run`, sampled | | | | 153.8 | 106.4, 101.4, 130.5 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 157.3 | 107.7, 102.7, 131.6 |
 
 `make cross` is not part of `.ci/run`. One pass took about 121 CPU-minutes, 51 of them in the
-divider.
+divider, before the prescaler was drawn.
+
+## Prescaler layout
+
+The prescaler is drawn in Magic by two Tcl scripts. `layout/esparto_prescaler_logic.tcl` defines
+the CMOS logic cell, five rows of pfets over nfets on shared rails, where rows 0 to 3 each hold one
+phase's retiming flop, select gates and mux input as one repeated slice and row 4 holds the step,
+done and advance logic. `layout/esparto_prescaler.tcl` draws the bias mirror, the four CML latches
+in a row from the inputs at the left edge (each a clock-pair row under a latch-core row with its
+load resistors above), and the four converters in a column before the logic cell, each on the row of
+its own phase so that the four phase wires are straight and equal. `make layout` writes
+`build/layout/esparto_prescaler.gds`, and `make layout-plot` draws `doc/prescaler_layout.png` from
+it. The cell is 82.8 by 27.0 µm (2237 µm²).
+
+![Prescaler layout](doc/prescaler_layout.png)
+
+`signoff run signoff/esparto_prescaler.toml` finds no error in the kit's KLayout deck or in Magic's
+full rules, matches all 257 devices of the schematic, and holds the swallow row on the extraction at
+tt, ss and ff. `signoff/esparto.toml` names the layout, so every bench there simulates the extraction
+(capacitance only), and the schematic has dropped the wire loads it carried before the drawing. The
+drawing's wiring capacitance, from `signoff extract signoff/esparto.toml esparto_prescaler`:
+
+| Nets | Wiring | Schematic estimate before the drawing |
+|---|---|---|
+| aq, aqb | 10.0, 10.3 fF | 20 fF |
+| bq, bqb | 6.1, 4.6 fF | 20 fF |
+| cq, cqb | 12.9, 13.3 fF | 20 fF |
+| dq, dqb | 12.3, 12.1 fF | 20 fF |
+| inp, inn | 4.1, 4.7 fF | none in the cell |
+| ph0 to ph3 | 3.34 to 3.39 fF | 21 fF |
+| k0_x to k3_x, converter inputs | 5.9 to 7.5 fF, of which about 3.2 fF to the coupling capacitor's own bottom plate | 2 fF |
 
 ## Tools
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and Icarus's
-`ivlng.so`, xschem, Icarus Verilog, Python 3.11 with NumPy, Matplotlib and pytest, GNU make, and
+`ivlng.so`, xschem, Magic with the kit's device generators, Icarus Verilog, Python 3.11 with NumPy,
+Matplotlib and pytest, KLayout's Python module for the layout plot (`$PYTHON_EXE`), GNU make, and
 `signoff`, the sign-off command that judges every row of the specification. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT`.
@@ -198,8 +236,9 @@ listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf into `build/xschem`, compiles the logic and the model, and runs the loop bench at the typical corner |
-| `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run signoff/esparto.toml`; `.ci/run` installs what these need and calls it |
+| `make` | netlists every xschem leaf into `build/xschem`, draws the prescaler into `build/layout`, compiles the logic and the model, and runs the loop bench at the typical corner |
+| `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run` on every configuration in `signoff/`; `.ci/run` installs what these need and calls it |
+| `make layout`, `make layout-plot` | the prescaler's GDS from its Magic scripts, and its picture in `doc/prescaler_layout.png` |
 | `make cross` | each block's short bench at the four cross corners of `bench/esparto_cross.toml`, outside sign-off (about two CPU-hours; `make -j2 cross` runs two at once) |
 | `make slice` | times a 20 ns slice of the whole transistor deck at the typical corner |
 | `make whole-loop` | runs the whole transistor loop for its settling time at the typical corner; it takes hours and has not been run |
@@ -238,11 +277,12 @@ Other addresses read 0.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells, one block a schematic |
+| layout | the prescaler's Magic Tcl scripts and the layout plot |
 | spice | levels above the leaves, the coil's pi model, the co-simulation wrappers |
 | rtl | the logic in SystemVerilog: registers, sequencer with bank search and lock detection, watches, modulator |
 | model | real-number SystemVerilog block models and the lock-time run, the Python loop model, its fit, noise budget and spur run, the fitted tt parameters |
-| bench | ngspice decks and the bench scripts with their measurement code |
+| bench | ngspice decks and the bench scripts with their measurement code, and the crossings' configuration |
 | tb | logic testbenches |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table, design notes, phase-noise plot |
+| signoff | the sign-off configurations (the synthesizer and the drawn prescaler), the locked limits and the pending list |
+| doc | design review table, design notes, phase-noise plot, prescaler layout |
 | tests | tests of the measurement and model code, with their inputs in tests/cases |
