@@ -662,3 +662,28 @@ Extracting the logic cell with ``ext2spice hierarchy off`` before flattening gav
 mux_neg 1.5 times their junction area and made ph0 and ph1 look 4.5 ps slower than ph2 and ph3.
 The flattened cell gives symmetric areas and a spread of 1.8 ps, so any extraction used for timing
 is made from the flattened cell. Runs in ``build/layout_b``.
+
+Prescaler input stages on the extracted netlist
+-----------------------------------------------
+
+The model, loop and pn benches load the tank with the prescaler's bias and CML stages alone, taken
+from the cell's netlist by schematic device names and checked by a count of 37 and 53 devices. Once
+``signoff/esparto.toml`` named the prescaler's layout, every bench received the extraction, which
+renumbers the devices and splits their fingers, and all three benches failed. The stages are now
+taken by net. A device is kept when every terminal lies in the stages' nets, or in an
+extraction-internal net whose other devices lie in them, such as the joint of a converter's two
+resistor strips. Capacitors between kept nets stay, and a capacitor to a net outside is tied to
+vss. The selection is checked against the schematic's gate width of each transistor kind, its
+resistor length and capacitor area, each latch's clock pair and each converter's capacitor,
+resistor and first inverter. On the extraction the parts hold 121 and 141 devices with 301 and 359
+capacitors, and the model and pn benches took 45 and 63 % more CPU at tt. Runs ``build/fit7``.
+
+Phase-noise estimate on the extracted input stages
+--------------------------------------------------
+
+With the extracted input stages on the tank, the pn bench at ff read -112.04 dBc/Hz at 1 MHz, where
+the same tree with the prescaler's schematic read -108.37 and a clone of the commit before the
+converters were changed -108.39. The fit of the slow part of the kicks' response moved from 10.2 to 12.3 ns and its
+share from 0.46 to 0.37, while tt and ss moved by 0.3 dB or less. osc_noise therefore meets its
+limit at every corner on a fit that the pending row pn_estimate already doubts. Run
+``build/pn8/ff_schematic`` and the sign-off run.

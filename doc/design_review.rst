@@ -351,9 +351,10 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Run the walk as two processes a corner, one round of the 81-transition cycle for each arrival,
        and start the divider first.
      - The README's CPU table, wall and CPU, from a whole run.
-     - the walk runs as two processes a corner and the divider starts first; the whole
-       ``.ci/run`` took 25.5 minutes and 157 CPU-minutes on 8 cores, but the divider took 28 to 31
-       CPU-minutes a corner on the extraction, over its 25, listed as cpu_budget
+     - the walk runs as two processes a corner and the divider starts first; the last
+       ``.ci/run`` took 21.9 minutes and 131 CPU-minutes on 8 cores with the divider at 22.7 to
+       24.6 CPU-minutes a corner, and the run before it 25.5 minutes and 157 CPU-minutes with the
+       divider at 27.7 to 30.9, over its 25, listed as cpu_budget
    * - X4
      - CI must run ``signoff run`` on every configuration in signoff/, and the crossings'
        configuration stood there, run by no one in CI.

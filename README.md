@@ -169,26 +169,28 @@ CPU is user plus system time of every process. The totals come from `/usr/bin/ti
 that run, which misses processes shorter than a second.
 
 The last run of `.ci/run` in a clean clone, on the commit that draws the prescaler and simulates its
-extraction, took 25.5 minutes on 8 cores and 157.3 CPU-minutes (9342 s user, 95 s system). The
-benches of `signoff/esparto.toml` took about 148 CPU-minutes against 145, and the divider 27.7 to
-30.9 a corner against 25, which `signoff/pending` lists (cpu_budget). The divider's two walks took
-19.9 CPU-minutes at tt run beside six other processes, and 13.2 on the schematic, so the extraction
-costs about half again and the sign-off run's load, up to 11 runnable processes on the 8 cores,
-about as much once more. The earlier runs' totals below were made on the schematic with the
-converters before.
+extraction, took 21.9 minutes on 8 cores and 131.4 CPU-minutes (7799 s user, 84 s system). The
+benches of `signoff/esparto.toml` took about 121 CPU-minutes against 145, and the divider 22.7 to
+24.6 a corner against 25. The run before it, on the same figures with only the pending list and the
+documents changed, took 25.5 minutes and 157.3 CPU-minutes, with the divider at 27.7 to 30.9 a corner
+and the benches at about 148, so the divider sits at its cap and `signoff/pending` lists it
+(cpu_budget). The divider's two walks took 19.9 CPU-minutes at tt run beside six other processes,
+and 13.2 on the schematic, so the extraction costs about half again. Signoff's eight workers start
+two ngspice processes for each divider job, and up to 11 processes were runnable on the 8 cores. The
+three earlier runs in the last column were made on the schematic with the converters before.
 
-| Bench | tt | ss | ff | Total, last run | Totals, three earlier runs |
-|---|---|---|---|---|---|
-| divider, two walks a corner | 29.0 | 27.7 | 30.9 | 87.6 | 48.8, 35.9, 47.6 |
-| vco | 2.7 | 2.6 | 3.0 | 8.4 | 8.8, 12.0, 15.0 |
-| loop | 10.2 | 9.4 | 11.8 | 31.4 | 31.6, 28.1, 34.7 |
-| model | 3.6 | 3.5 | 3.7 | 10.8 | 7.6, 11.6, 15.9 |
-| pn | 1.8 | 1.7 | 2.0 | 5.5 | 2.8, 7.7, 10.7 |
-| spur, 8 samples at tt | 0.9 | | | 0.9 | 0.5, 0.4, 0.5 |
-| prescaler bench (`signoff/esparto_prescaler.toml`) | 1.0 | 1.1 | 1.1 | 3.3 | |
-| logic and reset benches, logic testbenches, pytest, netlists, layout and builds | | | | 5.9 | 6.3, 5.7, 6.1 |
-| whole `.ci/run`, sampled | | | | 153.8 | 106.4, 101.4, 130.5 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 157.3 | 107.7, 102.7, 131.6 |
+| Bench | tt | ss | ff | Total, last run | Totals, the run before | Totals, three earlier runs |
+|---|---|---|---|---|---|---|
+| divider, two walks a corner | 23.4 | 22.7 | 24.6 | 70.7 | 87.6 | 48.8, 35.9, 47.6 |
+| vco | 2.8 | 2.6 | 3.1 | 8.4 | 8.4 | 8.8, 12.0, 15.0 |
+| loop | 7.9 | 7.1 | 9.1 | 24.0 | 31.4 | 31.6, 28.1, 34.7 |
+| model | 3.7 | 3.6 | 3.2 | 10.4 | 10.8 | 7.6, 11.6, 15.9 |
+| pn | 1.6 | 1.4 | 1.6 | 4.6 | 5.5 | 2.8, 7.7, 10.7 |
+| spur, 8 samples at tt | 0.3 | | | 0.3 | 0.9 | 0.5, 0.4, 0.5 |
+| prescaler bench (`signoff/esparto_prescaler.toml`) | 1.5 | 1.5 | 1.6 | 4.6 | 3.3 | |
+| logic and reset benches, logic testbenches, pytest, netlists, layout and builds | | | | 4.9 | 5.9 | 6.3, 5.7, 6.1 |
+| whole `.ci/run`, sampled | | | | 128.1 | 153.8 | 106.4, 101.4, 130.5 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 131.4 | 157.3 | 107.7, 102.7, 131.6 |
 
 `make cross` is not part of `.ci/run`. One pass took about 121 CPU-minutes, 51 of them in the
 divider, before the prescaler was drawn.
