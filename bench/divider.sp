@@ -8,9 +8,9 @@ esparto divider bench: prescaler and counters over every ratio and transition, o
 .param f_clock=$F_CLOCK
 .param swing=0.5 r_logic=1k t_edge=100p
 
-* the bias block starts from 0 V with the rest, so the first regular divided edge comes 15 to 35 ns in
-* and the last period that one round needs ends 2390 to 2425 input cycles in. the rest leaves room
-* for a slower drawn prescaler.
+* the bias block starts from 0 V with the rest, so the first regular divided edge comes 15 to 35 ns in.
+* on the drawn prescaler both rounds together cover every transition 2331 to 2360 input cycles in,
+* and the rest leaves room for a slower start.
 .csparam tstop={2480 / f_clock}
 
 * supply
