@@ -20,17 +20,6 @@ PATTERN = ROOT / "build" / "logic" / "divider_pattern.vvp"
 ROUNDS = (0, 1)
 
 
-def corner(args):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path(os.environ["SIGNOFF_DIR"]))
-    table = spicerun.corners()
-    if args.corner not in table:
-        raise SystemExit(f"unknown corner {args.corner}")
-    folder = args.folder or ROOT / "build" / "divider" / args.corner
-    return spicerun.header(table[args.corner]), spicerun.cell_netlists(), Path(folder)
-
-
 def walk(round_index, models, cells, folder, clock):
     run_folder = folder / f"round{round_index}"
     text = spicerun.compose(DECK, models, cells, {"ROUND": round_index, "F_CLOCK": clock})
@@ -47,7 +36,8 @@ def main(argv=None):
     if not PATTERN.is_file():
         print(f"divider: {PATTERN} is missing (make views)", file=sys.stderr)
         return 2
-    models, cells, folder = corner(args)
+    inputs = spicerun.corner_inputs(args.corner, args.folder or ROOT / "build" / "divider" / args.corner)
+    models, cells, folder = inputs.header, inputs.cells, inputs.folder
     clock = os.environ.get("SIGNOFF_F_CLOCK", "2.0e9")
 
     try:

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import resource
 import subprocess
@@ -99,15 +98,15 @@ def modulator_ratios(word, count):
     sums = [0, 0, 0]
     carries = [0, 0, 0]
     first_d1 = first_d2 = second_d1 = third_d1 = inner_d1 = 0
-    integer_d1 = integer_d2 = RESET_RATIO
+    integer_d1 = integer_d2 = integer_d3 = RESET_RATIO
     ratios = [RESET_RATIO]
     for _ in range(count):
         inner = second_d1 + carries[2] - third_d1
         shaped = first_d2 + inner - inner_d1
-        ratios.append((integer_d2 + shaped) & 31)
+        ratios.append((integer_d3 + shaped) & 31)
         first_d2, first_d1, second_d1, third_d1 = first_d1, carries[0], carries[1], carries[2]
         inner_d1 = inner
-        integer_d2, integer_d1 = integer_d1, integer
+        integer_d3, integer_d2, integer_d1 = integer_d2, integer_d1, integer
         totals = [sums[0] + first_input, sums[1] + sums[0], sums[2] + sums[1]]
         carries = [total >> FRACTION_BITS for total in totals]
         sums = [total & FRACTION_MASK for total in totals]
@@ -690,17 +689,8 @@ def child_seconds():
 
 
 def corner_from_environment(args):
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                      Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                      Path(os.environ["SIGNOFF_NETLIST"]).read_text(), folder)
-    table = spicerun.corners()
-    if args.corner not in table:
-        raise SystemExit(f"unknown corner {args.corner}")
-    folder = (args.folder or ROOT / "build" / "loop" / args.corner).resolve()
-    return Corner(args.corner, float(table[args.corner]["vdd"]),
-                  spicerun.header(table[args.corner]), spicerun.cell_netlists(), folder)
+    inputs = spicerun.corner_inputs(args.corner, args.folder or ROOT / "build" / "loop" / args.corner)
+    return Corner(inputs.name, inputs.vdd, inputs.header, inputs.cells, inputs.folder.resolve())
 
 
 def main(argv=None):

@@ -174,3 +174,32 @@ def step_error_pct(simulated, modelled, step):
     if not np.isfinite(step) or step == 0:
         raise MeasureError(f"a step of {step} has no size")
     return float(np.max(np.abs(simulated - modelled)) / abs(step) * 100)
+
+
+def window_average(time, value, start, stop):
+    """Mean of a waveform over [start, stop], interpolated linearly at both ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("an average needs equal arrays of two or more samples")
+    if not stop > start:
+        raise MeasureError(f"an average from {start} to {stop} has no length")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(samples, span) / (stop - start))
+
+
+def duty_cycles(time, value, level, start, stop):
+    """High time over period of every whole cycle, rise to rise, that lies within [start, stop]."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges in the window, two or more needed")
+    follow = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(follow >= falls.size) or np.any(falls[np.minimum(follow, falls.size - 1)] >= rises[1:]):
+        raise MeasureError("a cycle has no falling edge between its rises")
+    return (falls[follow] - rises[:-1]) / np.diff(rises)

@@ -33,16 +33,8 @@ class BenchError(RuntimeError):
 
 
 def corner_from_environment(name):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return fit.Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                          Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                          Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                          Path(os.environ["SIGNOFF_DIR"]))
-    table = spicerun.corners()
-    if name not in table:
-        raise SystemExit(f"unknown corner {name}")
-    return fit.Corner(name, float(table[name]["vdd"]), spicerun.header(table[name]),
-                      spicerun.cell_netlists(), ROOT / "build" / "model" / name)
+    inputs = spicerun.corner_inputs(name, ROOT / "build" / "model" / name)
+    return fit.Corner(inputs.name, inputs.vdd, inputs.header, inputs.cells, inputs.folder)
 
 
 def search_code(tank, vmid, target_hz):

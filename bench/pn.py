@@ -1,7 +1,6 @@
 """Oscillator phase-noise bench: impulse sensitivity from charge kicks, device noise from .noise."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -699,17 +698,8 @@ def tank_check(header_text, temperature, folder):
 
 
 def corner_inputs(args):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return (os.environ.get("SIGNOFF_CORNER", "corner"),
-                Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]))
-    table = spicerun.corners()
-    if args.corner not in table:
-        raise SystemExit(f"unknown corner {args.corner}")
-    corner = table[args.corner]
-    return (args.corner, spicerun.header(corner), spicerun.cell_netlists(), float(corner["vdd"]),
-            ROOT / "build" / "pn" / args.corner)
+    inputs = spicerun.corner_inputs(args.corner, ROOT / "build" / "pn" / args.corner)
+    return inputs.name, inputs.header, inputs.cells, inputs.vdd, inputs.folder
 
 
 def main(argv=None):

@@ -7,6 +7,7 @@ esparto prescaler bench: every swallow step the counters can request, each presc
 
 * 76 prescaler periods of the pattern, 24 of them stretched, and a few cycles to spare
 .csparam tstop={340 / f_clock}
+.csparam tmax={0.05 / f_clock}
 
 vsupply vdd 0 {vdd}
 vprescaler vdd_psc 0 {vdd}
@@ -80,6 +81,7 @@ astretch [stretch_digital] [stretch] marker
 .model marker dac_bridge out_low=0 out_high={vdd} t_rise=1p t_fall=1p
 
 .save v(inp) v(inn) v(mux) v(ck) v(step) v(stretch) i(vprescaler) i(vsense)
+.save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
 
 .control
 set num_threads=1
@@ -90,15 +92,17 @@ option bypass=1 reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 * without the shunt, gmin stepping at ff lands the bias on another point, 0.42 V on its pfet
 * gates against 0.54 V, so the prescaler starts on a different current
 option rshunt=1e9
-tran 25p $&tstop 0 25p
-let last = length(time) - 1
-let prescaler_ma = -1000 * integ(i(vprescaler))[last] / time[last]
-let ibias_ua = 1e6 * integ(i(vsense))[last] / time[last]
-print prescaler_ma
-print ibias_ua
+* the step limit keeps 20 points an input cycle at every f_clock of a sweep
+tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 let clock = v(inp) - v(inn)
-wrdata prescaler.txt clock v(mux) v(ck) v(step) v(stretch)
+let supply = -i(vprescaler)
+let bias = i(vsense)
+let ph0 = v(xdut.ph0)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let ph3 = v(xdut.ph3)
+wrdata prescaler.txt clock v(mux) v(ck) v(step) v(stretch) supply bias ph0 ph1 ph2 ph3
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Input cycles in each prescaler period of the prescaler bench against the periods the pattern stretched."""
+"""Input cycles in each prescaler period of the prescaler bench against the periods the pattern stretched,
+and the cell's current, duty cycles and phase edges over the same periods."""
 
 import os
 import sys
@@ -8,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, count_errors, crossings, cycle_counts, read_table  # noqa: E402
+from measure import (MeasureError, count_errors, crossings, cycle_counts, duty_cycles,  # noqa: E402
+                     read_table, window_average)
 
 # the first periods hold the start from the operating point
 SETTLE_PERIODS = 4
@@ -16,7 +18,8 @@ MIN_PERIODS = 24
 PHASES = 4
 RUN_LENGTHS = (1, 2, 3)
 MIN_GAP = 2
-COLUMNS = ("time", "clock", "v(mux)", "v(ck)", "v(step)", "v(stretch)")
+COLUMNS = ("time", "clock", "v(mux)", "v(ck)", "v(step)", "v(stretch)", "supply", "bias",
+           "ph0", "ph1", "ph2", "ph3")
 
 
 def runs(marked):
@@ -61,6 +64,58 @@ def wrong_periods(table, edges, threshold, clock):
     return count_errors(cycle_counts(clock, starts, stops)[judged], np.where(marked, 5, 4)[judged])
 
 
+def circular_mean(cycles, span):
+    """Mean position of edges on a circle of span input cycles, in [0, span)."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(cycles) / span)))
+    return (angle / (2 * np.pi) * span) % span
+
+
+def converter_phases(table, clock, start, stop):
+    """Duty cycle of each converter output, and each one's rising edge about the mean of the four.
+
+    Phase k must rise k input cycles after ph0. Edges are placed on the input clock's interpolated
+    phase, so the offsets are in input cycles before they are scaled by the mean input period.
+    """
+    time = table["time"]
+    index = np.arange(clock.size, dtype=float)
+    window = np.interp([start, stop], clock, index)
+    duties, positions = [], []
+    for phase in range(PHASES):
+        name = f"ph{phase}"
+        trace = table[name]
+        if trace.max() - trace.min() < 0.5:
+            raise MeasureError(f"{name} never switches")
+        level = 0.5 * (trace.min() + trace.max())
+        duties.append(float(np.mean(duty_cycles(time, trace, level, start, stop))))
+
+        rises = crossings(time, trace, level, "rise")
+        cycles = np.interp(rises[(rises >= start) & (rises <= stop)], clock, index)
+        if cycles.size < 2 or np.any(np.rint(np.diff(cycles)) != PHASES):
+            raise MeasureError(f"{name} does not divide the input by {PHASES}")
+        if cycles[0] - window[0] > PHASES + 0.5 or window[1] - cycles[-1] > PHASES + 0.5:
+            raise MeasureError(f"{name} stops inside the judged periods")
+        positions.append(circular_mean(cycles, PHASES))
+
+    lags = (np.array(positions) - positions[0]) % PHASES
+    if np.any(np.rint(lags) % PHASES != np.arange(PHASES)):
+        order = ", ".join(f"{lag:.2f}" for lag in lags)
+        raise MeasureError(f"the phases rise {order} input cycles after ph0, not 0, 1, 2, 3")
+    deviation = lags - np.arange(PHASES)
+    period = float(np.mean(np.diff(clock)))
+    return np.array(duties), (deviation - deviation.mean()) * period
+
+
+def cell_figures(table, clock, start, stop):
+    """Supply and bias current, duty cycles and phase offsets over the judged periods."""
+    time = table["time"]
+    supply = window_average(time, table["supply"], start, stop)
+    bias = window_average(time, table["bias"], start, stop)
+    if supply <= 0 or bias <= 0:
+        raise MeasureError(f"the prescaler draws {supply:.3e} A from vdd and {bias:.3e} A of bias")
+    duties, offsets = converter_phases(table, clock, start, stop)
+    return {"supply": supply, "bias": bias, "duties": duties, "offsets": offsets}
+
+
 def judge(path):
     table = read_table(path, COLUMNS)
     time = table["time"]
@@ -96,7 +151,14 @@ def judge(path):
     every = {(length, phase) for length in RUN_LENGTHS for phase in range(PHASES)}
     wraps = int(np.count_nonzero(marked[judged] & (selects[judged] == PHASES - 1)))
 
-    return {
+    # the swallow figures stand even where the current or phase figures cannot be read
+    start, stop = starts[judged[0]], edges[-1]
+    try:
+        cell = cell_figures(table, clock, start, stop)
+    except MeasureError as error:
+        cell = {"fault": f"{path}: {error}"}
+
+    return cell | {
         "mux": wrong_periods(table, edges, threshold, clock),
         "ck": wrong_periods(table, buffered, threshold, clock),
         "periods": judged.size,
@@ -129,6 +191,19 @@ def main():
     print(f"ck_errors = {result['ck']}")
     print(f"swallow_errors = {max(result['mux'], result['ck'])}")
     status = 0
+    if "fault" in result:
+        print(f"prescaler_post: {result['fault']}", file=sys.stderr)
+        status = 2
+    else:
+        print(f"supply_ma = {1e3 * result['supply']:.4f}")
+        print(f"bias_ua = {1e6 * result['bias']:.3f}")
+        for phase, duty in enumerate(result["duties"]):
+            print(f"duty_ph{phase}_pct = {100 * duty:.2f}")
+        print(f"duty_min_pct = {100 * result['duties'].min():.2f}")
+        print(f"duty_max_pct = {100 * result['duties'].max():.2f}")
+        for phase, offset in enumerate(result["offsets"]):
+            print(f"edge_ph{phase}_ps = {1e12 * offset:.2f}")
+        print(f"phase_edge_skew_ps = {1e12 * (result['offsets'].max() - result['offsets'].min()):.2f}")
     if result["misplaced"]:
         print(f"prescaler_post: {result['misplaced']} periods where step does not match the pattern", file=sys.stderr)
         status = 1

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,30 @@ SPICE_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class CornerInputs:
+    name: str
+    vdd: float
+    header: str
+    cells: str
+    folder: Path
+
+
+def corner_inputs(name, folder):
+    """Models, cell netlists and run folder of one corner: signoff's under a sign-off bench, else the
+    locked limits' corner with the schematic netlists and the given folder."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return CornerInputs(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                            Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                            Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                            Path(os.environ["SIGNOFF_DIR"]))
+    table = corners()
+    if name not in table:
+        raise SystemExit(f"unknown corner {name}")
+    return CornerInputs(name, float(table[name]["vdd"]), header(table[name]), cell_netlists(),
+                        Path(folder))
 
 
 def corners():

@@ -25,14 +25,8 @@ VMID = re.compile(r"^bias vmid (\S+)$", re.M)
 
 
 def corner_from_environment(name):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return fit.Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                          Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                          Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                          Path(os.environ["SIGNOFF_DIR"]))
-    table = spicerun.corners()
-    return fit.Corner(name, float(table[name]["vdd"]), spicerun.header(table[name]),
-                      spicerun.cell_netlists(), ROOT / "build" / "model" / f"spur_{name}")
+    inputs = spicerun.corner_inputs(name, ROOT / "build" / "model" / f"spur_{name}")
+    return fit.Corner(inputs.name, inputs.vdd, inputs.header, inputs.cells, inputs.folder)
 
 
 def search_code(curves, vmid, target_hz):

@@ -6,9 +6,24 @@ esparto vco bench: 16 bank codes over the pump's compliance, with coil, buffer a
 vosc vdd_osc 0 dc {vdd}
 vbuf vdd_buf 0 dc {vdd}
 vpsc vdd_psc 0 dc {vdd}
+vbias vdd_bias 0 dc {vdd}
 
-* bias and control
-ibias vdd_osc ibias dc 20u
+* bias block enabled through the logic's output impedance, its reference loaded by the pump's
+* diode and the gates of its two mirrors
+* Its vmid output is the net vmid_pump, because a node named vmid would shadow the control block's
+* vector vmid in the operating point's plot.
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+xbias en iref vmid_pump ibias_vco ibias_psc vdd_bias 0 esparto_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=3
+vtail_sense ibias_vco ibias dc 0
+vpsc_sense ibias_psc ibias_prescaler dc 0
+cw_iref iref 0 10f
+cw_vmid vmid_pump 0 20f
+cw_ibias ibias 0 10f
+cw_ibias_prescaler ibias_prescaler 0 20f
+
+* control
 vtune tune_drive 0 pwl(0 {vdd/2} 20n {vdd/2} 20.5n {vdd/2})
 rtune tune_drive tune_feed 1k
 vsense tune_feed vctrl dc 0
@@ -46,79 +61,11 @@ xbuffer outp outn lo_p lo_n vdd_buf 0 esparto_buffer
 cmixer_p lo_p 0 200f
 cmixer_n lo_n 0 200f
 
-* The tank drives only the prescaler's two CML divide-by-2 stages. They take an eighth of the whole cell's run time, and the frequency reads within 2.3 kHz of the whole cell's at tt, ss and ff, 0.04 % of its 5 to 6 MHz pull.
-xprescaler outp outn ibias_psc vdd_psc 0 esparto_prescaler_input
-ipsc vdd_psc ibias_psc dc 20u
-
-* These devices are copied from the schematic of esparto_prescaler, from its bias through the quadrature latches, and must follow it. Once the prescaler is drawn, its extracted input belongs here.
-.subckt esparto_prescaler_input inp inn ibias vdd vss
-XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXAT XA_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=25 m=25
-XXAC XA_a inp XA_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXACB XA_b inn XA_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXAD aqb bq XA_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXADB aq bqb XA_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXAL aqb aq XA_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXALB aq aqb XA_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXAR aq vdd vss sky130_fd_pr__res_high_po_0p69 L=1.94 mult=1 m=1
-XXARB aqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2 mult=1 m=1
-XXBT XB_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=25 m=25
-XXBC XB_a inn XB_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXBCB XB_b inp XB_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXBD bqb aqb XB_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXBDB bq aq XB_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXBL bqb bq XB_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXBLB bq bqb XB_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXBR bq vdd vss sky130_fd_pr__res_high_po_0p69 L=2 mult=1 m=1
-XXBRB bqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2 mult=1 m=1
-XXCT XC_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=15 m=15
-XXCC XC_a aq XC_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXCCB XC_b aqb XC_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXCD cqb dqb XC_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXCDB cq dq XC_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXCL cqb cq XC_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXCLB cq cqb XC_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXCR cq vdd vss sky130_fd_pr__res_high_po_0p69 L=2.52 mult=1 m=1
-XXCRB cqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
-XXDT XD_t ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=15 m=15
-XXDC XD_a aqb XD_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXDCB XD_b aq XD_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXDD dqb cq XD_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXDDB dq cqb XD_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXDL dqb dq XD_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXDLB dq dqb XD_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XXDR dq vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
-XXDRB dqb vdd vss sky130_fd_pr__res_high_po_0p69 L=2.6 mult=1 m=1
-.ends esparto_prescaler_input
+* The tank drives only the prescaler's bias and its two CML divide-by-2 stages, which bench/vco.py
+* takes from the cell's netlist, the extraction under sign-off. On the schematic they read within
+* 2.3 kHz of the whole cell at tt, ss and ff in an eighth of its run time.
+xprescaler outp outn ibias_prescaler vdd_psc 0 esparto_prescaler_input
+$PRESCALER_INPUT
 
 .control
 set num_threads=1
@@ -140,6 +87,8 @@ let tank_level = vector(16)*0 - 1
 let tank_last = 0
 let gate_rest = 0
 let gate_shift = 0
+let tail_bias = 0
+let prescaler_bias = 0
 
 * Each run starts from rest at one control voltage and then only switches bank bits on, one at a time. A bit switched off leaves its plates near ground to recharge through 80 k for hundreds of nanoseconds, and a step of vctrl couples onto the AC-coupled varactor gates, which take about 55 ns to come within 0.1 MHz. The codes are therefore cut into six chains, run at each voltage, and bit 3 only ever switches on at the start of a chain, where its large swing change costs no settling.
 compose order values 0 1 5 2 3 4 6 7 8 9 13 10 11 12 14 15
@@ -171,6 +120,8 @@ let vmid[0] = vsupply/2
 let vhigh[0] = vsupply - 0.45
 let tank_last[0] = 0.58*vsupply
 let gate_rest[0] = v(xdut.gate_p)
+let tail_bias[0] = 1e6*i(vtail_sense)
+let prescaler_bias[0] = 1e6*i(vpsc_sense)
 destroy all
 
 foreach point 0 1 2
@@ -450,6 +401,8 @@ end
 let stopped_points = stopped
 echo "min_swing_v = $&min_swing"
 echo "stopped_points = $&stopped_points"
+echo "tail_bias_ua = $&tail_bias"
+echo "prescaler_bias_ua = $&prescaler_bias"
 if $failed = 0
  let fmin = vecmin(fl)
  if vecmin(fm) < fmin

@@ -687,3 +687,93 @@ converters were changed -108.39. The fit of the slow part of the kicks' response
 share from 0.46 to 0.37, while tt and ss moved by 0.3 dB or less. osc_noise therefore meets its
 limit at every corner on a fit that the pending row pn_estimate already doubts. Run
 ``build/pn8/ff_schematic`` and the sign-off run.
+
+Bank code after a reference loss
+--------------------------------
+
+With the reference stopped in lock, reference-lost cleared the sequencer at once, and the clear put
+the trial code back to 8. The bank register was held on the synchronised flag, which cannot rise
+while the reference clock is stopped, so the first reference edge back loaded code 8 and the
+oscillator moved a band in hold. The bank is now parked by a reference-domain flag that is set
+without the clock and cleared on it, taken from a late-reference flag that the divided-clock watch
+raises one divided edge before the trip, so that a reference edge arriving at the trip cannot load
+a code that the clear is moving. The bank is released once reference-lost has cleared and the
+restarted sequencer searches, or at once with a manual band. In the logic bench the stops of 9
+divided edges and of 10 µs loaded code 8 before and keep code 7 until the new search now; a stop of
+8 divided edges does not trip the watch. Yosys gives 4033 cells with 711 flip-flops, four more than
+before. Run ``build/s2_w1w2``.
+
+Average-ratio check at the band-edge words
+------------------------------------------
+
+The divider model held every block of 1024 divided periods to an average between 26.64 and 27.97,
+and locked on the band-edge words 26.640625 and 27.96875 the check fired in 17 and 4 of 64 blocks.
+A MASH 1-1-1 gives N = F - (1 - z^-1)^3 r with r in [0, 1), so the counts of any run of periods sum
+to the run times F less the change of (1 - z^-1)^2 r across the run, which is under four counts.
+The model now checks the word against the band, and holds the sum since the last word change and
+each block's sum within four counts of the periods times the word, as the modulator holds it with
+its LSB at one. The five periods after a word change are left out, since a new word reaches the
+counts through four registers and the counter load. Both band-edge words now lock without an
+assertion, and a word one LSB outside either edge is refused. Run ``build/s2_w1w2``.
+
+Modulator's integer part one period early
+-----------------------------------------
+
+The modulator's integer part reached the ratio register through two stages and the first
+accumulator's carry through three, so at a word change across 27.0 one period took the new integer
+with the old fraction's carry and was one count off, a phase step of one oscillator period in lock.
+The testbench's channel hop checked only the range of the ratios. A third integer stage aligns the
+two, and the hops from 1710.2 to 1784.8 MHz and from 1727.8 to 1728.2 MHz and back now match the
+reference modulator edge for edge, where both failed before. Run ``build/s2_mash``.
+
+Oscillator bench on the bias block's current
+--------------------------------------------
+
+The oscillator bench fed the tail mirror and the prescaler's input stages an ideal 20 µA and loaded
+the tank with a hand copy of the prescaler's input stages from the schematic. It now holds the bias
+block on its own supply and takes the prescaler's bias and CML stages from the cell's netlist with
+the model bench's selection by net, so under sign-off they come from the extraction. The tail gets
+18.78, 17.67 and 18.87 µA at tt, ss and ff, every point still runs, and the least swing falls from
+0.93, 0.76 and 1.07 V to 0.87, 0.65 and 1.02 V. The bias block's 32 transistors are evaluated at
+every Newton iteration of the 10 ps steps, so the bench takes 3.2 to 3.7 CPU-minutes a corner
+against 1.7 to 2.0 before. KLU saved 2 %, and bypass saved 15 % but read the varactor charge as
+-36 fF against 964 fF, so neither was kept. Runs ``build/s2_vco``.
+
+Extraction's split fingers in the synthesizer's benches
+-------------------------------------------------------
+
+Magic's extraction of the prescaler splits the m = 25 and m = 15 tails into 80 single fingers, 341
+transistors against the schematic's 257 devices, and the divider bench on it sat at its CPU cap. The
+benches of the whole synthesizer now simulate Magic's extraction with parallel transistors of the
+same size and nets merged into one device with m, the drain and source values of a finger drawn the
+other way round swapped and the junction values averaged, which leaves 241 devices and every
+capacitor. Signoff's pex check accepts it as the project's extraction. On the prescaler bench at
+tt, the merged netlist took 53 against 70 CPU-seconds and gave the same figures within 0.04 ps of
+skew and 0.01 % of duty. The prescaler's own sign-off keeps Magic's extraction. Runs
+``build/s2_merge``.
+
+Highest counting frequency of the prescaler
+-------------------------------------------
+
+Swept from 2.0 GHz in steps of 0.2 GHz on the extraction, the prescaler bench counts without error
+up to 3.6, 2.6 and 4.4 GHz at tt, ss and ff, and loses swallow steps from 3.8, 2.8 and 4.6 GHz. The
+dividers and converters still divide by 4 there, and every wrong period is a requested stretch that
+did not happen, 6 of 24 at the first failing point of each corner. A probe at 3.8 GHz at tt found
+the cause in the step path: tog rises 212 ps after step but falls 95 ps after it, so adv rises 437
+or 367 ps after step, and the next select's flop, clocked by the phase before it, saw adv 88 ps
+before its edge after a step that raised tog and missed it. The 2.0 GHz bench keeps a margin of
+30 % at ss, so nothing was changed. Runs ``build/s2_psc/sweep_*`` and ``build/s2_psc/probe38``.
+
+Prescaler skew read from the transistor run's pre-run
+-----------------------------------------------------
+
+With the redesigned converters, the loop bench's pre-run read the mux edges of the four prescaler
+phases spread up to 20 ps about their mean at tt, against 3.4 ps in the prescaler bench. The pre-run
+lasts 25 ns and gives one to four mux edges a phase, and because each swallow step moves the select
+to the next phase, the phases are visited in turn: at tt the first phase's edges come 6 and 9 ns
+after the start and the last phase's four edges last. The figure by phase is therefore also the
+tank's and the bias block's settling over the pre-run, and the placement's correction stays, since
+it is what the start is judged against. Driven at 1.747 GHz with the tank's 1.07 V common mode and
+0.57 V a side, the prescaler bench reads 3.6 ps, and with the common mode alone moved 4.1 ps. That
+delay, which follows the select, is not carried by the model's spur and noise rows. Runs
+``build/loop6`` and ``build/s2_skew``.

@@ -279,11 +279,12 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        cycle within 45 to 55 %.
      - make cross at the four crossings with every block passing; vco bench with no stopped point at
        every corner.
-     - the divider and prescaler benches take the bias block's current; the divider bench counted
-       without error at the three sign-off corners and the four crossings with the phases' duty at
-       48.5 to 51.3 %, on the schematic with its wire loads raised (``build/conv/div4_*``); the
-       oscillator still starts at 14 of 48 points at ss and -40 °C, and the oscillator bench still
-       feeds an ideal 20 µA, both listed in ``signoff/pending``
+     - every bench takes the bias block's current, the oscillator bench since its tail and the
+       prescaler's input stages were moved onto it; on the drawn prescaler's extraction the divider
+       bench counts without error and the prescaler bench keeps the phases' duty within 49.5 to
+       50.9 % at tt, ss, ff and the four crossings (``make cross``); the oscillator bench on the bias
+       block's current stops at 43 of 48 points at ss and -40 °C and leaves 1 to 7 points unsettled
+       at the other crossings, listed as cross_corners in ``signoff/pending``
    * - V5
      - The first layout was made on a side branch and lost. Its extraction showed the CML outputs
        carrying 16 to 21 fF and the phases 20.6 fF where the schematic estimated 0 and 3 fF, and 117
@@ -316,7 +317,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        bank's clock domain sees it.
      - Logic bench case with the code unchanged from the stop until the new search starts, at stops
        of 8 and 9 divided edges and of 10 µs.
-     - waits: listed as review_w1 in ``signoff/pending``
+     - logic bench cases W1_stop_8_edges, W1_stop_9_edges and W1_stop_10_us pass, with the code
+       unchanged until the new search; the last two failed on the logic before the fix (code 8 at
+       the first reference edge back), and a stop of 8 divided edges does not trip the watch
    * - W2
      - Locked on a legal band-edge word (26.640625 or 27.96875), the divider model's block-average
        assertion fires in 17 and 4 of 64 blocks of 1024 periods, because the modulator's dither moves
@@ -326,7 +329,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        modulator's bounded error.
      - Logic bench cases at both band-edge words with no assertion failure, and one a word LSB outside
        that is refused.
-     - waits: listed as review_w2 in ``signoff/pending``
+     - logic bench cases W2_lowest_word and W2_highest_word lock with no assertion (17 and 4
+       failures before the fix), and W2_lowest_word_outside and W2_highest_word_outside, one LSB
+       past each edge, are refused
    * - X1
      - A pump code set from the search's miss goes stale: at ss a word move just under the threshold
        from a worst landing puts the lock point where the gain is 0.44 of what the code was set for
@@ -352,9 +357,10 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        and start the divider first.
      - The README's CPU table, wall and CPU, from a whole run.
      - the walk runs as two processes a corner and the divider starts first; the last
-       ``.ci/run`` took 21.9 minutes and 131 CPU-minutes on 8 cores with the divider at 22.7 to
-       24.6 CPU-minutes a corner, and the run before it 25.5 minutes and 157 CPU-minutes with the
-       divider at 27.7 to 30.9, over its 25, listed as cpu_budget
+       ``.ci/run`` took 25.6 minutes and 139 CPU-minutes on 8 cores with the divider at 22.2 to
+       24.7 CPU-minutes a corner, the one before it 21.9 minutes and 131 CPU-minutes, and an
+       earlier one 25.5 minutes and 157 CPU-minutes with the divider at 27.7 to 30.9, over its 25,
+       listed as cpu_budget
    * - X4
      - CI must run ``signoff run`` on every configuration in signoff/, and the crossings'
        configuration stood there, run by no one in CI.

@@ -31,6 +31,7 @@ module esparto_digital (
     localparam logic [4:0]  GOOD_EDGES = 5'd16;
 
     logic        sequencer_clear_n, ref_rst_n, sequencer_rst_n, div_rst_n;
+    logic        bank_clear_n, reference_steady, bank_parked;
 
     logic        enable_synced, window_synced;
     logic        acknowledge_synced, direct_ack_synced, reference_lost_synced;
@@ -70,7 +71,7 @@ module esparto_digital (
     logic        ref_edge_seen;
     logic [3:0]  missing_edges;
     logic [4:0]  good_edges;
-    logic        reference_lost;
+    logic        reference_late, reference_lost;
 
     // resets
     // the sequencer also clears while the reference is lost, since its own
@@ -81,6 +82,12 @@ module esparto_digital (
     esparto_sync div_reset_sync (.clk(div_clk), .rst_n(rst_n), .d(1'b1), .q(div_rst_n));
 
     assign sequencer_clear_n = rst_n && !reference_lost;
+
+    // late reference in the reference domain, set without the clock and cleared on it
+    esparto_sync bank_release_sync (.clk(ref_clk), .rst_n(bank_clear_n), .d(1'b1),
+                                    .q(reference_steady));
+
+    assign bank_clear_n = rst_n && !reference_late;
 
     // reference-domain synchronisers
     esparto_sync enable_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(enable), .q(enable_synced));
@@ -166,11 +173,19 @@ module esparto_digital (
     assign fault = faulted || divider_lost || word_refused || reference_lost;
 
     // bank code
-    // the code stays parked while the reference is lost
+    // the sequencer's clear puts the code back to the search's start, so the bank
+    // stays parked from a reference loss until the restarted sequencer searches
+    always_ff @(posedge ref_clk or negedge reference_steady) begin
+        if (!reference_steady)
+            bank_parked <= 1'b1;
+        else if (manual || divider_watch)
+            bank_parked <= 1'b0;
+    end
+
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
             bank <= 4'd8;
-        else if (!reference_lost_synced)
+        else if (!bank_parked)
             bank <= code;
     end
 
@@ -307,6 +322,7 @@ module esparto_digital (
             ref_gray_seen <= '0;
             missing_edges <= '0;
             good_edges <= '0;
+            reference_late <= 1'b0;
             reference_lost <= 1'b0;
         end else begin
             ref_gray_seen <= ref_gray_synced;
@@ -315,6 +331,13 @@ module esparto_digital (
                 missing_edges <= '0;
             else if (missing_edges != MISSING_EDGES)
                 missing_edges <= missing_edges + 1'b1;
+
+            // the bank is parked one divided edge ahead of the trip, so that a reference
+            // edge close to the trip cannot load a code that the sequencer's clear is moving
+            if (!ref_edge_seen && missing_edges == MISSING_EDGES - 2)
+                reference_late <= 1'b1;
+            else if (ref_edge_seen && (!reference_lost || good_edges == GOOD_EDGES - 1))
+                reference_late <= 1'b0;
 
             if (!ref_edge_seen && missing_edges == MISSING_EDGES - 1) begin
                 reference_lost <= 1'b1;

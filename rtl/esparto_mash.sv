@@ -20,7 +20,7 @@ module esparto_mash (
     logic        first_carry_d1, first_carry_d2, second_carry_d1, third_carry_d1;
     logic signed [2:0] inner_sum, inner_sum_d1;
     logic signed [3:0] shaped;
-    logic [4:0]  integer_d1, integer_d2;
+    logic [4:0]  integer_d1, integer_d2, integer_d3;
     logic [4:0]  ratio;
 
     // integer part and dithered fraction
@@ -61,6 +61,7 @@ module esparto_mash (
             inner_sum_d1 <= '0;
             integer_d1 <= RESET_RATIO;
             integer_d2 <= RESET_RATIO;
+            integer_d3 <= RESET_RATIO;
         end else begin
             first_carry_d1 <= first_carry;
             first_carry_d2 <= first_carry_d1;
@@ -69,6 +70,7 @@ module esparto_mash (
             inner_sum_d1 <= inner_sum;
             integer_d1 <= integer_part;
             integer_d2 <= integer_d1;
+            integer_d3 <= integer_d2;
         end
     end
 
@@ -77,7 +79,7 @@ module esparto_mash (
         if (!rst_n)
             ratio <= RESET_RATIO;
         else
-            ratio <= integer_d2 + 5'(shaped);
+            ratio <= integer_d3 + 5'(shaped);
     end
 
     assign p = 2'(ratio[4:2] - 3'd4);

@@ -93,6 +93,13 @@ module tb_digital;
         end
     end
 
+    // bank moves while parked, up to the search that follows a reference loss
+    bit watch_parked = 1'b0;
+    int parked_moves = 0;
+
+    always @(bank)
+        if (watch_parked && dut.state != SEARCH) parked_moves++;
+
     task automatic wait_state(logic [2:0] wanted, int cycles, output bit found);
         found = 1'b0;
         for (int i = 0; i < cycles && !found; i++) begin
@@ -353,6 +360,8 @@ module tb_digital;
         check(!tripped && lock, "100000 locked cycles without a false trip");
 
         parked = bank;
+        parked_moves = 0;
+        watch_parked = 1'b1;
         ref_running = 1'b0;
         #200;
         check(!lock && hold && fault, "stopped reference clears lock, holds and faults");
@@ -361,6 +370,9 @@ module tb_digital;
         ref_running = 1'b1;
         repeat (64) @(negedge ref_clk);
         check(!fault && dut.state != IDLE, "released after good reference cycles");
+        wait_state(SEARCH, 1000, found);
+        watch_parked = 1'b0;
+        check(found && parked_moves == 0, "code parked until the restarted search");
         wait_state(LOCKED, 4000, found);
         check(found, "relocks after the reference returns");
 
@@ -390,6 +402,34 @@ module tb_digital;
         wait_state(LOCKED, 6000, found);
         check(found && !fault && bank == 4'(nearest_code(1747.4e6)),
               {"locks after the reference stopped ", name});
+    endtask
+
+    // reference lost with a manual band
+    // the manual code is the bank's code throughout, and the loop closes again without a search
+    task automatic manual_reference_loss_case();
+        bit found;
+        bit searched = 1'b0;
+
+        power_up(1747.4e6 + 5 * CODE_STEP_HZ, 1747.4e6);
+        write_register(4'h0, 16'h0053);
+        wait_state(LOCKED, 4000, found);
+        check(found && bank == 4'd5, "manual band 5 locks");
+
+        parked_moves = 0;
+        watch_parked = 1'b1;
+        ref_running = 1'b0;
+        #10000;
+        check(fault && hold && !lock && bank == 4'd5, "manual band parked while the reference is lost");
+        ref_running = 1'b1;
+        fork
+            wait_state(LOCKED, 4000, found);
+            forever @(negedge ref_clk) searched |= dut.state == SEARCH;
+        join_any
+        disable fork;
+        watch_parked = 1'b0;
+        check(found && !searched && parked_moves == 0 && bank == 4'd5,
+              "manual band relocks on its code after the reference returns");
+        write_register(4'h0, 16'h0081);
     endtask
 
     // word crossing
@@ -506,6 +546,7 @@ module tb_digital;
         watch_cases();
         reference_loss_case(1'b1);
         reference_loss_case(1'b0);
+        manual_reference_loss_case();
         crossing_case();
         register_cases();
 

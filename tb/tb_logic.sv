@@ -401,6 +401,131 @@ module tb_logic;
                          fcw, LONG_CYCLES, drops, faults, searches - earlier));
     endtask
 
+    // W1: reference stopped in lock for a number of divided edges, or for 10 us at a count of
+    // zero. The code must stay as it was until the restarted sequencer begins its search
+    int  bank_changes = 0;
+    int  reference_trips = 0;
+    int  bank_parks = 0;
+    bit  watch_bank = 1'b0;
+    bit  search_restarted = 1'b0;
+    logic [3:0] first_change;
+
+    always @(posedge loop.digital.reference_lost) reference_trips++;
+    always @(posedge loop.digital.bank_parked) bank_parks++;
+
+    always @(loop.digital.state)
+        if (watch_bank && int'(loop.digital.state) == SEARCH) search_restarted = 1'b1;
+
+    always @(loop.bank) begin
+        if (watch_bank && !search_restarted) begin
+            if (bank_changes == 0) first_change = loop.bank;
+            bank_changes++;
+        end
+    end
+
+    task automatic stop_in_lock(string name, int stopped_edges);
+        logic [3:0] code;
+        real waited_us, relock_us;
+        int edges = 0, trips, parks;
+        bit tripped, searched = 1'b0;
+        string detail;
+
+        start(1747.4e6);
+        wait_lock(80.0, waited_us);
+
+        @(posedge ref_clk);
+        code = loop.bank;
+        trips = reference_trips;
+        parks = bank_parks;
+        bank_changes = 0;
+        search_restarted = 1'b0;
+        watch_bank = 1'b1;
+        ref_running = 1'b0;
+
+        // the reference comes back half a period after the last divided edge of the stop
+        fork
+            forever @(posedge loop.div_clk) edges++;
+            begin
+                if (stopped_edges > 0) wait (edges == stopped_edges);
+                else #(10.0e3);
+                ref_running = 1'b1;
+                @(posedge ref_clk);
+            end
+        join_any
+        disable fork;
+
+        // up to the restarted search, or 20 us when the watch did not trip
+        #(1.0e3);
+        tripped = reference_trips != trips;
+        if (tripped) wait_state(SEARCH, 40.0, searched);
+        else #(19.0e3);
+        watch_bank = 1'b0;
+
+        wait_lock(80.0, relock_us);
+        detail = $sformatf("%0d divided edges without the reference, trip %b, bank parked %b, code %0d: %0d changes before the search",
+                           edges, tripped, bank_parks != parks, code, bank_changes);
+        if (bank_changes != 0) detail = {detail, $sformatf(" (first to %0d)", first_change)};
+        detail = {detail, $sformatf(", search restarted %b, locked %.1f us after the watch ended", searched, relock_us)};
+        report(name, waited_us >= 0.0 && bank_changes == 0 && searched == tripped
+                     && (stopped_edges != 0 || tripped) && relock_us >= 0.0, detail);
+    endtask
+
+    task automatic case_w1();
+        stop_in_lock("W1_stop_8_edges", 8);
+        stop_in_lock("W1_stop_9_edges", 9);
+        stop_in_lock("W1_stop_10_us", 0);
+    endtask
+
+    // W2: locked on the band-edge words for 64 blocks of 1024 divided periods, then
+    // given the word one LSB outside the band
+    localparam logic [26:0] LOWEST_WORD = {5'd26, 6'd41, 16'd0};
+    localparam logic [26:0] HIGHEST_WORD = {5'd27, 6'd62, 16'd0};
+    localparam int BLOCKS = 64;
+    localparam int BLOCK_PERIODS = 1024;
+
+    task automatic band_edge(string name, logic [26:0] word, logic [26:0] outside);
+        real waited_us, average, lowest, highest;
+        int earlier, sum;
+        logic [26:0] taken;
+
+        start(real'(word) / ONE * REF_HZ);
+        wait_lock(80.0, waited_us);
+        earlier = assertion_failures;
+
+        lowest = 99.0;
+        highest = 0.0;
+        repeat (BLOCKS) begin
+            sum = 0;
+            repeat (BLOCK_PERIODS) begin
+                @(posedge loop.div_clk);
+                sum += loop.divider.count;
+            end
+            average = real'(sum) / BLOCK_PERIODS;
+            if (average < lowest) lowest = average;
+            if (average > highest) highest = average;
+        end
+        report(name, fcw == word && waited_us >= 0.0 && lock === 1'b1
+                     && assertion_failures == earlier,
+               $sformatf("word %.6f, locked after %.1f us, block averages %.4f to %.4f over %0d blocks of %0d periods, %0d assertion failures, lock %b",
+                         real'(word) / ONE, waited_us, lowest, highest, BLOCKS, BLOCK_PERIODS,
+                         assertion_failures - earlier, lock));
+
+        earlier = assertion_failures;
+        set_word(outside);
+        repeat (BLOCKS / 4 * BLOCK_PERIODS) @(posedge loop.div_clk);
+        taken = loop.digital.mash.fcw;
+        report({name, "_outside"}, fault === 1'b1 && taken === word && assertion_failures == earlier,
+               $sformatf("word %.8f refused: fault %b, modulator word %.8f, %0d assertion failures over %0d blocks",
+                         real'(outside) / ONE, fault, real'(taken) / ONE,
+                         assertion_failures - earlier, BLOCKS / 4));
+        set_word(word);
+    endtask
+
+    task automatic case_w2();
+        band_edge("W2_lowest_word", LOWEST_WORD, LOWEST_WORD - 1'b1);
+        band_edge("W2_highest_word", HIGHEST_WORD, HIGHEST_WORD + 1'b1);
+    endtask
+
     // R7: channel hops across the band and a small one
     task automatic hop(real to_hz, output real waited_us, output int searched);
         real begin_us;
@@ -607,6 +732,8 @@ module tb_logic;
         if (selected("S1")) case_s1("S1");
         if (selected("S3")) case_s3();
         if (selected("S4")) case_s4();
+        if (selected("W1")) case_w1();
+        if (selected("W2")) case_w2();
         if (selected("R6_long")) case_r6_long();
         if (selected("corners")) begin
             other_corner("ss");

@@ -162,25 +162,31 @@ module tb_mash;
     endtask
 
     // channel change across the integer boundary
-    task automatic hop_test();
-        bit ok = 1'b1;
+    // the integer part must reach the ratio on the same edge as the fraction's carries,
+    // or the period after a hop across 27 is one count off
+    task automatic hop_test(int from, int to, string name);
+        bit in_range = 1'b1;
+        bit model_ok = 1'b1;
         int ratio;
 
-        @(negedge div_clk) fcw = word_of(17102);
+        @(negedge div_clk) fcw = word_of(from);
         repeat (20) @(posedge div_clk);
-        @(negedge div_clk) fcw = word_of(17848);
+        @(negedge div_clk) fcw = word_of(to);
         repeat (20) begin
             @(posedge div_clk);
             #1 ratio = ratio_of(p, s);
-            ok &= is_known({p, s}) && ratio >= 23 && ratio <= 31;
+            in_range &= is_known({p, s}) && ratio >= 23 && ratio <= 31;
+            model_ok &= ratio == model_ratio[3];
         end
-        @(negedge div_clk) fcw = word_of(17102);
+        @(negedge div_clk) fcw = word_of(from);
         repeat (20) begin
             @(posedge div_clk);
             #1 ratio = ratio_of(p, s);
-            ok &= is_known({p, s}) && ratio >= 23 && ratio <= 31;
+            in_range &= is_known({p, s}) && ratio >= 23 && ratio <= 31;
+            model_ok &= ratio == model_ratio[3];
         end
-        check(ok, "channel hop 1710.2 to 1784.8 MHz and back stays within 23..31");
+        check(in_range, {name, " hop and back stays within 23..31"});
+        check(model_ok, {name, " hop and back matches the reference modulator"});
     endtask
 
     initial begin
@@ -193,7 +199,8 @@ module tb_mash;
         run_channel(17278);
         run_channel(17282);
 
-        hop_test();
+        hop_test(17102, 17848, "1710.2 to 1784.8 MHz");
+        hop_test(17278, 17282, "1727.8 to 1728.2 MHz");
 
         // reset in the middle of a run
         #3 rst_n = 1'b0;

@@ -200,3 +200,55 @@ def test_step_error_rejects_garbled_responses():
         measure.step_error_pct([0.0, np.nan], [0.0, 1.0], 1.0)
     with pytest.raises(MeasureError):
         measure.step_error_pct([0.0, 1.0], [0.0, 1.0], 0.0)
+
+
+def test_window_average_interpolates_the_window_ends():
+    time = np.array([0.0, 1.0, 2.0, 5.0, 10.0])
+    assert measure.window_average(time, time, 2.5, 6.5) == pytest.approx(4.5)
+    assert measure.window_average(time, -time, 2.5, 6.5) == pytest.approx(-4.5)
+    assert measure.window_average(time, time, 0.0, 10.0) == pytest.approx(5.0)
+
+
+def test_window_average_leaves_out_what_lies_outside():
+    time = np.linspace(0, 20e-9, 801)
+    current = 1.8e-3 + 0.6e-3 * np.sin(2 * np.pi * 2e9 * time) + np.where(time < 2e-9, 3e-3, 0.0)
+    assert measure.window_average(time, current, 4e-9, 19e-9) == pytest.approx(1.8e-3, rel=1e-4)
+    assert measure.window_average(time, current, 0.0, 19e-9) > 2.0e-3
+
+
+def test_window_average_rejects_a_bad_window():
+    time = np.linspace(0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        measure.window_average(time, time, 0.6, 0.4)
+    with pytest.raises(MeasureError):
+        measure.window_average(time, time, 0.5, 1.2)
+    with pytest.raises(MeasureError):
+        measure.window_average(time, time, -0.1, 0.5)
+    with pytest.raises(MeasureError):
+        measure.window_average(time, time[:-1], 0.2, 0.5)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_duty_cycles_known_answer(duty):
+    time, value = square(2e-9, duty, 12, delay=0.25e-9)
+    duties = measure.duty_cycles(time, value, 0.9, 0.0, 24e-9)
+    assert duties.size == 11
+    assert duties == pytest.approx(duty, abs=0.01)
+    assert measure.duty_cycles(time, 1.8 - value, 0.9, 0.0, 24e-9) == pytest.approx(1 - duty, abs=0.01)
+
+
+def test_duty_cycles_only_within_the_window():
+    time, value = square(2e-9, 0.4, 12, delay=0.25e-9)
+    assert measure.duty_cycles(time, value, 0.9, 4e-9, 13e-9).size == 4
+    assert measure.duty_cycles(time, value, 0.9, 4e-9, 12e-9).size == 3
+
+
+def test_duty_cycles_reject_missing_edges():
+    time, value = square(2e-9, 0.4, 12)
+    with pytest.raises(MeasureError):
+        measure.duty_cycles(time, value, 0.9, 4.1e-9, 5.9e-9)
+    with pytest.raises(MeasureError):
+        measure.duty_cycles(time, np.zeros_like(value), 0.9, 0.0, 24e-9)
+    touching = np.array([-1.0, 0.0, -1.0, 1.0, -1.0, 0.0, -1.0, 1.0, -1.0])
+    with pytest.raises(MeasureError):
+        measure.duty_cycles(np.arange(9.0), touching, 0.0, 0.0, 8.0)

@@ -13,7 +13,7 @@ VDD = 1.8
 CLOCK_PERIOD = 0.5e-9
 SAMPLE = 25e-12
 EDGE = 40e-12
-HEADER = "time clock v(mux) v(ck) v(step) v(stretch)"
+HEADER = "time clock v(mux) v(ck) v(step) v(stretch) supply bias ph0 ph1 ph2 ph3"
 
 SETTLE = 8
 PROGRAM = 5
@@ -26,6 +26,16 @@ MUX_PHASE = 0.86
 CK_DELAY = 70e-12
 STEP_RISE = 258e-12
 STEP_FALL = 210e-12
+
+# converter outputs: ph k rises k input cycles after ph0, 0.3 of a cycle after the input's crossing
+LAGS = (0.3, 1.3, 2.3, 3.3)
+DUTIES = (0.5, 0.5, 0.5, 0.5)
+
+# supply with a ripple at the input rate and a surge at the start, which the judged periods leave out
+SUPPLY = 1.8e-3
+RIPPLE = 0.6e-3
+SURGE = 3e-3
+BIAS = 18.9e-6
 
 
 def plan(swallow=SWALLOW, program=PROGRAM):
@@ -46,7 +56,16 @@ def logic(rises, falls):
     return np.array(xs), np.array(ys)
 
 
-def waveforms(marks, cycles=None, steps=None, offsets=None, phase=MUX_PHASE, period=CLOCK_PERIOD):
+def phase_traces(end, period, lags, duties):
+    traces = []
+    for lag, duty in zip(lags, duties):
+        rises = period * (lag + 4 * np.arange(int(end / (4 * period)) + 1))
+        traces.append(logic(rises, rises + duty * 4 * period))
+    return traces
+
+
+def waveforms(marks, cycles=None, steps=None, offsets=None, phase=MUX_PHASE, period=CLOCK_PERIOD,
+              lags=LAGS, duties=DUTIES):
     """Sampled bench output. The first period is the start from the operating point, five cycles
     long. A stretched period holds mux high for three cycles, as the phase select does."""
     marks = np.asarray(marks, dtype=bool)
@@ -72,10 +91,15 @@ def waveforms(marks, cycles=None, steps=None, offsets=None, phase=MUX_PHASE, per
     mux = logic(edges, falls)
     ck = logic(edges + CK_DELAY, falls + CK_DELAY)
     end = edges[-1] + 3 * period
-    time = np.union1d(np.arange(0, end, SAMPLE), np.concatenate([mux[0], ck[0], step[0], stretch[0]]))
+    traces = [mux, ck, step, stretch]
+    phases = phase_traces(end, period, lags, duties)
+    time = np.union1d(np.arange(0, end, SAMPLE), np.concatenate([trace[0] for trace in traces + phases]))
     time = time[(time >= 0) & (time <= end)]
+    supply = SUPPLY + RIPPLE * np.sin(2 * np.pi * time / period) + np.where(time < 2e-9, SURGE, 0.0)
     columns = [time, np.sin(2 * np.pi * time / period)]
-    columns += [np.interp(time, *trace) for trace in (mux, ck, step, stretch)]
+    columns += [np.interp(time, *trace) for trace in traces]
+    columns += [supply, np.full(time.size, BIAS)]
+    columns += [np.interp(time, *trace) for trace in phases]
     return np.column_stack(columns)
 
 
@@ -323,3 +347,122 @@ def test_counters_clock_that_never_switches_fails(tmp_path):
     table[:, 3] = 0.0
     write(tmp_path, table)
     assert judge(tmp_path)[0] != 0
+
+
+SUPPLY_COLUMN = 6
+PHASE_COLUMN = 8
+
+
+def replace_phase(table, phase, rises, falls):
+    table[:, PHASE_COLUMN + phase] = np.interp(table[:, 0], *logic(rises, falls))
+    return table
+
+
+def test_current_over_the_judged_periods(tmp_path):
+    write(tmp_path, waveforms(plan()))
+    code, figures = judge(tmp_path)
+    assert code == 0
+    assert figures["supply_ma"] == pytest.approx(1e3 * SUPPLY, abs=0.01)
+    assert figures["bias_ua"] == pytest.approx(1e6 * BIAS, abs=0.01)
+
+
+def test_current_follows_the_supply_column(tmp_path):
+    table = waveforms(plan())
+    table[:, SUPPLY_COLUMN] *= 2
+    write(tmp_path, table)
+    assert judge(tmp_path)[1]["supply_ma"] == pytest.approx(2e3 * SUPPLY, abs=0.02)
+
+
+def test_supply_of_the_wrong_sign_fails(tmp_path):
+    table = waveforms(plan())
+    table[:, SUPPLY_COLUMN] = -table[:, SUPPLY_COLUMN]
+    write(tmp_path, table)
+    code, figures = judge(tmp_path)
+    assert code != 0
+    assert figures["swallow_errors"] == 0
+    assert "supply_ma" not in figures
+
+
+@pytest.mark.parametrize("duties", [(0.46, 0.50, 0.53, 0.55), (0.55, 0.53, 0.50, 0.46)])
+def test_duty_of_each_phase(tmp_path, duties):
+    write(tmp_path, waveforms(plan(), duties=duties))
+    code, figures = judge(tmp_path)
+    assert code == 0
+    for phase, duty in enumerate(duties):
+        assert figures[f"duty_ph{phase}_pct"] == pytest.approx(100 * duty, abs=0.2)
+    assert figures["duty_min_pct"] == pytest.approx(46, abs=0.2)
+    assert figures["duty_max_pct"] == pytest.approx(55, abs=0.2)
+    assert figures["phase_edge_skew_ps"] == pytest.approx(0, abs=0.2)
+
+
+def test_equal_phases_have_no_skew(tmp_path):
+    write(tmp_path, waveforms(plan()))
+    code, figures = judge(tmp_path)
+    assert code == 0
+    assert figures["phase_edge_skew_ps"] == pytest.approx(0, abs=0.2)
+    for phase in range(4):
+        assert figures[f"edge_ph{phase}_ps"] == pytest.approx(0, abs=0.2)
+
+
+@pytest.mark.parametrize("delay", [6e-12, -6e-12])
+def test_late_phase_edge_is_positive(tmp_path, delay):
+    lags = np.array(LAGS) + np.array([0, 0, delay, 0]) / CLOCK_PERIOD
+    write(tmp_path, waveforms(plan(), lags=lags))
+    figures = judge(tmp_path)[1]
+    assert figures["edge_ph2_ps"] == pytest.approx(0.75e12 * delay, abs=0.2)
+    assert figures["edge_ph0_ps"] == pytest.approx(-0.25e12 * delay, abs=0.2)
+    assert figures["phase_edge_skew_ps"] == pytest.approx(6, abs=0.2)
+
+
+@pytest.mark.parametrize("offsets", [(4, -2, 0, -6), (-6, 0, -2, 4)])
+def test_phase_edge_skew_spans_the_earliest_and_latest(tmp_path, offsets):
+    lags = np.array(LAGS) + 1e-12 * np.array(offsets) / CLOCK_PERIOD
+    write(tmp_path, waveforms(plan(), lags=lags))
+    figures = judge(tmp_path)[1]
+    for phase, offset in enumerate(offsets):
+        assert figures[f"edge_ph{phase}_ps"] == pytest.approx(offset + 1, abs=0.2)
+    assert figures["phase_edge_skew_ps"] == pytest.approx(10, abs=0.2)
+
+
+def test_phase_edges_beside_an_input_crossing(tmp_path):
+    lags = np.array([0.0, 1.0, 2.0, 3.0]) + np.array([-3e-12, 0, 0, 0]) / CLOCK_PERIOD
+    write(tmp_path, waveforms(plan(), lags=lags))
+    code, figures = judge(tmp_path)
+    assert code == 0
+    assert figures["edge_ph0_ps"] == pytest.approx(-2.25, abs=0.2)
+    assert figures["edge_ph3_ps"] == pytest.approx(0.75, abs=0.2)
+
+
+def test_phases_out_of_order_fail(tmp_path):
+    write(tmp_path, waveforms(plan(), lags=(0.3, 3.3, 2.3, 1.3)))
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "after ph0" in done.stderr
+    assert "swallow_errors = 0" in done.stdout
+
+
+def test_phase_dividing_by_two_fails(tmp_path):
+    table = waveforms(plan())
+    rises = CLOCK_PERIOD * (1.3 + 2 * np.arange(int(table[-1, 0] / (2 * CLOCK_PERIOD))))
+    write(tmp_path, replace_phase(table, 1, rises, rises + CLOCK_PERIOD))
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "ph1 does not divide" in done.stderr
+
+
+def test_phase_that_stops_fails(tmp_path):
+    table = waveforms(plan())
+    rises = CLOCK_PERIOD * (2.3 + 4 * np.arange(int(30e-9 / (4 * CLOCK_PERIOD))))
+    write(tmp_path, replace_phase(table, 2, rises, rises + 2 * CLOCK_PERIOD))
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "ph2 stops" in done.stderr
+
+
+def test_phase_that_never_switches_fails(tmp_path):
+    table = waveforms(plan())
+    table[:, PHASE_COLUMN + 3] = 0.9
+    write(tmp_path, table)
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "ph3 never switches" in done.stderr

@@ -51,3 +51,34 @@ def test_error_lines_of_ngspice_and_not_of_the_deck():
     assert len(lines) == 2
     assert lines[0].startswith("Error: unknown subckt")
     assert spicerun.fatal_lines("frequency error khz 3.1\n") == []
+
+
+def test_corner_inputs_under_signoff(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* ss models\n")
+    (tmp_path / "cells.spice").write_text(".subckt cell a b\n.ends cell\n")
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                        ("DIR", tmp_path), ("CORNER", "ss"), ("VDD", "1.71")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    inputs = spicerun.corner_inputs("tt", tmp_path / "elsewhere")
+    assert (inputs.name, inputs.vdd, inputs.folder) == ("ss", 1.71, tmp_path)
+    assert inputs.header == "* ss models\n" and inputs.cells.startswith(".subckt cell")
+
+
+def test_corner_inputs_outside_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(spicerun, "cell_netlists", lambda: "* cells\n")
+    inputs = spicerun.corner_inputs("ff", tmp_path)
+    assert (inputs.name, inputs.folder, inputs.cells) == ("ff", tmp_path, "* cells\n")
+    assert inputs.vdd == spicerun.corners()["ff"]["vdd"]
+    assert inputs.header.startswith("* ff")
+    with pytest.raises(SystemExit):
+        spicerun.corner_inputs("nocorner", tmp_path)
+
+
+def test_corner_inputs_missing_netlist_fails(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* models\n")
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "none.spice"),
+                        ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    with pytest.raises(OSError):
+        spicerun.corner_inputs("tt", tmp_path)

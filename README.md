@@ -44,9 +44,9 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.561 GHz | 1.483 GHz | 1.648 GHz | at most 1.705 GHz | schematic, vco |
-| osc_high | highest frequency | 1.961 GHz | 1.874 GHz | 2.056 GHz | at least 1.790 GHz | schematic, vco |
-| osc_overlap | least overlap of adjacent codes | 32.4 MHz | 25.6 MHz | 36.5 MHz | at least 1 MHz | schematic, vco |
+| osc_low | lowest frequency, 16 codes, vctrl 0.45 V to vdd - 0.45 V | 1.560 GHz | 1.481 GHz | 1.647 GHz | at most 1.705 GHz | schematic with the bias block and the extracted prescaler's input stages, vco |
+| osc_high | highest frequency | 1.964 GHz | 1.879 GHz | 2.059 GHz | at least 1.790 GHz | as osc_low, vco |
+| osc_overlap | least overlap of adjacent codes | 33.3 MHz | 27.1 MHz | 37.7 MHz | at least 1 MHz | as osc_low, vco |
 | count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 176 | 0 of 176 | 0 of 178 | 0 | extracted prescaler, schematic counters, divider |
 | swallow | prescaler periods of the wrong length, runs of 1 to 3 steps from each phase, 2.0 GHz | 0 of 73 | 0 of 73 | 0 of 73 | 0 | extracted layout, prescaler (`signoff/esparto_prescaler.toml`) |
 | bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 220 to 253 kHz | 90.2 to 295 kHz, missed | 157 to 278 kHz | 120 to 300 kHz | model, model |
@@ -58,11 +58,11 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | lock_time | enable to within 1 kHz, bank search included | 54.3 µs | 64.3 µs | 49.9 µs | at most 70 µs | model, model |
 | osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.3 dBc/Hz | -110.4 dBc/Hz | -112.0 dBc/Hz | at most -110 dBc/Hz (stretch -115) | schematic with the extracted prescaler's input stages, estimate, pn |
 | power | supply power of the analog blocks in lock, mixer load included | 11.77 mW | | | at most 20 mW at tt | schematic with the extracted prescaler, loop (transistor run) |
-| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 8.4 ps | 18.2 ps | 0.2 ps | at most 50 ps | schematic, loop (settling run) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 12.3 ps | 18.6 ps | 2.7 ps | at most 50 ps | schematic, loop (settling run) |
 | lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic with the extracted prescaler, loop (transistor run) |
 | lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic with the extracted prescaler, loop (transistor run) |
-| agreement | model against the settling run on a phase step | 2.88 % | 4.04 % | 2.14 % | at most 20 % | schematic and model, loop |
-| logic_bench | failed cases of the logic bench, 19 cases | 0 | | | 0 | RTL and model, logic |
+| agreement | model against the settling run on a phase step | 3.03 % | 4.13 % | 2.26 % | at most 20 % | schematic and model, loop |
+| logic_bench | failed cases of the logic bench, 26 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
 | route, setup_slack, hold_slack | the logic's flow | not built | | | | |
 
@@ -98,25 +98,26 @@ interpolated phase with window boundaries in mid-cycle.
 | Transistor run | tt | ss | ff |
 |---|---|---|---|
 | bank code, vctrl at 1747.4 MHz | 6, 0.789 V | 3, 0.743 V | 10, 0.901 V |
-| settled phase error (settling run) | 1.574 ns | 1.357 ns | 1.797 ns |
-| mean phase error over the judged cycles, less the modulator's phase | 1.571 ns | 1.354 ns | 1.792 ns |
-| start of the judged cycles against the settled phase error | +4.6 ps | -2.7 ps | +4.0 ps |
-| mean of the judged cycles against the settled phase error | -2.7 ps | -2.8 ps | -4.7 ps |
-| vctrl drift over the judged cycles | +2.34 mV | +0.62 mV | +3.61 mV |
-| oscillator frequency error | +216 kHz | -65 kHz | +280 kHz |
-| prescaler phases' mux edges about their mean, pre-run | -12.8 to +6.9 ps | -6.7 to +8.7 ps | -4.6 to +3.5 ps |
+| settled phase error (settling run) | 1.577 ns | 1.359 ns | 1.799 ns |
+| mean phase error over the judged cycles, less the modulator's phase | 1.575 ns | 1.356 ns | 1.794 ns |
+| start of the judged cycles against the settled phase error | +4.8 ps | -2.7 ps | +3.9 ps |
+| mean of the judged cycles against the settled phase error | -2.5 ps | -2.8 ps | -5.2 ps |
+| vctrl drift over the judged cycles | +2.45 mV | +0.64 mV | +3.62 mV |
+| oscillator frequency error | +213 kHz | -64 kHz | +285 kHz |
+| placement's correction of the pre-run's mux edges, by phase | -12.8 to +6.9 ps | -6.7 to +8.7 ps | -4.6 to +3.5 ps |
 | judged cycles with the phase window flagged | 0 of 10 | 0 of 10 | 0 of 10 |
 | reference buffer delay, transistor pre-run and settling run | 921, 893 ps | 995, 977 ps | 864, 839 ps |
 
 Every figure of this table was read by the loop bench off that corner's own waveforms in the
 sign-off run, with the drawn prescaler's extraction in the transistor run and in the tuning runs'
 tank load. The judged cycles start within 5 ps of the settled phase error and their mean lies within
-5 ps of it. The reference is placed after the divided edge that comes before its own, since a
+5.2 ps of it. The reference is placed after the divided edge that comes before its own, since a
 reference placed one period later once left a divided edge between the clearing edge and the
-reference at ss, which set dn for a whole cycle (`doc/design_notes.rst`). With the redesigned
-converters the four prescaler phases' mux edges spread up to 20 ps about their mean at tt, against
-under 3 ps before; the placement corrects the start for the spread, and its cause is listed in
-`signoff/pending` (phase_skew). The count and sign rows hold at every corner.
+reference at ss, which set dn for a whole cycle (`doc/design_notes.rst`). The pre-run's 25 ns give
+one to four mux edges a phase, and the select visits the phases in turn, so the correction by phase
+also carries the tank's and the bias block's settling over the pre-run. It is not the prescaler's
+skew, which the prescaler bench reads over 73 periods (below). The count and sign rows hold at every
+corner.
 
 The model takes every parameter from short block runs at its corner: pump currents and sink at the
 landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
@@ -129,20 +130,21 @@ landings, where the oscillator's gain falls at the ends of the control range, an
 ## Cross corners
 
 Each block's shortest bench was run once outside sign-off at the four crossings of the supply,
-temperature and passive ranges (`make cross`, configuration `bench/esparto_cross.toml`), on the
-schematic. The runs were made while the oscillator's tail and the bias core were being changed, so
-the oscillator, bias and hold figures come from netlists before the final bias core and the tail at
-95 units. An AC screen of the final oscillator at rest, with the real bias, repeated the failure at
-ss and -40 °C (43 of 48 points without negative conductance). The pump bench still carried five
-units of R1, the filter's value before it went to seven, which leaves the spread of Icp R1 over the
-corners unchanged; with seven units it reads 0.708 V at tt. The block benches have no row of their
-own and are read against the block's design target.
+temperature and passive ranges (`make cross`, configurations `bench/esparto_cross.toml` and
+`bench/esparto_prescaler_cross.toml` on the corners of `bench/cross_corners.toml`). The divider,
+prescaler and oscillator figures come from the final netlists with the drawn prescaler's extraction
+and the bias block's own current (runs `build/cross/divider_*`, `prescaler_*` and `vco_*`), Magic's
+own for the divider and prescaler and with its fingers merged for the oscillator. The other blocks' figures come from earlier netlists, made while the oscillator's tail and
+the bias core were being changed, on the schematic. The pump bench still carried five units of R1,
+the filter's value before it went to seven, which leaves the spread of Icp R1 over the corners
+unchanged; with seven units it reads 0.708 V at tt. The block benches have no row of their own and
+are read against the block's design target.
 
 | Block | Figure | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low | Target | Result |
 |---|---|---|---|---|---|---|---|
-| Oscillator | lowest and highest frequency, least overlap | no start from rest at most codes (14 of 48 points run, swing check) | 1.651, 2.047 GHz, 30.9 MHz | 1.480, 1.878 GHz, 27.7 MHz | 1.653, 2.048 GHz, 32.6 MHz | the osc rows | fails at ss, -40 °C |
-| Divider | count errors, 2.0 GHz, bias block's own current, schematic with wire loads before the drawing | 0 of 168 | 0 of 169 | 0 of 169 | 0 of 168 | 0 | met |
-| Converters | duty cycle of the four phases at 2.0 GHz, schematic probe | 48.5 to 48.9 % | 49.9 to 50.2 % | 49.1 to 49.6 % | 50.6 to 50.9 % | 45 to 55 % | met |
+| Oscillator | points stopped or unsettled of 48, bias block's current to the tail | 43 stopped, 11.7 µA | 1 unsettled, 29.7 µA | 7 unsettled, 11.4 µA | 2 unsettled, 31.3 µA | every point running and settled | fails at every crossing |
+| Divider | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz, extracted prescaler | 0 of 174 | 0 of 176 | 0 of 178 | 0 of 176 | 0 | met |
+| Prescaler | swallow errors, duty of the four phases, extraction (table above) | 0, 49.6 to 49.7 % | 0, 50.0 % | 0, 49.8 to 49.9 % | 0, 50.3 to 50.4 % | 0, 45 to 55 % | met |
 | Reference buffer | 10-90 % rise and fall, duty cycle | 140, 83 ps, 50.6 % | 112, 82 ps, 50.1 % | 98, 60 ps, 50.4 % | 133, 98 ps, 50.3 % | under the 1 ns input edge, near 50 % | met |
 | PFD | reset pulse, gain at ±10 ps | 268 ps, 1.06 | 226 ps, 1.02 | 180 ps, 0.87 | 281 ps, 1.16 | no dead zone | met |
 | Pump | Icp R1 at vmid, code 8, over five units of R1 | 0.472 V | 0.482 V | 0.533 V | 0.479 V | within 7 % of 0.506 V at tt | met |
@@ -153,14 +155,15 @@ own and are read against the block's design target.
 | Phase window | threshold, flags at the lock phase | 4.39 ns, 0 | 3.53 ns, 0 | 4.65 ns, 0 | 3.39 ns, 0 | above the pulses in lock | met |
 
 At ss and -40 °C the complementary pair's gate-source voltages at rest take almost the whole
-supply, so the oscillator starts from rest only at the lowest codes, although a running tank keeps
-running as bank bits switch on. Low-Vt pairs start it but cost 3.3 to 5 dB of phase noise at tt and
-were not kept. The prescaler's converters, which once left the phases at the rail at ss and 85 °C
-with low passives and stopped at ss and -40 °C on the bias block's 11.8 µA, are low-Vt inverters
-now, and the divider bench counts without error at every crossing on the bias block's own current
-(`build/conv/div4_*`, before the drawing). The oscillator's start, the drawn prescaler, and the
-loop, model and 1.70 GHz runs at the crossings stand in `signoff/pending`, and
-`doc/design_notes.rst` records the attempts.
+supply, so on the bias block's 11.7 µA the oscillator starts from rest only at the lowest codes,
+although a running tank keeps running as bank bits switch on. Low-Vt pairs start it but cost 3.3 to
+5 dB of phase noise at tt and were not kept. At the other three crossings every point runs, but the
+bench's settling check finds the frequency still moving by more than 0.1 MHz between its read
+windows at some points (vctrl 0.45 V at ff, 85 °C and at ss with low passives, 0.945 and 1.44 V at
+ff with high passives), where the tail's current is about 30 or 11.4 µA against 18 to 19 µA at the
+sign-off corners. The oscillator's start and
+settling, and the loop, model and 1.70 GHz runs at the crossings, stand in `signoff/pending`
+(cross_corners).
 
 ## CPU
 
@@ -168,32 +171,32 @@ CPU is user plus system time of every process. The totals come from `/usr/bin/ti
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
 that run, which misses processes shorter than a second.
 
-The last run of `.ci/run` in a clean clone, on the commit that draws the prescaler and simulates its
-extraction, took 21.9 minutes on 8 cores and 131.4 CPU-minutes (7799 s user, 84 s system). The
-benches of `signoff/esparto.toml` took about 121 CPU-minutes against 145, and the divider 22.7 to
-24.6 a corner against 25. The run before it, on the same figures with only the pending list and the
-documents changed, took 25.5 minutes and 157.3 CPU-minutes, with the divider at 27.7 to 30.9 a corner
-and the benches at about 148, so the divider sits at its cap and `signoff/pending` lists it
-(cpu_budget). The divider's two walks took 19.9 CPU-minutes at tt run beside six other processes,
-and 13.2 on the schematic, so the extraction costs about half again. Signoff's eight workers start
-two ngspice processes for each divider job, and up to 11 processes were runnable on the 8 cores. The
-three earlier runs in the last column were made on the schematic with the converters before.
+The last run of `.ci/run` in a clean clone, on the commit that moves the oscillator bench onto the
+bias block and merges the extraction's parallel fingers, took 25.6 minutes on 8 cores and 138.6
+CPU-minutes (8230 s user, 88 s system). The benches of `signoff/esparto.toml` took about 123
+CPU-minutes against 145, and the divider 22.2 to 24.7 a corner against 25. Merging the fingers
+saved little in the divider, whose still transistors ngspice already bypasses, and the oscillator
+bench now carries the bias block's 32 transistors at every step. The run before the last one on the
+same divider took 27.7 to 30.9 a corner, so the divider sits at its cap and `signoff/pending` lists
+it (cpu_budget). Signoff's eight workers start two ngspice processes for each divider job.
 
-| Bench | tt | ss | ff | Total, last run | Totals, the run before | Totals, three earlier runs |
-|---|---|---|---|---|---|---|
-| divider, two walks a corner | 23.4 | 22.7 | 24.6 | 70.7 | 87.6 | 48.8, 35.9, 47.6 |
-| vco | 2.8 | 2.6 | 3.1 | 8.4 | 8.4 | 8.8, 12.0, 15.0 |
-| loop | 7.9 | 7.1 | 9.1 | 24.0 | 31.4 | 31.6, 28.1, 34.7 |
-| model | 3.7 | 3.6 | 3.2 | 10.4 | 10.8 | 7.6, 11.6, 15.9 |
-| pn | 1.6 | 1.4 | 1.6 | 4.6 | 5.5 | 2.8, 7.7, 10.7 |
-| spur, 8 samples at tt | 0.3 | | | 0.3 | 0.9 | 0.5, 0.4, 0.5 |
-| prescaler bench (`signoff/esparto_prescaler.toml`) | 1.5 | 1.5 | 1.6 | 4.6 | 3.3 | |
-| logic and reset benches, logic testbenches, pytest, netlists, layout and builds | | | | 4.9 | 5.9 | 6.3, 5.7, 6.1 |
-| whole `.ci/run`, sampled | | | | 128.1 | 153.8 | 106.4, 101.4, 130.5 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 131.4 | 157.3 | 107.7, 102.7, 131.6 |
+| Bench | tt | ss | ff | Total, last run | Totals, the two runs before |
+|---|---|---|---|---|---|
+| divider, two walks a corner | 22.8 | 22.2 | 24.7 | 69.7 | 70.7, 87.6 |
+| vco | 4.4 | 4.2 | 4.8 | 13.4 | 8.4, 8.4 |
+| loop | 9.0 | 8.3 | 11.1 | 28.4 | 24.0, 31.4 |
+| model | 2.7 | 2.6 | 2.7 | 7.9 | 10.4, 10.8 |
+| pn | 1.1 | 1.0 | 1.1 | 3.2 | 4.6, 5.5 |
+| spur, 8 samples at tt | 0.5 | | | 0.5 | 0.3, 0.9 |
+| prescaler bench (`signoff/esparto_prescaler.toml`) | 1.7 | 1.7 | 1.9 | 5.3 | 4.6, 3.3 |
+| prescaler's planted fault (LVS on a patched copy) | | | | under 0.2 | |
+| logic and reset benches, logic testbenches, pytest, netlists, layout, extraction and builds | | | | 8.1 | 4.9, 5.9 |
+| whole `.ci/run`, sampled | | | | 136.4 | 128.1, 153.8 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 138.6 | 131.4, 157.3 |
 
-`make cross` is not part of `.ci/run`. One pass took about 121 CPU-minutes, 51 of them in the
-divider, before the prescaler was drawn.
+`make cross` is not part of `.ci/run`. Its divider runs took 22.3 to 24.3 CPU-minutes a crossing on
+Magic's extraction, beside seven other ngspice processes, the prescaler bench 1.4 to 1.7, and the
+oscillator bench 3.5 to 4.1.
 
 ## Prescaler layout
 
@@ -210,10 +213,15 @@ it. The cell is 82.8 by 27.0 µm (2237 µm²).
 ![Prescaler layout](doc/prescaler_layout.png)
 
 `signoff run signoff/esparto_prescaler.toml` finds no error in the kit's KLayout deck or in Magic's
-full rules, matches all 257 devices of the schematic, and holds the swallow row on the extraction at
-tt, ss and ff. `signoff/esparto.toml` names the layout, so every bench there simulates the extraction
-(capacitance only), and the schematic has dropped the wire loads it carried before the drawing. The
-drawing's wiring capacitance, from `signoff extract signoff/esparto.toml esparto_prescaler`:
+full rules, matches all 257 devices of the schematic, and holds the swallow row on Magic's
+extraction at tt, ss and ff. Its planted fault, the via from the ph2 converter's output to its
+route left out of a copy of the layout script (`tests/faults/prescaler_phase_via.patch`), is caught
+by LVS in 11 s. `signoff/esparto.toml` names the layout, so every bench there simulates the
+extraction (capacitance only), and the schematic has dropped the wire loads it carried before the
+drawing. Those benches take Magic's extraction with its parallel fingers merged into devices with m
+(`make pex`, `layout/merge_parallel.py`), 241 devices against 341, which gave the prescaler bench's
+figures within 0.04 ps at tt in 25 % less CPU. The drawing's wiring capacitance, from `signoff
+extract signoff/esparto_prescaler.toml esparto_prescaler`:
 
 | Nets | Wiring | Schematic estimate before the drawing |
 |---|---|---|
@@ -224,6 +232,28 @@ drawing's wiring capacitance, from `signoff extract signoff/esparto.toml esparto
 | inp, inn | 4.1, 4.7 fF | none in the cell |
 | ph0 to ph3 | 3.34 to 3.39 fF | 21 fF |
 | k0_x to k3_x, converter inputs | 5.9 to 7.5 fF, of which about 3.2 fF to the coupling capacitor's own bottom plate | 2 fF |
+
+The prescaler bench drives the extraction at 2.0 GHz, 0.5 V a side, through 50 Ω, feeds it from
+the bias block and loads it with the counters' clock buffer and step gate. The current is averaged
+over the judged periods, the duty and edges are those of the converters' outputs ph0 to ph3, and the
+highest counting frequency comes from `make prescaler-sweep` in steps of 0.2 GHz (runs
+`build/s2_psc`, sign-off corners, and `build/cross/prescaler_*`, crossings).
+
+| Prescaler bench, extraction | tt | ss | ff | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low |
+|---|---|---|---|---|---|---|---|
+| supply current | 1.78 mA | 1.56 mA | 1.98 mA | 1.17 mA | 2.17 mA | 1.43 mA | 2.10 mA |
+| bias current from the bias block | 18.9 µA | 17.8 µA | 19.0 µA | 11.8 µA | 25.8 µA | 11.4 µA | 31.4 µA |
+| duty of ph0 to ph3 | 49.97 to 50.03 % | 50.78 to 50.88 % | 49.46 to 49.55 % | 49.64 to 49.70 % | 49.97 to 50.02 % | 49.84 to 49.88 % | 50.30 to 50.40 % |
+| ph0 to ph3 rising edges, latest less earliest | 5.0 ps | 6.0 ps | 3.6 ps | 6.2 ps | 4.0 ps | 5.5 ps | 2.7 ps |
+| mux edge delay, spread over the select phases | 3.4 ps | 3.9 ps | 2.7 ps | 3.9 ps | 4.1 ps | 3.5 ps | 0.5 ps |
+| swallow errors | 0 of 73 | 0 of 73 | 0 of 73 | 0 of 73 | 0 of 70 | 0 of 73 | 0 of 72 |
+| highest counting frequency, first failing | 3.6, 3.8 GHz | 2.6, 2.8 GHz | 4.4, 4.6 GHz | | | | |
+
+ph0 leads and ph1 lags the mean by 2 to 3.6 ps at every corner. Driven as the tank drives it at tt
+(1.747 GHz, 1.07 V common mode, 0.57 V a side) the mux edges spread 3.6 ps, and with the common mode
+alone moved 4.1 ps (runs `build/s2_skew`). Above the highest counting frequency the dividers still divide by 4, and the
+first periods lost are requested stretches whose advance reaches the next select's flop after its
+clock edge (`doc/design_notes.rst`).
 
 ## Tools
 
@@ -241,7 +271,9 @@ listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT
 | `make` | netlists every xschem leaf into `build/xschem`, draws the prescaler into `build/layout`, compiles the logic and the model, and runs the loop bench at the typical corner |
 | `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run` on every configuration in `signoff/`; `.ci/run` installs what these need and calls it |
 | `make layout`, `make layout-plot` | the prescaler's GDS from its Magic scripts, and its picture in `doc/prescaler_layout.png` |
-| `make cross` | each block's short bench at the four cross corners of `bench/esparto_cross.toml`, outside sign-off (about two CPU-hours; `make -j2 cross` runs two at once) |
+| `make pex` | the prescaler's Magic extraction with its parallel fingers merged, which `signoff/esparto.toml` simulates |
+| `make cross` | each block's short bench and the prescaler bench at the four cross corners of `bench/cross_corners.toml`, outside sign-off (about two CPU-hours; `make -j4 cross` runs four at once) |
+| `make prescaler-sweep` | the prescaler bench at rising input frequencies at one corner (`PRESCALER_CORNER=ss`), for its highest counting frequency |
 | `make slice` | times a 20 ns slice of the whole transistor deck at the typical corner |
 | `make whole-loop` | runs the whole transistor loop for its settling time at the typical corner; it takes hours and has not been run |
 | `make divider-slow` | the divider walk at 1.70 GHz, outside sign-off |
@@ -279,12 +311,12 @@ Other addresses read 0.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells, one block a schematic |
-| layout | the prescaler's Magic Tcl scripts and the layout plot |
+| layout | the prescaler's Magic Tcl scripts, the layout plot and the merging of the extraction's parallel fingers |
 | spice | levels above the leaves, the coil's pi model, the co-simulation wrappers |
 | rtl | the logic in SystemVerilog: registers, sequencer with bank search and lock detection, watches, modulator |
 | model | real-number SystemVerilog block models and the lock-time run, the Python loop model, its fit, noise budget and spur run, the fitted tt parameters |
-| bench | ngspice decks and the bench scripts with their measurement code, and the crossings' configuration |
+| bench | ngspice decks and the bench scripts with their measurement code, and the crossings' configurations |
 | tb | logic testbenches |
 | signoff | the sign-off configurations (the synthesizer and the drawn prescaler), the locked limits and the pending list |
 | doc | design review table, design notes, phase-noise plot, prescaler layout |
-| tests | tests of the measurement and model code, with their inputs in tests/cases |
+| tests | tests of the measurement and model code, with their inputs in tests/cases and the planted faults in tests/faults |
