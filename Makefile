@@ -9,7 +9,7 @@ PYTHON    ?= python3
 
 .DEFAULT_GOAL := all
 
-.PHONY: all views netlists layout pex layout-plot test slice whole-loop clean
+.PHONY: all views netlists layout pex layout-plot test slice whole-loop flow clean
 
 include rtl/logic.mk
 include model/model.mk
@@ -52,9 +52,14 @@ test: views logic-test
 slice: views
 	$(PYTHON) bench/loop.py --corner tt --slice
 
-# the whole transistor loop takes hours a corner, so it stays out of sign-off
+# the whole transistor loop for 64 reference cycles after a 0.5 ns phase step, about half an
+# hour at tt, so it stays out of sign-off
 whole-loop: views
-	$(PYTHON) bench/loop.py --corner tt --whole
+	$(PYTHON) bench/loop.py --corner tt --whole --cycles 64
+
+# the logic through the stock OpenROAD flow, with its figures
+flow:
+	$(PYTHON) flow/flow_bench.py
 
 clean:
 	rm -rf build

@@ -45,6 +45,10 @@ REF_HIGH = 6.8125e-9
 REF_SEGMENTS = 4
 TRANSISTOR_CYCLES = 10
 SLICE = 20e-9
+WHOLE_CYCLES = 64
+# the whole run's reference is moved so that it starts below the settled error, as the settling
+# run's own step does
+WHOLE_STEP = -0.5e-9
 
 # trap slows an LC oscillator by about (2 pi f h)^2 / 12, 5 MHz more at 20 ps than at 10 ps, so the
 # tuning runs and the transistor run share one maximum step
@@ -463,7 +467,7 @@ def pfd_state(ref, div):
     return state
 
 
-def place_reference(data, vdd, word, settled_error, buffer_delay):
+def place_reference(data, vdd, word, settled_error, buffer_delay, cycles=TRANSISTOR_CYCLES):
     """Reference, clearing edge and pump switch-on from the pre-run's divided edges.
 
     Each edge less its known offset from the modulator and its prescaler phase's skew gives the
@@ -498,7 +502,7 @@ def place_reference(data, vdd, word, settled_error, buffer_delay):
             break
     else:
         raise MeasureError(f"no clearing edge within {PREDICTED} divided edges of the pre-run")
-    finish = (reference + buffer_delay + (TRANSISTOR_CYCLES - 1 + WINDOW_SAMPLE) * REF_PERIOD
+    finish = (reference + buffer_delay + (cycles - 1 + WINDOW_SAMPLE) * REF_PERIOD
               + FINISH_MARGIN)
     return {"reference": reference, "clearing": clearing, "pump": clearing + PUMP_DELAY,
             "finish": finish, "edges": int(index.size), "spread": float(np.ptp(phases)),
@@ -524,7 +528,7 @@ def place(request_path):
     data = measure.read_table(request["prewave"], PREWAVE)
     delay = buffer_delay(data, request["vdd"], request["probe"])
     placement = place_reference(data, request["vdd"], request["word"], request["settled_error"],
-                                delay)
+                                delay, request.get("cycles", TRANSISTOR_CYCLES))
     Path(request["result"]).write_text(json.dumps(placement))
     write_placement(request["placement"], placement)
     print(f"reference placed from {placement['edges']} divided edges spread over "
@@ -567,7 +571,7 @@ def run_paused(corner, deck, name, substitutions):
 
 
 def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tmax=TMAX,
-                   settled=None, c1_top=None):
+                   settled=None, c1_top=None, cycles=TRANSISTOR_CYCLES):
     """The whole transistor deck, placed by its own pre-run unless settled is None (a timing slice)."""
     wave = corner.folder / f"{name}.txt"
     vdd = f"{corner.vdd:.3f}"
@@ -591,7 +595,7 @@ def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tm
         request.write_text(json.dumps({
             "prewave": str(substitutions["PREWAVE"]), "vdd": corner.vdd, "word": word,
             "settled_error": settled["phase_error_ns"] * 1e-9, "probe": PROBE,
-            "result": str(result),
+            "cycles": cycles, "result": str(result),
             "placement": str(substitutions["PLACEMENT"])}))
         substitutions.update({"REFERENCE": QUIET, "PROBE": f"{PROBE:.3e}", "PUMP": QUIET,
                               "PLACER": f"{sys.executable} {BENCH / 'loop.py'} --place {request}"})
@@ -611,7 +615,7 @@ def transistor_run(corner, code, word, vctrl0, stop, tank, name="transistor", tm
     return wave, int(points.group(1)), seconds, placement
 
 
-def judge_transistor_run(wave, vdd, first, word, settled_error):
+def judge_transistor_run(wave, vdd, first, word, settled_error, cycles=TRANSISTOR_CYCLES):
     names = ["v(xsynth.outp)", "v(xsynth.outn)", "v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(p1)",
              "v(p0)", "v(s1)", "v(s0)", "v(xsynth.xcore.up)", "v(xsynth.xcore.dn)", "v(window)",
              "i(vdd)"]
@@ -624,10 +628,10 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
 
     ref = ref[ref >= first]
     judged = np.nonzero(div >= first - REF_PERIOD)[0]
-    if ref.size < TRANSISTOR_CYCLES or judged.size < 2:
+    if ref.size < cycles or judged.size < 2:
         raise MeasureError(f"{ref.size} reference and {judged.size} divided edges "
                            f"after {first * 1e9:.0f} ns")
-    ref = ref[:TRANSISTOR_CYCLES]
+    ref = ref[:cycles]
     div_judged = div[judged]
 
     words = divided_words(t, data["v(p1)"], data["v(p0)"], data["v(s1)"], data["v(s0)"],
@@ -640,8 +644,8 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
     starts, errors = measure.phase_errors(ref, div, REF_PERIOD)
     window_starts = starts - REF_PERIOD / 2
     keep = window_starts + REF_PERIOD <= t[-1]
-    if np.count_nonzero(keep) < TRANSISTOR_CYCLES:
-        raise MeasureError(f"{np.count_nonzero(keep)} of {TRANSISTOR_CYCLES} reference cycles "
+    if np.count_nonzero(keep) < cycles:
+        raise MeasureError(f"{np.count_nonzero(keep)} of {cycles} reference cycles "
                            "have both edges and a whole window")
     up = pulse_widths(t, data["v(xsynth.xcore.up)"], level, window_starts[keep], REF_PERIOD)
     dn = pulse_widths(t, data["v(xsynth.xcore.dn)"], level, window_starts[keep], REF_PERIOD)
@@ -674,13 +678,89 @@ def judge_transistor_run(wave, vdd, first, word, settled_error):
             "window_cycles": window,
             "vctrl_drift_mv": drift * 1e3,
             "frequency_error_khz": (frequency - target) / 1e3,
-            "frequency_ghz": frequency / 1e9}
+            "frequency_ghz": frequency / 1e9,
+            "times": starts, "underlying": underlying}
 
 
-def judge_whole_run(wave, vdd):
-    _, errors = pfd_phase_errors(measure.read_table(wave, ["v(ref_clk)", "v(div_clk)"]), vdd)
-    return {"settled_ps": measure.settled_ps(errors, WINDOW),
-            "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9)}
+def whole_comparison(times, underlying, lock, step, parameters):
+    """The whole run's phase error less the modulator's phase against the model's step response.
+
+    The model starts at the settled error moved by the placed step, at the first judged reference
+    edge. The figure compares blocks of AVERAGED cycles, as the settling run's comparison does.
+    """
+    times = np.asarray(times, dtype=float)
+    underlying = np.asarray(underlying, dtype=float)
+    if times.shape != underlying.shape or times.size < 2 * AVERAGED:
+        raise MeasureError(f"{times.size} judged edges against {underlying.size} phase errors, "
+                           f"{2 * AVERAGED} or more needed")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(underlying)):
+        raise MeasureError("a judged edge or phase error is not finite")
+    spacing = np.diff(times) / REF_PERIOD
+    if np.any(np.abs(spacing - 1) > 0.1):
+        raise MeasureError(f"judged reference edges {spacing.min():.2f} to {spacing.max():.2f} "
+                           "periods apart")
+
+    model = lock + phase_step_response(parameters, step, times - times[0])
+    blocks = times.size // AVERAGED
+    simulated = underlying[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
+    modelled = model[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
+    return {"model": model, "difference": underlying - model, "movement": np.diff(underlying),
+            "error_pct": measure.step_error_pct(simulated, modelled, step),
+            "start": float(underlying[0]), "end": float(underlying[-1]),
+            "start_mean": float(underlying[:START_CYCLES].mean()),
+            "end_mean": float(underlying[-START_CYCLES:].mean()), "model_end": float(model[-1])}
+
+
+def whole_loop(corner, code, word, preset, tank, settled, parameters, cycles, tmax, cpu):
+    """The whole transistor deck from the settled point with the reference moved by WHOLE_STEP."""
+    lock = settled["phase_error_ns"] * 1e-9
+    moved = dict(settled, phase_error_ns=(lock + WHOLE_STEP) * 1e9)
+    stop = PRERUN + (cycles + 4) * REF_PERIOD
+    wave, steps, seconds, placement = transistor_run(corner, code, word, preset, stop, tank,
+                                                     "whole", tmax, settled=moved,
+                                                     c1_top=settled["vctrl_final"], cycles=cycles)
+    cpu["whole run"] = seconds
+    result = judge_transistor_run(wave, corner.vdd, placement["pump"], word, lock, cycles)
+    comparison = whole_comparison(result["times"], result["underlying"], lock, WHOLE_STEP,
+                                  parameters)
+    fitted_pct, fitted_step = step_comparison(result, parameters)
+
+    print(f"whole transistor run ({cycles} reference cycles, started in lock from a pre-run of "
+          f"{placement['edges']} divided edges with the reference placed "
+          f"{WHOLE_STEP * 1e9:+.3f} ns off the settled phase error, modulator acting):")
+    print("cycle  time_ns  error_ns  movement_ps  model_ns  difference_ps")
+    movement = np.concatenate(([np.nan], comparison["movement"]))
+    for index, time in enumerate(result["times"]):
+        print(f"{index:5d}  {(time - result['times'][0]) * 1e9:7.1f}  "
+              f"{result['underlying'][index] * 1e9:8.4f}  {movement[index] * 1e12:11.1f}  "
+              f"{comparison['model'][index] * 1e9:8.4f}  "
+              f"{comparison['difference'][index] * 1e12:13.1f}")
+    print(f"whole_settled_phase_error_ns = {lock * 1e9:.4f}")
+    print(f"whole_start_error_ns = {comparison['start'] * 1e9:.4f}")
+    print(f"whole_start_step_ns = {(comparison['start'] - lock) * 1e9:.4f}")
+    print(f"whole_start_mean_step_ns = {(comparison['start_mean'] - lock) * 1e9:.4f}")
+    print(f"whole_end_error_ns = {comparison['end'] * 1e9:.4f}")
+    print(f"whole_end_offset_ps = {(comparison['end'] - lock) * 1e12:.1f}")
+    print(f"whole_end_mean_offset_ps = {(comparison['end_mean'] - lock) * 1e12:.1f}")
+    print(f"whole_model_end_offset_ps = {(comparison['model_end'] - lock) * 1e12:.1f}")
+    print(f"whole_end_difference_ps = {comparison['difference'][-1] * 1e12:.1f}")
+    print(f"whole_largest_difference_ps = {np.abs(comparison['difference']).max() * 1e12:.1f}")
+    print(f"whole_model_error_pct = {comparison['error_pct']:.2f}")
+    print(f"whole_fitted_step_ns = {fitted_step * 1e9:.4f}")
+    print(f"whole_fitted_error_pct = {fitted_pct:.2f}")
+    for name in ("count_errors", "periods_counted", "wrong_corrections", "cycles_judged",
+                 "window_cycles"):
+        print(f"whole_{name} = {result[name]}")
+    print(f"whole_power_mw = {result['power_mw']:.3f}")
+    print(f"whole_vctrl_drift_mv = {result['vctrl_drift_mv']:.2f}")
+    print(f"whole_frequency_error_khz = {result['frequency_error_khz']:.1f}")
+    print(f"reference buffer delay {placement['buffer_delay'] * 1e12:.0f} ps in the whole run's "
+          f"pre-run, mux edges moved {placement['correction'] * 1e12:+.1f} ps to the phases' mean")
+    print(f"whole_steps = {steps}")
+    print(f"whole_cpu_s = {seconds:.0f}")
+    print(f"whole_ms_per_step = {seconds / steps * 1e3:.2f}")
+    print("CPU by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
+    return 0
 
 
 def child_seconds():
@@ -689,7 +769,9 @@ def child_seconds():
 
 
 def corner_from_environment(args):
-    inputs = spicerun.corner_inputs(args.corner, args.folder or ROOT / "build" / "loop" / args.corner)
+    bench = "whole" if args.whole else "loop"
+    folder = args.folder or ROOT / "build" / bench / args.corner
+    inputs = spicerun.corner_inputs(args.corner, folder)
     return Corner(inputs.name, inputs.vdd, inputs.header, inputs.cells, inputs.folder.resolve())
 
 
@@ -699,13 +781,17 @@ def main(argv=None):
     parser.add_argument("--slice", action="store_true",
                         help="time a 20 ns slice of the whole transistor deck and stop")
     parser.add_argument("--whole", action="store_true",
-                        help="settle the whole transistor loop instead of the event-driven one")
+                        help="run the whole transistor loop from the settled point after a "
+                             "phase step")
+    parser.add_argument("--cycles", type=int, default=WHOLE_CYCLES,
+                        help="reference cycles of the whole run")
     parser.add_argument("--step", type=float, default=TMAX,
                         help="maximum time step of the tuning and transistor runs, in seconds")
     parser.add_argument("--code", type=int, choices=range(16),
                         help="bank code to measure instead of searching for one")
     parser.add_argument("--folder", type=Path,
-                        help="run folder outside signoff, build/loop/CORNER unless given")
+                        help="run folder outside signoff, build/loop/CORNER or "
+                             "build/whole/CORNER unless given")
     parser.add_argument("--place", metavar="REQUEST",
                         help="place the reference from a pre-run (called by the transistor deck)")
     args = parser.parse_args(argv)
@@ -739,16 +825,6 @@ def main(argv=None):
                   f"{seconds:.1f} s of CPU, {seconds / steps * 1e3:.2f} ms a step")
             return 0
 
-        if args.whole:
-            wave, steps, seconds, _ = transistor_run(corner, code, word, vctrl_lock, SETTLE_STOP,
-                                                     tank, "whole", args.step)
-            result = judge_whole_run(wave, corner.vdd)
-            print(f"whole transistor loop, {SETTLE_STOP * 1e6:.0f} us from the same start "
-                  f"({steps} steps, {seconds:.0f} s of CPU):")
-            for name, value in result.items():
-                print(f"whole_{name} = {value:.4g}")
-            return 0
-
         before = child_seconds()
         settled = settle(corner, code, table, word, cvar)
         cpu["settling"] = child_seconds() - before
@@ -779,6 +855,9 @@ def main(argv=None):
         preset = settled["vctrl_final"] + startup_fc * 1e-15 / shared
         print(f"start-up charge {-startup_fc:.1f} fC into vctrl, C2 and C3 preset "
               f"{(preset - settled['vctrl_final']) * 1e3:.1f} mV off the lock point")
+        if args.whole:
+            return whole_loop(corner, code, word, preset, tank, settled, parameters, args.cycles,
+                              args.step, cpu)
         wave, steps, seconds, placement = transistor_run(corner, code, word, preset, stop, tank,
                                                          tmax=args.step, settled=settled,
                                                          c1_top=settled["vctrl_final"])

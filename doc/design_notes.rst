@@ -777,3 +777,63 @@ it is what the start is judged against. Driven at 1.747 GHz with the tank's 1.07
 0.57 V a side, the prescaler bench reads 3.6 ps, and with the common mode alone moved 4.1 ps. That
 delay, which follows the select, is not carried by the model's spur and noise rows. Runs
 ``build/loop6`` and ``build/s2_skew``.
+
+Whole transistor loop off the settling run's lock point
+-------------------------------------------------------
+
+The whole transistor loop ran for 64 reference cycles at tt after a -0.498 ns phase step from the
+settled point and recovered 274 ps of it, where the model recovered 399 ps, 24 % of the step apart.
+Counts and correction signs held on every cycle. The transistor oscillator runs 340 to 350 kHz above
+the tuning runs' curve at its own vctrl once the pump is switched on, and within 21 kHz before, so
+the whole loop's lock point is not the settling run's. With that offset added to the model, at the
+known step and lock point, the run matches to 7.7 ps rms, and a fit of the step and lock point gives
+1.4 %. Whether the pump's load on the shared bias or the ripple on vctrl through the varactors sets
+the offset has not been found. Run ``build/whole/tt``.
+
+Offset sink fault not caught
+----------------------------
+
+A planted fault was to remove the pump's constant offset sink and move the spur row. With the sink's
+enable drains sent to the replica in a copy, the model's spur at tt rose from -76.3 to -65.3 dBc and
+the spur bench's worst of 8 samples from -75.8 to -55.4 dBc, both inside -40 dBc, because the
+pump's mismatch at the landings is 1 to 3 % and the first accumulator's LSB dither spreads the
+whole-MHz tones. The planted circuit fault that moves a model row is C1 built with 6 units in place
+of 68, which brings the phase margin to 15 to 22°. Runs ``build/i14_faults``.
+
+Oscillator bench's end points
+-----------------------------
+
+A sweep of the oscillator bench's deck at nine control voltages, each given the settling time of
+the bench's vmid point, read the bench's points within 0.47, 0.80 and 1.87 MHz at tt, ss and ff.
+The bench gives the ends of the control range a shorter settling than vmid, and a 1 µs run of codes
+0, 1 and 5 at ff and 1.44 V read within 60 kHz of the sweep and 1.0 to 1.8 MHz below the bench,
+although each bench point passes its 0.1 MHz drift check. No limit is near (the osc rows keep 26 MHz
+or more), but osc_low, osc_high and osc_overlap carry that error. The model's straight lines through
+three points a code miss the sweep by up to 3.8, 3.7 and 5.4 MHz between them (case V6). Runs
+``build/tuning`` and ``build/i14/settle_ff``.
+
+Logic flow timing
+-----------------
+
+The first pass of esparto_digital through the stock OpenROAD flow on sky130hd ended global routing
+with -0.57 ns of setup slack at the slow corner (ss_100C_1v60 with the 5 % derate). The worst path
+ran from modulator_word, which is loaded on the falling edge of div_clk, through the first
+accumulator's 22-bit adder to mash.first_sum, so it has half of the 12 ns period, and the platform's
+adder map builds that adder from full-adder cells that repair could not speed up enough. With
+SWAP_ARITH_OPERATORS and OPENROAD_HIERARCHICAL the flow picks a faster architecture for each
+critical adder, and the path ends with 0.63 ns to spare. The reference side's re-search trip, a
+28-bit subtraction, an addition, an absolute value and a compare in one reference cycle, then ended
+global routing at -0.28 ns, because repair had stopped at zero slack before the routed parasitics
+were known. SETUP_SLACK_MARGIN = 0.3 makes repair aim above zero, and the routed design meets
+timing at both corners. Registering the word's change one cycle ahead of the trip would give that
+path real margin for one reference cycle of re-search delay, and has not been done. Runs
+``build/flow``.
+
+Logic flow CPU
+--------------
+
+The flow bench takes about 52 CPU-minutes against its 10, 35 of them in detailed routing, which
+leaves about 2,400 violations after its first pass and needs several more to reach 0, although
+global routing uses 18 % of the tracks. At 30 % utilisation and a placement density of 0.45 in place
+of 40 % and 0.60, global routing needed the same extra iterations and the flow took the same CPU
+(19 minutes on 4 cores). Runs ``build/flow`` and ``build/flow_pd``.

@@ -102,8 +102,11 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        dither sits in the first accumulator. Mismatch is measured at the landing extremes.
      - Rows spur and spur_mismatch over the listed channels, and a planted fault that removes the
        sink.
-     - spur rows run: -78.6 to -82.8 dBc at the corners and -80.7 to -81.2 dBc over 8 mismatch samples; the
-       planted fault waits
+     - spur rows run: -73.8 to -78.1 dBc at the corners and -75.8 to -76.3 dBc over 8 mismatch
+       samples in the last sign-off run; with the sink removed in a copy the spur rose to -65.3 dBc
+       at tt and -55.4 dBc over the samples, inside the -40 dBc limit, so that slip is not caught
+       and the planted circuit fault that moves a model row is C1 built with 6 units in place of 68
+       (phase margin 15 to 22°)
    * - R9
      - div_clk runs at up to 80 MHz, and a late load or a capture on a short div_clk pulse lands
        inside its own settling window.
@@ -356,11 +359,11 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Run the walk as two processes a corner, one round of the 81-transition cycle for each arrival,
        and start the divider first.
      - The README's CPU table, wall and CPU, from a whole run.
-     - the walk runs as two processes a corner and the divider starts first; the last
-       ``.ci/run`` took 25.6 minutes and 139 CPU-minutes on 8 cores with the divider at 22.2 to
-       24.7 CPU-minutes a corner, the one before it 21.9 minutes and 131 CPU-minutes, and an
-       earlier one 25.5 minutes and 157 CPU-minutes with the divider at 27.7 to 30.9, over its 25,
-       listed as cpu_budget
+     - the walk runs as two processes a corner and the divider starts first; without the logic's
+       flow ``.ci/run`` took 25.6 minutes and 139 CPU-minutes on 8 cores with the divider at 22.2
+       to 24.7 CPU-minutes a corner; with the flow and the faults it took 51.5 minutes and 234
+       CPU-minutes, the flow's 63 CPU-minutes of routing running last and the divider at 25.6 to
+       29.3, listed as cpu_budget
    * - X4
      - CI must run ``signoff run`` on every configuration in signoff/, and the crossings'
        configuration stood there, run by no one in CI.

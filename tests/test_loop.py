@@ -590,3 +590,120 @@ def test_reference_source_is_the_pulse():
         pytest.approx(0.9, abs=1e-4)
     with pytest.raises(ValueError):
         loop.reference_source(0.0, 1.8)
+
+
+PARAMETERS = loop.LoopParameters(kvco_hz_per_v=82e6, icp_a=12.6e-6, r1_ohm=23e3, c1_f=170e-12,
+                                 c2_f=2.5e-12, r3_ohm=17e3, c3_f=1.5e-12, ratio=27.303)
+SETTLED = 1.4e-9
+
+
+def stepped(step, cycles=loop.WHOLE_CYCLES, settled=SETTLED):
+    times = 30e-9 + np.arange(cycles) * loop.REF_PERIOD
+    return times, settled + loop.phase_step_response(PARAMETERS, step, times - times[0])
+
+
+def test_whole_comparison_of_the_model_with_itself():
+    times, underlying = stepped(-0.5e-9)
+    result = loop.whole_comparison(times, underlying, SETTLED, -0.5e-9, PARAMETERS)
+    assert result["error_pct"] < 1e-6
+    assert np.abs(result["difference"]).max() < 1e-18
+    assert result["start"] == pytest.approx(0.9e-9)
+    assert result["end"] == pytest.approx(underlying[-1])
+    assert result["model_end"] == pytest.approx(underlying[-1])
+    assert SETTLED - 0.5e-9 < result["end"] < SETTLED
+    assert result["start_mean"] < result["end_mean"]
+    assert result["movement"] == pytest.approx(np.diff(underlying))
+    assert np.all(result["movement"] > 0)
+
+
+def test_whole_comparison_catches_a_doubled_or_reversed_step():
+    times, half = stepped(-0.5e-9)
+    _, whole = stepped(-1e-9)
+    _, reversed_step = stepped(0.5e-9)
+    doubled = loop.whole_comparison(times, whole, SETTLED, -0.5e-9, PARAMETERS)
+    halved = loop.whole_comparison(times, half, SETTLED, -1e-9, PARAMETERS)
+    assert 60 < doubled["error_pct"] < 101
+    assert 30 < halved["error_pct"] < 51
+    assert doubled["difference"][0] == pytest.approx(-0.5e-9)
+    assert halved["difference"][0] == pytest.approx(0.5e-9)
+    flipped = loop.whole_comparison(times, reversed_step, SETTLED, -0.5e-9, PARAMETERS)
+    assert flipped["error_pct"] > 120
+    assert np.all(flipped["movement"] < 0)
+
+
+def test_whole_comparison_of_short_missing_or_garbled_cycles_fails():
+    times, underlying = stepped(-0.5e-9)
+    with pytest.raises(MeasureError):
+        loop.whole_comparison(times[:15], underlying[:15], SETTLED, -0.5e-9, PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.whole_comparison(times, underlying[:-1], SETTLED, -0.5e-9, PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.whole_comparison(np.delete(times, 20), np.delete(underlying, 20), SETTLED, -0.5e-9,
+                              PARAMETERS)
+    garbled = underlying.copy()
+    garbled[30] = np.nan
+    with pytest.raises(MeasureError):
+        loop.whole_comparison(times, garbled, SETTLED, -0.5e-9, PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.whole_comparison(times, underlying, SETTLED, 0.0, PARAMETERS)
+
+
+def whole_run(path, cycles, step=-0.5e-9, **options):
+    """A locked run whose divided edges follow the model's answer to a phase step at the first
+    reference edge after FIRST."""
+    stop = FIRST + (cycles + 2) * loop.REF_PERIOD
+    edges, _, _ = locked_edges(int(stop / loop.REF_PERIOD) + 2)
+    lag = np.full(edges.size, SETTLED + step)
+    first = int(np.nonzero(edges - SETTLED >= FIRST)[0][0])
+    lag[first:] = SETTLED + loop.phase_step_response(
+        PARAMETERS, step, np.arange(edges.size - first) * loop.REF_PERIOD)
+    return write_locked_run(path, lag=lag, stop=stop, **options)
+
+
+def test_whole_run_follows_the_step_over_its_cycles(tmp_path):
+    cycles = 2 * loop.AVERAGED
+    wave = tmp_path / "whole.txt"
+    whole_run(wave, cycles)
+    result = loop.judge_transistor_run(wave, VDD, FIRST, WORD, SETTLED, cycles)
+    assert result["times"].size == result["underlying"].size == cycles
+    assert result["count_errors"] == 0 and result["wrong_corrections"] == 0
+    assert result["cycles_judged"] == cycles
+    assert result["start_offset_ps"] == pytest.approx(-500, abs=15)
+    comparison = loop.whole_comparison(result["times"], result["underlying"], SETTLED, -0.5e-9,
+                                       PARAMETERS)
+    assert comparison["error_pct"] < 1
+    assert comparison["start"] == pytest.approx(0.9e-9, abs=6e-12)
+    assert loop.whole_comparison(result["times"], result["underlying"], SETTLED, -1e-9,
+                                 PARAMETERS)["error_pct"] > 30
+
+
+def test_whole_run_counts_a_short_period_and_a_swapped_pump(tmp_path):
+    cycles = 2 * loop.AVERAGED
+    wave = tmp_path / "whole.txt"
+    whole_run(wave, cycles, short_at=12)
+    assert loop.judge_transistor_run(wave, VDD, FIRST, WORD, SETTLED, cycles)["count_errors"] == 1
+    whole_run(wave, cycles, up_width=0.2e-9, dn_width=1.4e-9)
+    assert loop.judge_transistor_run(wave, VDD, FIRST, WORD, SETTLED,
+                                     cycles)["wrong_corrections"] == cycles
+
+
+def test_whole_run_shorter_than_its_cycles_fails(tmp_path):
+    wave = tmp_path / "whole.txt"
+    whole_run(wave, 2 * loop.AVERAGED)
+    with pytest.raises(MeasureError):
+        loop.judge_transistor_run(wave, VDD, FIRST, WORD, SETTLED, 2 * loop.AVERAGED + 4)
+
+
+def test_garbled_or_missing_whole_run_fails(tmp_path):
+    for wave in (loop.ROOT / "tests" / "cases" / "loop_whole_garbled.txt", tmp_path / "none.txt"):
+        with pytest.raises(MeasureError):
+            loop.judge_transistor_run(wave, VDD, FIRST, WORD, SETTLED, 2 * loop.AVERAGED)
+
+
+def test_placement_finishes_after_the_whole_run_cycles(tmp_path):
+    data = prerun(tmp_path)
+    judged = loop.place_reference(data, VDD, WORD, SETTLED, 1.3e-9)
+    whole = loop.place_reference(data, VDD, WORD, SETTLED, 1.3e-9, loop.WHOLE_CYCLES)
+    assert whole["reference"] == judged["reference"]
+    assert whole["finish"] - judged["finish"] == pytest.approx(
+        (loop.WHOLE_CYCLES - loop.TRANSISTOR_CYCLES) * loop.REF_PERIOD)

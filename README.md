@@ -36,7 +36,8 @@ moved by more than the re-search threshold, or past the chosen code's reach, sta
 
 ## Results
 
-Every figure is from ngspice on the kit's models, either on the schematic with estimated wire loads
+The datasheet, `doc/datasheet.rst`, gives the IP's ports, registers, operating conditions and every row
+with its plots. Every figure is from ngspice on the kit's models, either on the schematic with estimated wire loads
 and the prescaler's extracted layout in place of its schematic, or from the real-number model fitted
 to block simulations at the same corner, as the Source column says. Phase noise and phase error are estimates from simulated impulse sensitivity and
 device noise. Unless a row says otherwise, the figures come from `signoff run signoff/esparto.toml`
@@ -64,7 +65,8 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | agreement | model against the settling run on a phase step | 3.03 % | 4.13 % | 2.26 % | at most 20 % | schematic and model, loop |
 | logic_bench | failed cases of the logic bench, 26 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
-| route, setup_slack, hold_slack | the logic's flow | not built | | | | |
+| route, setup_slack, hold_slack | violations after routing, worst setup and hold slack at the slow and fast corners | 0, 0.629 ns, 0.123 ns | | | 0, at least 0 ns | routed logic, flow |
+| logic_power | routed logic at tt, both clocks at 64 MHz, default activity | 12.70 mW | | | stretch, no limit | routed logic, flow |
 
 The model's bandwidth and peaking misses are at the landings that the search allows. At ss the
 oscillator's gain falls from about 100 MHz/V at 0.45 V to 23 to 29 MHz/V where the landings above
@@ -127,6 +129,60 @@ the worst over the first, middle and last channel and the two landings that the 
 landings, where the oscillator's gain falls at the ends of the control range, and are listed in
 `signoff/pending` with their figures.
 
+### Logic flow
+
+`flow/run_flow.sh` takes esparto_digital through the stock OpenROAD flow on sky130hd (Yosys without
+abc, the faster adder architectures that SWAP_ARITH_OPERATORS picks, 40 % utilisation, seed 1) to a
+routed and extracted design in `build/flow`, then times it at a slow and a fast corner with a 5 %
+derate and reports power at tt with both clocks at 64 MHz. `flow/esparto_digital.sdc` gives ref_clk
+15.625 ns and div_clk 12 ns, and bounds every crossing by a maximum delay without a hold check, as
+its synchronisers, Gray counts and the word's handshake make them. The kit has no Liberty at
+1.71 V, so the slow corner is ss at 1.60 V and 100 °C and the fast one ff at 1.95 V and -40 °C,
+both beyond the specification's range. The flow stops at the routed, checked design, because the
+platform's `make lvs` fails as installed.
+
+| Logic flow, sign-off run | slow | fast | Worst, row |
+|---|---|---|---|
+| violations after detailed routing | | | 0, route |
+| setup slack, 5 % derate | 0.629 ns | 4.210 ns | 0.629 ns, setup_slack |
+| hold slack, 5 % derate | 0.299 ns | 0.123 ns | 0.123 ns, hold_slack |
+| power at tt, both clocks at 64 MHz, default activity | | | 12.70 mW, logic_power |
+
+Yosys gives 5,059 cells. After routing there are about 6,100 cells without fill and taps, 715 of
+them flip-flops, in 62,207 µm² of cells on a die of 368 by 368 µm. The worst setup path runs from the
+word taken on div_clk's falling edge through the first accumulator's adder, and the worst hold path
+ends at a synchroniser's first stage at the fast corner.
+
+The power uses OpenSTA's default activity of 0.1 on every input, the command word and register bus
+included, which a locked design holds still, so it overstates the logic. With the inputs still and
+no data activity propagated, the clock tree and the flip-flops' clock pins alone take 3.81 mW. The
+goal total_power_mw, 11.77 mW of analog power and the logic's figure, stands in `signoff/pending`.
+
+### Whole transistor loop
+
+The whole transistor deck settles in hours a corner, so full settling was not run. `make whole-loop`
+ran it once at tt for 64 reference cycles (1 µs), outside sign-off, on the schematic of every
+block, the prescaler's included (run `build/whole/tt`). It starts as the transistor run does, from
+the settling run's lock point with pump and filter preset and the PFD cleared, but with the
+reference placed so that the phase error starts 0.498 ns below the settled 1.574 ns. Every figure
+was read off that run's own waveform.
+
+| Whole transistor loop, tt, 64 cycles | Figure |
+|---|---|
+| phase error at the start and after 64 cycles, less the modulator's phase | 1.076 ns, 1.350 ns |
+| recovered of the 0.498 ns step, transistors and model | 274 ps, 399 ps |
+| difference from the model, blocks of 8 cycles, against the step | 24.1 % |
+| difference with the step and lock point fitted | 1.4 % |
+| count errors, wrong-sign corrections, phase window flagged | 0 of 64, 0 of 64, 0 |
+| power | 11.66 mW |
+| steps, CPU of the whole run | 54,192, 1077 s (19.9 ms a step) |
+
+The loop's dynamics follow the model, but its lock point does not: once the pump is switched on, the
+transistor oscillator runs 340 to 350 kHz above the tuning runs' curve at its own vctrl, where it
+sat within 21 kHz before. With that offset added to the model at the known step and lock point, the
+run matches to 7.7 ps rms. The transistor run's +213 kHz at tt shows the same offset. Its cause has
+not been found and is listed in `signoff/pending` (whole_loop_offset).
+
 ## Cross corners
 
 Each block's shortest bench was run once outside sign-off at the four crossings of the supply,
@@ -171,32 +227,33 @@ CPU is user plus system time of every process. The totals come from `/usr/bin/ti
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
 that run, which misses processes shorter than a second.
 
-The last run of `.ci/run` in a clean clone, on the commit that moves the oscillator bench onto the
-bias block and merges the extraction's parallel fingers, took 25.6 minutes on 8 cores and 138.6
-CPU-minutes (8230 s user, 88 s system). The benches of `signoff/esparto.toml` took about 123
-CPU-minutes against 145, and the divider 22.2 to 24.7 a corner against 25. Merging the fingers
-saved little in the divider, whose still transistors ngspice already bypasses, and the oscillator
-bench now carries the bias block's 32 transistors at every step. The run before the last one on the
-same divider took 27.7 to 30.9 a corner, so the divider sits at its cap and `signoff/pending` lists
-it (cpu_budget). Signoff's eight workers start two ngspice processes for each divider job.
+The last run of `.ci/run` in a clean clone, on the commit that adds the logic's flow and the planted
+faults, took 51.5 minutes on 8 cores and 234.2 CPU-minutes (13870 s user, 181 s system), over the
+plan's 30 minutes and about 200 CPU-minutes. The flow bench took 63 CPU-minutes against its 10, and
+signoff started it about 8 minutes into the benches, after the corner benches, so its detailed
+routing ran last and set the wall time. The divider, run beside it, rose to 25.6 to 29.3 CPU-minutes
+a corner against 25. `signoff/pending` lists both (cpu_budget). The run before it, without the flow
+and faults, took 25.6 minutes and 138.6 CPU-minutes.
 
-| Bench | tt | ss | ff | Total, last run | Totals, the two runs before |
+| Bench | tt | ss | ff | Total, last run | Total, the run before |
 |---|---|---|---|---|---|
-| divider, two walks a corner | 22.8 | 22.2 | 24.7 | 69.7 | 70.7, 87.6 |
-| vco | 4.4 | 4.2 | 4.8 | 13.4 | 8.4, 8.4 |
-| loop | 9.0 | 8.3 | 11.1 | 28.4 | 24.0, 31.4 |
-| model | 2.7 | 2.6 | 2.7 | 7.9 | 10.4, 10.8 |
-| pn | 1.1 | 1.0 | 1.1 | 3.2 | 4.6, 5.5 |
-| spur, 8 samples at tt | 0.5 | | | 0.5 | 0.3, 0.9 |
-| prescaler bench (`signoff/esparto_prescaler.toml`) | 1.7 | 1.7 | 1.9 | 5.3 | 4.6, 3.3 |
-| prescaler's planted fault (LVS on a patched copy) | | | | under 0.2 | |
-| logic and reset benches, logic testbenches, pytest, netlists, layout, extraction and builds | | | | 8.1 | 4.9, 5.9 |
-| whole `.ci/run`, sampled | | | | 136.4 | 128.1, 153.8 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 138.6 | 131.4, 157.3 |
+| flow (no corners) | | | | 63.4 | |
+| divider, two walks a corner | 26.5 | 25.6 | 29.3 | 81.4 | 69.7 |
+| vco | 4.8 | 4.6 | 5.4 | 14.8 | 13.4 |
+| loop | 10.3 | 9.5 | 12.5 | 32.3 | 28.4 |
+| model | 3.0 | 2.8 | 3.1 | 8.8 | 7.9 |
+| pn | 1.3 | 1.2 | 1.4 | 3.8 | 3.2 |
+| spur, 8 samples at tt | 0.5 | | | 0.5 | 0.5 |
+| fault filter_c1_units (model bench, three corners) | | | | 8.0 | |
+| fault search_farther_code (logic bench) and the logic and reset benches, logic testbenches, pytest, netlists, layout, extraction and builds | | | | 8.9 | 8.1 |
+| prescaler bench (`signoff/esparto_prescaler.toml`), its two LVS faults | 1.5 | 1.5 | 1.6 | 4.6 | 5.3 |
+| whole `.ci/run`, sampled | | | | 226.9 | 136.4 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 234.2 | 138.6 |
 
 `make cross` is not part of `.ci/run`. Its divider runs took 22.3 to 24.3 CPU-minutes a crossing on
 Magic's extraction, beside seven other ngspice processes, the prescaler bench 1.4 to 1.7, and the
-oscillator bench 3.5 to 4.1.
+oscillator bench 3.5 to 4.1. `make whole-loop` took 1077 CPU-seconds for its transistor run and
+252 for the runs before it.
 
 ## Prescaler layout
 
@@ -270,12 +327,13 @@ listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT
 |---|---|
 | `make` | netlists every xschem leaf into `build/xschem`, draws the prescaler into `build/layout`, compiles the logic and the model, and runs the loop bench at the typical corner |
 | `make test` | the logic testbenches, the tests of the measurement and model code, and `signoff run` on every configuration in `signoff/`; `.ci/run` installs what these need and calls it |
+| `make tuning-plot`, `make lock-plot` | the datasheet's tuning curves (the oscillator bench's deck at nine control voltages on a sign-off run's netlists, about 13 CPU-minutes a corner) and the model's lock transient from enable at tt |
 | `make layout`, `make layout-plot` | the prescaler's GDS from its Magic scripts, and its picture in `doc/prescaler_layout.png` |
 | `make pex` | the prescaler's Magic extraction with its parallel fingers merged, which `signoff/esparto.toml` simulates |
 | `make cross` | each block's short bench and the prescaler bench at the four cross corners of `bench/cross_corners.toml`, outside sign-off (about two CPU-hours; `make -j4 cross` runs four at once) |
 | `make prescaler-sweep` | the prescaler bench at rising input frequencies at one corner (`PRESCALER_CORNER=ss`), for its highest counting frequency |
 | `make slice` | times a 20 ns slice of the whole transistor deck at the typical corner |
-| `make whole-loop` | runs the whole transistor loop for its settling time at the typical corner; it takes hours and has not been run |
+| `make whole-loop` | runs the whole transistor loop at the typical corner for 64 reference cycles after a 0.5 ns phase step from the settled point, and compares it with the model cycle by cycle (about 25 CPU-minutes) |
 | `make divider-slow` | the divider walk at 1.70 GHz, outside sign-off |
 | `make logic-bench`, `make reset-bench` | the logic bench around the model, and the reset test |
 
@@ -318,5 +376,5 @@ Other addresses read 0.
 | bench | ngspice decks and the bench scripts with their measurement code, and the crossings' configurations |
 | tb | logic testbenches |
 | signoff | the sign-off configurations (the synthesizer and the drawn prescaler), the locked limits and the pending list |
-| doc | design review table, design notes, phase-noise plot, prescaler layout |
+| doc | datasheet with its plots (tuning curves, lock transient, phase noise by source, prescaler layout), design review table, design notes |
 | tests | tests of the measurement and model code, with their inputs in tests/cases and the planted faults in tests/faults |
