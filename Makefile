@@ -19,7 +19,7 @@ include bench/cross.mk
 all: views
 	$(PYTHON) bench/loop.py --corner tt
 
-views: netlists layout pex logic model build/logic/divider_pattern.vvp build/logic/prescaler_pattern.vvp
+views: netlists layout pex logic model activity build/logic/divider_pattern.vvp build/logic/prescaler_pattern.vvp
 
 netlists: $(NETLISTS)
 

@@ -25,7 +25,8 @@ rbank1 bank_drive bank1 1k
 rbank0 bank_drive bank0 1k
 
 * oscillator, coil and the prescaler on the tank
-xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco vdd_osc 0 esparto_vco
+xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco bypass vdd_osc 0 esparto_vco
+rbypass bypass 0 1k
 xcoil outp outn 0 esparto_coil
 cw_outp outp 0 15f
 cw_outn outn 0 15f

@@ -20,7 +20,7 @@ import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from model import fit  # noqa: E402
-from model.loop import LoopParameters, phase_step_response  # noqa: E402
+from model.loop import LoopParameters, frequency_step_response, phase_step_response  # noqa: E402
 from model.spur import command_word, mean_ratio  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -35,8 +35,21 @@ WINDOW = 64
 AVERAGED = 8
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 RESET_RATIO = 27
+# the word taken at divided edge k first sets ratio k + 4, the one held after edge k + 3
+MODULATOR_LATENCY = 4
 
 SETTLE_STOP = 5e-6
+# after the settled windows the command word steps by a channel, then by a larger move toward the
+# middle of the tuning curve, each followed for STEP_DWELL
+CHANNEL_STEP = 200e3
+LARGE_STEP = 8e6
+STEP_DWELL = 2e-6
+STEP_GUARD = 1e-9
+COMPLIANCE = 0.45
+STEP_MARGIN = 0.05
+WORD_SOURCE = "v.xosc.xmash.vword"
+ANCHOR = 16
+LAG_STEP = 0.25e-9
 VCTRL_SPAN = 0.25
 VCTRL_WIRE = 10e-15
 REF_DELAY = 5.15e-9
@@ -94,17 +107,23 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def modulator_ratios(word, count):
+def modulator_ratios(word, count, steps=()):
     """The ratio that the modulator holds after each of count divided edges from reset, computed as
-    rtl/esparto_mash.sv does; entry 0 is the reset value."""
-    integer = 26 if word >> FRACTION_BITS < 27 else 27
-    first_input = (word & FRACTION_MASK) | 1
+    rtl/esparto_mash.sv does; entry 0 is the reset value.
+
+    Each step (edge, word) gives the modulator a new word from that divided edge on, counted from
+    0 at the first edge after reset.
+    """
+    changes = dict(steps)
     sums = [0, 0, 0]
     carries = [0, 0, 0]
     first_d1 = first_d2 = second_d1 = third_d1 = inner_d1 = 0
     integer_d1 = integer_d2 = integer_d3 = RESET_RATIO
     ratios = [RESET_RATIO]
-    for _ in range(count):
+    for edge in range(count):
+        word = changes.get(edge, word)
+        integer = 26 if word >> FRACTION_BITS < 27 else 27
+        first_input = (word & FRACTION_MASK) | 1
         inner = second_d1 + carries[2] - third_d1
         shaped = first_d2 + inner - inner_d1
         ratios.append((integer_d3 + shaped) & 31)
@@ -117,13 +136,25 @@ def modulator_ratios(word, count):
     return np.array(ratios)
 
 
-def modulator_phase(word, count, skip=1024, span=8192):
+def modulator_means(word, count, steps=()):
+    """The mean ratio behind each entry of modulator_ratios, a word's own from MODULATOR_LATENCY
+    entries after the edge that takes it."""
+    means = np.full(count + 1, mean_ratio(word))
+    for edge, stepped in sorted(steps):
+        means[edge + MODULATOR_LATENCY:] = mean_ratio(stepped)
+    return means
+
+
+def modulator_phase(word, count, skip=1024, span=8192, steps=()):
     """Oscillator cycles that each divided edge carries from the modulator, against its long-run mean.
 
-    Entry k belongs to the edge that starts the period of ratio k.
+    Entry k belongs to the edge that starts the period of ratio k. A word step moves the mean,
+    which is the loop's to follow, so each ratio is taken against the mean of its own word.
     """
-    ratios = modulator_ratios(word, max(count, skip + span))
-    phase = np.concatenate(([0.0], np.cumsum(ratios - mean_ratio(word))))
+    total = max(count, skip + span)
+    ratios = modulator_ratios(word, total, steps)
+    means = modulator_means(word, total, steps)
+    phase = np.concatenate(([0.0], np.cumsum(ratios - means)))
     return phase[:count] - phase[skip:skip + span].mean()
 
 
@@ -247,6 +278,47 @@ def tune(corner, target_ghz, tmax=TMAX, code=None):
     return code, sorted(table), float(varactor.group(1)), float(startup.group(1)), lock_point[0][3]
 
 
+def step_targets(table, vctrl_lock, vmid):
+    """The channel step's and the larger step's targets in Hz, toward the middle of the curve."""
+    direction = 1 if vctrl_lock < vmid else -1
+    return (CHANNEL + direction * CHANNEL_STEP,
+            CHANNEL + direction * (CHANNEL_STEP + LARGE_STEP))
+
+
+def landing_control(table, target_ghz):
+    """vctrl for a target on the curve, extended along its end segments past the table."""
+    controls, ghz = np.array(table).T
+    if target_ghz < ghz[0]:
+        segment = 0
+    elif target_ghz > ghz[-1]:
+        segment = controls.size - 2
+    else:
+        return float(np.interp(target_ghz, ghz, controls))
+    slope = (controls[segment + 1] - controls[segment]) / (ghz[segment + 1] - ghz[segment])
+    return float(controls[segment] + (target_ghz - ghz[segment]) * slope)
+
+
+def measure_landing(corner, code, table, tank, target_ghz, tmax=TMAX):
+    """The tuning curve with a point measured where the larger word step lands, so that the
+    settling run's oscillator follows the real curve over that step."""
+    vctrl = landing_control(table, target_ghz)
+    low, high = COMPLIANCE + STEP_MARGIN, corner.vdd - COMPLIANCE - STEP_MARGIN
+    if not low <= vctrl <= high:
+        raise MeasureError(f"the larger step lands at {vctrl:.3f} V, outside {low:.2f} to "
+                           f"{high:.2f} V")
+    _, log = run_deck(corner, "loop_vco.sp", "tune_landing",
+                      {"CODES": str(code), "TUNES": f"{vctrl:.4f}", "VARACTOR": 0,
+                       "TMAX": f"{tmax:.3e}", "TANK": tank_preset("", tank),
+                       "VDD": f"{corner.vdd:.3f}",
+                       "PRESCALER_INPUT": fit.prescaler_input(corner.cells)})
+    points = tuning_points(log)
+    if len(points) != 1:
+        raise MeasureError(f"code {code} gave {len(points)} tuning points at {vctrl:.4f} V")
+    table = sorted(table + [(vctrl, points[0][2])])
+    control_for(table, target_ghz)
+    return table
+
+
 def search_code(frequency_at, target_ghz, bits=4):
     """Successive approximation from the top band down, then the nearer of the last two codes.
 
@@ -297,45 +369,118 @@ def pfd_phase_errors(data, vdd):
     return measure.phase_errors(ref, div, REF_PERIOD)
 
 
-def settle(corner, code, table, word, cvar_ff):
+def step_pauses():
+    """The two word steps' pauses and the run's stop time.
+
+    Each pause lies half a period before a reference source edge, which keeps it 3 ns or more
+    from the divided edges of a settled loop, whatever the modulator's phase.
+    """
+    first = round(SETTLE_STOP / REF_PERIOD) * REF_PERIOD + REF_DELAY + REF_EDGE / 2 - REF_PERIOD / 2
+    second = first + round(STEP_DWELL / REF_PERIOD) * REF_PERIOD
+    return first, second, second + STEP_DWELL
+
+
+def word_alters(previous, word):
+    """ngspice alter lines that set the modulator's word bits that differ from the previous word."""
+    changed = [bit for bit in range(27) if (previous ^ word) >> bit & 1]
+    if not changed:
+        raise ValueError(f"a word step from {previous} to the same word")
+    return "\n".join(f"alter {WORD_SOURCE}{bit} = {word >> bit & 1}" for bit in changed)
+
+
+def word_step_edges(edges, pauses):
+    """Index of the first modulator edge after each pause, which takes the new word."""
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for pause in pauses:
+        index = int(np.searchsorted(edges, pause))
+        if index == 0 or index >= edges.size:
+            raise MeasureError(f"no divided edge either side of the word step at "
+                               f"{pause * 1e9:.2f} ns")
+        if min(pause - edges[index - 1], edges[index] - pause) < STEP_GUARD:
+            raise MeasureError(f"a divided edge lies within {STEP_GUARD * 1e9:.1f} ns of the word "
+                               f"step at {pause * 1e9:.2f} ns")
+        found.append(index)
+    return found
+
+
+def settle(corner, code, table, word, cvar_ff, step_words):
+    """The settling run: a phase step from the start, then the command word stepped to each of
+    step_words in turn once the settled windows have passed."""
     vctrl0 = control_for(table, CHANNEL / 1e9)
     wave = corner.folder / "settle.txt"
+    pauses = step_pauses()
     substitutions = {"OSC_MODEL": oscillator_model(table), "FCW": word,
                      "VCTRL0": f"{vctrl0:.4f}",
                      "REFERENCE_SOURCE": reference_source(REF_DELAY, corner.vdd),
-                     "STOP": f"{SETTLE_STOP:.3e}", "WAVE": wave, "CVAR": f"{cvar_ff:.2f}f"}
+                     "FIRST_STEP": f"{pauses[0]:.6e}", "SECOND_STEP": f"{pauses[1]:.6e}",
+                     "FIRST_WORD": word_alters(word, step_words[0]),
+                     "SECOND_WORD": word_alters(step_words[0], step_words[1]),
+                     "STOP": f"{pauses[2]:.6e}", "WAVE": wave, "CVAR": f"{cvar_ff:.2f}f"}
     substitutions.update(icp_bits(corner.vdd))
-    run_cosimulated(corner, "loop_settle.sp", "settle", substitutions)
+    run_paused(corner, "loop_settle.sp", "settle", substitutions)
 
     data = measure.read_table(wave, ["v(ref_clk)", "v(div_clk)", "v(vctrl)",
-                                     "v(xcore.xfilter.c1_top)"])
+                                     "v(xcore.xfilter.c1_top)", "v(xosc.p1)", "v(xosc.p0)",
+                                     "v(xosc.s1)", "v(xosc.s0)"])
+    time = data["time"]
+    level = corner.vdd / 2
     starts, errors = pfd_phase_errors(data, corner.vdd)
-    ref = measure.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
+    ref = measure.crossings(time, data["v(ref_clk)"], level)
 
-    # the modulator moves each divided edge by up to four oscillator cycles, so the oscillator's
-    # frequency is read from its own tuning curve at the mean control voltage instead
-    window = data["time"] >= starts[-WINDOW]
-    vctrl_mean = measure.time_average(data["time"][window], data["v(vctrl)"][window])
-    vctrl, ghz = np.array(table).T
-    frequency_error = np.interp(vctrl_mean, vctrl, ghz) * 1e9 - CHANNEL
+    # every divided word must follow the modulator with each new word from its own edge on
+    div = modulator_edges(time, data["v(div_clk)"], level)
+    taken = word_step_edges(div, pauses[:2])
+    steps = list(zip(taken, step_words))
+    index = np.arange(1, div.size)
+    words = divided_words(time, data["v(xosc.p1)"], data["v(xosc.p0)"], data["v(xosc.s1)"],
+                          data["v(xosc.s0)"], div[index], level)
+    expected = modulator_ratios(word, div.size, steps)[index]
+    if np.any(words != expected):
+        wrong = index[words != expected]
+        raise MeasureError(f"{wrong.size} divided words of the settling run are off the "
+                           f"modulator's sequence, the first at edge {wrong[0]}")
 
     # the event-driven divider applies each ratio in the period that its edge starts, one edge
     # sooner than the counters do, so its edges carry the modulator's phase one entry on
-    div = modulator_edges(data["time"], data["v(div_clk)"], corner.vdd / 2)
     released = starts + errors >= div[0] - REF_PERIOD / 4
     paired = np.searchsorted(div, starts[released] + errors[released] - REF_PERIOD / 4)
     if np.any(np.abs(div[np.minimum(paired, div.size - 1)] - starts[released] - errors[released])
               > 1e-15):
         raise MeasureError("a phase error of the settling run has no divided edge after the release")
-    period = REF_PERIOD / mean_ratio(word)
-    underlying = errors[released] - period * modulator_phase(word, int(paired[-1]) + 2)[paired + 1]
-    return {"settled_ps": measure.settled_ps(errors, WINDOW),
-            "drift_less_modulator_ps": measure.settled_ps(underlying, WINDOW),
-            "phase_error_ns": float(np.mean(errors[-WINDOW:]) * 1e9),
+    last = int(paired[-1]) + 2
+    means = modulator_means(word, last, steps)
+    phase = modulator_phase(word, last, steps=steps)
+    underlying = errors[released] - REF_PERIOD / means[paired + 1] * phase[paired + 1]
+    times = starts[released]
+
+    # the settled figures and the transistor run's start come from before the first step
+    before = starts < pauses[0]
+    kept = times < pauses[0]
+    settled_errors = errors[before]
+    window = (time >= starts[before][-WINDOW]) & (time <= pauses[0])
+    vctrl_mean = measure.time_average(time[window], data["v(vctrl)"][window])
+    vctrl, ghz = np.array(table).T
+    frequency_error = np.interp(vctrl_mean, vctrl, ghz) * 1e9 - CHANNEL
+    stepping = time >= pauses[0]
+
+    # each step reaches the divided edges with the first ratio of its word
+    word_steps = []
+    for edge, stepped in steps:
+        word_steps.append({"start": float(div[edge + MODULATOR_LATENCY - 1]),
+                           "hz": (mean_ratio(stepped) - mean_ratio(word)) * REFERENCE,
+                           "ratio": mean_ratio(stepped)})
+        word = stepped
+    return {"settled_ps": measure.settled_ps(settled_errors, WINDOW),
+            "drift_less_modulator_ps": measure.settled_ps(underlying[kept], WINDOW),
+            "phase_error_ns": float(np.mean(settled_errors[-WINDOW:]) * 1e9),
             "frequency_error_khz": frequency_error / 1e3,
             "buffer_delay": float(np.mean(np.mod(ref - REF_DELAY, REF_PERIOD))),
-            "times": starts[released], "underlying": underlying,
-            "vctrl_final": measure.time_average(data["time"][window],
+            "times": times[kept], "underlying": underlying[kept],
+            "all_times": times, "all_underlying": underlying, "word_steps": word_steps,
+            "vctrl_steps": (float(data["v(vctrl)"][stepping].min()),
+                            float(data["v(vctrl)"][stepping].max())),
+            "vctrl_final": measure.time_average(time[window],
                                                 data["v(xcore.xfilter.c1_top)"][window])}
 
 
@@ -361,6 +506,14 @@ def loop_parameters(corner, table, vctrl_lock, cvar_ff, word):
                           ratio=mean_ratio(word), ref_hz=REFERENCE)
 
 
+def phase_step_fit(times, underlying, parameters):
+    """Lock point and size of the phase step that fit the run, with the model's unit response."""
+    response = phase_step_response(parameters, 1.0, times - times[0])
+    design = np.column_stack([np.ones_like(response), response])
+    (lock, step), *_ = np.linalg.lstsq(design, underlying, rcond=None)
+    return float(lock), float(step), response
+
+
 def step_comparison(settled, parameters):
     """The settling run's phase step against the model's, less the modulator's phase.
 
@@ -368,14 +521,11 @@ def step_comparison(settled, parameters):
     step of the reference's phase at the first reference edge. The lock point, which the pump's
     sink sets and the linear model leaves out, and the size of the step are fitted to the run.
     """
-    times = settled["times"] - settled["times"][0]
     underlying = settled["underlying"]
-    response = phase_step_response(parameters, 1.0, times)
 
     # a single cycle carries up to 100 ps of the modulator's phase, so the step is fitted with the
     # lock point rather than read from the first cycle
-    design = np.column_stack([np.ones_like(response), response])
-    (lock, step), *_ = np.linalg.lstsq(design, underlying, rcond=None)
+    lock, step, response = phase_step_fit(settled["times"], underlying, parameters)
     model = step * response
 
     # the event-driven divider takes each new ratio 0.4 ns into its period, which leaves up to
@@ -385,6 +535,77 @@ def step_comparison(settled, parameters):
     simulated = (underlying[:blocks * AVERAGED] - lock).reshape(blocks, AVERAGED).mean(axis=1)
     modelled = model[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
     return measure.step_error_pct(simulated, modelled, step), float(step)
+
+
+def frequency_step_lag(parameters, step_hz, ratio, times):
+    """The divided edges' lag (t_div - t_ref) after the target steps by step_hz at t = 0: the
+    model's frequency error integrated into oscillator cycles, over the new ratio's divided rate."""
+    times = np.asarray(times, dtype=float)
+    grid = np.arange(0.0, np.max(times, initial=0.0) + 2 * LAG_STEP, LAG_STEP)
+    error = frequency_step_response(parameters, step_hz, grid)
+    cycles = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (error[1:] + error[:-1]) / 2)))
+    return np.where(times > 0, np.interp(times, grid, cycles), 0.0) / (ratio * parameters.ref_hz)
+
+
+def frequency_step_comparison(times, underlying, baseline, step, parameters):
+    """The divided edges' lag after a word step against the model's, as a percentage of the
+    model's largest lag, and that lag.
+
+    The baseline is the model's answer to what came before, which still runs on. Both responses
+    start from their mean over ANCHOR cycles before the step and are compared in blocks of
+    AVERAGED cycles from the step on. A frequency step is judged on the phase because the edges
+    read it to about a picosecond, where the oscillator's own frequency wanders by 15 kHz from
+    one block to the next.
+    """
+    times = np.asarray(times, dtype=float)
+    underlying = np.asarray(underlying, dtype=float)
+    baseline = np.asarray(baseline, dtype=float)
+    if not times.shape == underlying.shape == baseline.shape:
+        raise MeasureError(f"{times.size} edges against {underlying.size} phase errors and "
+                           f"{baseline.size} baseline points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(underlying))
+            and np.all(np.isfinite(baseline))):
+        raise MeasureError("an edge, a phase error or the baseline is not finite")
+    if not np.isfinite(step["hz"]) or step["hz"] == 0:
+        raise MeasureError(f"a word step of {step['hz']} Hz has no size")
+    before = np.nonzero(times < step["start"])[0]
+    after = np.nonzero(times >= step["start"])[0]
+    if before.size < ANCHOR or after.size < 2 * AVERAGED:
+        raise MeasureError(f"{before.size} edges before the word step and {after.size} after it, "
+                           f"{ANCHOR} and {2 * AVERAGED} needed")
+    spacing = np.diff(times[before[-ANCHOR]:]) / REF_PERIOD
+    if np.any(np.abs(spacing - 1) > 0.1):
+        raise MeasureError(f"edges {spacing.min():.2f} to {spacing.max():.2f} periods apart "
+                           "about the word step")
+
+    residual = underlying - baseline
+    simulated = residual[after] - residual[before[-ANCHOR:]].mean()
+    modelled = frequency_step_lag(parameters, step["hz"], step["ratio"],
+                                  times[after] - step["start"])
+    blocks = after.size // AVERAGED
+    simulated = simulated[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
+    modelled = modelled[:blocks * AVERAGED].reshape(blocks, AVERAGED).mean(axis=1)
+    peak = float(np.abs(modelled).max())
+    return measure.step_error_pct(simulated, modelled, peak), peak
+
+
+def word_step_comparisons(settled, parameters):
+    """Each word step of the settling run against the model, on the model's answer to the phase
+    step and to the steps before it."""
+    times = settled["all_times"]
+    underlying = settled["all_underlying"]
+    lock, step, _ = phase_step_fit(settled["times"], settled["underlying"], parameters)
+    baseline = lock + phase_step_response(parameters, step, times - settled["times"][0])
+    steps = settled["word_steps"]
+    results = []
+    for index, word_step in enumerate(steps):
+        end = steps[index + 1]["start"] if index + 1 < len(steps) else np.inf
+        window = times < end
+        results.append(frequency_step_comparison(times[window], underlying[window],
+                                                 baseline[window], word_step, parameters))
+        baseline = baseline + frequency_step_lag(parameters, word_step["hz"], word_step["ratio"],
+                                                 times - word_step["start"])
+    return results
 
 
 def divided_words(time, p1, p0, s1, s0, edges, level):
@@ -553,7 +774,7 @@ def pause_removed(log, pauses=2):
 
 
 def run_paused(corner, deck, name, substitutions):
-    """A co-simulated deck that pauses once, so ngspice's own report of the pause is expected."""
+    """A co-simulated deck that pauses twice, so ngspice's reports of the pauses are expected."""
     text = spicerun.compose(BENCH / deck, corner.header, corner.cells, substitutions)
     folder = corner.folder.resolve()
     deck_path = folder / f"{name}.sp"
@@ -826,7 +1047,15 @@ def main(argv=None):
             return 0
 
         before = child_seconds()
-        settled = settle(corner, code, table, word, cvar)
+        targets = step_targets(table, vctrl_lock, corner.vdd / 2)
+        table = measure_landing(corner, code, table, tank, targets[1] / 1e9, args.step)
+        cpu["tuning"] += child_seconds() - before
+        print(f"word steps to {targets[0] / 1e6:.1f} and {targets[1] / 1e6:.1f} MHz, the larger "
+              f"landing at {control_for(table, targets[1] / 1e9):.3f} V")
+
+        before = child_seconds()
+        settled = settle(corner, code, table, word, cvar,
+                         [command_word(target) for target in targets])
         cpu["settling"] = child_seconds() - before
         print("settling run (event-driven oscillator and divider fitted at this corner, "
               "transistor reference buffer, PFD, pump, filter and bias):")
@@ -846,6 +1075,16 @@ def main(argv=None):
               f"{parameters.c3_f * 1e12:.2f} pF, N {parameters.ratio:.4f}")
         print(f"phase step of the settling run {step * 1e9:.3f} ns against the model's:")
         print(f"step_error_pct = {error_pct:.2f}")
+        (channel_pct, channel_peak), (large_pct, large_peak) = word_step_comparisons(settled,
+                                                                                     parameters)
+        channel, large = settled["word_steps"]
+        print(f"word steps of the settling run, {channel['hz'] / 1e3:+.1f} kHz then "
+              f"{large['hz'] / 1e6:+.3f} MHz, against the model's frequency step response, "
+              f"the divided edges moving by up to {channel_peak * 1e12:.1f} and "
+              f"{large_peak * 1e12:.1f} ps in the model, vctrl {settled['vctrl_steps'][0]:.3f} "
+              f"to {settled['vctrl_steps'][1]:.3f} V over the steps:")
+        print(f"freq_step_error_pct = {channel_pct:.2f}")
+        print(f"freq_step_large_error_pct = {large_pct:.2f}")
 
         # the placement's finish ends the run; the stop time of tran only bounds it
         stop = PRERUN + (TRANSISTOR_CYCLES + 4) * REF_PERIOD

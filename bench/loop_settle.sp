@@ -57,9 +57,20 @@ option rshunt=1e9
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top)
+save v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top) v(xosc.p1) v(xosc.p0) v(xosc.s1)
++ v(xosc.s0)
+
+* command word steps, each altered at a pause between divided edges
+stop when time = $FIRST_STEP
+stop when time = $SECOND_STEP
 tran 50p $STOP 0 200p
-wrdata $WAVE v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top)
+$FIRST_WORD
+resume
+$SECOND_WORD
+resume
+
+wrdata $WAVE v(ref_clk) v(div_clk) v(vctrl) v(xcore.xfilter.c1_top) v(xosc.p1) v(xosc.p0)
++ v(xosc.s1) v(xosc.s0)
 .endc
 
 .end

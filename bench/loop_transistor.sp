@@ -41,7 +41,8 @@ rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
 xsynth ref_in lo_p lo_n ref_clk div_clk vctrl window p1 p0 s1 s0 bank3 bank2 bank1 bank0
-+ icp3 icp2 icp1 icp0 hold en vdd 0 esparto_synth
++ icp3 icp2 icp1 icp0 hold bypass en vdd 0 esparto_synth
+rbypass bypass 0 1k
 xmash div_clk p1 p0 s1 s0 vdd 0 esparto_mash_cosim fcw=$FCW
 
 * the logic's window input

@@ -30,7 +30,8 @@ rbank0 bank0_drive bank0 1k
 
 * the tank drives only the prescaler's bias and two CML stages, taken from the cell's netlist as in
 * the model bench, which cuts each tuning run to about a third
-xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco vdd 0 esparto_vco
+xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco bypass vdd 0 esparto_vco
+rbypass bypass 0 1k
 xcoil outp outn 0 esparto_coil
 xprescaler outp outn ibias_psc vdd 0 esparto_prescaler_input
 $PRESCALER_INPUT

@@ -9,8 +9,9 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path, columns=()):
-    """A wrdata file written with wr_singlescale and wr_vecnames: one header line, then numbers."""
+def parse_table(path):
+    """The column names and rows of a wrdata file written with wr_singlescale and wr_vecnames: one
+    header line, then numbers."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -24,6 +25,13 @@ def read_table(path, columns=()):
         raise MeasureError(f"{path}: garbled row ({error})") from None
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise MeasureError(f"{path}: rows do not match the {len(names)} columns")
+    return names, rows
+
+
+def read_table(path, columns=()):
+    """A wrdata file as columns by name, every value finite."""
+    path = Path(path)
+    names, rows = parse_table(path)
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
     table = {name: rows[:, index] for index, name in enumerate(names)}

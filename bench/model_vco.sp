@@ -1,4 +1,4 @@
-model fit oscillator: a few bank codes at three control voltages, and the varactors' load at vctrl
+model fit oscillator: bank codes at nine control voltages, and the varactors' load at vctrl
 
 .include $ROOT/spice/esparto_coil.sp
 
@@ -28,7 +28,8 @@ rbank0 bank0_drive bank0 1k
 * loads as in the loop
 * The tank drives only the prescaler's bias and two CML stages, taken from the cell's netlist. At ss
 * they read within 30 kHz of the whole cell and take a quarter of its run time.
-xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco vdd 0 esparto_vco
+xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias_vco bypass vdd 0 esparto_vco
+rbypass bypass 0 1k
 xcoil outp outn 0 esparto_coil
 xprescaler outp outn ibias_psc vdd 0 esparto_prescaler_input
 $PRESCALER_INPUT
@@ -41,6 +42,10 @@ cw_inp outp 0 12f
 cw_inn outn 0 12f
 
 iprobe 0 ibias_vco dc 0 ac 0
+
+* pulls the bypass high for the last measurement only
+vbypass_high bypass_high 0 {vdd}
+rbypass_up bypass bypass_high 1e12
 
 ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
 .ic v(xvco.tail)={0.24*vdd}
@@ -86,6 +91,11 @@ foreach point $POINTS
  destroy all
 end
 
+* the check run stops here
+if $LOADS = 0
+ quit
+end
+
 * varactor charge for a 50 mV step at the last point
 * the last tuning run is the same run without the step and is taken off, so the start-up's own
 * drift cancels
@@ -111,15 +121,23 @@ meas ac c_fast find cload at=100meg
 let c_gate = c_slow - c_fast
 echo "varactor settling farad $&c_gate"
 
-* tail current filter, from the bias output to the tail gate
+* tail current filter, from the bias output to the tail gate, in circuit and bypassed
 alter @vtune[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 1k 100meg
+ac dec 20 10 100meg
 let tail = abs(v(xvco.bias_filtered)/v(ibias_vco))
 let tail = tail/tail[0]
 meas ac tail_corner when tail=0.7071 fall=1
 let tail_tau = 1/(2*pi*tail_corner)
 echo "tail filter seconds $&tail_tau"
+alter rbypass_up = 10
+op
+ac dec 20 10 100meg
+let tail = abs(v(xvco.bias_filtered)/v(ibias_vco))
+let tail = tail/tail[0]
+meas ac tail_corner when tail=0.7071 fall=1
+let tail_tau = 1/(2*pi*tail_corner)
+echo "tail bypass seconds $&tail_tau"
 .endc
 
 .end

@@ -1,7 +1,7 @@
-.param vtune=0.9 b3=0 b2=0 b1=0 b0=0
+.param vtune=0.9 b3=0 b2=0 b1=0 b0=0 supply_at=1 supply_step=0
 
-* supplies
-vosc vdd_osc 0 dc {vdd}
+* supplies, the pairs' with a step for their pushing
+vosc vdd_osc 0 dc {vdd} pwl(0 {vdd} {supply_at} {vdd} {supply_at+0.5e-9} {vdd+supply_step})
 vbuf vdd_buf 0 dc {vdd}
 vpsc vdd_psc 0 dc {vdd}
 vbias vdd_bias 0 dc {vdd}
@@ -27,7 +27,8 @@ rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
 * oscillator, coil and wires
-xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias vdd_osc 0 esparto_vco
+xvco outp outn vctrl bank3 bank2 bank1 bank0 ibias bypass vdd_osc 0 esparto_vco
+rbypass bypass 0 1k
 xcoil outp outn 0 esparto_coil
 cw_outp outp 0 15f
 cw_outn outn 0 15f

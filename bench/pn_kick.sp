@@ -1,15 +1,22 @@
-esparto pn kicks: a settled oscillation, with or without charge kicks into the tank nodes
+esparto pn kicks: a settled oscillation, with charge kicks into the tank or its slow nodes
 
 .include $ROOT/spice/esparto_coil.sp
 .include $CIRCUIT
 
-.param kick=0
+.param early=0 late=0 step=0
 
-* charge kicks into each tank node, scaled by kick so that the reference run keeps their breakpoints
-ikick_p 0 outp pwl($KICKS_P)
-ikick_n 0 outn pwl($KICKS_N)
+* charge kicks into each tank node, from two placements in the cycle
+ikick_pe 0 outp pwl($EARLY_P)
+ikick_ne 0 outn pwl($EARLY_N)
+ikick_pl 0 outp pwl($LATE_P)
+ikick_nl 0 outn pwl($LATE_N)
 
-* reset reloads the circuit and drops options given in the control block, so they stay here
+* charge steps into the slow nodes, one after another
+$STEPS
+
+* Every run carries every source, scaled to zero where unused, so that all runs share their
+* breakpoints and time grid. reset reloads the circuit and drops options given in the control
+* block, so they stay here.
 .option method=$METHOD reltol=$RELTOL trtol=$TRTOL rshunt=1e9
 
 .control
@@ -22,6 +29,7 @@ alterparam b3 = $B3
 alterparam b2 = $B2
 alterparam b1 = $B1
 alterparam b0 = $B0
+$SETUP
 
 * every node over the cycles before the first kick
 reset
@@ -30,15 +38,7 @@ tran $TSTEP $BIAS_STOP $BIAS_START $TMAX
 wrdata $WAVE_bias all
 destroy all
 
-foreach level 0 1
- alterparam kick = $level
- reset
- save v(outp) v(outn)
- tran $TSTEP $STOP 0 $TMAX
- wrdata $WAVE_$level v(outp) v(outn)
- echo "kick run $level written"
- destroy all
-end
+$RUNS
 .endc
 
 .end

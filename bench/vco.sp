@@ -17,6 +17,7 @@ ren en_drive en 1k
 xbias en iref vmid_pump ibias_vco ibias_psc vdd_bias 0 esparto_bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=3
 vtail_sense ibias_vco ibias dc 0
+iprobe 0 ibias dc 0 ac 1
 vpsc_sense ibias_psc ibias_prescaler dc 0
 cw_iref iref 0 10f
 cw_vmid vmid_pump 0 20f
@@ -39,8 +40,12 @@ rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
 * oscillator and coil
-xdut outp outn vctrl bank3 bank2 bank1 bank0 ibias vdd_osc 0 esparto_vco
+xdut outp outn vctrl bank3 bank2 bank1 bank0 ibias bypass vdd_osc 0 esparto_vco
 xcoil outp outn 0 esparto_coil
+
+* The tail filter's bypass is low, as after the bias wait, except in the runs that read its step.
+vbypass bypass_drive 0 pwl(0 0 1n 0)
+rbypass bypass_drive bypass 1k
 
 * start-up kick, 0.2 pC across the tank
 ikick outn outp pulse(0 1m 0.1n 50p 50p 0.2n 1)
@@ -78,6 +83,7 @@ let vhigh = 0
 let fl = vector(16)*0 - 1
 let fm = vector(16)*0 - 1
 let fh = vector(16)*0 - 1
+let tuning = vector(112)*0 - 1
 let power = vector(2)*0 - 1
 let gain = vector(4)*0 - 1
 let worst_drift = 0
@@ -98,9 +104,9 @@ let edge_time = vector(4)
 let edge_level = vector(4)
 let start_level = vector(4)
 
-* settling from rest and after switching on bits 0 to 3, at 0.45 V, vmid and vdd - 0.45 V
+* settling from rest and after switching on bits 0 to 3, at the ends of the compliance and inside it
 * At the ends of the compliance the frequency drifts about half as much after a start or a bit step as at vmid, so the ends get shorter runs.
-compose settle_start values 40e-9 45e-9 40e-9
+compose settle_start values 40e-9 45e-9
 compose settle_end values 18e-9 27e-9 35e-9 35e-9
 compose settle_mid values 20e-9 30e-9 40e-9 40e-9
 let segment_end = vector(6)
@@ -124,15 +130,28 @@ let tail_bias[0] = 1e6*i(vtail_sense)
 let prescaler_bias[0] = 1e6*i(vpsc_sense)
 destroy all
 
-foreach point 0 1 2
- if $point = 0
-  let tune = 0.45
+* tail gate's time constant with bypass high and low, from a current probe on ibias
+let tail_tau = vector(2)*0 - 1
+foreach state 1 0
+ let level = vsupply*$state
+ alter @vbypass[pwl] = [ 0 $&level 1n $&level ]
+ ac dec 20 10 1g
+ let response = abs(v(xdut.bias_filtered))
+ let response = response/response[0]
+ let corner = -1
+ meas ac corner when response=0.7071 fall=1 > /dev/null
+ if corner > 0
+  let tail_tau[$state] = 1/(2*pi*corner)
  end
- if $point = 1
-  let tune = vmid
- end
- if $point = 2
-  let tune = vhigh
+ destroy all
+end
+
+* seven control voltages from 0.45 V to vdd - 0.45 V, of which 0, 3 and 6 are the low, vmid and high points
+foreach point 0 1 2 3 4 5 6
+ let tune = 0.45 + $point*(vsupply - 0.9)/6
+ let inner = 1
+ if ($point = 0) | ($point = 6)
+  let inner = 0
  end
  let k = 0
  while k < 16
@@ -147,7 +166,7 @@ foreach point 0 1 2
   end
 
   * end of each code's segment
-  let segment_end[0] = settle_start[$point]
+  let segment_end[0] = settle_start[inner]
   let j = 1
   while j < n
    let added = order[k + j] - order[k + j - 1]
@@ -155,7 +174,7 @@ foreach point 0 1 2
    while weight[bit] < added
     let bit = bit + 1
    end
-   if $point = 1
+   if inner = 1
     let segment_end[j] = segment_end[j - 1] + settle_mid[bit]
    else
     let segment_end[j] = segment_end[j - 1] + settle_end[bit]
@@ -323,18 +342,19 @@ foreach point 0 1 2
     end
    end
    let slot = order[k + j]
+   let tuning[7*slot + $point] = freq
    if $point = 0
     let fl[slot] = freq
    end
-   if $point = 1
+   if $point = 3
     let fm[slot] = freq
    end
-   if $point = 2
+   if $point = 6
     let fh[slot] = freq
    end
 
    * supply power at code 7, vmid
-   if ($code = 7) & ($point = 1)
+   if ($code = 7) & ($point = 3)
     let i_osc = 1
     let i_buf = 1
     meas tran i_osc avg i(vosc) from=$&t_b to=$&t_c > /dev/null
@@ -397,12 +417,64 @@ foreach step 0 0.05
  set slot = 2
 end
 
+* frequency step when bypass falls, codes 0 and 15 at vmid
+* Bypass stays high for 60 ns from the start, and windows of 10 cycles are read every 10 ns from 30 ns before the fall to 90 ns after it. The tail gate's offset against ibias, read before and after, is the switch's charge left on the filter, which RF CF then holds for tens of microseconds.
+foreach code 0 15
+ let level = tank_last
+ if tank_level[$code] > 0
+  let level = tank_level[$code]
+ end
+ alterparam tank_start = $&level
+ let level = gate_rest
+ alterparam gate_start = $&level
+ reset
+ option method=trap
+ save v(outp) v(outn) v(xdut.bias_filtered) v(ibias)
+ alter @vtune[pwl] = [ 0 $&vmid 1n $&vmid ]
+ alter @vbypass[pwl] = [ 0 $&vsupply 60n $&vsupply 60.1n 0 ]
+ let level = vsupply*($code gt 0)
+ alter @vbank3[pwl] = [ 0 $&level 1n $&level ]
+ alter @vbank2[pwl] = [ 0 $&level 1n $&level ]
+ alter @vbank1[pwl] = [ 0 $&level 1n $&level ]
+ alter @vbank0[pwl] = [ 0 $&level 1n $&level ]
+ tran 10p 160n 0 10p
+ let vd = v(outp) - v(outn)
+ let offset = v(xdut.bias_filtered) - v(ibias)
+ let shut = 1
+ let open = 1
+ meas tran shut avg offset from=45n to=59n > /dev/null
+ meas tran open avg offset from=140n to=160n > /dev/null
+ let shut = shut*1e3
+ let open = open*1e3
+ echo "bypass code $code: tail gate offset $&shut mV shut, $&open mV open"
+ let t_ns = -30
+ while t_ns <= 90
+  let td = 60e-9 + t_ns*1e-9
+  let window = -1
+  meas tran window trig vd val=0 rise=1 td=$&td targ vd val=0 rise=11 td=$&td > /dev/null
+  if window > 0
+   let freq = 10/window/1e9
+   echo "bypass code $code, window at $&t_ns ns: $&freq GHz"
+  else
+   echo "bypass run lost its crossings at code $code, $&t_ns ns"
+   set failed = 1
+  end
+  let t_ns = t_ns + 10
+ end
+ destroy all
+end
+
 * figures
 let stopped_points = stopped
 echo "min_swing_v = $&min_swing"
 echo "stopped_points = $&stopped_points"
 echo "tail_bias_ua = $&tail_bias"
 echo "prescaler_bias_ua = $&prescaler_bias"
+echo "supply_v = $&vsupply"
+let tail_filter_us = tail_tau[0]*1e6
+let tail_bypassed_ns = tail_tau[1]*1e9
+echo "tail_filter_us = $&tail_filter_us"
+echo "tail_bypassed_ns = $&tail_bypassed_ns"
 if $failed = 0
  let fmin = vecmin(fl)
  if vecmin(fm) < fmin
@@ -462,6 +534,18 @@ if $failed = 0
  echo "osc_power_mw = $&osc_power"
  echo "buffer_power_mw = $&buffer_power"
  echo "settling_drift_mhz = $&drift_mhz"
+ let k = 0
+ while k < 16
+  set k = "$&k"
+  let point = 0
+  while point < 7
+   set point = "$&point"
+   let freq = tuning[7*k + point]
+   echo "f_ghz_c{$k}_p{$point} = $&freq"
+   let point = point + 1
+  end
+  let k = k + 1
+ end
 else
  echo "vco bench failed: figures withheld"
 end

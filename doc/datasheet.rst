@@ -96,16 +96,16 @@ Registers
        code in manual band
    * - 0x1
      - pump
-     - icp
-     - 3:0
-     - 5
-     - pump current code, 2.5 µA a step
+     - icp, fixed
+     - 3:0, 4
+     - 4, 0
+     - pump current code, 2.5 µA a step, the base that the pull scales; 1 holds the pump at icp
    * - 0x2
      - search window
      - M
      - 11:0
-     - 256
-     - reference cycles a count window, at least 16
+     - 512
+     - reference cycles of the two deciding windows, the direction windows counting M/2; at least 16
    * - 0x3
      - threshold
      - threshold
@@ -133,10 +133,10 @@ Registers
        4 lock watch, 5 locked, 6 fault, 7 reference lost; window 0 to 4; counting; bank code
    * - 0x7
      - search result (read)
-     - chosen code, miss
-     - 3:0, 15:8
-     - 8, 0
-     - code chosen by the last search; signed count less M, limited to ±127
+     - chosen code, pump code, miss
+     - 3:0, 7:4, 15:8
+     - 8, 4, 0
+     - code chosen by the last search; pump code in use; signed count less M, limited to ±127
    * - 0x8
      - fault cause (write 1 to clear)
      - word refused, end code, lock timeout, reference lost, divider lost
@@ -149,23 +149,27 @@ Other addresses read 0.
 Operation
 ---------
 
-After enable the logic waits 5 µs for the bias and the oscillator's tail filter, then searches the
-bank with the loop held: the PFD is in reset, R1 is shorted and the filter sits at vmid. Each window
-counts divided edges against 256 reference cycles with the modulator running, so a window expects
-exactly 256 edges at the right code. Four binary steps are followed by a fifth window that keeps the
-nearer of the last two codes. The loop then closes, and lock is declared after 768 unbroken
-reference cycles. A word moved by more than the re-search threshold, or past the chosen code's
-reach, starts a new search. If 8 divided edges pass without a reference edge, lock is dropped, the
+After enable the logic holds the oscillator's tail filter bypassed for a 1 µs bias wait, then opens
+it and searches the bank with the loop held: the PFD is in reset, R1 is shorted and the filter sits
+at vmid. Each window counts divided edges against the reference with the modulator running, so a
+window of M cycles expects exactly M edges at the right code. Three direction windows of 256 cycles
+are followed by two deciding windows of 512, the last of which keeps the nearer of the last two
+codes. The loop then closes, and lock is declared after 768 unbroken reference cycles. In lock the
+pump code follows the pull, the target less the chosen code's vmid frequency: past 8 MHz above vmid
+it is 12/8 of the base at codes 0 to 4, 10/8 at codes 5 to 8 and the base at 9 to 15, past 9 MHz
+below vmid 12/8 of the base at codes 9 to 15, and the base elsewhere. A word moved by more than the
+re-search threshold, or past the chosen code's reach, starts a new search. If 8 divided edges pass without a reference edge, lock is dropped, the
 loop is held and fault is set; the bank stays parked until the restarted search, which begins after
 16 good reference cycles.
 
 .. figure:: lock_transient.png
 
    Oscillator frequency, vctrl and bank code from enable at tt for 1747.4 MHz, from the loop model
-   around the RTL with the parameters fitted in the sign-off run (``make lock-plot``). The 5 µs bias
-   wait, the five search windows (settling light, counting dark), the loop closing at 25.0 µs and
-   the lock flag at 43.0 µs are marked. The lowest panel gives the frequency error after closing,
-   per reference cycle and as its 256-cycle mean, which stays within 1 kHz from 52.8 µs.
+   around the RTL with the model bench's tt parameters (``model/params_tt.txt``, ``make lock-plot``).
+   The 1 µs bias wait with the tail filter bypassed, the five search windows (settling light,
+   counting dark), the loop closing at 27.6 µs and the lock flag at 44.0 µs are marked. The lowest
+   panel gives the frequency error after closing, per reference cycle and as its 256-cycle mean,
+   which stays within 1 kHz from 54.1 µs.
 
 Performance
 -----------
@@ -220,63 +224,63 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      - extracted layout, prescaler
    * - Closed-loop bandwidth over channels and landings
      - 120 to 300 kHz
-     - 220 to 253 kHz
-     - 90.2 to 295 kHz, missed
-     - 157 to 278 kHz
+     - 221 to 255 kHz
+     - 133 to 231 kHz
+     - 215 to 264 kHz
      - model, model
    * - Phase margin
      - ≥ 55°
-     - 70.5°
-     - 63.5°
-     - 62.2°
+     - 70.7°
+     - 69.4°
+     - 66.9°
      - model, model
    * - Closed-loop peaking
      - ≤ 2 dB
-     - 1.28 dB
-     - 2.11 dB, missed
-     - 2.19 dB, missed
+     - 1.27 dB
+     - 1.52 dB
+     - 1.69 dB
      - model, model
    * - Integrated phase error, 10 kHz to 32 MHz
      - ≤ 2° (stretch 1.5°)
-     - 3.48°, missed
-     - 5.17°, missed
-     - 3.20°, missed
+     - 0.93°
+     - 1.06°
+     - 0.65°
      - model with the estimated oscillator noise, model
    * - Worst fractional spur, the corner's pump mismatch
      - ≤ -40 dBc
-     - -76.3 dBc
-     - -78.1 dBc
-     - -73.8 dBc
+     - -74.0 dBc
+     - -76.9 dBc
+     - -72.1 dBc
      - model, model
    * - Worst fractional spur, 8 mismatch samples
      - ≤ -40 dBc
-     - -76.3 to -75.8 dBc
+     - -74.1 to -73.7 dBc
      -
      -
      - model, spur
    * - Enable to within 1 kHz, bank search included
      - ≤ 70 µs
-     - 54.3 µs
-     - 64.3 µs
-     - 49.9 µs
+     - 57.5 µs
+     - 64.9 µs
+     - 47.6 µs
      - model, model
    * - Oscillator phase noise at 1 MHz
      - ≤ -110 dBc/Hz (stretch -115)
-     - -111.3 dBc/Hz
-     - -110.4 dBc/Hz
-     - -112.0 dBc/Hz
+     - -121.6 dBc/Hz
+     - -121.4 dBc/Hz
+     - -124.3 dBc/Hz
      - schematic with the extracted prescaler's input stages, estimate, pn
    * - Supply power of the analog blocks in lock, mixer load included
      - ≤ 20 mW at tt
-     - 11.77 mW
+     - 11.68 mW
      -
      -
      - schematic with the extracted prescaler, loop (transistor run)
    * - Drift of the mean phase error over the last two windows of 64 cycles
      - ≤ 50 ps
-     - 12.3 ps
-     - 18.6 ps
-     - 2.7 ps
+     - 9.9 ps
+     - 28.6 ps
+     - 1.5 ps
      - schematic, loop (settling run)
    * - Divided periods with a wrong count, transistor run
      - 0
@@ -292,11 +296,11 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      - schematic with the extracted prescaler, loop (transistor run)
    * - Model against the settling run on a phase step
      - ≤ 20 %
-     - 3.03 %
-     - 4.13 %
-     - 2.26 %
+     - 3.20 %
+     - 3.55 %
+     - 2.24 %
      - schematic and model, loop
-   * - Failed cases of the logic bench, 26 cases
+   * - Failed cases of the logic bench, 32 cases
      - 0
      - 0
      -
@@ -316,30 +320,31 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      - routed logic, flow
    * - Worst setup and hold slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.629, 0.123 ns
+     - 0.691, 0.011 ns
      -
      -
      - routed logic on the flow's extraction, flow
-   * - Power of the routed logic, both clocks at 64 MHz, default activity
+   * - Power of the routed logic, both clocks at 64 MHz, activity of the model's lock run
      - (stretch, no limit)
-     - 12.70 mW
+     - 6.24 mW
      -
      -
      - routed logic, flow
    * - Analog power and the logic's (goal)
      - ≤ 20 mW
-     - 24.47 mW, missed
+     - 17.92 mW
      -
      -
      - loop and flow
 
-The bandwidth and peaking misses lie at the landings that the bank search allows, where the
-oscillator's gain falls at the ends of the control range. The phase error carries the bias block's
-noise through the oscillator's tail filter, whose time constant the 5 µs bias wait holds short. The
-logic's power is OpenSTA's estimate with its default activity of 0.1 on every input, which a locked
-design holds still; the clock tree and the flip-flops' clock pins alone take 3.81 mW. The logic is
-timed at ss, 1.60 V, 100 °C and ff, 1.95 V, -40 °C, beyond the operating range, because the kit has
-no Liberty at 1.71 V.
+Every row is met at every corner. The loop's range of gain is set by the search's landings, and the
+pump code that follows the pull and the chosen code keeps the loop gain within 1.22, 1.85 and 1.27
+to 1 over every channel and landing at tt, ss and ff. The tail filter is bypassed during the bias
+wait and runs at 13 to 22 µs after it, so the bias block gives 0.26 to 0.48° of the phase error.
+The logic's power is OpenSTA's estimate with the switching of the model's lock run at tt. The logic
+is timed at ss, 1.60 V, 100 °C and ff, 1.95 V, -40 °C, beyond the operating range, because the kit
+has no Liberty at 1.71 V. The figures still open, a word moved from a worst landing, the lock time's
+margin at ss and the oscillator's start at ss and -40 °C among them, are in ``signoff/pending``.
 
 .. figure:: tuning_curves.png
 
@@ -351,8 +356,9 @@ no Liberty at 1.71 V.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt (estimate from simulated impulse sensitivities and device noise,
-   ``model/plot_noise.py``).
+   Phase noise by source at tt, an estimate from simulated sensitivities and device noise: the
+   model bench's sources from the sign-off run, with the bias block's part of the oscillator's
+   curve from the same run's pn bench drawn as its own source (``model/plot_noise.py``).
 
 Prescaler
 ---------

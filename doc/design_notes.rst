@@ -837,3 +837,169 @@ leaves about 2,400 violations after its first pass and needs several more to rea
 global routing uses 18 % of the tracks. At 30 % utilisation and a placement density of 0.45 in place
 of 40 % and 0.60, global routing needed the same extra iterations and the flow took the same CPU
 (19 minutes on 4 cores). Runs ``build/flow`` and ``build/flow_pd``.
+
+Three more trials, each a whole flow in its own folder beside other work, changed little. Repair
+aimed at 0.1 ns and 5 % of the violating endpoints in place of 0.3 ns and all of them took 43
+CPU-minutes, 27 of them in detailed routing, with 0.48 ns of setup and 0.02 ns of hold slack left,
+against about 51 for the flow as built when run alone. Detailed routing's spread between runs is of
+that size, since its first pass leaves 2,400 violations either way and a last pass on 12 stubborn
+ones alone takes 8 to 9 CPU-minutes, as does pin access. OpenMP threads that sleep rather than spin
+(OMP_WAIT_POLICY=PASSIVE, 4 threads) left detailed routing at 27 CPU-minutes. Yosys with abc and
+without the swapped adders gives 4,392 cells in place of 5,059 but ends clock-tree synthesis at
+-5.74 ns of setup slack. The flow was then given as many threads as nproc reports, to shorten its
+wall time once the corner benches have ended, but sign-off sets OMP_NUM_THREADS=1, which nproc
+follows, so in sign-off it runs on one thread. Runs ``build/flowexp/margin``,
+``build/flowexp/passive`` and ``build/flowexp/plain``.
+
+Logic power at its own activity
+-------------------------------
+
+The flow's first power report, 12.70 mW, used OpenSTA's default activity of 0.1 on every input and
+propagated it through every register, so the command word and the register bus, which a locked
+synthesizer holds still, toggled at 6.4 MHz a bit, and the gates took 8.20 mW of it. With the
+analog 11.77 mW the goal of 20 mW was missed by 4.47 mW. The power step now reads the logic's own
+switching from the model's lock run at tt on a fractional channel (1747.4 MHz), dumped over 1024
+reference cycles from 1024 cycles after the lock flag (``make activity``). OpenSTA's read_vcd finds
+only the ports in a dump of the RTL, since Yosys flattens the logic, so ``flow/flop_activity.py``
+takes each of the 715 flip-flops back to its RTL register bit by its instance name and sets its
+activity and duty, and OpenSTA propagates the rest through the gates. On the routed design in
+``build/flow`` that gave 5.74 mW: 1.96 mW in the clock tree, 2.02 mW in the flip-flops, almost all
+of it their clock pins, and 1.77 mW in the gates. The default-activity figure is still written, to
+``power_default.rpt``, for comparison.
+
+Finer deciding windows and the tail-filter bypass
+-------------------------------------------------
+
+The bias wait fell from 320 to 64 reference cycles (5 to 1 µs), since the oscillator's tail filter is
+now bypassed while the bias settles, and the search's first window opens 64 cycles after the bypass
+opens. The two deciding windows count 512 cycles, so a count is about 3.4 MHz and the landing at ss
+narrowed from ±19.8 to ±16.4 MHz of the chosen code's vmid frequency. The direction windows count
+256. Three things failed on the way:
+
+- The logic bench's forced tank put codes one deciding count apart, where the direction windows see
+  half a count, so a neighbour could be judged on the wrong side and the search landed one code off
+  at 4 of 8 targets. The forced codes are now two counts apart, one direction count, and the cases
+  at M ± 1 keep the deciding windows' one-count test.
+- At 512 cycles three counts is only 10 MHz, and the unit testbench's target 14 MHz below code 15
+  faulted. The end-code limit is now six counts, the same 20 MHz as before.
+- At ss the model's lock time rose from 64.3 to 69.3 µs with 512-cycle deciding windows and a 1 µs
+  wait. Settling later windows for 32 cycles in place of 64 brought it to 67.2 µs. What remains is
+  the R1 C1 tail after closing. Deciding windows of 384 cycles gave 62.2 and 64.4 µs at the ss
+  landings, and 256 cycles 57.3 and 58.2 µs, but with 256 cycles the landing above code 2 at ss lies
+  past the top of that code's curve (below).
+
+Runs ``build/h3``.
+
+Tuning fit from nine control voltages
+-------------------------------------
+
+The model's tank was a quadratic through three control voltages a code. It read 66 to 75 MHz/V
+around vmid at tt where the oscillator gives 84 to 90, and put the ss landings above vmid at 1.27 to
+1.29 V with 15 to 22 MHz/V, while the curve at ss peaks near 1.33 V, about 20.5 MHz above vmid, and
+gives 9 to 16 MHz/V there. Each swept code (0, 5 and 15) is now fitted through nine control voltages,
+spaced closest at the ends where the curve bends hardest, by a monotone piecewise cubic, and a
+landing's gain is that curve's slope. Evenly spaced points put the top point past the peak at ss
+and missed the gain by up to 2.1 MHz/V against a 25 mV sweep of code 4; the end-weighted spacing
+misses by 0.8 MHz/V. Codes 0, 7 and 15 missed the in-band codes by 0.22 to 0.31 MHz on the
+datasheet's sweeps, and codes 0, 5 and 15 by 0.16 to 0.17 MHz. The model bench checks the fit at
+the lowest and highest landings on points 40 mV either side that the fit did not use: the worst
+miss over the runs was 0.33 MHz and 3.1 % in slope.
+
+With this fit, the landing above code 2 near 1784.8 MHz at ss needs 20.8 MHz above vmid with
+256-cycle windows, past the curve's peak, so the loop could not lock there. With the 512-cycle
+deciding windows every landing is reached. Runs ``build/h4``.
+
+Pump code from the pull
+-----------------------
+
+With one pump code the loop-gain spread over the channels and landings was 1.23, 2.58 and 1.58 to 1
+at tt, ss and ff on the new fit and 512-cycle windows, with bandwidth from 116 to 307 kHz. A first
+table indexed by the pull alone (scaling the pump up to 13/8 far below vmid) took the ss landings
+below vmid to 494 kHz, because the gain falls below vmid at ff only and above vmid at ss only; no
+table indexed by the pull alone serves both corners. The code that the search finds marks the
+tank's corner (the in-band codes are 2 to 6 at ss, 5 to 8 at tt and 9 to 13 at ff), so past 8 MHz
+either side of vmid the chosen code picks the scale: above vmid 12/8 of the base at codes 0 to 4,
+10/8 at 5 to 8 and the base at 9 and up, below vmid 10/8 at 9 and up, and the base elsewhere, from a
+base of 4. Without the below-vmid step, peaking at ff was 2.011 dB at the landing below code 12
+(Kvco 54 MHz/V, 174 kHz). Runs ``build/i15``.
+
+Frequency steps in the settling run
+-----------------------------------
+
+The settling run now steps the command word by a channel (200 kHz) and, 2 µs later, by 8 MHz more.
+The first comparison read the oscillator's frequency from vctrl through the corner's tuning curve
+and compared it with the model's frequency-step response in blocks of 8 reference cycles. For the
+channel step it read 20.3 % at tt and 12.6 % at ss, because the oscillator's frequency wanders by 10
+to 15 kHz from block to block with the modulator's pump charge. The comparison now takes the
+divided edges' phase less the modulator's phase against the model's frequency error integrated into
+phase, which the edges read to about 1 ps, and the channel step reads 2.8 to 8.1 %. A tuning point
+measured where the 8 MHz step lands moves the settling run's oscillator near the lock point, by
++1.3 % in Kvco at tt and -4.3 % at ff. Runs ``build/h5``.
+
+Tail filter bypassed during the bias wait
+-----------------------------------------
+
+The tail filter's resistor is now 1 MΩ of res_high_po (0.35 by 940 µm) with the same 17 pF, a time
+constant of 17.6, 22.1 and 13.4 µs at tt, ss and ff and 20.7 µs at ss and -40 °C, about 25 times the
+old 0.55 to 0.9 µs. An nfet of 4 by 0.15 µm across the resistor, on while bypass is high, brings it
+to 71 to 180 ns, so the tail settles within 0.9 µs of the bias block's start. When bypass falls the
+frequency moves by +0.04 to +0.11 MHz and is within 0.1 MHz of its final value in the first window
+after the fall, and the switch's charge leaves -0.09 to -0.46 mV on the tail gate. The bias block's
+share of the phase noise at 1 MHz fell from -114.6 to -142.3 dBc/Hz at tt. Runs ``build/h1/vco5_*``,
+``build/h1/vco3_ss`` and ``build/h2/final7_new_*``.
+
+Start-up at ss and -40 °C
+-------------------------
+
+At ss, -40 °C and 1.71 V the oscillator on the bias block's 11.7 µA stops at 99 of the bench's 112
+points. A low-Vt pfet pair switched onto the tank through transmission gates never started, because
+the gates have no overdrive at mid-rail there and act as tens of kΩ in series with the pair's gate
+capacitance. A cross-coupled pair of 2 × 120/0.35 µm fed from vdd only while bypass was high started
+code 15 at 0.45 V within 12 ns, but 74 of 112 points died once it turned off, and it lowered every
+frequency by about 4.4 % at tt and raised the tail gate's gain from -218 to -818 MHz/V. The core's
+pfet threshold of 0.92 V and nfet threshold of 0.80 V together exceed the supply at that corner, and
+code 15 died from a 0.6 V swing even with 140 tail units (1.6 mA), so an aid that acts only at rest
+cannot hold it. Neither pair was kept. Runs ``build/h1/scratch``, ``build/h1/vco_ss_cold``.
+
+Split varactor
+--------------
+
+Two varactor halves with gates at 0.65 and 0.74 vdd took the spread of the gain at the landings from
+2.07 to 1.20 at ss, but from 1.18 to 1.79 at tt and from 2.23 to 6.13 at ff, where the low landings
+fell to 14 to 29 MHz/V. Halves at 0.55 and 0.75 vdd gave 1.19, 1.86 and 1.98. The C-V step moves with
+the corner, so the low landings carry the gain at ss and the high ones at ff. A gate bias that
+follows the pfet threshold would track it, but a pfet diode in the gate divider would put its flicker
+noise on the varactor gates at about 80 MHz/V, and it was not tried. The split was not kept, and the
+pump code follows the pull and the chosen code instead. Runs ``build/h1/vco4_*``,
+``build/h1/scratch/flat_*``.
+
+Oscillator bench at seven control voltages
+------------------------------------------
+
+The oscillator bench now runs every code at seven control voltages, to give the gain at both landing
+extremes of every in-band code, which took it from about 5 to 8 to 10 CPU-minutes a corner. With the
+end points' shorter settling at the second and sixth points, code 15 at 0.585 V drifted 0.102 MHz at
+ss, so every inner point uses vmid's settling. Runs ``build/h1``.
+
+Slow nodes in the phase-noise estimate
+--------------------------------------
+
+The estimate took every device's baseband noise through the mean of the kicks' impulse sensitivity.
+That mean came mostly from the slow part of each kick's response, fitted by one exponential over
+96 ns, so kicks from 0.1 and 0.35 of a cycle gave -110.46 and -113.31 dBc/Hz at ss. Each slow node's
+share (the tail gate, each varactor gate, the pairs' supply) is now its static sensitivity, from a
+run that steps each node on the kicks' time grid, times its ``.noise`` density, with the tail
+transistor's own noise referred to its gate. The kicks weight only the white noise, through the
+prompt part of their response.
+
+The kicks were planned on the channel's period. At ss the oscillator ran 0.33 to 0.38 % slower, so
+every tenth kick fell back near an earlier kick's phase, and on a split-varactor schematic the two
+placements differed by 0.41 to 0.61 dB. Stepping the samples evenly through 0.9 of a cycle in time
+order gave 0.98 dB at ss, because the slow part's fundamental then followed time, and subtracting
+the slow nodes' phase from the kicks' response left a ramp at ss. Both were taken back. The kicks are
+now planned on the period of a 40 ns run at the chosen code and control voltage, and the placements
+agree within 0.07 dB at every corner, before and after the bypass.
+
+At ff a buffer nfet that was off gave NaN in its channel generator, while its whole density and its
+1/f generator were finite, and the bench stopped. The bench now requires finite values only in the
+columns it reads. Runs ``build/h2``.

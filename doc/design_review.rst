@@ -253,7 +253,13 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        not reach. Landings stay 50 mV inside the compliance.
      - vco bench with the gain at both landing extremes of every in-band code; model rows bandwidth,
        peaking and lock_time at every corner.
-     - waits: bandwidth and peaking are listed as missed in ``signoff/pending``
+     - the deciding windows count 512 cycles, so the landing lies within about ±16 MHz at ss, and
+       the pump code follows the pull and the chosen code; the model's loop-gain spread over the
+       channels and landings is 1.22, 1.85 and 1.27 to 1 at tt, ss and ff, with bandwidth 221 to
+       255, 133 to 231 and 215 to 264 kHz and peaking 1.27, 1.52 and 1.69 dB, and every landing sits
+       at least 175 mV inside the compliance; the oscillator bench prints the gain at both landing
+       extremes of every in-band code (spread 1.18, 2.07 and 2.23 to 1 with one pump code); the
+       varactor was not flattened (two splits tried, not kept)
    * - V2
      - The phase error is the oscillator's, and its close-in noise is the bias block's, passed by a
        tail filter of 0.55 to 0.9 µs that the 5 µs bias wait holds short.
@@ -261,7 +267,10 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A switch across the tail filter's resistor during the bias wait, opened by the sequencer, so
        the filter's time constant can be 20 to 50 times longer.
      - pn and model rows at every corner, and the frequency step at the switch's opening.
-     - waits: phase_error and osc_noise are listed in ``signoff/pending``
+     - the tail filter is 13.4 to 22.1 µs with its resistor switched out during the 1 µs bias wait
+       (71 to 180 ns); the step at the opening is +0.04 to +0.11 MHz at tt, ss and ff, settled in the
+       first 10 ns window; the phase error is 0.93, 1.06 and 0.65° at tt, ss and ff, the bias block's
+       share 0.40, 0.48 and 0.26°
    * - V3
      - The phase-noise estimate moves 2.9 dB at ss with where in the cycle the kicks fall, because one
        exponential over 96 ns decides the slow part while the slow states settle in microseconds.
@@ -270,7 +279,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        and keep the kicks for the fast part.
      - A known-answer test of the slow-node sum, and the estimate within 0.5 dB for kicks from 0.1
        and 0.35 of a cycle.
-     - waits: listed as pn_estimate in ``signoff/pending``
+     - the slow nodes' share comes from their stepped sensitivities times their ``.noise``
+       densities, with a known-answer test of the sum; kicks from 0.1 and 0.35 of a cycle agree
+       within 0.00, 0.01 and 0.07 dB at tt, ss and ff
    * - V4
      - From rest the oscillator starts at only 14 of 48 points at ss, 1.71 V, -40 °C, the
        prescaler's converters give no divided edge at ss, 85 °C with low passives, and the benches
@@ -286,8 +297,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        prescaler's input stages were moved onto it; on the drawn prescaler's extraction the divider
        bench counts without error and the prescaler bench keeps the phases' duty within 49.5 to
        50.9 % at tt, ss, ff and the four crossings (``make cross``); the oscillator bench on the bias
-       block's current stops at 43 of 48 points at ss and -40 °C and leaves 1 to 7 points unsettled
-       at the other crossings, listed as cross_corners in ``signoff/pending``
+       block's current stops at 99 of 112 points at ss and -40 °C, where the core's thresholds
+       together exceed the supply, and leaves 1 to 19 points unsettled at the other crossings,
+       listed as cross_corners in ``signoff/pending``
    * - V5
      - The first layout was made on a side branch and lost. Its extraction showed the CML outputs
        carrying 16 to 21 fF and the phases 20.6 fF where the schematic estimated 0 and 3 fF, and 117
@@ -310,7 +322,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        shape, and take each landing's gain from the fitted slope there.
      - vco bench gain by finite differences at both landing extremes of every in-band code; model rows
        at the landings from that fit.
-     - waits: listed as review_v6 in ``signoff/pending``
+     - three codes are fitted through nine control voltages by a monotone piecewise cubic and each
+       landing's gain is its slope; checked at the lowest and highest landings on points the fit did
+       not use, within 0.21 MHz and 2.2 % in slope at every corner
    * - W1
      - With the reference stopped in lock, reference-lost trips and holds the code while the clock is
        absent, but the first reference edge back loads code 8, the search's start, and keeps it while
@@ -343,7 +357,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Hold the 2 to 1 window and the compliance margin over the landing plus the threshold, or lower
        the threshold; a pump code follows the pull at every accepted word change.
      - Model case at ss with a word moved just under the threshold from each worst landing.
-     - waits: listed as review_x1 in ``signoff/pending``
+     - the pump code follows the pull at every accepted word, and the model bench prints the case;
+       the moved words give 113 to 251 kHz at ss and 190 to 332 kHz at ff, listed as review_x1
    * - X2
      - A finer count costs more lock time than it saves: two deciding windows of 1024 cycles at ss
        give 82.5 µs against 70.
@@ -351,7 +366,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - At most 512 cycles on the two deciding windows, paid for by a shorter bias wait that the
        bypassed tail filter allows.
      - Model lock_time at every corner with the wait and windows printed.
-     - waits: the windows are unchanged at 256 cycles, and the bypassed tail filter waits with V2
+     - the deciding windows count 512 cycles and the bias wait is 1 µs; lock_time is 57.5, 64.9 and
+       47.6 µs at tt, ss and ff, 7.4 % to spare at ss against the 10 % aimed at, listed as
+       lock_time_margin
    * - X3
      - The extracted divider bench, one single-threaded run of up to 25 CPU-minutes a corner with the
        extraction ahead of it, puts CI at about 30 minutes before any fault.
@@ -362,8 +379,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - the walk runs as two processes a corner and the divider starts first; without the logic's
        flow ``.ci/run`` took 25.6 minutes and 139 CPU-minutes on 8 cores with the divider at 22.2
        to 24.7 CPU-minutes a corner; with the flow and the faults it took 51.5 minutes and 234
-       CPU-minutes, the flow's 63 CPU-minutes of routing running last and the divider at 25.6 to
-       29.3, listed as cpu_budget
+       CPU-minutes, and with the seven-point oscillator bench and the loop's word steps 77.3
+       minutes and 227 CPU-minutes, the flow running last on the one thread that signoff allows
+       and the divider at 19.0 to 21.9, listed as cpu_budget
    * - X4
      - CI must run ``signoff run`` on every configuration in signoff/, and the crossings'
        configuration stood there, run by no one in CI.
@@ -380,4 +398,5 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Take the worst landings' rows at the worse of the pump codes for a miss one count either way,
        and tighten the tank fit with the count.
      - Model rows at the worst landings with both codes printed.
-     - waits: the pump code does not follow the miss yet (V1)
+     - every landing's rows are taken at each pump code that a miss one count either way gives,
+       and each code's figures are printed; the tank fit holds within 1.1 MHz, a third of a count

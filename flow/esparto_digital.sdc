@@ -19,7 +19,7 @@ set_timing_derate -late 1.05
 set ref_inputs [get_ports {fcw[*] reg_addr[*] reg_wdata[*] reg_write}]
 set async_inputs [get_ports {rst_n enable window}]
 set div_outputs [get_ports {p[*] s[*]}]
-set ref_outputs [get_ports {reg_rdata[*] bank[*] hold icp[*] lock fault}]
+set ref_outputs [get_ports {reg_rdata[*] bank[*] hold bypass icp[*] lock fault}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $ref_inputs $async_inputs]
 set_load 0.01 [all_outputs]

@@ -99,6 +99,9 @@ def figures(work):
         print(f"flow_bench: {corner}: setup {setup:.3f} ns, hold {hold:.3f} ns", file=sys.stderr)
     setup, hold = worst_slacks(timing)
     power = total_power_mw(read(reports / "power_typ.rpt"))
+    default = total_power_mw(read(reports / "power_default.rpt"))
+    print(f"flow_bench: power {power:.3f} mW at the lock run's activity, "
+          f"{default:.3f} mW at OpenSTA's default activity", file=sys.stderr)
     return violations, setup, hold, power
 
 

@@ -12,7 +12,6 @@ module esparto_lock_run;
     localparam real INSIDE_S = 10.0e-6;
     localparam real TOLERANCE_HZ = 1.0e3;
     localparam real START_S = 0.2e-6;
-    localparam int  WINDOW_CYCLES = 256;
     localparam int  AVERAGE_CYCLES = 256;
     localparam int  MAX_CYCLES = 8192;
 
@@ -75,11 +74,11 @@ module esparto_lock_run;
     always @(posedge lock)
         $display("lock flag at %.2f us", now_s() * 1.0e6 - START_S * 1.0e6);
 
-    // landing: the search keeps code K with the target half a band step and one count above or
-    // below its vmid frequency, the widest miss the fifth window allows. Code K's curve is moved
-    // there, and the codes past it on the target's side are moved a further two counts away, since
-    // on this tank's narrower steps the fifth window would otherwise keep the nearer neighbour.
-    // side is +1 for a code above the target.
+    // landing: the search keeps code K with the target half a band step and one count of the
+    // deciding windows above or below its vmid frequency, the widest miss the fifth window
+    // allows. Code K's curve is moved there, and the codes past it on the target's side are
+    // moved a further two counts away, since on this tank's narrower steps the fifth window
+    // would otherwise keep the nearer neighbour. side is +1 for a code above the target.
     task automatic place_landing(int code, real side);
         real step_hz, count_hz, reach_hz, gap_hz, neighbour_hz;
         int  neighbour;
@@ -90,7 +89,7 @@ module esparto_lock_run;
             step_hz = loop.oscillator.f_mid[14] - loop.oscillator.f_mid[15];
         else
             step_hz = (loop.oscillator.f_mid[code - 1] - loop.oscillator.f_mid[code + 1]) / 2.0;
-        count_hz = channel_hz / WINDOW_CYCLES;
+        count_hz = channel_hz / loop.digital.window_length;
         reach_hz = step_hz / 2.0 + count_hz;
         loop.oscillator.shift_hz[code] = channel_hz + side * reach_hz - loop.oscillator.f_mid[code];
 
@@ -177,6 +176,9 @@ module esparto_lock_run;
                  parameter_file(), text_parameter("corner"));
 
         #1;
+        $display("sequence: bias wait %0d reference cycles with the tail filter bypassed, first window %0d cycles after it opens, direction windows at most %0d cycles, deciding windows %0d cycles, bias start %.2f us",
+                 loop.digital.BIAS_CYCLES, loop.digital.sequencer.OPEN_SETTLE,
+                 loop.digital.window_length / 2, loop.digital.window_length, loop.bias.start_s * 1.0e6);
         if ($value$plusargs("landing=%d", landing)) begin
             if (landing < 0 || landing > 15)
                 $fatal(1, "landing code %0d is not 0 to 15", landing);

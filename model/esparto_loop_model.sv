@@ -18,6 +18,7 @@ module esparto_loop_model (
     logic       ready;
     logic       div_clk;
     logic       hold;
+    logic       bypass;
     logic       up, dn;
     logic       window;
     logic [1:0] p, s;
@@ -39,7 +40,7 @@ module esparto_loop_model (
         lockwin.load();
     endtask
 
-    esparto_bias_model bias (.enable(enable), .ready(ready), .vmid(vmid));
+    esparto_bias_model bias (.enable(enable), .bypass(bypass), .ready(ready), .vmid(vmid));
 
     esparto_pump_model pump (
         .ready(ready), .hold(hold), .ref_clk(ref_clk), .div_clk(div_clk), .icp(icp),
@@ -67,7 +68,7 @@ module esparto_loop_model (
     esparto_digital digital (
         .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .enable(enable), .fcw(fcw),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
-        .window(window), .p(p), .s(s), .bank(bank), .hold(hold), .icp(icp),
+        .window(window), .p(p), .s(s), .bank(bank), .hold(hold), .bypass(bypass), .icp(icp),
         .lock(lock), .fault(fault)
     );
 

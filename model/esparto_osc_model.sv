@@ -16,11 +16,18 @@ module esparto_osc_model (
     endfunction
 
     localparam real COMPLIANCE_V = 0.45;
+    localparam int  MAX_KNOTS = 16;
 
     real vdd, vmid;
     real f_low [16];
     real f_mid [16];
     real f_high [16];
+
+    // each code's curve through its knots, with the fit's slopes there
+    int  knots;
+    real knot_v [MAX_KNOTS];
+    real knot_hz [16][MAX_KNOTS];
+    real knot_slope [16][MAX_KNOTS];
 
     // benches shift a code's curve, or hold the oscillator at a fixed frequency (0 is off)
     real shift_hz [16];
@@ -30,10 +37,19 @@ module esparto_osc_model (
     task load();
         vdd = real_parameter("vdd_v");
         vmid = real_parameter("vmid_v");
+        knots = $rtoi(real_parameter("tune_knots"));
+        if (knots < 2 || knots > MAX_KNOTS)
+            $fatal(1, "%0d tuning knots, not 2 to %0d", knots, MAX_KNOTS);
+        for (int k = 0; k < knots; k++)
+            knot_v[k] = real_parameter($sformatf("tune_v%0d", k));
         for (int code = 0; code < 16; code++) begin
             f_low[code] = real_parameter($sformatf("f_low_hz_c%0d", code));
             f_mid[code] = real_parameter($sformatf("f_mid_hz_c%0d", code));
             f_high[code] = real_parameter($sformatf("f_high_hz_c%0d", code));
+            for (int k = 0; k < knots; k++) begin
+                knot_hz[code][k] = real_parameter($sformatf("f_v%0d_hz_c%0d", k, code));
+                knot_slope[code][k] = real_parameter($sformatf("g_v%0d_hz_per_v_c%0d", k, code));
+            end
             shift_hz[code] = 0.0;
         end
         forced_hz = 0.0;
@@ -46,15 +62,38 @@ module esparto_osc_model (
         phase_time = 0.0;
     end
 
-    // tuning curve through 0.45 V, vmid and vdd - 0.45 V, extended linearly past both ends
-    function real tuning(int code, real v);
-        real slope;
+    // cubic between the knots, straight past both ends
+    function real curve(int code, real v);
+        int k;
+        real h, t;
 
-        if (v < vmid)
-            slope = (f_mid[code] - f_low[code]) / (vmid - COMPLIANCE_V);
-        else
-            slope = (f_high[code] - f_mid[code]) / (vdd - COMPLIANCE_V - vmid);
-        return f_mid[code] + shift_hz[code] + slope * (v - vmid);
+        if (v <= knot_v[0])
+            return knot_hz[code][0] + knot_slope[code][0] * (v - knot_v[0]);
+        if (v >= knot_v[knots - 1])
+            return knot_hz[code][knots - 1] + knot_slope[code][knots - 1] * (v - knot_v[knots - 1]);
+        k = 0;
+        while (v >= knot_v[k + 1])
+            k++;
+        h = knot_v[k + 1] - knot_v[k];
+        t = (v - knot_v[k]) / h;
+        return (2.0 * t ** 3 - 3.0 * t ** 2 + 1.0) * knot_hz[code][k]
+             + (t ** 3 - 2.0 * t ** 2 + t) * h * knot_slope[code][k]
+             + (-2.0 * t ** 3 + 3.0 * t ** 2) * knot_hz[code][k + 1]
+             + (t ** 3 - t ** 2) * h * knot_slope[code][k + 1];
+    endfunction
+
+    // The curve's rise from vmid is scaled on each side to f_low and f_high, which it meets as
+    // fitted, so a bench that sets f_low and f_high to f_mid makes the code flat.
+    function real tuning(int code, real v);
+        real end_v, end_hz, span;
+
+        end_v = v < vmid ? COMPLIANCE_V : vdd - COMPLIANCE_V;
+        end_hz = v < vmid ? f_low[code] : f_high[code];
+        span = curve(code, end_v) - curve(code, vmid);
+        if (span == 0.0)
+            return f_mid[code] + shift_hz[code];
+        return f_mid[code] + shift_hz[code]
+             + (end_hz - f_mid[code]) * (curve(code, v) - curve(code, vmid)) / span;
     endfunction
 
     // phase in cycles, at a constant frequency between updates

@@ -19,13 +19,15 @@ COMPLIANCE_V = 0.45
 # the pump is also measured this far past its compliance, so that a landing the tank reaches only
 # just outside it is still judged there, and printed as past it, rather than dropped
 OVERRUN_V = 0.1
-FIT_CODES = (0, 1, 2, 4, 8, 15, 7)
-SWEPT_CODES = (0, 7, 15)
-CHECK_CODE = 11
+FIT_CODES = (0, 1, 2, 4, 8, 15, 5)
+SWEPT_CODES = (0, 5, 15)
+KNOTS_A_SIDE = 4
+MAX_KNOTS = 16
 
-# a third of a search count (6.8 MHz), so that a target the model's search places in one band
-# lies in the same band on the circuit, and a landing's vctrl is off by under 35 mV at 60 MHz/V
-TANK_RESIDUAL_HZ = 2e6
+# a third of a search count over 512 cycles (3.4 MHz), so that a target the model's search places
+# in one band lies in the same band on the circuit, and a landing's vctrl is off by under 20 mV
+# at 60 MHz/V
+TANK_RESIDUAL_HZ = 1.1e6
 WINDOW_CYCLES = 256
 
 # wire load at vctrl in the analog top level, outside the filter and the oscillator
@@ -190,39 +192,100 @@ def tuning_points(log):
     return points
 
 
-@dataclass
-class Tank:
-    """1 / (2 pi f)^2 = L (C0 + bank(K) + Cvar(v, K)), each term kept as its product with L.
+def spline_slopes(x, y):
+    """Slopes of a not-a-knot cubic spline through the points, limited so that each piece stays
+    monotone where the points are (Hyman's filter). Three points give the parabola's slopes."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise FitError(f"spline knots {x.tolist()} are not rising")
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    n = x.size
+    if n == 2:
+        return np.full(2, delta[0])
+    matrix = np.zeros((n, n))
+    target = np.zeros(n)
+    for i in range(1, n - 1):
+        matrix[i, i - 1:i + 2] = (h[i], 2 * (h[i - 1] + h[i]), h[i - 1])
+        target[i] = 3 * (h[i] * delta[i - 1] + h[i - 1] * delta[i])
+    if n == 3:
+        # the parabola through three points
+        matrix[0, :2] = (1.0, 1.0)
+        target[0] = 2 * delta[0]
+        matrix[-1, -2:] = (1.0, 1.0)
+        target[-1] = 2 * delta[-1]
+    else:
+        matrix[0, :2] = (h[1], h[0] + h[1])
+        target[0] = ((h[0] + 2 * (h[0] + h[1])) * h[1] * delta[0] + h[0] ** 2 * delta[1]) / (h[0] + h[1])
+        matrix[-1, -2:] = (h[-1] + h[-2], h[-2])
+        target[-1] = (h[-1] ** 2 * delta[-2]
+                      + (2 * (h[-2] + h[-1]) + h[-1]) * h[-2] * delta[-1]) / (h[-2] + h[-1])
+    slopes = np.linalg.solve(matrix, target)
 
-    The swing falls as the bank grows, and the mean capacitance of the varactors and the bank's
-    switches moves with it, so 1 / (2 pi f)^2 bends upward in the bank: a square term at vmid,
-    and a varactor change from vmid of d(v) + e(v) bank(K) + h(v) bank(K)^2.
-    """
-    base_s2: float
-    bits_s2: tuple
-    voltages: tuple
-    offset_s2: tuple
-    slope: tuple
-    bank_curve: float = 0.0
-    change_curve: tuple = (0.0, 0.0, 0.0)
+    for i in range(n):
+        near = delta[max(i - 1, 0):i + 1]
+        sign = np.sign(near[0])
+        if sign == 0 or np.any(np.sign(near) != sign):
+            slopes[i] = 0.0
+        else:
+            slopes[i] = sign * min(max(sign * slopes[i], 0.0), 3 * np.min(sign * near))
+    return slopes
 
-    def bank(self, code):
-        return sum(value for bit, value in enumerate(self.bits_s2) if (code >> bit) & 1)
+
+def hermite(x, y, slopes, at, derivative=False):
+    """Piecewise cubic through (x, y) with the given slopes, straight past either end."""
+    x, y, slopes = (np.asarray(a, dtype=float) for a in (x, y, slopes))
+    at = np.asarray(at, dtype=float)
+    below, above = at < x[0], at > x[-1]
+    k = np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2)
+    h = x[k + 1] - x[k]
+    t = np.clip((at - x[k]) / h, 0.0, 1.0)
+    if derivative:
+        inside = ((6 * t ** 2 - 6 * t) * (y[k] - y[k + 1]) / h
+                  + (3 * t ** 2 - 4 * t + 1) * slopes[k] + (3 * t ** 2 - 2 * t) * slopes[k + 1])
+        return np.where(below, slopes[0], np.where(above, slopes[-1], inside))
+    inside = ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[k]
+              + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
+    return np.where(below, y[0] + slopes[0] * (at - x[0]),
+                    np.where(above, y[-1] + slopes[-1] * (at - x[-1]), inside))
+
+
+class Curves:
+    """Each code's tuning curve: a piecewise cubic through its frequencies at the knots, with the
+    slopes given there, monotone between knots. The parameter file and the SystemVerilog
+    oscillator carry the same knots and slopes."""
+
+    def __init__(self, values):
+        count = int(values["tune_knots"])
+        if not 2 <= count <= MAX_KNOTS:
+            raise FitError(f"{count} tuning knots, not 2 to {MAX_KNOTS}")
+        self.voltages = tuple(values[f"tune_v{k}"] for k in range(count))
+        self.nodes = [[values[f"f_v{k}_hz_c{code}"] for k in range(count)] for code in range(16)]
+        self.slopes = [[values[f"g_v{k}_hz_per_v_c{code}"] for k in range(count)]
+                       for code in range(16)]
+        if np.any(np.diff(self.voltages) <= 0):
+            raise FitError(f"tuning knots {self.voltages} are not rising")
 
     def frequency(self, code, vctrl):
-        offset = np.polyval(np.polyfit(self.voltages, self.offset_s2, 2), vctrl)
-        slope = np.polyval(np.polyfit(self.voltages, self.slope, 2), vctrl)
-        curve = np.polyval(np.polyfit(self.voltages, self.change_curve, 2), vctrl)
-        bank = self.bank(code)
-        inverse = (self.base_s2 + bank + self.bank_curve * bank ** 2
-                   + offset + slope * bank + curve * bank ** 2)
-        return 1 / (2 * np.pi * np.sqrt(inverse))
+        return float(hermite(self.voltages, self.nodes[code], self.slopes[code], vctrl))
 
-    def gain(self, code, vctrl, delta=1e-3):
-        return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
+    def gain(self, code, vctrl):
+        return float(hermite(self.voltages, self.nodes[code], self.slopes[code], vctrl, True))
 
     def control_for(self, code, target_hz, low, high):
-        """vctrl that puts code on target_hz, by bisection between low and high."""
+        """vctrl that puts code on target_hz, by bisection between low and high on the rising
+        stretch of the curve around the middle knot. Past a peak the loop's gain turns negative,
+        so the loop cannot hold the code there."""
+        grid = np.linspace(low, high, 401)
+        rising = np.diff(hermite(self.voltages, self.nodes[code], self.slopes[code], grid)) > 0
+        middle = int(np.clip(np.searchsorted(grid, self.voltages[len(self.voltages) // 2]), 1,
+                             grid.size - 1)) - 1
+        if rising[middle]:
+            falling = np.nonzero(~rising)[0]
+            above = falling[falling > middle]
+            below = falling[falling < middle]
+            high = grid[above[0]] if above.size else high
+            low = grid[below[-1] + 1] if below.size else low
         f_low, f_high = self.frequency(code, low), self.frequency(code, high)
         if not f_low <= target_hz <= f_high:
             return None
@@ -235,17 +298,41 @@ class Tank:
         return (low + high) / 2
 
 
-class Curves(Tank):
-    """Each code's frequency through its three points in the parameter file, quadratic in vctrl."""
+@dataclass
+class Tank(Curves):
+    """1 / (2 pi f)^2 = L (C0 + bank(K) + Cvar(v, K)), each term kept as its product with L.
 
-    def __init__(self, values):
-        vmid, vdd = values["vmid_v"], values["vdd_v"]
-        self.voltages = (COMPLIANCE_V, vmid, vdd - COMPLIANCE_V)
-        self.table = [[values[f"f_{level}_hz_c{code}"] for level in ("low", "mid", "high")]
-                      for code in range(16)]
+    The swing falls as the bank grows, and the mean capacitance of the varactors and the bank's
+    switches moves with it, so 1 / (2 pi f)^2 bends upward in the bank: a square term at vmid,
+    and at each knot voltage a varactor change from vmid of d + e bank(K) + h bank(K)^2. Between
+    the knots each code follows a monotone cubic through its own frequencies there.
+    """
+    base_s2: float
+    bits_s2: tuple
+    voltages: tuple
+    offset_s2: tuple
+    slope: tuple
+    bank_curve: float = 0.0
+    change_curve: tuple = None
 
-    def frequency(self, code, vctrl):
-        return float(np.polyval(np.polyfit(self.voltages, self.table[code], 2), vctrl))
+    def __post_init__(self):
+        if self.change_curve is None:
+            self.change_curve = (0.0,) * len(self.voltages)
+        if not len(self.voltages) == len(self.offset_s2) == len(self.slope) == len(self.change_curve):
+            raise FitError("the tank's knot terms differ in length")
+        self.nodes, self.slopes = [], []
+        for code in range(16):
+            bank = self.bank(code)
+            inverse = (self.base_s2 + bank + self.bank_curve * bank ** 2 + np.asarray(self.offset_s2)
+                       + np.asarray(self.slope) * bank + np.asarray(self.change_curve) * bank ** 2)
+            if np.any(inverse <= 0):
+                raise FitError(f"code {code} has no positive tank at every knot")
+            nodes = 1 / (2 * np.pi * np.sqrt(inverse))
+            self.nodes.append(nodes.tolist())
+            self.slopes.append(spline_slopes(self.voltages, nodes).tolist())
+
+    def bank(self, code):
+        return sum(value for bit, value in enumerate(self.bits_s2) if (code >> bit) & 1)
 
 
 def fit_bank(codes, inverse):
@@ -272,40 +359,54 @@ def fit_bank(codes, inverse):
 
 
 def fit_tank(points, voltages, swept=SWEPT_CODES):
-    """Bank from the points at vmid, then the varactor's change at each other voltage from the
-    swept codes; voltages are (low, vmid, high). Points of other codes off vmid only check the
-    fit. Returns the tank and its worst miss in Hz."""
-    low, vmid, high = voltages
+    """Bank from the points at vmid, then the varactor's change at each other knot voltage from
+    the swept codes; voltages are the rising knots, vmid among them. Points off the knots or of
+    other codes off vmid only check the fit. Returns the tank and its worst miss in Hz."""
+    rounded = [round(v, 3) for v in voltages]
     inverse = {(code, round(v, 3)): 1 / (2 * np.pi * hz) ** 2 for code, v, hz in points}
-    at_vmid = sorted(code for code, v in inverse if v == round(vmid, 3))
-    base, bits, bank_curve = fit_bank(at_vmid, [inverse[(code, round(vmid, 3))] for code in at_vmid])
+    vmids = [v for v in rounded if sum(1 for code, at in inverse if at == v) >= 6]
+    if len(vmids) != 1:
+        raise FitError(f"{len(vmids)} knots carry the bank's codes, not one")
+    vmid = vmids[0]
+    at_vmid = sorted(code for code, v in inverse if v == vmid)
+    base, bits, bank_curve = fit_bank(at_vmid, [inverse[(code, vmid)] for code in at_vmid])
     bank = [sum(b for bit, b in enumerate(bits) if (code >> bit) & 1) for code in swept]
 
-    terms = {}
-    for v in (low, high):
+    terms = []
+    for v in rounded:
+        if v == vmid:
+            terms.append((0.0, 0.0, 0.0))
+            continue
         try:
-            change = [inverse[(code, round(v, 3))] - inverse[(code, round(vmid, 3))]
-                      for code in swept]
+            change = [inverse[(code, v)] - inverse[(code, vmid)] for code in swept]
         except KeyError as missing:
             raise FitError(f"tuning point {missing} was not measured") from None
         unit = max(bank)
         coefficients = np.polyfit(np.array(bank) / unit, change, min(len(swept) - 1, 2))[::-1]
         offset, slope, curve = list(coefficients) + [0.0] * (3 - coefficients.size)
-        terms[v] = (float(offset), float(slope / unit), float(curve / unit ** 2))
-    tank = Tank(base, bits, (low, vmid, high), (terms[low][0], 0.0, terms[high][0]),
-                (terms[low][1], 0.0, terms[high][1]), bank_curve,
-                (terms[low][2], 0.0, terms[high][2]))
+        terms.append((float(offset), float(slope / unit), float(curve / unit ** 2)))
+    offsets, slopes, curves = (tuple(term[i] for term in terms) for i in range(3))
+    tank = Tank(base, bits, tuple(rounded), offsets, slopes, bank_curve, curves)
     misses = [tank.frequency(code, v) - hz for code, v, hz in points]
     return tank, float(np.max(np.abs(misses)))
 
 
+def tuning_voltages(vmid):
+    """Knots from the pump's overrun below its compliance to as far above vmid, vmid among them.
+    They are spaced as a sine, closest at the ends, where the curve bends sharply into its knee
+    (and at ss peaks about 60 mV past the compliance), and widest around vmid."""
+    span = vmid - (COMPLIANCE_V - OVERRUN_V)
+    return tuple(round(float(vmid + span * np.sin(np.pi / 2 * k / KNOTS_A_SIDE)), 3)
+                 for k in range(-KNOTS_A_SIDE, KNOTS_A_SIDE + 1))
+
+
 def tank_points_wanted(vdd, vmid):
-    voltages = (COMPLIANCE_V, vmid, vdd - COMPLIANCE_V)
+    voltages = tuning_voltages(vmid)
     last = FIT_CODES[-1]
-    wanted = [(code, vmid) for code in FIT_CODES[:-1]]
-    wanted += [(code, v) for code in SWEPT_CODES + (CHECK_CODE,) for v in (voltages[0], voltages[2])]
+    wanted = [(code, round(vmid, 3)) for code in FIT_CODES[:-1]]
+    wanted += [(code, v) for code in SWEPT_CODES for v in voltages if v != round(vmid, 3)]
     # the varactor's charge is taken at the last point, so a mid-band code at vmid comes last
-    wanted.append((last, vmid))
+    wanted.append((last, round(vmid, 3)))
     return voltages, wanted
 
 
@@ -480,10 +581,14 @@ def check_part(chosen, nets, sizes, converters):
 
 # parameter file
 
+KNOTS = 2 * KNOTS_A_SIDE + 1
 NAMES = (["corner", "vdd_v", "vmid_v", "ref_hz"]
          + [f"f_{level}_hz_c{code}" for code in range(16) for level in ("low", "mid", "high")]
+         + ["tune_knots"] + [f"tune_v{k}" for k in range(KNOTS)]
+         + [f"{kind}_v{k}_{unit}_c{code}" for code in range(16) for k in range(KNOTS)
+            for kind, unit in (("f", "hz"), ("g", "hz_per_v"))]
          + ["icp_lsb_a", "icp_code", "sink_a", "mismatch", "r1_ohm", "c1_f", "c2_f", "r3_ohm",
-            "c3_f", "reset_s", "bias_start_s"])
+            "c3_f", "reset_s", "bias_start_s", "bias_bypass_start_s"])
 
 
 def write_parameters(path, values, command):
@@ -493,7 +598,11 @@ def write_parameters(path, values, command):
     lines = [f"# generated by {command}"]
     for name in NAMES:
         value = values[name]
-        lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.6g}")
+        if isinstance(value, str):
+            lines.append(f"{name} {value}")
+        else:
+            # curves to 1 Hz, so that the oscillator model meets its own knots
+            lines.append(f"{name} {value:.{10 if name[:2] in ('f_', 'g_') else 6}g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -555,20 +664,14 @@ def measure(corner):
     bias_s = settling_time(table[:, 0], table[:, 1], final, 0.01 * abs(final), 5e-9)
 
     voltages, wanted = tank_points_wanted(vdd, vmid)
-    rounded = tuple(round(v, 3) for v in voltages)
-    points = " ".join(f"{10000 * code + round(v * 1000)}" for code, v in wanted)
-    log = run_deck(corner, "model_vco.sp", "vco",
-                   {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "15n",
-                    "PRESCALER_INPUT": prescaler_input(corner.cells)})
+    log = run_tuning(corner, wanted, "vco", loads=True)
     measured = [(code, round(v, 3), hz) for code, v, hz in tuning_points(log)]
     if len(measured) != len(wanted):
         raise FitError(f"{len(measured)} of {len(wanted)} tuning points came back")
-    tank, residual = fit_tank(measured, rounded)
-    checked = [tank.frequency(code, v) - hz for code, v, hz in measured
-               if code == CHECK_CODE and v != rounded[1]]
-    check_error = float(max(checked, key=abs))
+    tank, residual = fit_tank(measured, voltages)
     varactor = single_value(log, "varactor") + single_value(log, "varactor_settling")
     tail_tau = tail_time_constant(log)
+    bypass_tau = tail_time_constant(log, "bypass")
 
     up, dn, sink = pump_at(pump, vmid)
     values = {"corner": corner.name, "vdd_v": vdd, "vmid_v": vmid, "ref_hz": REFERENCE_HZ,
@@ -576,20 +679,52 @@ def measure(corner):
               "mismatch": (up - dn) / dn, "r1_ohm": ladder["r1_ohm"], "c1_f": ladder["c1_f"],
               "c2_f": ladder["c2_f"], "r3_ohm": ladder["r3_ohm"],
               "c3_f": ladder["c3_f"] + varactor + VCTRL_WIRE_F, "reset_s": reset_s,
-              "bias_start_s": bias_s + 5 * tail_tau}
-    for code in range(16):
-        for level, v in zip(("low", "mid", "high"), rounded):
-            values[f"f_{level}_hz_c{code}"] = float(tank.frequency(code, v))
-    report = {"tank": tank, "voltages": rounded, "pump": pump, "ladder": ladder,
-              "varactor_f": varactor, "tank_residual_hz": residual, "check_error_hz": check_error,
+              "bias_start_s": bias_s + 5 * tail_tau, "bias_bypass_start_s": bias_s + 5 * bypass_tau}
+    values.update(curve_values(tank, vmid, vdd))
+    report = {"tank": tank, "voltages": voltages, "pump": pump, "ladder": ladder,
+              "varactor_f": varactor, "tank_residual_hz": residual,
               "measured": measured, "bias_s": bias_s,
-              "tail_tau_s": tail_tau, "swing_v": tank_swing(log)}
-    if residual > TANK_RESIDUAL_HZ or abs(check_error) > TANK_RESIDUAL_HZ:
+              "tail_tau_s": tail_tau, "bypass_tau_s": bypass_tau, "swing_v": tank_swing(log)}
+    if residual > TANK_RESIDUAL_HZ:
         code, v, hz = max(measured, key=lambda point: abs(tank.frequency(*point[:2]) - point[2]))
         raise FitError(f"the tank fit misses code {code} at {v:.3f} V by "
                        f"{(tank.frequency(code, v) - hz) / 1e6:+.2f} MHz, over "
-                       f"{TANK_RESIDUAL_HZ / 1e6:.0f} MHz")
+                       f"{TANK_RESIDUAL_HZ / 1e6:.1f} MHz")
     return values, report
+
+
+def curve_values(tank, vmid, vdd):
+    """Each code's knots and slopes, and its frequency at the compliance ends and vmid."""
+    values = {"tune_knots": len(tank.voltages)}
+    for k, v in enumerate(tank.voltages):
+        values[f"tune_v{k}"] = v
+    for code in range(16):
+        for level, v in zip(("low", "mid", "high"), (COMPLIANCE_V, vmid, vdd - COMPLIANCE_V)):
+            values[f"f_{level}_hz_c{code}"] = tank.frequency(code, v)
+        for k in range(len(tank.voltages)):
+            values[f"f_v{k}_hz_c{code}"] = tank.nodes[code][k]
+            values[f"g_v{k}_hz_per_v_c{code}"] = tank.slopes[code][k]
+    return values
+
+
+def run_tuning(corner, wanted, name, loads=False):
+    """Oscillator frequency at each (code, vctrl); loads adds the varactors' charge and the tail
+    filter's corner, taken at the last point."""
+    points = " ".join(f"{10000 * code + round(v * 1000)}" for code, v in wanted)
+    # ten cycles from 6 ns end by 12.1 ns down to 1.65 GHz, below every landing, so the check
+    # run stops early; the charge needs the longer run
+    return run_deck(corner, "model_vco.sp", name,
+                    {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "15n" if loads else "12.5n",
+                     "LOADS": int(loads), "PRESCALER_INPUT": prescaler_input(corner.cells)})
+
+
+def check_tank(corner, tank, wanted):
+    """Runs the oscillator at points the fit did not use: (code, vctrl, measured, fitted)."""
+    log = run_tuning(corner, wanted, "vco_check")
+    measured = tuning_points(log)
+    if len(measured) != len(wanted):
+        raise FitError(f"{len(measured)} of {len(wanted)} check points came back")
+    return [(code, v, hz, tank.frequency(code, v)) for code, v, hz in measured]
 
 
 def tank_swing(log):
@@ -601,8 +736,9 @@ def tank_swing(log):
     return float(np.median(swings))
 
 
-def tail_time_constant(log):
-    match = re.search(r"^tail filter seconds (\S+)$", log, re.M)
+def tail_time_constant(log, state="filter"):
+    """The tail filter's time constant in circuit (state "filter") or bypassed ("bypass")."""
+    match = re.search(rf"^tail {state} seconds (\S+)$", log, re.M)
     if not match:
-        raise FitError("the oscillator run gave no tail filter time constant")
+        raise FitError(f"the oscillator run gave no tail {state} time constant")
     return number(match.group(1))

@@ -9,13 +9,30 @@ MODEL_SOURCES := model/esparto_model_pkg.sv \
                               $(wildcard model/*.sv))
 MODEL_RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: model logic-bench
+.PHONY: model logic-bench activity
 
 model: $(MODEL_BUILD)/esparto_lock_run.vvp
 
 $(MODEL_BUILD)/esparto_lock_run.vvp: $(MODEL_SOURCES) model/esparto_lock_run.sv $(MODEL_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s esparto_lock_run -o $@ $^
+
+# the logic's switching in lock, for the flow's power step: a lock run at tt on a fractional word,
+# dumped over 1024 reference cycles from 1024 cycles after the lock flag
+ACTIVITY_DUMP ?= build/activity/lock.vcd
+
+activity: $(ACTIVITY_DUMP)
+
+$(MODEL_BUILD)/esparto_activity.vvp: $(MODEL_SOURCES) model/esparto_lock_run.sv $(MODEL_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s esparto_lock_run -s esparto_activity_dump -o $@ $^
+
+$(ACTIVITY_DUMP): $(MODEL_BUILD)/esparto_activity.vvp $(MODEL_PARAMS)
+	@mkdir -p $(@D)
+	$(VVP) -n $< +params=$(MODEL_PARAMS) +channel_hz=1747400000 +vcd=$@.part > $(@D)/run.log 2>&1 \
+	    || (tail -3 $(@D)/run.log; exit 1)
+	grep -q "reference cycles dumped in lock" $(@D)/run.log
+	mv $@.part $@
 
 $(MODEL_BUILD)/tb_logic.vvp: $(MODEL_SOURCES) tb/esparto_tb_pkg.sv tb/tb_logic.sv $(MODEL_RTL)
 	@mkdir -p $(@D)

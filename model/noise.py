@@ -124,7 +124,6 @@ def phase_error(params, oscillator_offsets_hz, oscillator_pn_dbc, sink_a, reset_
     return rms_degrees(frequency, total), by_source, frequency, sources
 
 
-
 def split_source(frequency_hz, sources, name, offsets_hz, whole_dbc, part_dbc, part_name):
     """One source split in two by the share that a part of its own curve has at each offset."""
     if name not in sources:
@@ -142,6 +141,12 @@ def split_source(frequency_hz, sources, name, offsets_hz, whole_dbc, part_dbc, p
         else:
             split[key] = density
     return split
+
+
+def part_degrees(frequency_hz, sources, name, offsets_hz, whole_dbc, part_dbc):
+    """Rms phase error of the part of one source that a part of its own curve takes."""
+    split = split_source(frequency_hz, sources, name, offsets_hz, whole_dbc, part_dbc, "part")
+    return rms_degrees(frequency_hz, split["part"])
 
 
 def write_table(path, frequency_hz, sources):

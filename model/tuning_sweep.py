@@ -18,15 +18,11 @@ CODES = 16
 POINT = re.compile(r"^code (\d+), vctrl (\S+) V: (\S+) GHz, drift (\S+) MHz")
 PROBLEMS = ("no settled oscillation at", "oscillation not settled at", "oscillator not running at")
 
-POINT_LOOP = """foreach point 0 1 2
- if $point = 0
-  let tune = 0.45
- end
- if $point = 1
-  let tune = vmid
- end
- if $point = 2
-  let tune = vhigh
+POINT_LOOP = """foreach point 0 1 2 3 4 5 6
+ let tune = 0.45 + $point*(vsupply - 0.9)/6
+ let inner = 1
+ if ($point = 0) | ($point = 6)
+  let inner = 0
  end
 """
 SETTLE = re.compile(r"^compose settle_(start|end|mid) values (.*)$", re.M)
@@ -43,26 +39,21 @@ def replace_once(text, old, new):
 
 
 def sweep_deck(deck_text, points):
-    """The bench's deck with its three control voltages replaced by points evenly spaced from 0.45 V
-    to vdd - 0.45 V, each point settled as long as the bench settles vmid, and the bench's own
-    figures and gain runs left out."""
+    """The bench's deck with its seven control voltages replaced by points evenly spaced from
+    0.45 V to vdd - 0.45 V, each point settled as long as the bench settles its inner points, and
+    the bench's own figures, gain and bypass runs left out."""
     if points < 3 or points % 2 == 0:
         raise SweepError("the sweep needs an odd number of points, at least 3, so that vmid is one")
     last = points - 1
+    # the bench gives the ends of the compliance shorter settling than its inner points, which
+    # would not hold at points inside the range
     loop = (f"foreach point {' '.join(str(index) for index in range(points))}\n"
-            f" let tune = {LOW_V} + (vhigh - {LOW_V})*$point/{last}\n")
+            f" let tune = {LOW_V} + (vhigh - {LOW_V})*$point/{last}\n"
+            f" let inner = 1\n")
     text = replace_once(deck_text, POINT_LOOP, loop)
-
-    # The bench gives the ends of the compliance shorter settling than vmid, which would not hold
-    # at points inside the range.
     settle = {match.group(1): match.group(2) for match in SETTLE.finditer(text)}
     if sorted(settle) != ["end", "mid", "start"]:
         raise SweepError("the oscillator deck's settling times are not where the sweep expects them")
-    if len(settle["start"].split()) != 3:
-        raise SweepError("the oscillator deck no longer settles three points")
-    text = replace_once(text, "settle_start[$point]", "settle_start[1]")
-    text = replace_once(text, f"compose settle_end values {settle['end']}",
-                        f"compose settle_end values {settle['mid']}")
 
     start = text.find("* gain and varactor charge at code 7")
     end = text.rfind(".endc")

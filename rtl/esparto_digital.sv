@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 
-module esparto_digital (
+module esparto_digital #(
+    // reference cycles with the tail filter bypassed, and from its opening to the first window
+    parameter int BIAS_CYCLES = 64,
+    parameter int OPEN_CYCLES = 64
+) (
     input  logic        ref_clk,
     input  logic        div_clk,
     input  logic        rst_n,
@@ -15,6 +19,7 @@ module esparto_digital (
     output logic [1:0]  s,
     output logic [3:0]  bank,
     output logic        hold,
+    output logic        bypass,
     output logic [3:0]  icp,
     output logic        lock,
     output logic        fault
@@ -45,6 +50,8 @@ module esparto_digital (
     logic [11:0] window_length, run_length;
     logic [15:0] threshold, reach;
     logic [3:0]  loss_count;
+    logic [3:0]  pump_base;
+    logic        pump_fixed;
     logic [4:0]  fault_events;
 
     // sequencer
@@ -112,7 +119,8 @@ module esparto_digital (
         .manual(manual),
         .manual_code(manual_code),
         .restart(restart),
-        .icp(icp),
+        .icp(pump_base),
+        .pump_fixed(pump_fixed),
         .window_length(window_length),
         .threshold(threshold),
         .reach(reach),
@@ -129,12 +137,16 @@ module esparto_digital (
         .bank(bank),
         .chosen_code(chosen_code),
         .chosen_miss(chosen_miss),
+        .pump_code(icp),
         .fault_events(fault_events)
     );
 
     assign run = enable_synced && control_enable;
 
-    esparto_sequencer sequencer (
+    esparto_sequencer #(
+        .BIAS_CYCLES(BIAS_CYCLES),
+        .OPEN_CYCLES(OPEN_CYCLES)
+    ) sequencer (
         .ref_clk(ref_clk),
         .rst_n(sequencer_rst_n),
         .run(run),
@@ -146,6 +158,8 @@ module esparto_digital (
         .reach(reach),
         .run_length(run_length),
         .loss_count(loss_count),
+        .pump_base(pump_base),
+        .pump_fixed(pump_fixed),
         .window(window_synced),
         .edge_count(edge_count),
         .word_valid(word_valid),
@@ -160,9 +174,11 @@ module esparto_digital (
         .search_word(search_word),
         .code(code),
         .hold(hold),
+        .bypass(bypass),
         .lock(lock),
         .chosen_code(chosen_code),
         .chosen_miss(chosen_miss),
+        .pump_code(icp),
         .end_code_event(end_code_event),
         .timeout_event(timeout_event)
     );

@@ -13,6 +13,7 @@ module esparto_registers (
     output logic [3:0]  manual_code,
     output logic        restart,
     output logic [3:0]  icp,
+    output logic        pump_fixed,
     output logic [11:0] window_length,
     output logic [15:0] threshold,
     output logic [15:0] reach,
@@ -30,6 +31,7 @@ module esparto_registers (
     input  logic [3:0]  bank,
     input  logic [3:0]  chosen_code,
     input  logic [7:0]  chosen_miss,
+    input  logic [3:0]  pump_code,
     input  logic [4:0]  fault_events
 );
 
@@ -58,8 +60,9 @@ module esparto_registers (
             manual <= 1'b0;
             manual_code <= 4'd8;
             restart <= 1'b0;
-            icp <= 4'd5;
-            window_length <= 12'd256;
+            icp <= 4'd4;
+            pump_fixed <= 1'b0;
+            window_length <= 12'd512;
             threshold <= THRESHOLD_RESET;
             reach <= REACH_RESET;
             run_length <= 12'd768;
@@ -77,7 +80,10 @@ module esparto_registers (
                         restart <= reg_wdata[2];
                         manual_code <= reg_wdata[7:4];
                     end
-                    PUMP: icp <= reg_wdata[3:0];
+                    PUMP: begin
+                        icp <= reg_wdata[3:0];
+                        pump_fixed <= reg_wdata[4];
+                    end
                     SEARCH_WINDOW: window_length <= (reg_wdata[11:0] < SHORTEST_WINDOW)
                                                   ? SHORTEST_WINDOW : reg_wdata[11:0];
                     THRESHOLD: threshold <= reg_wdata;
@@ -97,14 +103,14 @@ module esparto_registers (
     always_comb begin
         case (reg_addr)
             CONTROL: reg_rdata = {8'd0, manual_code, 1'b0, 1'b0, manual, enable};
-            PUMP: reg_rdata = {12'd0, icp};
+            PUMP: reg_rdata = {11'd0, pump_fixed, icp};
             SEARCH_WINDOW: reg_rdata = {4'd0, window_length};
             THRESHOLD: reg_rdata = threshold;
             REACH: reg_rdata = reach;
             LOCK_DETECT: reg_rdata = {loss_count, run_length};
             STATUS: reg_rdata = {bank, counting_window, window_index, state, divider_lost,
                                  reference_lost, hold, fault, lock};
-            SEARCH_RESULT: reg_rdata = {chosen_miss, 4'd0, chosen_code};
+            SEARCH_RESULT: reg_rdata = {chosen_miss, pump_code, chosen_code};
             FAULT_CAUSE: reg_rdata = {11'd0, fault_cause};
             default: reg_rdata = '0;
         endcase

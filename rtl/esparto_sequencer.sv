@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module esparto_sequencer (
+module esparto_sequencer #(
+    parameter int BIAS_CYCLES = 64,
+    parameter int OPEN_CYCLES = 64
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        run,
@@ -12,6 +15,8 @@ module esparto_sequencer (
     input  logic [15:0] reach,
     input  logic [11:0] run_length,
     input  logic [3:0]  loss_count,
+    input  logic [3:0]  pump_base,
+    input  logic        pump_fixed,
     input  logic        window,
     input  logic [13:0] edge_count,
     input  logic [26:0] word_valid,
@@ -26,9 +31,11 @@ module esparto_sequencer (
     output logic [26:0] search_word,
     output logic [3:0]  code,
     output logic        hold,
+    output logic        bypass,
     output logic        lock,
     output logic [3:0]  chosen_code,
     output logic [7:0]  chosen_miss,
+    output logic [3:0]  pump_code,
     output logic        end_code_event,
     output logic        timeout_event
 );
@@ -41,24 +48,48 @@ module esparto_sequencer (
     localparam logic [2:0] LOCKED = 3'd5;
     localparam logic [2:0] FAULT = 3'd6;
 
-    // the oscillator's tail filter takes five time constants to settle, 4.83 us at ss, so the
-    // wait is 5 us and the first window still opens 1 us after it
-    localparam logic [12:0] BIAS_CYCLES = 13'd320;
-    localparam logic [12:0] SETTLE_CYCLES = 13'd64;
+    // the bias wait holds the tail filter bypassed, and the search's first window opens
+    // OPEN_CYCLES after the bypass opens, so that the oscillator's step has settled. Any
+    // first window waits at least 1 us for vctrl to reach vmid in hold, and a later one
+    // 0.5 us after the bank switches, several times the bank's own settling
+    localparam logic [12:0] BIAS_END = 13'(BIAS_CYCLES - 1);
+    localparam logic [12:0] MANUAL_END = 13'(BIAS_CYCLES + OPEN_CYCLES - 1);
+    localparam logic [12:0] HOLD_SETTLE = 13'd64;
+    localparam logic [12:0] BANK_SETTLE = 13'd32;
+    localparam logic [12:0] OPEN_SETTLE = (OPEN_CYCLES > 64) ? 13'(OPEN_CYCLES) : HOLD_SETTLE;
     localparam logic [12:0] CLOSE_CYCLES = 13'd16;
     // a landing past the compliance at ss raised lock 31 us after closing, so the
     // timeout allows 64 us
     localparam logic [11:0] LOCK_TIMEOUT = 12'd4095;
     localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
-    localparam logic signed [14:0] END_CODE_LIMIT = 15'sd3;
+    localparam logic signed [14:0] END_CODE_LIMIT = 15'sd6;
     localparam logic signed [14:0] MISS_LIMIT = 15'sd31;
     localparam logic signed [14:0] STATUS_LIMIT = 15'sd127;
+
+    // pump scale in eighths of the base code. Near vmid the oscillator's gain holds within 1.25
+    // to 1 at every corner. Above vmid it falls at ss and holds at ff, below vmid it falls at ff
+    // only, and a slow tank is found at a low code and a fast one at a high code, so past the
+    // bounds the chosen code picks the scale. On the model's fitted curves this keeps the loop
+    // gain within 1.9 to 1 over every channel and landing at tt, ss and ff. The bounds are in word
+    // LSBs (65536 to the MHz). The lower one sits at 9 MHz, clear of the ff channels' pulls of up
+    // to 7.4 MHz below vmid, which 12/8 of the base would take past 300 kHz
+    localparam logic signed [30:0] ABOVE_BOUND = 31'sd524288;
+    localparam logic signed [30:0] BELOW_BOUND = -31'sd589824;
+    localparam logic [3:0] SLOW_CODES = 4'd4;
+    localparam logic [3:0] FAST_CODES = 4'd9;
+    localparam logic [4:0] SLOW_ABOVE_SCALE = 5'd12;
+    localparam logic [4:0] MID_ABOVE_SCALE = 5'd10;
+    localparam logic [4:0] FAST_ABOVE_SCALE = 5'd8;
+    localparam logic [4:0] FAST_BELOW_SCALE = 5'd12;
 
     logic [12:0] timer;
     logic [11:0] lock_timer;
     logic [11:0] run_count;
     logic [3:0]  high_count;
     logic        relock;
+    logic        opened;
+    logic [11:0] span;
+    logic [12:0] settle_end;
 
     logic [3:0]  trial;
     logic [13:0] edge_start;
@@ -94,6 +125,15 @@ module esparto_sequencer (
     logic signed [30:0] signed_product, distance;
     logic [30:0] delta_size, distance_size;
     logic        threshold_trip, reach_trip;
+    logic [4:0]  pump_scale;
+    logic        scale_ready;
+    logic [8:0]  scaled_pump;
+    logic        pulled;
+    logic [3:0]  pulled_code;
+
+    // window length
+    // the three direction windows count half the deciding windows' M and usually end early
+    assign span = (window_index < 3'd3) ? {1'b0, window_length[11:1]} : window_length;
 
     // window result
     // the count and its miss are registered in two steps, so a window is
@@ -105,10 +145,10 @@ module esparto_sequencer (
             miss_size <= '0;
         end else begin
             edges <= edge_count - edge_start;
-            miss <= $signed({1'b0, edges}) - $signed({3'b000, window_length});
-            miss_size <= ($signed({1'b0, edges}) < $signed({3'b000, window_length}))
-                       ? $signed({3'b000, window_length}) - $signed({1'b0, edges})
-                       : $signed({1'b0, edges}) - $signed({3'b000, window_length});
+            miss <= $signed({1'b0, edges}) - $signed({3'b000, span});
+            miss_size <= ($signed({1'b0, edges}) < $signed({3'b000, span}))
+                       ? $signed({3'b000, span}) - $signed({1'b0, edges})
+                       : $signed({1'b0, edges}) - $signed({3'b000, span});
         end
     end
 
@@ -135,9 +175,12 @@ module esparto_sequencer (
     assign active = state == SEARCH || state == CLOSE || state == WATCH || state == LOCKED
                  || state == FAULT;
     assign closed = state == CLOSE || state == WATCH || state == LOCKED;
-    assign bias_done = state == BIAS && timer == BIAS_CYCLES - 1;
+    // in manual band the loop closes once the opened filter has settled
+    assign bias_done = state == BIAS && timer >= (manual ? MANUAL_END : BIAS_END);
     assign window_done = state == SEARCH && counting_window
-                      && (early_end || timer == {1'b0, window_length} + 13'd1);
+                      && (early_end || timer == {1'b0, span} + 13'd1);
+    assign settle_end = opened ? OPEN_SETTLE - 1'b1
+                      : (window_index == 3'd0) ? HOLD_SETTLE - 1'b1 : BANK_SETTLE - 1'b1;
     assign search_end = window_done && window_index == 3'd4;
     assign lock_timeout = state == WATCH && lock_timer == LOCK_TIMEOUT;
     assign word_changed = word_valid != search_word;
@@ -163,6 +206,7 @@ module esparto_sequencer (
             run_count <= '0;
             high_count <= '0;
             relock <= 1'b0;
+            opened <= 1'b0;
             window_index <= '0;
             counting_window <= 1'b0;
             trial <= FIRST_TRIAL;
@@ -191,6 +235,7 @@ module esparto_sequencer (
             end else if (start_search) begin
                 state <= SEARCH;
                 timer <= '0;
+                opened <= state == BIAS;
                 window_index <= '0;
                 counting_window <= 1'b0;
                 trial <= FIRST_TRIAL;
@@ -239,9 +284,10 @@ module esparto_sequencer (
 
                     SEARCH: begin
                         if (!counting_window) begin
-                            if (timer != SETTLE_CYCLES - 1) begin
+                            if (timer < settle_end) begin
                                 timer <= timer + 1'b1;
                             end else if (word_delivered) begin
+                                opened <= 1'b0;
                                 counting_window <= 1'b1;
                                 timer <= '0;
                                 edge_start <= edge_count;
@@ -300,6 +346,16 @@ module esparto_sequencer (
                 endcase
             end
         end
+    end
+
+    // tail filter bypass
+    // closed from enable through the bias wait. The sequencer's clear on a reference loss
+    // opens it, and the restart closes it again for a new wait
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            bypass <= 1'b0;
+        else
+            bypass <= run && (state == IDLE || (state == BIAS && timer < BIAS_END));
     end
 
     // word over window length
@@ -381,6 +437,46 @@ module esparto_sequencer (
         else
             trip <= !manual && (threshold_trip || reach_trip);
     end
+
+    // pump code from the pull
+    // distance is the pull that the loop makes from the chosen code's vmid frequency,
+    // so the code follows every word the modulator takes in lock. The scale is registered,
+    // because the word arithmetic behind distance takes most of a reference cycle, and the
+    // code is taken a cycle after the miss is ready
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pump_scale <= 5'd8;
+            scale_ready <= 1'b0;
+        end else begin
+            scale_ready <= miss_ready;
+            if (distance <= BELOW_BOUND && chosen_code >= FAST_CODES)
+                pump_scale <= FAST_BELOW_SCALE;
+            else if (distance < ABOVE_BOUND)
+                pump_scale <= 5'd8;
+            else if (chosen_code <= SLOW_CODES)
+                pump_scale <= SLOW_ABOVE_SCALE;
+            else if (chosen_code >= FAST_CODES)
+                pump_scale <= FAST_ABOVE_SCALE;
+            else
+                pump_scale <= MID_ABOVE_SCALE;
+        end
+    end
+
+    assign scaled_pump = pump_base * pump_scale + 9'd4;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pulled <= 1'b0;
+            pulled_code <= '0;
+        end else if (pump_fixed || !closed) begin
+            pulled <= 1'b0;
+        end else if (miss_ready && scale_ready) begin
+            pulled <= 1'b1;
+            pulled_code <= (scaled_pump[8:3] > 6'd15) ? 4'd15 : scaled_pump[6:3];
+        end
+    end
+
+    assign pump_code = pulled ? pulled_code : pump_base;
 
     // status
     assign chosen_miss = (stored_miss > STATUS_LIMIT) ? 8'(STATUS_LIMIT)

@@ -11,6 +11,7 @@
     logic [1:0]  p, s;
     logic [3:0]  bank;
     logic        hold;
+    logic        bypass;
     logic [3:0]  icp;
     logic        lock;
     logic        fault;
@@ -32,6 +33,7 @@
         .s(s),
         .bank(bank),
         .hold(hold),
+        .bypass(bypass),
         .icp(icp),
         .lock(lock),
         .fault(fault)

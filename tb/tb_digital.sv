@@ -93,6 +93,13 @@ module tb_digital;
         end
     end
 
+    // bypass opening against the loop's closing
+    realtime bypass_opened_at = 0.0;
+    realtime hold_opened_at = 0.0;
+
+    always @(negedge bypass) bypass_opened_at = $realtime;
+    always @(negedge hold) hold_opened_at = $realtime;
+
     // bank moves while parked, up to the search that follows a reference loss
     bit watch_parked = 1'b0;
     int parked_moves = 0;
@@ -139,8 +146,8 @@ module tb_digital;
     endfunction
 
     // bank search
-    // a count is the target over 256, so the chosen code may lose to the
-    // nearest by up to one count
+    // a count is the target over the deciding windows' 512 cycles, so the chosen
+    // code may lose to the nearest by up to one count
     task automatic search_case(real top, real target);
         bit found;
         int best, chosen, miss;
@@ -153,7 +160,7 @@ module tb_digital;
         best = nearest_code(target);
         chosen = int'(dut.chosen_code);
         miss = int'($signed(dut.sequencer.chosen_miss));
-        count_hz = target / 256.0;
+        count_hz = target / 512.0;
         expected_miss = (code_hz(chosen) - target) / count_hz;
         $display("%s: code %0d (nearest %0d), miss %0d counts (%.2f), %s", name, chosen, best,
                  miss, expected_miss, found ? "locked" : "not locked");
@@ -166,14 +173,14 @@ module tb_digital;
 
     // window span
     // code 9 sits a whole number of counts off an integer word and is judged in the
-    // fourth window, which counts the whole length. It must read that number, which a
-    // window one cycle long or short would not. Code 8, about four counts higher, ends
-    // the first window early when it is more than three counts off
+    // fourth window, which counts the whole 512 cycles. It must read that number, which a
+    // window one cycle long or short would not. Code 8, about eight counts higher, ends
+    // the first window of 256 cycles early when it is more than three of its counts off
     task automatic span_case(int counts);
         real code_9_hz;
         int first_cycles;
 
-        code_9_hz = 1728.0e6 * (1.0 + counts / 256.0);
+        code_9_hz = 1728.0e6 * (1.0 + counts / 512.0);
         power_up(code_9_hz + 9 * CODE_STEP_HZ, 1728.0e6);
         fcw = 27'(32'd27 << 22);
         wait (dut.sequencer.counting_window == 1'b1);
@@ -294,6 +301,76 @@ module tb_digital;
         @(negedge ref_clk) fcw = word_of(target - 6.8e6);
         wait_state(SEARCH, 16, found);
         check(found, "move away from the code past the reach starts a search");
+    endtask
+
+    // pump code from the pull
+    // the chosen code sits 10 MHz off the target, and word moves under the threshold put the
+    // pull that the logic estimates from the miss on both sides of the bounds at 8 MHz above
+    // and 9 MHz below vmid, past which the chosen code picks the scale
+    function automatic int pump_for(int base, real pull_hz, int code);
+        int scale;
+
+        if (pull_hz <= -9.0e6 && code >= 9) scale = 12;
+        else if (pull_hz < 8.0e6) scale = 8;
+        else if (code <= 4) scale = 12;
+        else if (code >= 9) scale = 8;
+        else scale = 10;
+        return (base * scale + 4) / 8 > 15 ? 15 : (base * scale + 4) / 8;
+    endfunction
+
+    task automatic pump_case(real offset_hz, int code);
+        bit found, searched;
+        int miss, chosen;
+        real target, side, first_hz, pull_hz;
+        real pulls_hz [3];
+        string name;
+
+        target = 1747.4e6;
+        side = offset_hz < 0.0 ? 1.0 : -1.0;
+        pulls_hz[0] = side * 4.0e6;
+        pulls_hz[1] = side * 11.0e6;
+        pulls_hz[2] = side * 15.0e6;
+        power_up(target + offset_hz + code * CODE_STEP_HZ, target);
+        wait_state(LOCKED, 4000, found);
+        miss = int'($signed(dut.sequencer.chosen_miss));
+        chosen = int'(dut.sequencer.chosen_code);
+        first_hz = -miss * target / 512.0;
+        check(chosen == code, $sformatf("the search keeps code %0d", code));
+        check(found && icp == 4'(pump_for(4, first_hz, chosen)),
+              $sformatf("code %+.0f MHz off locks with the pump code of a %+.2f MHz pull",
+                        offset_hz / 1e6, first_hz / 1e6));
+
+        searched = 1'b0;
+        foreach (pulls_hz[index]) begin
+            pull_hz = pulls_hz[index];
+            @(negedge ref_clk) fcw = word_of(target + pull_hz - first_hz);
+            repeat (16) @(negedge ref_clk);
+            searched |= dut.state == SEARCH;
+            name = $sformatf("miss %0d counts, word moved %+.2f MHz, pull %+.1f MHz", miss,
+                             (pull_hz - first_hz) / 1e6, pull_hz / 1e6);
+            $display("%s: pump code %0d", name, icp);
+            check(icp == 4'(pump_for(4, pull_hz, chosen)),
+                  $sformatf("%s at code %0d gives pump code %0d", name, chosen,
+                            pump_for(4, pull_hz, chosen)));
+        end
+        check(!searched, "word moves under the threshold start no search");
+        reg_addr = 4'h7;
+        #1 check(reg_rdata[7:4] == icp, "search result reads the pump code in use");
+        reg_addr = 4'h6;
+
+        // another base, and the fixed code
+        write_register(4'h1, 16'd9);
+        repeat (4) @(negedge ref_clk);
+        check(icp == 4'(pump_for(9, pull_hz, chosen)),
+              $sformatf("pump code %0d from a base of 9 at the far pull",
+                        pump_for(9, pull_hz, chosen)));
+        write_register(4'h1, 16'h0017);
+        repeat (4) @(negedge ref_clk);
+        check(icp == 4'd7, "fixed pump code holds the register's value");
+        reg_addr = 4'h1;
+        #1 check(reg_rdata == 16'h0017, "pump register reads the fixed bit");
+        reg_addr = 4'h6;
+        write_register(4'h1, 16'd4);
     endtask
 
     // lock detection
@@ -474,8 +551,8 @@ module tb_digital;
             #1;
             case (address)
                 0: check(reg_rdata == 16'h0081, "control resets to enable and code 8");
-                1: check(reg_rdata == 16'd5, "pump current resets to 5");
-                2: check(reg_rdata == 16'd256, "search window resets to 256");
+                1: check(reg_rdata == 16'd4, "pump current resets to 4");
+                2: check(reg_rdata == 16'd512, "search window resets to 512");
                 3: check(reg_rdata == 16'd448, "threshold resets to 7 MHz");
                 4: check(reg_rdata == 16'd1024, "reach resets to 16 MHz");
                 default: check(reg_rdata == 16'h4300, "lock detection resets to 768 and 4");
@@ -489,7 +566,7 @@ module tb_digital;
         reg_addr = 4'h2;
         #1 check(reg_rdata == 16'd16, "search window held to at least 16");
         reg_addr = 4'h6;
-        write_register(4'h2, 16'd256);
+        write_register(4'h2, 16'd512);
 
         // manual band
         write_register(4'h0, 16'h0083);
@@ -497,6 +574,9 @@ module tb_digital;
         wait_state(LOCKED, 4000, found);
         check(found && bank == 4'd8 && dut.sequencer.window_index == 0,
               "manual band locks on its code without a search");
+        check(hold_opened_at - bypass_opened_at >= dut.OPEN_CYCLES * 2 * REF_HALF_NS,
+              $sformatf("manual band closes the loop %.0f reference cycles after the bypass opens",
+                        (hold_opened_at - bypass_opened_at) / (2 * REF_HALF_NS)));
 
         // restart
         write_register(4'h0, 16'h0085);
@@ -533,14 +613,19 @@ module tb_digital;
         search_case(2100.0e6, 1705.1e6);
         search_case(1850.0e6, 1741.0e6);
 
+        span_case(4);
+        span_case(-4);
         span_case(2);
-        span_case(-2);
-        span_case(1);
 
         end_code_case(1745.0e6, 1775.0e6, 0);
         end_code_case(1745.0e6 + 15 * CODE_STEP_HZ + 30.0e6, 1745.0e6, 15);
 
         word_cases();
+        pump_case(-10.0e6, 8);
+        pump_case(10.0e6, 8);
+        pump_case(-10.0e6, 3);
+        pump_case(-10.0e6, 11);
+        pump_case(10.0e6, 11);
         reach_case();
         lock_cases();
         watch_cases();

@@ -5,7 +5,7 @@ module tb_logic;
     import esparto_model_pkg::*;
     import esparto_tb_pkg::*;
 
-    localparam int  M = 256;
+    localparam int  M = 512;
     localparam real POLL_NS = 10.0;
     localparam int  LONG_CYCLES = 100000;
 
@@ -172,8 +172,103 @@ module tb_logic;
     always @(posedge counting_window)
         if (window_index == 0) searches++;
 
-    // R3: every code forced to a count of M + (target - code) against an integer word, with
-    // the codes either side of the target at one count fast and one count slow
+    // B: the tail filter's bypass, closed through the bias wait from every start
+    int  ref_cycles = 0;
+    int  bypass_rises = 0;
+    int  bypass_falls = 0;
+    int  bypass_rise_cycle = 0;
+    int  bypass_fall_cycle = 0;
+    int  first_count_cycle = -1;
+    bit  hold_opened = 1'b0;
+
+    always @(posedge ref_clk) ref_cycles++;
+
+    always @(posedge loop.bypass) begin
+        bypass_rises++;
+        bypass_rise_cycle = ref_cycles;
+        first_count_cycle = -1;
+    end
+
+    always @(negedge loop.bypass) begin
+        bypass_falls++;
+        bypass_fall_cycle = ref_cycles;
+    end
+
+    always @(posedge counting_window)
+        if (first_count_cycle < 0) first_count_cycle = ref_cycles;
+
+    always @(negedge loop.hold)
+        if (loop.bypass === 1'b1) hold_opened = 1'b1;
+
+    // one start's bypass: closes within a number of cycles of the start, stays closed for the
+    // wait, and the first window counts no earlier than the settle interval after it opens
+    task automatic bypass_start(string name, int enable_cycle, int delay_cycles, output bit pass);
+        int closed_cycles, open_cycles, begin_rises;
+        real begin_us;
+        string detail;
+
+        begin_rises = bypass_rises;
+        begin_us = now_us();
+        while (bypass_rises == begin_rises && now_us() - begin_us < 2.0) #(POLL_NS);
+        while (loop.bypass === 1'b1 && now_us() - begin_us < 10.0) #(POLL_NS);
+        while (first_count_cycle < 0 && now_us() - begin_us < 10.0) #(POLL_NS);
+        closed_cycles = bypass_fall_cycle - bypass_rise_cycle;
+        open_cycles = first_count_cycle - bypass_fall_cycle;
+        pass = bypass_rises == begin_rises + 1 && bypass_rise_cycle - enable_cycle <= delay_cycles
+            && closed_cycles == loop.digital.BIAS_CYCLES && first_count_cycle >= 0
+            && open_cycles >= loop.digital.OPEN_CYCLES && open_cycles <= loop.digital.OPEN_CYCLES + 8;
+        detail = $sformatf("closed %0d cycles after the start, for %0d cycles; first window %0d cycles after the opening",
+                           bypass_rise_cycle - enable_cycle, closed_cycles, open_cycles);
+        report(name, pass, detail);
+    endtask
+
+    task automatic case_b();
+        real waited_us;
+        int enable_cycle, falls, rises;
+        bit pass, open_in_lock, open_disabled;
+
+        hold_opened = 1'b0;
+        start(1747.4e6);
+        enable_cycle = ref_cycles;
+        bypass_start("B1_enable", enable_cycle, 4, pass);
+        wait_lock(80.0, waited_us);
+        falls = bypass_falls;
+        rises = bypass_rises;
+        repeat (640) @(posedge ref_clk);
+        open_in_lock = loop.bypass === 1'b0 && bypass_rises == rises && bypass_falls == falls;
+        report("B2_open_in_lock", waited_us >= 0.0 && open_in_lock && !hold_opened,
+               $sformatf("locked %.1f us after the first window, bypass open through closing and 10 us of lock %b, loop closed with the bypass closed %b",
+                         waited_us, open_in_lock, hold_opened));
+
+        // reference loss: the sequencer's clear opens the bypass, and the restart closes it
+        // once the watch has seen 16 good divided edges
+        ref_running = 1'b0;
+        #(10.0e3);
+        open_disabled = loop.bypass === 1'b0;
+        ref_running = 1'b1;
+        enable_cycle = ref_cycles;
+        bypass_start("B3_reference_loss", enable_cycle, 32, pass);
+        wait_lock(80.0, waited_us);
+        report("B3_reference_loss_relock", open_disabled && waited_us >= 0.0,
+               $sformatf("bypass open while the reference was lost %b, locked again %.1f us after the first window",
+                         open_disabled, waited_us));
+
+        // disable and enable
+        enable = 1'b0;
+        #(2.0e3);
+        open_disabled = loop.bypass === 1'b0;
+        enable = 1'b1;
+        enable_cycle = ref_cycles;
+        bypass_start("B4_enable_again", enable_cycle, 4, pass);
+        wait_lock(80.0, waited_us);
+        report("B4_enable_again_relock", open_disabled && waited_us >= 0.0 && !hold_opened,
+               $sformatf("bypass open while disabled %b, locked again %.1f us after the first window, loop closed with the bypass closed %b",
+                         open_disabled, waited_us, hold_opened));
+    endtask
+
+    // R3: every code forced to a count of M + 2 (target - code) against an integer word, so
+    // that the direction windows' half-length count still tells each code's side, with the
+    // codes either side of the target two counts fast and two slow
     // the curves are made flat so that the count does not hang on where vctrl sits
     real saved_low [16];
     real saved_high [16];
@@ -202,7 +297,7 @@ module tb_logic;
             if (k == target) offset = target_offset;
             else if (k == target - 1) offset = fast_offset;
             else if (k == target + 1) offset = slow_offset;
-            else offset = target - k + (k < target ? fast_offset - 1 : slow_offset + 1);
+            else offset = 2 * (target - k) + (k < target ? fast_offset - 2 : slow_offset + 2);
             loop.oscillator.shift_hz[k] = ratio_hz * (M + offset) / M - loop.oscillator.f_mid[k];
         end
         -> loop.oscillator.retune;
@@ -218,7 +313,7 @@ module tb_logic;
         flatten_curves(1'b1);
         foreach (targets[index]) begin
             start(27.0 * REF_HZ);
-            forced_counts(targets[index], 0, 1, -1, code);
+            forced_counts(targets[index], 0, 2, -2, code);
             detail = {detail, $sformatf(" M at %0d:%0d", targets[index], code)};
             if (code != targets[index]) wrong++;
         end
@@ -720,6 +815,7 @@ module tb_logic;
         $display("parameters %s (corner %s), phase window %.2f ns", parameter_file(),
                  text_parameter("corner"), to_ns(loop.lockwin.threshold_s));
 
+        if (selected("B")) case_b();
         if (selected("R3")) case_r3();
         if (selected("R5")) begin
             case_r5_end_code();

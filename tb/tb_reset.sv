@@ -8,7 +8,7 @@ module tb_reset;
     localparam real TOP_CODE_HZ = 1963.0e6;
     localparam real CODE_STEP_HZ = 26.8e6;
     localparam int  STATES = 12;
-    localparam int  OUTPUTS = 8;
+    localparam int  OUTPUTS = 9;
     localparam int  WAIT_CYCLES = 8000;
     localparam logic [3:0] STATUS = 4'h6;
     localparam logic [3:0] SEARCH_RESULT = 4'h7;
@@ -40,7 +40,8 @@ module tb_reset;
             4: return "hold";
             5: return "icp";
             6: return "lock";
-            default: return "fault";
+            7: return "fault";
+            default: return "bypass";
         endcase
     endfunction
 
@@ -121,6 +122,7 @@ module tb_reset;
         unknown[index][5] |= !is_known({12'd0, icp});
         unknown[index][6] |= !is_known({15'd0, lock});
         unknown[index][7] |= !is_known({15'd0, fault});
+        unknown[index][8] |= !is_known({15'd0, bypass});
     endtask
 
     task automatic reset_in_state(int index);

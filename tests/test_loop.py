@@ -707,3 +707,311 @@ def test_placement_finishes_after_the_whole_run_cycles(tmp_path):
     assert whole["reference"] == judged["reference"]
     assert whole["finish"] - judged["finish"] == pytest.approx(
         (loop.WHOLE_CYCLES - loop.TRANSISTOR_CYCLES) * loop.REF_PERIOD)
+
+
+def test_a_word_step_reaches_the_ratio_four_edges_on():
+    low = (26 << 22) | 12345
+    plain = loop.modulator_ratios(low, 400)
+    stepped_up = loop.modulator_ratios(low, 400, [(300, low + (1 << 22))])
+    assert np.nonzero(stepped_up != plain)[0][0] == 300 + loop.MODULATOR_LATENCY
+    assert set((stepped_up - plain)[300 + loop.MODULATOR_LATENCY:].tolist()) == {1}
+    assert loop.modulator_ratios(WORD, 400, [(300, WORD)]).tolist() == \
+        loop.modulator_ratios(WORD, 400).tolist()
+
+
+@pytest.mark.parametrize("change", [13107, -13107, -524288])
+def test_modulator_phase_takes_each_ratio_against_its_own_word(change):
+    phase = loop.modulator_phase(WORD, 3000, steps=[(300, WORD + change)])
+    assert np.abs(phase).max() < 3
+    assert abs(phase[100:300].mean() - phase[400:3000].mean()) < 0.05
+    means = loop.modulator_means(WORD, 3000, [(300, WORD + change)])
+    assert means[303] == loop.mean_ratio(WORD)
+    assert means[304] == loop.mean_ratio(WORD + change)
+    # against the first word alone the phase runs away by the change in every ratio
+    drifting = np.cumsum(loop.modulator_ratios(WORD, 3000, [(300, WORD + change)])
+                         - loop.mean_ratio(WORD))
+    assert drifting[-1] == pytest.approx((3000 - 303) * change / 2 ** 22, abs=3)
+
+
+def test_word_alters_set_the_bits_that_change():
+    assert loop.word_alters(0b101, 0b110).splitlines() == [
+        "alter v.xosc.xmash.vword0 = 0", "alter v.xosc.xmash.vword1 = 1"]
+    assert len(loop.word_alters(WORD, WORD + (1 << 26)).splitlines()) == 1
+    with pytest.raises(ValueError):
+        loop.word_alters(WORD, WORD)
+
+
+def test_step_pauses_fall_half_a_period_from_the_reference(monkeypatch):
+    first, second, stop = loop.step_pauses()
+    source_edge = loop.REF_DELAY + loop.REF_EDGE / 2
+    for pause in (first, second):
+        assert np.mod(pause - source_edge, loop.REF_PERIOD) == \
+            pytest.approx(loop.REF_PERIOD / 2, abs=1e-15)
+    assert abs(first - loop.SETTLE_STOP) < loop.REF_PERIOD
+    assert second - first == pytest.approx(loop.STEP_DWELL, abs=loop.REF_PERIOD)
+    assert stop - second == pytest.approx(loop.STEP_DWELL)
+    monkeypatch.setattr(loop, "STEP_DWELL", 1e-6)
+    assert loop.step_pauses()[2] - loop.step_pauses()[1] == pytest.approx(1e-6)
+
+
+def test_word_step_edges_take_the_next_edge_and_refuse_a_close_one():
+    edges = 3e-9 + np.arange(100) * loop.REF_PERIOD
+    assert loop.word_step_edges(edges, [edges[10] + 8e-9, edges[40] - 3e-9]) == [11, 40]
+    with pytest.raises(MeasureError):
+        loop.word_step_edges(edges, [edges[10] + 0.5e-9])
+    with pytest.raises(MeasureError):
+        loop.word_step_edges(edges, [edges[10] - 0.5e-9])
+    with pytest.raises(MeasureError):
+        loop.word_step_edges(edges, [edges[-1] + 5e-9])
+    with pytest.raises(MeasureError):
+        loop.word_step_edges(edges, [1e-9])
+
+
+def test_frequency_step_lag_known_answers():
+    ratio = 27.306
+    early = loop.frequency_step_lag(PARAMETERS, 200e3, ratio, np.array([-1e-9, 0.0, 4e-9]))
+    assert early[:2].tolist() == [0.0, 0.0]
+    # before the loop answers, the edges fall behind by the step's own cycles
+    assert early[2] == pytest.approx(200e3 * 4e-9 / (ratio * 64e6), rel=0.01)
+    assert loop.frequency_step_lag(PARAMETERS, -200e3, ratio, np.array([4e-9]))[0] == \
+        pytest.approx(-early[2])
+    # the lag peaks where the frequency error crosses zero, and a type-2 loop ends without one
+    times = np.arange(0, 60e-6, 5e-9)
+    lag = loop.frequency_step_lag(PARAMETERS, 200e3, ratio, times)
+    error = loop.frequency_step_response(PARAMETERS, 200e3, times)
+    crossing = times[np.nonzero(error < 0)[0][0]]
+    assert times[np.argmax(lag)] == pytest.approx(crossing, abs=10e-9)
+    assert abs(lag[-1]) < 0.02 * lag.max()
+
+
+WORD_STEP = {"start": 2e-6 + 5e-9, "hz": 200e3, "ratio": 27.306}
+
+
+def word_step_run(scale=1.0, offset=0.0, cycles=200):
+    times = 1e-9 + np.arange(cycles) * loop.REF_PERIOD
+    baseline = SETTLED + loop.phase_step_response(PARAMETERS, -0.5e-9, times)
+    lag = loop.frequency_step_lag(PARAMETERS, WORD_STEP["hz"] * scale, WORD_STEP["ratio"],
+                                  times - WORD_STEP["start"])
+    return times, baseline + lag + offset, baseline
+
+
+def test_frequency_step_comparison_of_the_model_with_itself():
+    times, underlying, baseline = word_step_run(offset=30e-12)
+    error, peak = loop.frequency_step_comparison(times, underlying, baseline, WORD_STEP,
+                                                 PARAMETERS)
+    assert error < 1e-6
+    assert 20e-12 < peak < 200e-12
+
+
+def test_frequency_step_comparison_catches_a_doubled_or_reversed_step():
+    times, doubled, baseline = word_step_run(scale=2.0)
+    assert 95 < loop.frequency_step_comparison(times, doubled, baseline, WORD_STEP,
+                                               PARAMETERS)[0] < 101
+    halved = dict(WORD_STEP, hz=2 * WORD_STEP["hz"])
+    _, plain, _ = word_step_run()
+    assert 45 < loop.frequency_step_comparison(times, plain, baseline, halved, PARAMETERS)[0] < 51
+    _, reversed_step, _ = word_step_run(scale=-1.0)
+    assert loop.frequency_step_comparison(times, reversed_step, baseline, WORD_STEP,
+                                          PARAMETERS)[0] > 195
+    # the model's answer to the phase step before is taken off, not left in the comparison
+    assert loop.frequency_step_comparison(times, plain, np.full(times.size, SETTLED), WORD_STEP,
+                                          PARAMETERS)[0] > 20
+
+
+def test_frequency_step_comparison_of_short_missing_or_garbled_runs_fails():
+    times, underlying, baseline = word_step_run()
+    with pytest.raises(MeasureError):
+        loop.frequency_step_comparison(times[120:], underlying[120:], baseline[120:], WORD_STEP,
+                                       PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.frequency_step_comparison(times[:140], underlying[:140], baseline[:140], WORD_STEP,
+                                       PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.frequency_step_comparison(np.delete(times, 150), np.delete(underlying, 150),
+                                       np.delete(baseline, 150), WORD_STEP, PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.frequency_step_comparison(times, underlying[:-1], baseline, WORD_STEP, PARAMETERS)
+    garbled = underlying.copy()
+    garbled[170] = np.nan
+    with pytest.raises(MeasureError):
+        loop.frequency_step_comparison(times, garbled, baseline, WORD_STEP, PARAMETERS)
+    with pytest.raises(MeasureError):
+        loop.frequency_step_comparison(times, underlying, baseline, dict(WORD_STEP, hz=0.0),
+                                       PARAMETERS)
+
+
+def test_word_step_comparisons_judge_each_step_on_what_came_before():
+    times = 1e-9 + np.arange(700) * loop.REF_PERIOD
+    steps = [dict(WORD_STEP, start=4e-6 + 5e-9),
+             {"start": 7e-6 + 5e-9, "hz": 8e6, "ratio": 27.431}]
+    underlying = SETTLED + loop.phase_step_response(PARAMETERS, -0.5e-9, times - times[0])
+    for word_step, scale in zip(steps, (1.0, 0.5)):
+        underlying = underlying + loop.frequency_step_lag(
+            PARAMETERS, word_step["hz"] * scale, word_step["ratio"], times - word_step["start"])
+    before = times < steps[0]["start"]
+    settled = {"times": times[before], "underlying": underlying[before], "all_times": times,
+               "all_underlying": underlying, "word_steps": steps}
+    (channel, channel_peak), (large, large_peak) = loop.word_step_comparisons(settled, PARAMETERS)
+    assert channel < 0.1
+    assert 48 < large < 52
+    assert large_peak > 20 * channel_peak
+
+
+def levels(grid, breakpoints, start):
+    """A logic wave on grid from (time, level) changes, each a 20 ps ramp."""
+    times, values = [0.0], [start]
+    for time, level in breakpoints:
+        times += [time, time + 20e-12]
+        values += [values[-1], level]
+    return np.interp(grid, times, values)
+
+
+def write_settling_run(path, steps_taken=None, flip_at=None, lag=1.4e-9):
+    """A settling run whose divided edges sit lag after the reference, less the modulator's
+    phase, with the word stepped at each pause; steps_taken sets the words the modulator took."""
+    pauses = loop.step_pauses()
+    cycles = int(pauses[2] / loop.REF_PERIOD) - 1
+    ref = loop.REF_DELAY + loop.REF_EDGE / 2 + 0.9e-9 + np.arange(cycles) * loop.REF_PERIOD
+    step_words = [loop.command_word(1747.6e6), loop.command_word(1755.6e6)]
+    edges = []
+    taken = []
+    for pause in pauses[:2]:
+        taken.append(int(np.searchsorted(ref + lag, pause)))
+    steps = list(zip(taken, step_words)) if steps_taken is None else steps_taken
+    ratios = loop.modulator_ratios(WORD, cycles + 2, steps)
+    means = loop.modulator_means(WORD, cycles + 2, steps)
+    phase = loop.modulator_phase(WORD, cycles + 2, steps=steps)
+    edges = ref + lag + loop.REF_PERIOD / means[1:cycles + 1] * phase[1:cycles + 1]
+    words = ratios.copy()
+    if flip_at is not None:
+        words[flip_at] ^= 1
+    grid = np.union1d(np.arange(0, pauses[2], 1e-9), np.concatenate((ref, edges)) + 10e-12)
+    div = levels(grid, [(1e-9, 0.0)] + [change for edge in edges
+                                        for change in ((edge, VDD), (edge + 6e-9, 0.0))], VDD)
+    clock = levels(grid, [change for edge in ref
+                          for change in ((edge, VDD), (edge + loop.REF_PERIOD / 2, 0.0))], 0.0)
+    held = [(edge + 0.3e-9, index + 1) for index, edge in enumerate(edges)]
+    program = [(time, (words[index] // 4 - 4)) for time, index in held]
+    swallow = [(time, words[index] % 4) for time, index in held]
+    first_program, first_swallow = divmod(int(words[0]), 4)
+    columns = {
+        "v(ref_clk)": clock, "v(div_clk)": div, "v(vctrl)": np.full(grid.size, 0.8),
+        "v(xcore.xfilter.c1_top)": np.full(grid.size, 0.79),
+        "v(xosc.p1)": levels(grid, [(t, VDD * (p // 2)) for t, p in program],
+                             VDD * ((first_program - 4) // 2)),
+        "v(xosc.p0)": levels(grid, [(t, VDD * (p % 2)) for t, p in program],
+                             VDD * ((first_program - 4) % 2)),
+        "v(xosc.s1)": levels(grid, [(t, VDD * (s // 2)) for t, s in swallow],
+                             VDD * (first_swallow // 2)),
+        "v(xosc.s0)": levels(grid, [(t, VDD * (s % 2)) for t, s in swallow],
+                             VDD * (first_swallow % 2))}
+    names = ["time"] + list(columns)
+    np.savetxt(path, np.column_stack([grid] + list(columns.values())), header=" ".join(names),
+               comments="")
+    return taken, step_words, edges
+
+
+def settling_corner(tmp_path, monkeypatch, decks):
+    monkeypatch.setattr(loop, "SETTLE_STOP", 2.2e-6)
+    monkeypatch.setattr(loop, "STEP_DWELL", 0.6e-6)
+    monkeypatch.setattr(loop, "run_paused",
+                        lambda corner, deck, name, substitutions: decks.append(substitutions))
+    return loop.Corner("tt", VDD, "", "", tmp_path)
+
+
+SETTLING_TABLE = [(0.6, 1.70), (1.0, 1.80)]
+
+
+def test_settling_run_reads_the_word_steps(tmp_path, monkeypatch):
+    decks = []
+    corner = settling_corner(tmp_path, monkeypatch, decks)
+    taken, step_words, edges = write_settling_run(tmp_path / "settle.txt")
+    settled = loop.settle(corner, 6, SETTLING_TABLE, WORD, 1000.0, step_words)
+    assert decks[0]["FIRST_WORD"] == loop.word_alters(WORD, step_words[0])
+    assert decks[0]["SECOND_WORD"] == loop.word_alters(step_words[0], step_words[1])
+    assert float(decks[0]["STOP"]) == pytest.approx(loop.step_pauses()[2], rel=1e-6)
+    assert settled["drift_less_modulator_ps"] < 0.05
+    assert np.abs(settled["all_underlying"] - 1.4e-9).max() < 0.05e-12
+    assert settled["times"].max() < loop.step_pauses()[0] < settled["all_times"].max()
+    # each wave crosses mid-rail halfway up its 20 ps ramp
+    assert [step["start"] for step in settled["word_steps"]] == \
+        pytest.approx([edges[index + loop.MODULATOR_LATENCY - 1] + 10e-12 for index in taken],
+                      abs=0.1e-12)
+    assert settled["word_steps"][0]["hz"] == pytest.approx(200e3, abs=20)
+    assert settled["word_steps"][1]["hz"] == pytest.approx(8e6, abs=20)
+    assert settled["vctrl_steps"] == pytest.approx((0.8, 0.8))
+
+
+def test_settling_run_off_the_stepped_words_fails(tmp_path, monkeypatch):
+    corner = settling_corner(tmp_path, monkeypatch, [])
+    taken, step_words, _ = write_settling_run(tmp_path / "settle.txt", flip_at=160)
+    with pytest.raises(MeasureError):
+        loop.settle(corner, 6, SETTLING_TABLE, WORD, 1000.0, step_words)
+    late = [(index + 1, word) for index, word in zip(taken, step_words)]
+    write_settling_run(tmp_path / "settle.txt", steps_taken=late)
+    with pytest.raises(MeasureError):
+        loop.settle(corner, 6, SETTLING_TABLE, WORD, 1000.0, step_words)
+    write_settling_run(tmp_path / "settle.txt", steps_taken=[])
+    with pytest.raises(MeasureError):
+        loop.settle(corner, 6, SETTLING_TABLE, WORD, 1000.0, step_words)
+
+
+def test_settling_run_garbled_or_missing_fails(tmp_path, monkeypatch):
+    corner = settling_corner(tmp_path, monkeypatch, [])
+    with pytest.raises(MeasureError):
+        loop.settle(corner, 6, SETTLING_TABLE, WORD, 1000.0, [WORD + 2, WORD + 4])
+    write_settling_run(tmp_path / "settle.txt")
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[500] = lines[500].replace(" ", " x", 1)
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        loop.settle(corner, 6, SETTLING_TABLE, WORD, 1000.0, [WORD + 2, WORD + 4])
+
+
+def test_word_steps_move_toward_the_middle_of_the_curve():
+    table = [(0.65, 1.728), (0.9, 1.748), (1.15, 1.770)]
+    assert loop.step_targets(table, 0.80, 0.9) == pytest.approx((1747.6e6, 1755.6e6))
+    assert loop.step_targets(table, 1.00, 0.9) == pytest.approx((1747.2e6, 1739.2e6))
+
+
+def test_landing_control_on_and_past_the_curve():
+    table = [(0.65, 1.728), (0.9, 1.748), (1.15, 1.770)]
+    assert loop.landing_control(table, 1.738) == pytest.approx(0.775)
+    assert loop.landing_control(table, 1.781) == pytest.approx(1.275)
+    assert loop.landing_control(table, 1.720) == pytest.approx(0.55)
+
+
+def landing_runs(monkeypatch, log):
+    decks = []
+
+    def run_deck(corner, deck, name, substitutions=None, cwd=None):
+        decks.append(substitutions)
+        return {}, log
+
+    monkeypatch.setattr(loop, "run_deck", run_deck)
+    monkeypatch.setattr(loop.fit, "prescaler_input", lambda cells: "")
+    return decks
+
+
+def test_landing_point_joins_the_curve(monkeypatch):
+    table = [(0.65, 1.728), (0.9, 1.748), (1.15, 1.770)]
+    decks = landing_runs(monkeypatch, "tuning code 6 vctrl 0.7750 ghz 1.7395 tank 1.07\n")
+    corner = loop.Corner("tt", VDD, "", "", None)
+    landed = loop.measure_landing(corner, 6, table, 1.07, 1.738)
+    assert decks[0]["TUNES"] == "0.7750"
+    assert landed == [(0.65, 1.728), (0.775, 1.7395), (0.9, 1.748), (1.15, 1.770)]
+
+
+def test_landing_outside_compliance_or_without_a_point_fails(monkeypatch):
+    table = [(0.65, 1.728), (0.9, 1.748), (1.15, 1.770)]
+    corner = loop.Corner("tt", VDD, "", "", None)
+    decks = landing_runs(monkeypatch, "tuning code 6 vctrl 1.3 ghz 1.79 tank 1.07\n")
+    with pytest.raises(MeasureError):
+        loop.measure_landing(corner, 6, table, 1.07, 1.786)
+    assert decks == []
+    landing_runs(monkeypatch, "noise\n")
+    with pytest.raises(MeasureError):
+        loop.measure_landing(corner, 6, table, 1.07, 1.738)
+    landing_runs(monkeypatch, "tuning code 6 vctrl 0.7750 ghz 1.7395 tank 1.07\n" * 2)
+    with pytest.raises(MeasureError):
+        loop.measure_landing(corner, 6, table, 1.07, 1.738)

@@ -72,61 +72,138 @@ def test_pump_log_without_points_or_with_a_dead_side_fails():
                         "pump vctrl 1.35 off -1e-6 up 1e-5 dn -1e-5\n")
 
 
-def synthetic_tank(bank_curve=0.0, change_curve=(0.0, 0.0, 0.0)):
-    return fit.Tank(6.8e-21, (2.2e-22, 4.4e-22, 8.8e-22, 1.75e-21), (0.45, 0.9, 1.35),
-                    (3.0e-22, 0.0, -3.0e-22), (-0.04, 0.0, 0.03), bank_curve, change_curve)
+BITS = (2.2e-22, 4.4e-22, 8.8e-22, 1.75e-21)
 
 
-def test_tank_fit_recovers_bits_and_varactor():
-    truth = synthetic_tank()
-    _, wanted = fit.tank_points_wanted(1.8, 0.9)
-    points = [(code, round(v, 3), truth.frequency(code, v)) for code, v in wanted]
-    tank, miss = fit.fit_tank(points, (0.45, 0.9, 1.35))
+class STank:
+    """A tank whose varactor follows a tanh in vctrl, with a swing term in the bank."""
+
+    def __init__(self, centre=0.85, bank_curve=0.0, change_curve=0.0):
+        self.centre, self.bank_curve, self.change_curve = centre, bank_curve, change_curve
+
+    def inverse(self, code, vctrl):
+        bank = sum(value for bit, value in enumerate(BITS) if (code >> bit) & 1)
+        shape = np.tanh((vctrl - self.centre) / 0.4)
+        return (6.8e-21 + bank * (1 - 0.02 * shape) + (self.bank_curve + self.change_curve * shape)
+                * bank ** 2 - 3.0e-22 * shape)
+
+    def frequency(self, code, vctrl):
+        return 1 / (2 * np.pi * np.sqrt(self.inverse(code, vctrl)))
+
+    def gain(self, code, vctrl, delta=1e-5):
+        return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
+
+
+def fitted(truth, swept=fit.SWEPT_CODES, extra=()):
+    voltages, wanted = fit.tank_points_wanted(1.8, 0.9)
+    points = [(code, v, truth.frequency(code, v)) for code, v in list(wanted) + list(extra)]
+    return fit.fit_tank(points, voltages, swept)
+
+
+def test_knots_run_from_the_pump_overrun_through_vmid():
+    voltages = fit.tuning_voltages(0.9)
+    assert len(voltages) == 9 >= 7
+    assert voltages[0] == pytest.approx(0.35)
+    assert voltages[4] == pytest.approx(0.9)
+    assert voltages[-1] == pytest.approx(1.45)
+    assert np.all(np.diff(voltages) > 0)
+    # closest at the ends, where the curve bends into its knee
+    assert voltages[1] - voltages[0] < 0.05 < voltages[5] - voltages[4]
+
+
+def test_spline_follows_a_cubic_and_a_parabola():
+    x = np.array([0.0, 0.3, 0.7, 1.0, 1.6])
+    slopes = fit.spline_slopes(x, x ** 3 + x)
+    assert slopes == pytest.approx(3 * x ** 2 + 1, rel=1e-9)
+    assert fit.hermite(x, x ** 3 + x, slopes, 0.5) == pytest.approx(0.625)
+    assert fit.hermite(x, x ** 3 + x, slopes, 0.5, derivative=True) == pytest.approx(1.75)
+    three = np.array([0.0, 0.5, 1.5])
+    assert fit.spline_slopes(three, three ** 2 + three) == pytest.approx([1.0, 2.0, 4.0])
+
+
+def test_spline_stays_monotone_and_straight_past_the_ends():
+    x = np.arange(5.0)
+    y = np.array([0.0, 0.0, 1.0, 1.05, 1.1])
+    slopes = fit.spline_slopes(x, y)
+    dense = fit.hermite(x, y, slopes, np.linspace(0, 4, 401))
+    assert np.all(np.diff(dense) >= -1e-12)
+    assert fit.hermite(x, y, slopes, 5.0) == pytest.approx(1.1 + slopes[-1])
+    assert fit.hermite(x, y, slopes, -1.0, derivative=True) == pytest.approx(slopes[0])
+    with pytest.raises(fit.FitError):
+        fit.spline_slopes([0.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+
+
+def test_tank_fit_follows_an_s_curve_between_its_knots():
+    truth = STank()
+    tank, miss = fitted(truth)
     assert miss < 1e3
-    assert tank.bits_s2 == pytest.approx(truth.bits_s2, rel=1e-6)
-    assert tank.gain(7, 0.9) == pytest.approx(truth.gain(7, 0.9), rel=1e-4)
-    assert tank.gain(7, 0.9) > 0
-    assert tank.frequency(0, 0.9) > tank.frequency(15, 0.9)
+    knots = np.array(tank.voltages)
+    for code in (0, 3, 7, 12, 15):
+        for v in (knots[:-1] + knots[1:]) / 2:
+            assert tank.frequency(code, v) == pytest.approx(truth.frequency(code, v), abs=0.1e6)
+            assert tank.gain(code, v) == pytest.approx(truth.gain(code, v), rel=0.03)
+    # the gain at the top of the range is a third of its peak, which the fit keeps
+    assert truth.gain(7, 1.3) < 0.4 * truth.gain(7, 0.85)
+    assert tank.gain(7, 1.3) == pytest.approx(truth.gain(7, 1.3), rel=0.02)
     vctrl = tank.control_for(7, truth.frequency(7, 1.0), 0.45, 1.35)
-    assert vctrl == pytest.approx(1.0, abs=1e-6)
+    assert vctrl == pytest.approx(1.0, abs=2e-3)
     assert tank.control_for(7, 3e9, 0.45, 1.35) is None
 
 
 def test_tank_fit_follows_a_bank_that_bends():
-    truth = synthetic_tank(6e18, (-3e18, 0.0, 4e18))
-    _, wanted = fit.tank_points_wanted(1.8, 0.9)
-    points = [(code, round(v, 3), truth.frequency(code, v)) for code, v in wanted]
-    tank, miss = fit.fit_tank(points, (0.45, 0.9, 1.35))
+    truth = STank(centre=0.9, bank_curve=6e18, change_curve=4e18)
+    tank, miss = fitted(truth)
     assert miss < 1e3
-    assert tank.bank_curve == pytest.approx(6e18, rel=1e-4)
+    assert tank.bank_curve == pytest.approx(6e18, rel=1e-3)
     for code in range(16):
-        for v in (0.45, 0.7, 0.9, 1.35):
+        for v in tank.voltages:
             assert tank.frequency(code, v) == pytest.approx(truth.frequency(code, v), abs=1e3)
 
 
 def test_straight_tank_misses_a_bent_bank():
-    truth = synthetic_tank(6e18, (-3e18, 0.0, 4e18))
-    _, wanted = fit.tank_points_wanted(1.8, 0.9)
-    points = [(code, round(v, 3), truth.frequency(code, v)) for code, v in wanted]
-    _, miss = fit.fit_tank(points, (0.45, 0.9, 1.35), swept=(0, 15))
-    assert miss > 1e6
+    _, miss = fitted(STank(bank_curve=6e18, change_curve=4e18), swept=(0, 15),
+                     extra=[(code, v) for code in (4, 11) for v in (0.5, 1.3)])
+    assert miss > 0.5e6
 
 
 def test_tank_fit_shows_a_point_it_cannot_follow():
-    truth = synthetic_tank()
-    _, wanted = fit.tank_points_wanted(1.8, 0.9)
-    points = [(code, round(v, 3), truth.frequency(code, v)) for code, v in wanted]
-    code, v, hz = points[-2]
-    points[-2] = (code, v, hz + 10e6)
-    _, miss = fit.fit_tank(points, (0.45, 0.9, 1.35))
-    assert miss == pytest.approx(10e6, rel=1e-3)
+    truth = STank()
+    voltages, wanted = fit.tank_points_wanted(1.8, 0.9)
+    points = [(code, v, truth.frequency(code, v)) for code, v in wanted]
+    points.append((11, 1.0, truth.frequency(11, 1.0) + 10e6))
+    _, miss = fit.fit_tank(points, voltages)
+    assert miss == pytest.approx(10e6, rel=1e-2)
 
 
 def test_tank_fit_without_separable_codes_fails():
-    truth = synthetic_tank()
+    truth = STank()
     points = [(code, 0.9, truth.frequency(code, 0.9)) for code in (0, 5, 10, 15)]
     with pytest.raises(fit.FitError):
-        fit.fit_tank(points, (0.45, 0.9, 1.35))
+        fit.fit_tank(points, fit.tuning_voltages(0.9))
+
+
+def test_tank_fit_with_a_knot_missing_fails():
+    truth = STank()
+    voltages, wanted = fit.tank_points_wanted(1.8, 0.9)
+    missing = (fit.SWEPT_CODES[1], voltages[2])
+    points = [(code, v, truth.frequency(code, v)) for code, v in wanted if (code, v) != missing]
+    with pytest.raises(fit.FitError):
+        fit.fit_tank(points, voltages)
+
+
+def test_parameter_curves_are_the_tanks():
+    tank, _ = fitted(STank())
+    values = fit.curve_values(tank, 0.9, 1.8)
+    curves = fit.Curves(values)
+    for code in (0, 7, 15):
+        for v in (0.3, 0.45, 0.61, 0.9, 1.27, 1.5):
+            assert curves.frequency(code, v) == pytest.approx(tank.frequency(code, v), abs=1.0)
+            assert curves.gain(code, v) == pytest.approx(tank.gain(code, v), rel=1e-9)
+    assert values["f_low_hz_c7"] == pytest.approx(tank.frequency(7, 0.45))
+    assert values["f_high_hz_c7"] == pytest.approx(tank.frequency(7, 1.35))
+    values["tune_knots"] = 1
+    with pytest.raises(fit.FitError):
+        fit.Curves(values)
 
 
 def test_no_oscillation_line_fails():
@@ -326,3 +403,33 @@ def test_garbled_prescaler_netlist_fails():
         fit.prescaler_input(extracted().replace(".ends esparto_prescaler", ""))
     with pytest.raises(fit.FitError):
         fit.prescaler_input(extracted()[:2000])
+
+
+def test_tail_time_constants_in_circuit_and_bypassed():
+    log = "tail filter seconds 1.7e-05\nnoise\ntail bypass seconds 4.2e-08\n"
+    assert fit.tail_time_constant(log) == pytest.approx(17e-6)
+    assert fit.tail_time_constant(log, "bypass") == pytest.approx(42e-9)
+    with pytest.raises(fit.FitError):
+        fit.tail_time_constant("tail filter seconds 1.7e-05\n", "bypass")
+    with pytest.raises(fit.FitError):
+        fit.tail_time_constant("tail filter seconds tail_tau\n")
+
+
+def test_control_stops_at_the_curve_peak():
+    knots = [0.35, 0.6, 0.9, 1.2, 1.3, 1.4]
+    hz = [1.70e9, 1.72e9, 1.745e9, 1.76e9, 1.7615e9, 1.7605e9]
+    values = {"tune_knots": len(knots)}
+    for k, (v, f) in enumerate(zip(knots, hz)):
+        values[f"tune_v{k}"] = v
+    slopes = fit.spline_slopes(knots, hz)
+    for code in range(16):
+        for k in range(len(knots)):
+            values[f"f_v{k}_hz_c{code}"] = hz[k]
+            values[f"g_v{k}_hz_per_v_c{code}"] = slopes[k]
+    curves = fit.Curves(values)
+    # 1.761 GHz lies both before the peak at 1.3 V and past it, where the loop cannot hold
+    vctrl = curves.control_for(3, 1.761e9, 0.35, 1.4)
+    assert 1.2 < vctrl < 1.3
+    assert curves.frequency(3, vctrl) == pytest.approx(1.761e9, abs=1.0)
+    assert curves.gain(3, vctrl) > 0
+    assert curves.control_for(3, 1.762e9, 0.35, 1.4) is None

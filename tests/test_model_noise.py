@@ -116,3 +116,21 @@ def test_plot_refuses_a_garbled_table(tmp_path):
     offsets, columns = plot_noise.read_table(table)
     assert offsets == pytest.approx([1e4, 1e5])
     assert columns["oscillator"] == pytest.approx([-90.0, -100.0])
+
+
+def test_part_of_a_source_integrates_to_its_share():
+    frequency = np.logspace(3, 8, 2000)
+    sources = {"oscillator": np.full(frequency.size, 1e-12), "pump": np.full(frequency.size, 1e-13)}
+    whole = np.degrees(np.sqrt(1e-12 * (noise.HIGH_HZ - noise.LOW_HZ)))
+    offsets = [1e3, 1e8]
+    half = noise.part_degrees(frequency, sources, "oscillator", offsets, [-110.0, -110.0],
+                              [-113.0103, -113.0103])
+    assert half == pytest.approx(whole / np.sqrt(2), rel=1e-3)
+    quarter = noise.part_degrees(frequency, sources, "oscillator", offsets, [-110.0, -110.0],
+                                 [-116.0206, -116.0206])
+    assert quarter == pytest.approx(half / np.sqrt(2), rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.part_degrees(frequency, sources, "oscillator", offsets, [-116.0, -116.0],
+                           [-110.0, -110.0])
+    with pytest.raises(ValueError):
+        noise.part_degrees(frequency, sources, "oscillator", [1e6], [-110.0], [-113.0])

@@ -25,10 +25,9 @@ def bench_log():
 
 def test_deck_runs_evenly_spaced_points_settled_as_vmid():
     text = tuning_sweep.sweep_deck(tuning_sweep.DECK.read_text(), 9)
-    assert "foreach point 0 1 2 3 4 5 6 7 8\n let tune = 0.45 + (vhigh - 0.45)*$point/8\n" in text
-    assert "let tune = vmid" not in text
-    assert "settle_start[1]" in text and "settle_start[$point]" not in text
-    assert "compose settle_end values 20e-9 30e-9 40e-9 40e-9\n" in text
+    assert ("foreach point 0 1 2 3 4 5 6 7 8\n let tune = 0.45 + (vhigh - 0.45)*$point/8\n"
+            " let inner = 1\n let k = 0\n") in text
+    assert "let inner = 0" not in text
     assert "f_low_ghz_c" not in text and "foreach step" not in text
     assert text.rstrip().endswith(".endc\n\n.end")
     assert text.count("set num_threads=1") == 1
@@ -37,7 +36,7 @@ def test_deck_runs_evenly_spaced_points_settled_as_vmid():
 def test_deck_of_another_shape_fails():
     deck = tuning_sweep.DECK.read_text()
     with pytest.raises(SweepError):
-        tuning_sweep.sweep_deck(deck.replace("  let tune = vmid\n", "  let tune = 0.9\n"), 9)
+        tuning_sweep.sweep_deck(deck.replace("foreach point 0 1 2 3 4 5 6", "foreach point 0 1 2"), 9)
     with pytest.raises(SweepError):
         tuning_sweep.sweep_deck(deck.replace("compose settle_mid", "compose settle_middle"), 9)
     with pytest.raises(SweepError):

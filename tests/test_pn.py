@@ -317,3 +317,246 @@ def test_lossy_tank_simulated_meets_leeson(tmp_path):
     assert isf["frequency"] == pytest.approx(1.747e9, rel=0.01)
     assert result["gamma_rms"] == pytest.approx(0.5 / np.sqrt(2), rel=0.06)
     assert result["total"] == pytest.approx(expected, abs=0.5)
+
+
+def test_slow_node_known_answer():
+    # (1e8 Hz/V)^2 * 1e-16 V^2/Hz / (2 * (1e6 Hz)^2) = 5e-13
+    level = pn.slow_dbc({"gate": 1e8}, {"gate": 1e-16}, 1e6)
+    assert level == pytest.approx(-123.010, abs=0.001)
+    doubled = pn.slow_dbc({"gate": 2e8}, {"gate": 1e-16}, 1e6)
+    assert doubled - level == pytest.approx(6.021, abs=0.001)
+    assert pn.slow_dbc({"gate": -1e8}, {"gate": 1e-16}, 1e6) == pytest.approx(level)
+    both = pn.slow_dbc({"gate": 1e8, "supply": 1e8}, {"gate": 1e-16, "supply": 1e-16}, 1e6)
+    assert both - level == pytest.approx(3.010, abs=0.001)
+    unequal = pn.slow_dbc({"gate": 1e8, "supply": 2e8}, {"gate": 1e-16, "supply": 1e-16}, 1e6)
+    swapped = pn.slow_dbc({"gate": 2e8, "supply": 1e8}, {"gate": 1e-16, "supply": 1e-16}, 1e6)
+    assert unequal == pytest.approx(level + 10 * np.log10(5), abs=1e-6)
+    assert swapped == pytest.approx(unequal)
+    curve = pn.slow_dbc({"gate": 1e8}, {"gate": np.array([1e-16, 1e-16])}, np.array([1e5, 1e6]))
+    assert curve == pytest.approx([level + 20, level], abs=1e-6)
+
+
+def test_slow_node_refuses_a_missing_gain_or_a_bad_density():
+    with pytest.raises(PnError):
+        pn.slow_dbc({"gate": 1e8}, {"supply": 1e-16}, 1e6)
+    with pytest.raises(PnError):
+        pn.slow_dbc({"gate": 1e8}, {"gate": -1e-16}, 1e6)
+    with pytest.raises(PnError):
+        pn.slow_dbc({"gate": 1e8}, {"gate": float("nan")}, 1e6)
+    with pytest.raises(PnError):
+        pn.slow_dbc({"gate": 1e8}, {"gate": 1e-16}, 0.0)
+
+
+def test_cycle_means_of_a_sine_on_a_level():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    value = 0.7 + 0.5 * np.sin(2 * np.pi * time / PERIOD)
+    edges = np.arange(1, 9) * PERIOD
+    assert pn.cycle_means(time, value, edges) == pytest.approx(np.full(7, 0.7), abs=1e-6)
+    with pytest.raises(PnError):
+        pn.cycle_means(time, value, np.array([2 * PERIOD, 12 * PERIOD]))
+
+
+GAINS = {"tail_gate": 50e6, "varactor_gates": -30e6}
+STEP_TIMES = {"tail_gate": 10e-9, "varactor_gates": 30e-9}
+
+
+def stepped_runs(gains=GAINS, times=STEP_TIMES, stop=50e-9):
+    """Crossings of a reference and of a twin whose frequency follows two stepped nodes."""
+    grid = np.linspace(0, stop, 200001)
+    moves = {"tail_gate": np.where(grid > times["tail_gate"],
+                                   5e-3 * np.exp(-(grid - times["tail_gate"]) / 600e-9), 0.0),
+             "varactor_gates": np.where(grid > times["varactor_gates"],
+                                        4e-3 * np.exp(-(grid - times["varactor_gates"]) / 14e-9),
+                                        0.0)}
+    frequency = 1 / PERIOD + sum(gains[name] * moves[name] for name in moves)
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (frequency[1:] + frequency[:-1]) / 2)])
+    cycles = np.arange(1, int(phase[-1]))
+    stepped = np.interp(cycles, phase, grid)
+    reference = cycles * PERIOD
+    count = min(stepped.size, reference.size)
+    deviations = {name: pn.cycle_means(grid, move, stepped[:count]) for name, move in moves.items()}
+    return reference[:count], stepped[:count], deviations
+
+
+def test_static_sensitivities_are_recovered():
+    reference, stepped, deviations = stepped_runs()
+    gains, residual = pn.static_sensitivities(reference, stepped, deviations, STEP_TIMES)
+    assert gains["tail_gate"] == pytest.approx(50e6, rel=0.01)
+    assert gains["varactor_gates"] == pytest.approx(-30e6, rel=0.01)
+    assert residual < 5e3
+    swapped_reference, swapped, moved = stepped_runs({"tail_gate": -30e6, "varactor_gates": 50e6})
+    gains, _ = pn.static_sensitivities(swapped_reference, swapped, moved, STEP_TIMES)
+    assert gains["tail_gate"] == pytest.approx(-30e6, rel=0.01)
+    assert gains["varactor_gates"] == pytest.approx(50e6, rel=0.01)
+
+
+def test_swapped_stepped_runs_turn_the_sign():
+    reference, stepped, deviations = stepped_runs()
+    gains, _ = pn.static_sensitivities(stepped, reference, deviations, STEP_TIMES)
+    assert gains["tail_gate"] == pytest.approx(-50e6, rel=0.02)
+
+
+def test_a_step_that_did_not_act_fails():
+    reference, stepped, deviations = stepped_runs()
+    deviations["varactor_gates"] = np.zeros_like(deviations["varactor_gates"])
+    with pytest.raises(PnError):
+        pn.static_sensitivities(reference, stepped, deviations, STEP_TIMES)
+    deviations = {name: value[:20] for name, value in stepped_runs()[2].items()}
+    with pytest.raises(PnError):
+        pn.static_sensitivities(reference, stepped, deviations, STEP_TIMES)
+
+
+def test_frequency_steps_the_nodes_do_not_explain_fail():
+    reference, stepped, deviations = stepped_runs()
+    deviations["tail_gate"] = deviations["tail_gate"][::-1].copy()
+    with pytest.raises(PnError):
+        pn.static_sensitivities(reference, stepped, deviations, STEP_TIMES)
+
+
+def test_missing_or_garbled_stepped_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pn.node_sensitivities(tmp_path, STEP_TIMES)
+    (tmp_path / "kick_reference").write_text((CASES / "pn_step_garbled.txt").read_text())
+    (tmp_path / "kick_step").write_text((CASES / "pn_step_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        pn.node_sensitivities(tmp_path, STEP_TIMES)
+
+
+def test_kick_placements_differ_by_a_quarter_cycle():
+    early, nodes = pn.kick_plan(10e-9, PERIOD)
+    late, same = pn.kick_plan(10e-9, PERIOD, start=0.35)
+    assert np.array_equal(nodes, same)
+    assert ((late - early) / PERIOD) % 1.0 == pytest.approx(np.full(early.size, 0.25))
+
+
+def node_entry(offsets, devices):
+    return {"frequency": offsets, "devices": {name: value * np.ones(offsets.size)
+                                              for name, value in devices.items()}}
+
+
+def slow_inputs(instants=4):
+    offsets = np.array([1e5, 1e6])
+    tank = {"r.xvco.xrf.x0.rbody": 4e-17 * 4e-4, "m.xbias.xmcore.m": 1e-17 * 4e-4,
+            "m.xvco.xmt.msky130": 2e-21, "m.xvco.xmn1.msky130": 5e-22}
+    gate = {"r.xvco.xrf.x0.rbody": 4e-17, "m.xbias.xmcore.m": 1e-17, "m.xvco.xmt.msky130": 1e-26,
+            "m.xvco.xmn1.msky130": 0.0}
+    varactor = {"r.xvco.xrtp.x0.rbody": 2e-17, "r.xvco.xrbp.x0.rbody": 3e-17,
+                "m.xvco.xmn1.msky130": 1e-30}
+    half = {name: value / 2 for name, value in tank.items()}
+    swept = [{"p": node_entry(offsets, half), "n": node_entry(offsets, half),
+              "d": node_entry(offsets, tank)} for _ in range(instants)]
+    nodes = [{"xvco.bias_filtered": node_entry(offsets, gate),
+              "xvco.gate_p": node_entry(offsets, varactor),
+              "xvco.gate_n": node_entry(offsets, varactor)} for _ in range(instants)]
+    return offsets, swept, nodes
+
+
+def test_slow_part_refers_the_tail_to_its_gate():
+    offsets, swept, nodes = slow_inputs()
+    slow = pn.slow_part(swept, nodes, {"tail_gate": 1e8, "varactor_gates": 8e7})
+    assert slow["tail_transfer"] == pytest.approx(4e-4)
+    assert slow["gains"] == {"xvco.bias_filtered": 1e8, "xvco.gate_p": 4e7, "xvco.gate_n": 4e7}
+    # gate 4e-17 + 1e-17 + 2e-21 / 4e-4, varactor gates 5e-17 each at 4e7 Hz/V
+    rate = 1e16 * 5.5e-17 + 2 * 1.6e15 * 5e-17
+    assert slow["levels"][1] == pytest.approx(10 * np.log10(rate / 2e12), abs=1e-6)
+    assert slow["levels"][0] == pytest.approx(slow["levels"][1] + 20, abs=1e-6)
+    assert slow["node_levels"]["xvco.bias_filtered"][1] == pytest.approx(-125.607, abs=1e-3)
+    assert slow["bias_levels"][1] == pytest.approx(-133.010, abs=1e-3)
+    assert slow["sources"] == {"r.xvco.xrf.x0.rbody", "m.xbias.xmcore.m", "m.xvco.xmt.msky130",
+                               "r.xvco.xrtp.x0.rbody", "r.xvco.xrbp.x0.rbody"}
+
+
+def test_slow_part_needs_its_tail_and_agreeing_instants():
+    offsets, swept, nodes = slow_inputs()
+    for entry in swept:
+        for output in ("p", "n", "d"):
+            del entry[output]["devices"]["m.xvco.xmt.msky130"]
+    with pytest.raises(PnError):
+        pn.slow_part(swept, nodes, {"tail_gate": 1e8, "varactor_gates": 8e7})
+    offsets, swept, nodes = slow_inputs()
+    nodes[2]["xvco.gate_p"] = node_entry(np.array([1e5, 2e6]), {"r.xvco.xrtp.x0.rbody": 2e-17})
+    with pytest.raises(PnError):
+        pn.slow_part(swept, nodes, {"tail_gate": 1e8, "varactor_gates": 8e7})
+    offsets, swept, nodes = slow_inputs()
+    with pytest.raises(PnError):
+        pn.slow_part(swept, nodes, {"tail_gate": 1e8})
+
+
+def test_slow_node_density_file_is_read():
+    swept = pn.read_swept(CASES / "pn_node_swept.txt")
+    assert swept["frequency"] == pytest.approx([1e5, 1e6])
+    assert swept["devices"]["r.xvco.xrf.x0.rbody"] == pytest.approx([1.6e-15, 4e-17])
+    assert swept["devices"]["m.xbias.xmcore1.msky130_fd_pr__nfet_01v8"] == pytest.approx(
+        [2.5e-17, 1e-18])
+
+
+def test_generators_that_are_not_read_may_be_missing():
+    densities = pn.read_noise(CASES / "pn_noise_off.txt")
+    assert densities["flicker"]["m.xbuffer.xmn3n.msky130_fd_pr__nfet_01v8"] == pytest.approx(
+        1.581997e-27 ** 2)
+    assert densities["flicker"]["m.xvco.xmn1.msky130_fd_pr__nfet_01v8"] == pytest.approx(1e-22)
+    assert densities["offset_total"] == pytest.approx(4e-22)
+
+
+def test_flicker_that_is_not_finite_fails():
+    with pytest.raises(MeasureError):
+        pn.read_noise(CASES / "pn_noise_nan.txt")
+
+
+def test_relaxation_time_known_answer():
+    times = np.arange(40) * PERIOD
+    decay = 15e-9
+    falling = 3e-3 * np.exp(-times / decay)
+    assert pn.relaxation_time(times, falling, 2 * PERIOD, 35 * PERIOD) == pytest.approx(decay,
+                                                                                       rel=1e-6)
+    assert pn.relaxation_time(times, -falling, 2 * PERIOD, 35 * PERIOD) == pytest.approx(decay,
+                                                                                        rel=1e-6)
+    with pytest.raises(PnError):
+        pn.relaxation_time(times, falling[::-1], 2 * PERIOD, 35 * PERIOD)
+    with pytest.raises(PnError):
+        pn.relaxation_time(times, falling - 1e-3, 2 * PERIOD, 35 * PERIOD)
+    with pytest.raises(PnError):
+        pn.relaxation_time(times, falling, 2 * PERIOD, 4 * PERIOD)
+
+
+def test_estimate_adds_the_slow_part_and_leaves_its_sources_out():
+    phases = np.arange(16) / 16
+    coefficients = pn.fourier_fit(phases, 0.05 + 0.5 * np.cos(2 * np.pi * phases))
+    isf = {"q_max": Q_MAX, "coefficients": coefficients, "lasting": coefficients}
+    offsets = np.array([1e5, 1e6])
+    carrier = {"offset_total": 4e-22, "carrier_total": 1e-22,
+               "flicker": {"m.xvco.xmn1.m": 1e-24, "m.xbias.xmcore.m": 1e-20}}
+    densities = [{output: dict(carrier, carrier_total=2e-22 if output == "d" else 1e-22)
+                  for output in ("p", "n", "d")} for _ in phases]
+    devices = {"m.xvco.xmn1.m": np.full(2, 1e-24), "m.xbias.xmcore.m": np.full(2, 1e-18)}
+    swept = [{output: {"frequency": offsets, "devices": devices} for output in ("p", "n", "d")}
+             for _ in phases]
+    slow = {"offsets": offsets, "levels": np.array([-100.0, -120.0]),
+            "bias_levels": np.array([-110.0, -130.0]), "sources": {"m.xbias.xmcore.m"}}
+    result = pn.estimate(isf, phases, densities, swept, slow)
+    assert result["slow"] == pytest.approx(-120.0)
+    assert result["bias"] == pytest.approx(-130.0)
+    assert result["total"] == pytest.approx(pn.add_dbc(result["fast"], -120.0), abs=1e-9)
+    gamma_p = pn.series(coefficients, phases)
+    gamma_n = pn.series(coefficients, (phases + 0.5) % 1.0)
+    _, fast_only, _ = pn.baseband_curve(gamma_p, gamma_n, swept, Q_MAX,
+                                        exclude={"m.xbias.xmcore.m"})
+    assert result["baseband"] == pytest.approx(fast_only[1])
+    assert result["without_bias"] == pytest.approx(
+        10 * np.log10(10 ** (result["total"] / 10) - 1e-13), abs=1e-6)
+    unslowed = pn.estimate(isf, phases, densities, swept)
+    assert unslowed["baseband"] > result["baseband"] + 20
+
+
+def test_every_varactor_section_is_a_slow_node():
+    sections = (".subckt esparto_vco outp outn vctrl ibias bypass vdd vss\n"
+                "XCCP outp gate_p cap\nXCCN outn gate_n cap\nXCCPB outp gate_pb cap\n"
+                "XCCNB outn gate_nb cap\nXCCPC outp gate_pc cap\n.ends\n"
+                ".subckt other gate_nc\n.ends\n")
+    steps = pn.slow_steps(sections)
+    assert [name for name, _, _ in steps] == ["tail_gate", "varactor_gates", "varactor_gates_b"]
+    assert steps[2][1] == ("xvco.gate_pb", "xvco.gate_nb")
+    with pytest.raises(PnError):
+        pn.slow_steps(".subckt esparto_vco outp outn\nXCCP outp gate_p cap\n.ends\n")
+    with pytest.raises(PnError):
+        pn.slow_steps(".subckt esparto_buffer outp outn\n.ends\n")

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -600 -280 0 0 {name=p5 lab=bank2}
 C {devices/ipin.sym} -600 -250 0 0 {name=p6 lab=bank1}
 C {devices/ipin.sym} -600 -220 0 0 {name=p7 lab=bank0}
 C {devices/ipin.sym} -600 -190 0 0 {name=p8 lab=ibias}
+C {devices/ipin.sym} -600 -175 0 0 {name=p300 lab=bypass}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -600 -130 0 0 {name=p10 lab=vss}
 
@@ -70,15 +71,15 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=p32 lab=bias_filtered}
 C {devices/lab_pin.sym} 170 230 0 1 {name=p33 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=p34 lab=vss}
 T {95 units, as the stacked input's gate sits 14 mV higher than one unit's; L 0.5 against flicker noise} 190 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -100 400 0 0 {name=RF L=37.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 400 0 0 {name=RF L=940 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 370 0 1 {name=p35 lab=ibias}
 C {devices/lab_pin.sym} -100 430 0 1 {name=p36 lab=bias_filtered}
 C {devices/lab_pin.sym} -120 400 0 0 {name=p37 lab=vss}
-T {40 k, low for its thermal noise at the tail gate} -80 450 0 0 0.2 0.2 {}
+T {1 M, a pole near 9 kHz on the bias block's noise} -80 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 400 0 0 {name=CF model=cap_mim_m3_1 W=92 L=92 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 370 0 1 {name=p38 lab=bias_filtered}
 C {devices/lab_pin.sym} 150 430 0 1 {name=p39 lab=vss}
-T {17 pF, filter time constant 0.55 to 0.9 us over the corners, a 180 to 290 kHz pole on the mirror noise} 170 450 0 0 0.2 0.2 {}
+T {17 pF, 13 to 22 us with RF over the corners} 170 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=p40 lab=tail}
 C {devices/lab_pin.sym} 400 430 0 1 {name=p41 lab=vss}
@@ -296,3 +297,11 @@ C {devices/lab_pin.sym} 2100 1270 0 1 {name=p161 lab=plate_n3}
 C {devices/lab_pin.sym} 2100 1330 0 1 {name=p162 lab=outn}
 C {devices/lab_pin.sym} 2080 1300 0 0 {name=p163 lab=vss}
 T {as RBP0} 2120 1350 0 0 0.2 0.2 {}
+
+T {tail filter bypass} -260 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 800 0 0 {name=MB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 770 0 1 {name=pmbd lab=ibias}
+C {devices/lab_pin.sym} -120 800 0 0 {name=pmbg lab=bypass}
+C {devices/lab_pin.sym} -80 830 0 1 {name=pmbs lab=bias_filtered}
+C {devices/lab_pin.sym} -80 800 0 1 {name=pmbb lab=vss}
+T {shorts RF through the bias wait, 0.07 to 0.15 us with CF; its charge moves the tail gate by under 0.5 mV when it opens} -80 840 0 0 0.2 0.2 {}

@@ -22,17 +22,29 @@ program counter divides the mux output by P (5 to 7) and the swallow counter iss
 steps, so the instantaneous ratio is 4P + S, from 23 to 31. The modulator, clocked by the divided
 clock, sets P and S each period so that the average ratio equals the command word.
 
-The logic (`esparto_digital`) starts the synthesizer from enable, waits 5 µs for the bias and the
-oscillator's tail filter, and searches the bank with the loop held: hold puts the PFD in reset,
-shorts R1 and ties the filter to vmid, and each window counts divided edges against 256 reference
-cycles with the modulator running. A 4-bit binary search is followed by a fifth window that keeps
-the nearer of the last two codes. The first three windows only choose a direction, so each ends as
-soon as its count runs three edges ahead of or behind the cycles counted, which the modulator's
-wander of about 1.3 edges cannot overturn. The loop then closes, and lock is declared after 768
-unbroken reference cycles, about three R1 C1 time constants, in which the phase-window cell saw no
-PFD pulse wider than its window. A run of 256 cycles declared lock while the loop's frequency tail
-was still tens of kHz off. Lock must come within 4095 reference cycles (64 µs) of closing. A word
-moved by more than the re-search threshold, or past the chosen code's reach, starts a new search.
+The logic (`esparto_digital`) starts the synthesizer from enable with the oscillator's tail filter
+bypassed (bypass high), so the bias settles in a 1 µs wait, then opens the bypass and lets the
+filter's long time constant take over for 1 µs more before the first window counts. The search runs
+with the loop held: hold puts the PFD in reset, shorts R1 and ties the filter to vmid, and each
+window counts divided edges against the reference with the modulator running. A 4-bit binary search
+is followed by a fifth window that keeps the nearer of the last two codes. The first three windows
+count 256 reference cycles and only choose a direction, so each ends as soon as its count runs three
+edges ahead of or behind the cycles counted, which the modulator's wander of about 1.3 edges cannot
+overturn. The two deciding windows count 512 cycles, so a count is about 3.4 MHz and the landing lies
+within half a band step and 3.4 MHz of the chosen code's vmid frequency. The loop then closes, and
+lock is declared after 768 unbroken reference cycles, about three R1 C1 time constants, in which the
+phase-window cell saw no PFD pulse wider than its window. A run of 256 cycles declared lock while the
+loop's frequency tail was still tens of kHz off. Lock must come within 4095 reference cycles (64 µs)
+of closing. A word moved by more than the re-search threshold, or past the chosen code's reach,
+starts a new search.
+
+Once the loop has closed, the pump code follows the pull, the target less the chosen code's vmid
+frequency, which the logic takes from the deciding window's miss and the word's change since the
+search and recomputes at every accepted word. Near vmid the pump runs at its base code (4 at reset).
+The oscillator's gain falls above vmid at ss and below it at ff, and a slow tank is found at a low
+code and a fast one at a high code, so past 8 MHz above vmid the pump runs at 12/8 of the base at
+codes 0 to 4, 10/8 at codes 5 to 8 and the base at codes 9 to 15, and past 9 MHz below vmid at 12/8
+of the base at codes 9 to 15. Setting the register's fixed bit holds the pump at its base.
 
 ## Results
 
@@ -50,37 +62,36 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | osc_overlap | least overlap of adjacent codes | 33.3 MHz | 27.1 MHz | 37.7 MHz | at least 1 MHz | as osc_low, vco |
 | count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 176 | 0 of 176 | 0 of 178 | 0 | extracted prescaler, schematic counters, divider |
 | swallow | prescaler periods of the wrong length, runs of 1 to 3 steps from each phase, 2.0 GHz | 0 of 73 | 0 of 73 | 0 of 73 | 0 | extracted layout, prescaler (`signoff/esparto_prescaler.toml`) |
-| bandwidth | closed-loop bandwidth, least and greatest over channels and landings | 220 to 253 kHz | 90.2 to 295 kHz, missed | 157 to 278 kHz | 120 to 300 kHz | model, model |
-| phase_margin | least phase margin | 70.5° | 63.5° | 62.2° | at least 55° | model, model |
-| peaking | greatest peaking | 1.28 dB | 2.11 dB, missed | 2.19 dB, missed | at most 2 dB | model, model |
-| phase_error | integrated phase error, 10 kHz to 32 MHz | 3.48°, missed | 5.17°, missed | 3.20°, missed | at most 2° (stretch 1.5°) | model, estimate, model |
-| spur | worst fractional spur, pump mismatch of the corner | -76.3 dBc | -78.1 dBc | -73.8 dBc | at most -40 dBc | model, model |
-| spur_mismatch | worst fractional spur, 8 mismatch samples | -76.3 to -75.8 dBc | | | at most -40 dBc | model, spur |
-| lock_time | enable to within 1 kHz, bank search included | 54.3 µs | 64.3 µs | 49.9 µs | at most 70 µs | model, model |
-| osc_noise | oscillator phase noise at 1 MHz, real bias block | -111.3 dBc/Hz | -110.4 dBc/Hz | -112.0 dBc/Hz | at most -110 dBc/Hz (stretch -115) | schematic with the extracted prescaler's input stages, estimate, pn |
-| power | supply power of the analog blocks in lock, mixer load included | 11.77 mW | | | at most 20 mW at tt | schematic with the extracted prescaler, loop (transistor run) |
-| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 12.3 ps | 18.6 ps | 2.7 ps | at most 50 ps | schematic, loop (settling run) |
+| bandwidth | closed-loop bandwidth, least and greatest over channels and landings, each landing at every pump code a miss one count either way gives | 221 to 255 kHz | 133 to 231 kHz | 215 to 264 kHz | 120 to 300 kHz | model, model |
+| phase_margin | least phase margin | 70.7° | 69.4° | 66.9° | at least 55° | model, model |
+| peaking | greatest peaking | 1.27 dB | 1.52 dB | 1.69 dB | at most 2 dB | model, model |
+| phase_error | integrated phase error, 10 kHz to 32 MHz (the bias block's share) | 0.93° (0.40°) | 1.06° (0.48°) | 0.65° (0.26°) | at most 2° (stretch 1.5°) | model, estimate, model |
+| spur | worst fractional spur, pump mismatch of the corner | -74.0 dBc | -76.9 dBc | -72.1 dBc | at most -40 dBc | model, model |
+| spur_mismatch | worst fractional spur, 8 mismatch samples | -74.1 to -73.7 dBc | | | at most -40 dBc | model, spur |
+| lock_time | enable to within 1 kHz, bank search included | 57.5 µs | 64.9 µs | 47.6 µs | at most 70 µs | model, model |
+| osc_noise | oscillator phase noise at 1 MHz, real bias block (kicks from 0.1 and 0.35 of a cycle apart by) | -121.6 dBc/Hz (0.00 dB) | -121.4 dBc/Hz (0.01 dB) | -124.3 dBc/Hz (0.07 dB) | at most -110 dBc/Hz (stretch -115) | schematic with the extracted prescaler's input stages, estimate, pn |
+| power | supply power of the analog blocks in lock, mixer load included | 11.68 mW | | | at most 20 mW at tt | schematic with the extracted prescaler, loop (transistor run) |
+| lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 9.9 ps | 28.6 ps | 1.5 ps | at most 50 ps | schematic, loop (settling run) |
 | lock_count | divided periods with a wrong count | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic with the extracted prescaler, loop (transistor run) |
 | lock_sign | corrections of the wrong sign | 0 of 10 | 0 of 10 | 0 of 10 | 0 | schematic with the extracted prescaler, loop (transistor run) |
-| agreement | model against the settling run on a phase step | 3.03 % | 4.13 % | 2.26 % | at most 20 % | schematic and model, loop |
-| logic_bench | failed cases of the logic bench, 26 cases | 0 | | | 0 | RTL and model, logic |
+| agreement | model against the settling run on a phase step (word steps of 200 kHz and 8 MHz beside it) | 3.20 % (6.91, 1.21 %) | 3.55 % (2.82, 4.62 %) | 2.24 % (8.10, 1.57 %) | at most 20 % | schematic and model, loop |
+| logic_bench | failed cases of the logic bench, 32 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
-| route, setup_slack, hold_slack | violations after routing, worst setup and hold slack at the slow and fast corners | 0, 0.629 ns, 0.123 ns | | | 0, at least 0 ns | routed logic, flow |
-| logic_power | routed logic at tt, both clocks at 64 MHz, default activity | 12.70 mW | | | stretch, no limit | routed logic, flow |
+| route, setup_slack, hold_slack | violations after routing, worst setup and hold slack at the slow and fast corners | 0, 0.691 ns, 0.011 ns | | | 0, at least 0 ns | routed logic, flow |
+| logic_power | routed logic at tt, both clocks at 64 MHz, activity of the model's lock run | 6.24 mW | | | stretch, no limit | routed logic, flow |
+| total_power_mw (goal) | power and logic_power | 17.92 mW | | | at most 20 mW | loop and flow |
 
-The model's bandwidth and peaking misses are at the landings that the search allows. At ss the
-oscillator's gain falls from about 100 MHz/V at 0.45 V to 23 to 29 MHz/V where the landings above
-the target sit, a loop-gain spread of 3.9 to 1, and no filter and pump setting found keeps every
-landing within 300 kHz, 55° and 2 dB. The phase-noise estimate now carries the bias block, fed
-into the oscillator's tail mirror, and the noise that reaches the tank at baseband. The bias block
-gives 3.1 to 4.4° of the phase error, because the tail filter's time constant of 0.55 to 0.9 µs,
-held short by the 5 µs bias wait, passes its noise. The estimate also moves with where in the cycle
-the charge kicks fall, by 2.9 dB at ss between kicks from 0.1 and from 0.35 of a cycle, because one
-exponential fits the slow part of each kick's response. With the drawn prescaler's input stages on
-the tank, the ff estimate read -112.04 dBc/Hz against -108.37 on their schematic in the same tree,
-with that fit's time constant at 12.3 ns against 10.2 ns, so osc_noise now meets its limit at every
-corner, by 0.41 dB at ss, on that fit (`signoff/pending`, pn_estimate). `doc/design_notes.rst` records
-the attempts on each miss.
+The search's landings set the loop's range of gain. With 512-cycle deciding windows a landing lies
+within half a band step and 3.4 MHz of the chosen code's vmid frequency, about ±16 MHz at ss, and the
+pump code follows the pull and the chosen code, so the loop gain over every channel and landing stays
+within 1.22, 1.85 and 1.27 to 1 at tt, ss and ff. The model takes each landing's gain from a tuning
+fit through nine control voltages, checked on points the fit did not use, and judges each landing at
+every pump code that a miss one count either way gives. The tail filter is bypassed during the 1 µs
+bias wait and runs at 13 to 22 µs after it, so the bias block gives 0.26 to 0.48° of the phase error.
+The phase-noise estimate takes each slow node's share (tail gate, varactor gates, supply) from its
+stepped sensitivity times its `.noise` density and weights only the white noise by the charge
+kicks, and kicks from 0.1 and 0.35 of a cycle agree within 0.07 dB. `doc/design_notes.rst` records
+the attempts on each row.
 
 The loop is judged in two runs at each corner, because the whole transistor loop takes about 49 ms
 a step (`make slice`) and would need hours a corner to settle. The settling run puts an event-driven
@@ -88,9 +99,12 @@ oscillator and divider (one XSPICE d_osc at the divided rate, driven by the corn
 curve and the real modulator through d_cosim) around the transistor reference buffer, PFD with its
 phase-window cell's input stages, pump, filter and bias, with the reference's 1 ns edges given in
 four segments so that the buffer's trigger is not crossed in one 200 ps step. It starts 0.4 to
-0.7 ns from the lock point and runs 5 µs, and its response is compared with the model's response to
-the same phase step (row agreement). The
-transistor run then starts every block as transistors in lock: the PFD's flip-flops begin with up
+0.7 ns from the lock point and runs 9 µs. Its first 5 µs are compared with the model's response to
+the same phase step (row agreement). The command word then steps by a channel (200 kHz) and, 2 µs
+later, by 8 MHz more toward the middle of the tuning curve. The divided edges' phase error less the
+modulator's phase is compared with the model's frequency-step response integrated into phase, in
+blocks of 8 cycles, as a share of the model's largest excursion (freq_step_error_pct and
+freq_step_large_error_pct). The transistor run then starts every block as transistors in lock: the PFD's flip-flops begin with up
 and dn low, pump and filter are preset at the settled point, a short pre-run gives divided edges and
 the reference buffer's own delay, and the reference is placed from the edges less the modulator's
 known phase, each moved to the mean of the prescaler's four phases as the pre-run's mux edges show
@@ -99,21 +113,22 @@ interpolated phase with window boundaries in mid-cycle.
 
 | Transistor run | tt | ss | ff |
 |---|---|---|---|
-| bank code, vctrl at 1747.4 MHz | 6, 0.789 V | 3, 0.743 V | 10, 0.901 V |
-| settled phase error (settling run) | 1.577 ns | 1.359 ns | 1.799 ns |
-| mean phase error over the judged cycles, less the modulator's phase | 1.575 ns | 1.356 ns | 1.794 ns |
-| start of the judged cycles against the settled phase error | +4.8 ps | -2.7 ps | +3.9 ps |
-| mean of the judged cycles against the settled phase error | -2.5 ps | -2.8 ps | -5.2 ps |
-| vctrl drift over the judged cycles | +2.45 mV | +0.64 mV | +3.62 mV |
-| oscillator frequency error | +213 kHz | -64 kHz | +285 kHz |
-| placement's correction of the pre-run's mux edges, by phase | -12.8 to +6.9 ps | -6.7 to +8.7 ps | -4.6 to +3.5 ps |
+| bank code, vctrl at 1747.4 MHz | 6, 0.786 V | 4, 1.079 V | 10, 0.896 V |
+| settled phase error (settling run) | 1.573 ns | 1.439 ns | 1.802 ns |
+| mean phase error over the judged cycles, less the modulator's phase | 1.570 ns | 1.415 ns | 1.793 ns |
+| start of the judged cycles against the settled phase error | +4.7 ps | -10.9 ps | +2.4 ps |
+| mean of the judged cycles against the settled phase error | -3.1 ps | -24.5 ps | -9.6 ps |
+| vctrl drift over the judged cycles | +2.50 mV | +0.30 mV | +3.16 mV |
+| oscillator frequency error | +234 kHz | +431 kHz | +383 kHz |
+| prescaler phases' mux edges against their mean, pre-run | -8.7 to +8.6 ps | -8.1 to +8.2 ps | -3.7 to +3.4 ps |
 | judged cycles with the phase window flagged | 0 of 10 | 0 of 10 | 0 of 10 |
-| reference buffer delay, transistor pre-run and settling run | 921, 893 ps | 995, 977 ps | 864, 839 ps |
+| reference buffer delay, transistor pre-run and settling run | 920, 893 ps | 994, 977 ps | 865, 839 ps |
 
 Every figure of this table was read by the loop bench off that corner's own waveforms in the
 sign-off run, with the drawn prescaler's extraction in the transistor run and in the tuning runs'
-tank load. The judged cycles start within 5 ps of the settled phase error and their mean lies within
-5.2 ps of it. The reference is placed after the divided edge that comes before its own, since a
+tank load. The judged cycles start within 11 ps of the settled phase error and their mean lies
+within 25 ps of it, the widest at ss, where the transistor oscillator runs 431 kHz above the tuning
+runs' curve (whole_loop_offset in `signoff/pending`). The reference is placed after the divided edge that comes before its own, since a
 reference placed one period later once left a divided edge between the clearing edge and the
 reference at ss, which set dn for a whole cycle (`doc/design_notes.rst`). The pre-run's 25 ns give
 one to four mux edges a phase, and the select visits the phases in turn, so the correction by phase
@@ -123,16 +138,18 @@ corner.
 
 The model takes every parameter from short block runs at its corner: pump currents and sink at the
 landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
-from 15 oscillator points, fitted with a square term in the bank. Bandwidth, margin and peaking are
-the worst over the first, middle and last channel and the two landings that the search allows
-(half a band step plus one count from the chosen code's vmid frequency). The misses are at the
-landings, where the oscillator's gain falls at the ends of the control range, and are listed in
-`signoff/pending` with their figures.
+from three codes at nine control voltages, fitted by a monotone piecewise cubic and checked on
+points the fit did not use. Bandwidth, margin and peaking are the worst over the first, middle and
+last channel and the two landings that the search allows (half a band step plus one 512-cycle count
+from the chosen code's vmid frequency), each landing at every pump code that a miss one count either
+way gives. The bench also prints a word moved just under the re-search threshold from each landing
+(review_x1 in `signoff/pending`).
 
 ### Logic flow
 
-`flow/run_flow.sh` takes esparto_digital through the stock OpenROAD flow on sky130hd (Yosys without
-abc, the faster adder architectures that SWAP_ARITH_OPERATORS picks, 40 % utilisation, seed 1) to a
+`flow/run_flow.sh` takes esparto_digital through the stock OpenROAD flow on sky130hd (Yosys with
+the faster adder architectures that SWAP_ARITH_OPERATORS picks, 40 % utilisation, seed 1, as many
+threads as nproc gives, which is one in sign-off) to a
 routed and extracted design in `build/flow`, then times it at a slow and a fast corner with a 5 %
 derate and reports power at tt with both clocks at 64 MHz. `flow/esparto_digital.sdc` gives ref_clk
 15.625 ns and div_clk 12 ns, and bounds every crossing by a maximum delay without a hold check, as
@@ -144,19 +161,25 @@ platform's `make lvs` fails as installed.
 | Logic flow, sign-off run | slow | fast | Worst, row |
 |---|---|---|---|
 | violations after detailed routing | | | 0, route |
-| setup slack, 5 % derate | 0.629 ns | 4.210 ns | 0.629 ns, setup_slack |
-| hold slack, 5 % derate | 0.299 ns | 0.123 ns | 0.123 ns, hold_slack |
-| power at tt, both clocks at 64 MHz, default activity | | | 12.70 mW, logic_power |
+| setup slack, 5 % derate | 0.691 ns | 4.285 ns | 0.691 ns, setup_slack |
+| hold slack, 5 % derate | 0.011 ns | 0.098 ns | 0.011 ns, hold_slack |
+| power at tt, both clocks at 64 MHz, activity of the lock run | | | 6.24 mW, logic_power |
 
-Yosys gives 5,059 cells. After routing there are about 6,100 cells without fill and taps, 715 of
-them flip-flops, in 62,207 µm² of cells on a die of 368 by 368 µm. The worst setup path runs from the
-word taken on div_clk's falling edge through the first accumulator's adder, and the worst hold path
-ends at a synchroniser's first stage at the fast corner.
+Yosys gives 5,383 cells. After routing there are 726 flip-flops in 64,661 µm² of cells on a die of
+378 by 378 µm. The worst setup path runs from the word taken on div_clk's falling edge through the
+first accumulator's adder, and the worst hold path ends at a synchroniser's first stage. The pump
+code's scale is registered, because the word arithmetic behind the pull takes most of a reference
+cycle: unregistered, it ended routing at -3.01 ns.
 
-The power uses OpenSTA's default activity of 0.1 on every input, the command word and register bus
-included, which a locked design holds still, so it overstates the logic. With the inputs still and
-no data activity propagated, the clock tree and the flip-flops' clock pins alone take 3.81 mW. The
-goal total_power_mw, 11.77 mW of analog power and the logic's figure, stands in `signoff/pending`.
+The power step takes the logic's activity from the model's lock run at tt on a fractional channel
+(1747.4 MHz), dumped over 1024 reference cycles from 1024 cycles after the lock flag (`make
+activity`). OpenSTA reads the ports' switching from the dump, `flow/flop_activity.py` takes each
+flip-flop back to its RTL bit by name and sets its activity and duty (726 of 726 matched), and
+OpenSTA propagates the rest through the gates. The clock tree takes 2.02 mW, the flip-flops 2.05 mW,
+almost all of it their clock pins, and the gates 2.17 mW. OpenSTA's default activity of 0.1 on
+every input, which toggles the command word and register bus that a locked design holds still,
+gives 13.37 mW. With the analog blocks' 11.68 mW the synthesizer takes 17.92 mW at tt (goal
+total_power_mw, at most 20 mW).
 
 ### Whole transistor loop
 
@@ -198,7 +221,7 @@ are read against the block's design target.
 
 | Block | Figure | ss, -40 °C | ff, 85 °C, 1.71 V | ff, passives high | ss, passives low | Target | Result |
 |---|---|---|---|---|---|---|---|
-| Oscillator | points stopped or unsettled of 48, bias block's current to the tail | 43 stopped, 11.7 µA | 1 unsettled, 29.7 µA | 7 unsettled, 11.4 µA | 2 unsettled, 31.3 µA | every point running and settled | fails at every crossing |
+| Oscillator | points stopped or unsettled of 112 (16 codes at 7 control voltages), bias block's current to the tail, runs `build/h1/vco3_ss_cold` and `vco5_*` | 99 stopped, 11.7 µA | 1 unsettled, 29.7 µA | 19 unsettled, 11.4 µA | 2 unsettled, 31.3 µA | every point running and settled | fails at every crossing |
 | Divider | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz, extracted prescaler | 0 of 174 | 0 of 176 | 0 of 178 | 0 of 176 | 0 | met |
 | Prescaler | swallow errors, duty of the four phases, extraction (table above) | 0, 49.6 to 49.7 % | 0, 50.0 % | 0, 49.8 to 49.9 % | 0, 50.3 to 50.4 % | 0, 45 to 55 % | met |
 | Reference buffer | 10-90 % rise and fall, duty cycle | 140, 83 ps, 50.6 % | 112, 82 ps, 50.1 % | 98, 60 ps, 50.4 % | 133, 98 ps, 50.3 % | under the 1 ns input edge, near 50 % | met |
@@ -206,16 +229,17 @@ are read against the block's design target.
 | Pump | Icp R1 at vmid, code 8, over five units of R1 | 0.472 V | 0.482 V | 0.533 V | 0.479 V | within 7 % of 0.506 V at tt | met |
 | Pump | sink against the current at vmid | 7.8 % | 11.2 % | 11.0 % | 8.5 % | positive, about 10 % | met |
 | Filter and hold | vctrl from vmid 1 µs after hold, C1 from 0 V | -30.4 mV | 0.0 mV | -12.5 mV | -0.3 mV | within 46 mV | met |
-| Bias | start after enable, oscillator tail current | 233 ns, 11.7 µA | 94 ns, 29.7 µA | 185 ns, 11.4 µA | 122 ns, 31.3 µA | inside 5 µs, 20 µA designed | start met, current recorded |
+| Bias | start after enable, oscillator tail current | 233 ns, 11.7 µA | 94 ns, 29.7 µA | 185 ns, 11.4 µA | 122 ns, 31.3 µA | inside the 1 µs bias wait, 20 µA designed | start met, current recorded |
 | Output buffer | swing of lo_p against vdd, duty cycle | 98.5 %, 44.5 % | 101.8 %, 48.1 % | 102.5 %, 46.7 % | 99.3 %, 46.9 % | full swing into 200 fF | met |
 | Phase window | threshold, flags at the lock phase | 4.39 ns, 0 | 3.53 ns, 0 | 4.65 ns, 0 | 3.39 ns, 0 | above the pulses in lock | met |
 
-At ss and -40 °C the complementary pair's gate-source voltages at rest take almost the whole
-supply, so on the bias block's 11.7 µA the oscillator starts from rest only at the lowest codes,
-although a running tank keeps running as bank bits switch on. Low-Vt pairs start it but cost 3.3 to
-5 dB of phase noise at tt and were not kept. At the other three crossings every point runs, but the
+At ss and -40 °C the core's pfet and nfet thresholds, 0.92 and 0.80 V, together exceed the 1.71 V
+supply, so on the bias block's 11.7 µA the oscillator starts from rest only at a few points, and a
+start-up pair that acts only at rest started it but could not hold it once it turned off. Low-Vt
+pairs start it but cost 3.3 to 5 dB of phase noise at tt and were not kept. At the other three
+crossings every point runs, but the
 bench's settling check finds the frequency still moving by more than 0.1 MHz between its read
-windows at some points (vctrl 0.45 V at ff, 85 °C and at ss with low passives, 0.945 and 1.44 V at
+windows at some points (vctrl 0.45 V at ff, 85 °C and at ss with low passives, 0.945 to 1.44 V at
 ff with high passives), where the tail's current is about 30 or 11.4 µA against 18 to 19 µA at the
 sign-off corners. The oscillator's start and
 settling, and the loop, model and 1.70 GHz runs at the crossings, stand in `signoff/pending`
@@ -227,28 +251,30 @@ CPU is user plus system time of every process. The totals come from `/usr/bin/ti
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
 that run, which misses processes shorter than a second.
 
-The last run of `.ci/run` in a clean clone, on the commit that adds the logic's flow and the planted
-faults, took 51.5 minutes on 8 cores and 234.2 CPU-minutes (13870 s user, 181 s system), over the
-plan's 30 minutes and about 200 CPU-minutes. The flow bench took 63 CPU-minutes against its 10, and
-signoff started it about 8 minutes into the benches, after the corner benches, so its detailed
-routing ran last and set the wall time. The divider, run beside it, rose to 25.6 to 29.3 CPU-minutes
-a corner against 25. `signoff/pending` lists both (cpu_budget). The run before it, without the flow
-and faults, took 25.6 minutes and 138.6 CPU-minutes.
+The last run of `.ci/run` in a clean clone, on the commit that bypasses the tail filter and lets the
+pump follow the pull, took 77.3 minutes on 8 cores and 227.4 CPU-minutes (13493 s user, 149 s
+system), over the plan's 30 minutes and about 200 CPU-minutes, and ended `SIGNOFF PASS` on both
+configurations. Signoff starts the flow bench after the corner benches (16 minutes in) and sets
+OMP_NUM_THREADS=1, so the flow ran on one thread for about 55 minutes and set the wall time; its
+detailed routing took 37 minutes. The oscillator bench doubled with its seven control voltages and
+the loop bench grew by its two word steps, so the benches of `signoff/esparto.toml` took about 196
+CPU-minutes against 145. `signoff/pending` lists both (cpu_budget). The run before it, with the
+flow on three threads, took 51.5 minutes and 234.2 CPU-minutes.
 
 | Bench | tt | ss | ff | Total, last run | Total, the run before |
 |---|---|---|---|---|---|
-| flow (no corners) | | | | 63.4 | |
-| divider, two walks a corner | 26.5 | 25.6 | 29.3 | 81.4 | 69.7 |
-| vco | 4.8 | 4.6 | 5.4 | 14.8 | 13.4 |
-| loop | 10.3 | 9.5 | 12.5 | 32.3 | 28.4 |
-| model | 3.0 | 2.8 | 3.1 | 8.8 | 7.9 |
-| pn | 1.3 | 1.2 | 1.4 | 3.8 | 3.2 |
-| spur, 8 samples at tt | 0.5 | | | 0.5 | 0.5 |
-| fault filter_c1_units (model bench, three corners) | | | | 8.0 | |
-| fault search_farther_code (logic bench) and the logic and reset benches, logic testbenches, pytest, netlists, layout, extraction and builds | | | | 8.9 | 8.1 |
-| prescaler bench (`signoff/esparto_prescaler.toml`), its two LVS faults | 1.5 | 1.5 | 1.6 | 4.6 | 5.3 |
-| whole `.ci/run`, sampled | | | | 226.9 | 136.4 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 234.2 | 138.6 |
+| flow (no corners, one thread) | | | | 50.9 | 63.4 |
+| divider, two walks a corner | 19.9 | 19.0 | 21.9 | 60.8 | 81.4 |
+| vco, seven control voltages | 9.6 | 9.0 | 10.4 | 29.0 | 14.8 |
+| loop, with the two word steps | 11.1 | 10.1 | 13.0 | 34.2 | 32.3 |
+| model | 3.2 | 3.1 | 4.0 | 10.3 | 8.8 |
+| pn, both kick placements | 2.1 | 1.9 | 2.0 | 6.0 | 3.8 |
+| spur, 8 samples at tt | 0.4 | | | 0.4 | 0.5 |
+| fault filter_c1_units (model bench, three corners) | | | | 11.7 | 8.0 |
+| fault search_farther_code (logic bench) and the logic and reset benches, logic testbenches, pytest, netlists, layout, extraction, activity dump and builds | | | | 9.4 | 8.9 |
+| prescaler bench (`signoff/esparto_prescaler.toml`), its two LVS faults | 1.5 | 1.5 | 1.7 | 4.9 | 4.6 |
+| whole `.ci/run`, sampled | | | | 217.7 | 226.9 |
+| whole `.ci/run`, `/usr/bin/time` | | | | 227.4 | 234.2 |
 
 `make cross` is not part of `.ci/run`. Its divider runs took 22.3 to 24.3 CPU-minutes a crossing on
 Magic's extraction, beside seven other ngspice processes, the prescaler bench 1.4 to 1.7, and the
@@ -336,6 +362,7 @@ listed in `signoff/pending`, with its reason. The kit is SKY130 under `$PDK_ROOT
 | `make whole-loop` | runs the whole transistor loop at the typical corner for 64 reference cycles after a 0.5 ns phase step from the settled point, and compares it with the model cycle by cycle (about 25 CPU-minutes) |
 | `make divider-slow` | the divider walk at 1.70 GHz, outside sign-off |
 | `make logic-bench`, `make reset-bench` | the logic bench around the model, and the reset test |
+| `make activity`, `make flow` | the logic's switching in lock from the model's lock run at tt (`build/activity/lock.vcd`), and the logic through the OpenROAD flow with its figures, power taken at that activity |
 
 ## Registers
 
@@ -347,8 +374,9 @@ The register port is synchronous to ref_clk. Reads are combinational on `reg_add
 | | | manual | 1 | 0 | manual band: no search, the bank takes the manual code |
 | | | restart | 2 | 0 | a 1 starts a new search (in manual band, closes the loop again), reads 0 |
 | | | manual code | 7:4 | 8 | bank code in manual band |
-| 0x1 | pump | icp | 3:0 | 5 | pump current code, 2.5 µA a step |
-| 0x2 | search window | M | 11:0 | 256 | reference cycles a count window, at least 16 |
+| 0x1 | pump | icp | 3:0 | 4 | pump current code, 2.5 µA a step, the base that the pull scales |
+| | | fixed | 4 | 0 | 1 holds the pump at icp, 0 scales it by the pull and the chosen code |
+| 0x2 | search window | M | 11:0 | 512 | reference cycles of the two deciding windows; the three direction windows count M/2 and can end early; at least 16 |
 | 0x3 | threshold | threshold | 15:0 | 448 | re-search threshold on the word change since the search, in steps of 1024 word LSBs (15.625 kHz), 7 MHz at reset |
 | 0x4 | reach | reach | 15:0 | 1024 | the pump's worst-corner reach from vmid in the same steps, 16 MHz at reset |
 | 0x5 | lock detection | run length | 11:0 | 768 | clean reference cycles needed for lock |
@@ -359,6 +387,7 @@ The register port is synchronous to ref_clk. Reads are combinational on `reg_add
 | | | counting | 11 | 0 | 1 while a window counts, 0 while it settles |
 | | | bank | 15:12 | 8 | bank code |
 | 0x7 | search result, read | chosen code | 3:0 | 8 | code chosen by the last search |
+| | | pump code | 7:4 | 4 | pump code in use |
 | | | miss | 15:8 | 0 | signed count less M, limited to ±127 |
 | 0x8 | fault cause, write 1 to clear | word refused, end code, lock timeout, reference lost, divider lost | 4:0 | 0 | sticky record of each cause |
 
@@ -372,9 +401,10 @@ Other addresses read 0.
 | layout | the prescaler's Magic Tcl scripts, the layout plot and the merging of the extraction's parallel fingers |
 | spice | levels above the leaves, the coil's pi model, the co-simulation wrappers |
 | rtl | the logic in SystemVerilog: registers, sequencer with bank search and lock detection, watches, modulator |
-| model | real-number SystemVerilog block models and the lock-time run, the Python loop model, its fit, noise budget and spur run, the fitted tt parameters |
+| model | real-number SystemVerilog block models, the lock-time run and its activity dump, the Python loop model, its fit, noise budget and spur run, the fitted parameters at tt, ss and ff |
 | bench | ngspice decks and the bench scripts with their measurement code, and the crossings' configurations |
 | tb | logic testbenches |
+| flow | the logic's OpenROAD configuration, constraints and script, the flow bench, and the flip-flops' activity for its power step |
 | signoff | the sign-off configurations (the synthesizer and the drawn prescaler), the locked limits and the pending list |
 | doc | datasheet with its plots (tuning curves, lock transient, phase noise by source, prescaler layout), design review table, design notes |
 | tests | tests of the measurement and model code, with their inputs in tests/cases and the planted faults in tests/faults |
