@@ -193,9 +193,6 @@ def activities(dump, instances):
     for instance in instances:
         found = rtl_bit(instance)
         key = dump.bit(*found) if found else None
-        if key is None and found and found[1] is not None:
-            # a one-bit vector [0:0] is named without its index
-            key = dump.bit(f"{found[0]}[{found[1]}]", None)
         if key is None:
             unmatched.append(instance)
         else:
