@@ -58,7 +58,7 @@ whole-loop: views
 	$(PYTHON) bench/loop.py --corner tt --whole --cycles 64
 
 # the logic through the stock OpenROAD flow, with its figures
-flow:
+flow: activity
 	$(PYTHON) flow/flow_bench.py
 
 clean:
