@@ -31,6 +31,9 @@ Operating conditions
    * - Logic
      - sky130hd cells, ref_clk 64 MHz, div_clk up to 80 MHz during a search
 
+On slow silicon at -40 °C and 1.71 V the oscillator does not start, so the synthesizer does not work
+there.
+
 The sign-off corners are tt (1.8 V, 27 °C, typical passives), ss (1.71 V, 85 °C, high resistance
 and capacitance) and ff (1.89 V, -40 °C, low resistance and capacitance).
 
@@ -240,25 +243,26 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      - 1.52 dB
      - 1.69 dB
      - model, model
-   * - Integrated phase error, 10 kHz to 32 MHz
+   * - Integrated phase error, 10 kHz to 32 MHz [#skew]_
      - ≤ 2° (stretch 1.5°)
      - 0.93°
      - 1.06°
      - 0.65°
      - model with the estimated oscillator noise, model
-   * - Worst fractional spur, the corner's pump mismatch
+   * - Worst fractional spur, the corner's pump mismatch [#skew]_
      - ≤ -40 dBc
      - -74.0 dBc
      - -76.9 dBc
      - -72.1 dBc
      - model, model
-   * - Worst fractional spur, 8 mismatch samples
+   * - Worst fractional spur, 8 mismatch samples [#skew]_
      - ≤ -40 dBc
      - -74.1 to -73.7 dBc
      -
      -
      - model, spur
-   * - Enable to within 1 kHz, bank search included
+   * - Enable until the frequency, averaged over the 256 reference cycles centred on each cycle,
+       stays within 1 kHz, bank search included
      - ≤ 70 µs
      - 57.5 µs
      - 64.9 µs
@@ -337,14 +341,18 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      -
      - loop and flow
 
-Every row is met at every corner. The loop's range of gain is set by the search's landings, and the
+.. [#skew] These figures leave out the prescaler's select-phase skew, which adds a fractional spur
+   and phase error (phase_skew in ``signoff/pending``).
+
+Every row is met at the three sign-off corners. The loop's range of gain is set by the search's landings, and the
 pump code that follows the pull and the chosen code keeps the loop gain within 1.22, 1.85 and 1.27
 to 1 over every channel and landing at tt, ss and ff. The tail filter is bypassed during the bias
 wait and runs at 13 to 22 µs after it, so the bias block gives 0.26 to 0.48° of the phase error.
 The logic's power is OpenSTA's estimate with the switching of the model's lock run at tt. The logic
 is timed at ss, 1.60 V, 100 °C and ff, 1.95 V, -40 °C, beyond the operating range, because the kit
-has no Liberty at 1.71 V. The figures still open, a word moved from a worst landing, the lock time's
-margin at ss and the oscillator's start at ss and -40 °C among them, are in ``signoff/pending``.
+has no Liberty at 1.71 V. The figures still open, a word moved from a worst landing and the lock
+time's margin at ss among them, are in ``signoff/pending``, with the crossings of the operating
+range, where on slow silicon at -40 °C and 1.71 V the oscillator fails to start.
 
 .. figure:: tuning_curves.png
 

@@ -10,7 +10,8 @@ tt and ff, and from a second reading of the repairs, also without new simulation
 from reading the loop with its logic and model, its netlists, the model bench's log and the transistor
 run's waveform at tt, and W1 and W2 from cases run against the logic and model at tt in a scratch copy
 with a testbench that the project does not hold. Cases X1 to X5 came from a reading of the changed plan
-by arithmetic on the built filter and the measured tuning curves.
+by arithmetic on the built filter and the measured tuning curves. Case Y1 came from reading the
+datasheet against ``signoff/pending``.
 
 Status gives what has been run for each case in this project. A case marked "waits" has no covering
 run yet, and the part it waits for is listed in ``signoff/pending``.
@@ -400,3 +401,10 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - Model rows at the worst landings with both codes printed.
      - every landing's rows are taken at each pump code that a miss one count either way gives,
        and each code's figures are printed; the tank fit holds within 1.1 MHz, a third of a count
+   * - Y1
+     - The datasheet gave the operating range without the slow, cold start failure, the spur and
+       phase error without the prescaler's select-phase skew, and lock time without its averaging.
+     - minor
+     - Stated beside each.
+     - Datasheet text.
+     - done

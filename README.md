@@ -68,7 +68,7 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | phase_error | integrated phase error, 10 kHz to 32 MHz (the bias block's share) | 0.93° (0.40°) | 1.06° (0.48°) | 0.65° (0.26°) | at most 2° (stretch 1.5°) | model, estimate, model |
 | spur | worst fractional spur, pump mismatch of the corner | -74.0 dBc | -76.9 dBc | -72.1 dBc | at most -40 dBc | model, model |
 | spur_mismatch | worst fractional spur, 8 mismatch samples | -74.1 to -73.7 dBc | | | at most -40 dBc | model, spur |
-| lock_time | enable to within 1 kHz, bank search included | 57.5 µs | 64.9 µs | 47.6 µs | at most 70 µs | model, model |
+| lock_time | enable until the frequency, averaged over the 256 reference cycles centred on each cycle, stays within 1 kHz, bank search included | 57.5 µs | 64.9 µs | 47.6 µs | at most 70 µs | model, model |
 | osc_noise | oscillator phase noise at 1 MHz, real bias block (kicks from 0.1 and 0.35 of a cycle apart by) | -121.6 dBc/Hz (0.00 dB) | -121.4 dBc/Hz (0.01 dB) | -124.3 dBc/Hz (0.07 dB) | at most -110 dBc/Hz (stretch -115) | schematic with the extracted prescaler's input stages, estimate, pn |
 | power | supply power of the analog blocks in lock, mixer load included | 11.68 mW | | | at most 20 mW at tt | schematic with the extracted prescaler, loop (transistor run) |
 | lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 9.9 ps | 28.6 ps | 1.5 ps | at most 50 ps | schematic, loop (settling run) |
