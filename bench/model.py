@@ -39,11 +39,15 @@ COMPLIANCE_MARGIN_V = 0.05
 CHECK_SPAN_V = 0.04
 CHECK_GAIN_TOLERANCE = 0.1
 
+# every code's landing range is judged at pulls this far apart
+RANGE_STEP_HZ = 0.5e6
+
 # the pull table: its bounds above and below vmid in word LSBs, the chosen codes that mark a slow
 # and a fast tank, and the scales past the bounds, in eighths of the pump register's code
-PULL_BOUNDS = ("BELOW_BOUND", "ABOVE_BOUND")
-PULL_CODES = ("SLOW_CODES", "FAST_CODES")
-PULL_SCALES = ("SLOW_ABOVE_SCALE", "MID_ABOVE_SCALE", "FAST_ABOVE_SCALE", "FAST_BELOW_SCALE")
+PULL_BOUNDS = ("FAR_BELOW_BOUND", "BELOW_BOUND", "ABOVE_BOUND")
+PULL_CODES = ("SLOW_CODES", "FAST_CODES", "FAR_CODES")
+PULL_SCALES = ("SLOW_ABOVE_SCALE", "MID_ABOVE_SCALE", "FAST_ABOVE_SCALE", "FAST_BELOW_SCALE",
+               "FAR_BELOW_SCALE")
 WORD_LSB_HZ = fit.REFERENCE_HZ / 2 ** 22
 
 
@@ -79,13 +83,15 @@ def pull_table(sequencer):
         return None
     if not all(found):
         raise BenchError(f"{Path(sequencer).name} holds part of a pull table")
-    slow, fast = (int(match.group(1)) for match in codes)
-    if not 0 <= slow < fast <= 15:
-        raise BenchError(f"the pull table's codes {slow} and {fast} are not rising inside 0 to 15")
-    below, above = (int(match.group(2)) * (-1 if match.group(1) else 1) for match in bounds)
-    if not below < 0 < above:
-        raise BenchError(f"the pull table's bounds {below} and {above} do not lie either side of 0")
-    return {"bounds": [below, above], "codes": [slow, fast],
+    slow, fast, far = (int(match.group(1)) for match in codes)
+    if not 0 <= slow < fast <= far <= 15:
+        raise BenchError(f"the pull table's codes {slow}, {fast} and {far} are not rising inside "
+                         f"0 to 15")
+    far_below, below, above = (int(match.group(2)) * (-1 if match.group(1) else 1) for match in bounds)
+    if not far_below <= below < 0 < above:
+        raise BenchError(f"the pull table's bounds {far_below}, {below} and {above} do not lie "
+                         f"either side of 0 in order")
+    return {"bounds": [far_below, below, above], "codes": [slow, fast, far],
             "scales": [int(match.group(1)) for match in scales]}
 
 
@@ -127,10 +133,12 @@ def pump_code(pull_hz, code, rule=PUMP_RULE, logic=None):
     table = logic["pull_table"]
     if not table:
         raise BenchError("the logic has no pull table")
-    (below, above), (slow, fast) = table["bounds"], table["codes"]
-    slow_scale, mid_scale, fast_scale, fast_below_scale = table["scales"]
+    (far_below, below, above), (slow, fast, far) = table["bounds"], table["codes"]
+    slow_scale, mid_scale, fast_scale, fast_below_scale, far_below_scale = table["scales"]
     distance = pull_hz / WORD_LSB_HZ
-    if distance <= below and code >= fast:
+    if distance <= far_below and code >= far:
+        scale = far_below_scale
+    elif distance <= below and code >= fast:
         scale = fast_below_scale
     elif distance < above:
         scale = 8
@@ -181,18 +189,44 @@ def operating_points(tank, vmid, vdd, cycles=DECIDING_CYCLES):
         reach = band_step(tank, vmid, code) / 2 + channel / cycles
         for side in (1, -1):
             target = tank.frequency(code, vmid) + side * reach
-            label = (f"landing {'above' if side > 0 else 'below'} code {code} near "
-                     f"{channel / 1e6:.1f} MHz")
-            vctrl = tank.control_for(code, target, low, high)
-            if vctrl is None:
-                vctrl = tank.control_for(code, target, low - fit.OVERRUN_V, high + fit.OVERRUN_V)
-                if vctrl is None:
-                    label += (f", {target / 1e6:.1f} MHz, out of reach {fit.OVERRUN_V * 1e3:.0f} mV "
-                              f"past the pump's compliance")
-                else:
-                    past = max(low - vctrl, vctrl - high)
-                    label += f", {past * 1e3:.0f} mV past the pump's compliance"
+            label, vctrl = at_compliance(tank, code, target, vdd, (
+                f"landing {'above' if side > 0 else 'below'} code {code} near {channel / 1e6:.1f} MHz"))
             points.append((label, code, target, vctrl))
+    return points
+
+
+def at_compliance(tank, code, target, vdd, label):
+    """vctrl for a landing inside the pump's compliance, or past it up to the overrun with the label
+    saying so, or None with the label saying that it is out of reach."""
+    low, high = fit.COMPLIANCE_V, vdd - fit.COMPLIANCE_V
+    vctrl = tank.control_for(code, target, low, high)
+    if vctrl is not None:
+        return label, vctrl
+    vctrl = tank.control_for(code, target, low - fit.OVERRUN_V, high + fit.OVERRUN_V)
+    if vctrl is None:
+        return (f"{label}, {target / 1e6:.1f} MHz, out of reach {fit.OVERRUN_V * 1e3:.0f} mV past "
+                f"the pump's compliance"), None
+    past = max(low - vctrl, vctrl - high)
+    return f"{label}, {past * 1e3:.0f} mV past the pump's compliance", vctrl
+
+
+def landing_ranges(tank, vmid, vdd, cycles=DECIDING_CYCLES, step=RANGE_STEP_HZ):
+    """Every code at pulls across its landing range, from half a band step and one count below its
+    vmid frequency to as far above, where the range holds channels. The search keeps the code for
+    any target there, so the loop must meet its rows at each. Returns (label, code, target, vctrl
+    or None) as operating_points does, labelled by the range."""
+    first_channel, last_channel = min(CHANNELS_HZ), max(CHANNELS_HZ)
+    points = []
+    for code in range(16):
+        middle = tank.frequency(code, vmid)
+        reach = band_step(tank, vmid, code) / 2 + middle / cycles
+        first, last = max(middle - reach, first_channel), min(middle + reach, last_channel)
+        if first > last:
+            continue
+        for target in np.linspace(first, last, int(np.ceil((last - first) / step)) + 1):
+            label, vctrl = at_compliance(tank, code, target, vdd, f"range of code {code}, pull "
+                                         f"{(target - middle) / 1e6:+.2f} MHz")
+            points.append((label, code, float(target), vctrl))
     return points
 
 
@@ -203,13 +237,15 @@ def reachable(points):
 
 
 def pump_codes(tank, vmid, label, code, target, cycles=DECIDING_CYCLES, rule=PUMP_RULE):
-    """Pump codes the logic can choose at a point. A landing lies on a count boundary, so the
-    search's miss there can read a count either way, and each code that gives is kept."""
+    """Pump codes the logic can choose at a landing. The logic takes the pull from the search's
+    miss, a whole number of counts, which can read a count either way of the true pull, so each
+    whole count within one count of it is kept. A channel is taken at its own pull."""
     pull = target - tank.frequency(code, vmid)
-    if not label.startswith("landing"):
+    if not label.startswith(("landing", "range")):
         return [pump_code(pull, code, rule)]
     count = target / cycles
-    return sorted({pump_code(pull + sign * count, code, rule) for sign in (-1, 0, 1)})
+    counts = range(int(np.ceil(pull / count - 1 - 1e-9)), int(np.floor(pull / count + 1 + 1e-9)) + 1)
+    return sorted({pump_code(miss * count, code, rule) for miss in counts})
 
 
 def loop_at(values, report, code, target, vctrl, icp_code=fit.ICP_CODE, gain_factor=1.0):
@@ -224,13 +260,14 @@ def loop_at(values, report, code, target, vctrl, icp_code=fit.ICP_CODE, gain_fac
 
 def point_rows(values, report, points, cycles=DECIDING_CYCLES, rule=PUMP_RULE, show=True):
     """Loop figures at every point and every pump code the logic can choose there, and the
-    loop gain (Kvco times Icp) of each."""
+    loop gain (Kvco times Icp) of each, with its point and pump code."""
     results = []
     for label, code, target, vctrl in points:
         for icp_code in pump_codes(report["tank"], values["vmid_v"], label, code, target, cycles, rule):
             params = loop_at(values, report, code, target, vctrl, icp_code)
             metrics = loop_metrics(params)
-            metrics["loop_gain"] = params.kvco_hz_per_v * params.icp_a
+            metrics.update(loop_gain=params.kvco_hz_per_v * params.icp_a, label=label, code=code,
+                           vctrl=vctrl, kvco_hz_per_v=params.kvco_hz_per_v, icp_code=icp_code)
             results.append(metrics)
             if show:
                 print(f"{label}: vctrl {vctrl:.3f} V, Kvco {params.kvco_hz_per_v / 1e6:.1f} MHz/V, "
@@ -265,6 +302,37 @@ def moved_word_cases(tank, vmid, vdd, points, logic=LOGIC, cycles=DECIDING_CYCLE
             cases.append((f"{label.split(',')[0]}, word moved {abs(move) / 1e6:.2f} MHz {name} "
                            f"vmid", code, moved, vctrl))
     return cases
+
+
+def worst_points(results):
+    """The result that sets each worst figure: lowest and highest bandwidth, lowest margin and
+    highest peaking."""
+    return {"bandwidth_low": min(results, key=lambda r: r["bandwidth_hz"]),
+            "bandwidth_high": max(results, key=lambda r: r["bandwidth_hz"]),
+            "phase_margin": min(results, key=lambda r: r["phase_margin_deg"]),
+            "peaking": max(results, key=lambda r: r["peaking_db"])}
+
+
+def range_rows(values, report, ranges, cycles=DECIDING_CYCLES, rule=PUMP_RULE):
+    """Loop figures across every code's landing range, one line a code with the point and pump
+    code that set each worst figure."""
+    results = point_rows(values, report, ranges, cycles, rule, show=False)
+    vmid = values["vmid_v"]
+    for code in sorted({r["code"] for r in results}):
+        own = [r for r in results if r["code"] == code]
+        pulls = [target - report["tank"].frequency(code, vmid) for _, at, target, _ in ranges
+                 if at == code]
+        controls = [r["vctrl"] for r in own]
+        worst = worst_dynamics(own)
+        print(f"landing range of code {code}, pulls {min(pulls) / 1e6:+.2f} to {max(pulls) / 1e6:+.2f} "
+              f"MHz, vctrl {min(controls):.3f} to {max(controls):.3f} V, pump codes "
+              f"{', '.join(str(c) for c in sorted({r['icp_code'] for r in own}))}: {format_worst(worst)}")
+        for name, result in worst_points(own).items():
+            print(f"  {name.replace('_', ' ')} at {result['label'].split(', ', 1)[1]}: vctrl "
+                  f"{result['vctrl']:.3f} V, Kvco {result['kvco_hz_per_v'] / 1e6:.1f} MHz/V, pump code "
+                  f"{result['icp_code']}, bandwidth {result['bandwidth_hz'] / 1e3:.1f} kHz, margin "
+                  f"{result['phase_margin_deg']:.1f} deg, peaking {result['peaking_db']:.2f} dB")
+    return results
 
 
 def worst_dynamics(results):
@@ -358,18 +426,34 @@ def main(argv=None):
           f"MHz, reach {LOGIC['reach_hz'] / 1e6:.2f} MHz, pump code by the {rule} rule")
     try:
         points, unreachable = reachable(operating_points(tank, vmid, vdd, cycles))
-        checks = [(code, vctrl + side * CHECK_SPAN_V) for _, code, _, vctrl in extreme_landings(points)
-                  for side in (-1, 1)]
-        checked = fit.check_tank(corner, tank, checks)
-    except (BenchError, SpiceError, fit.FitError) as error:
+        ranges, beyond = reachable(landing_ranges(tank, vmid, vdd, cycles))
+    except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    failures += print_check(extreme_landings(points), checked)
-    for label, *_ in unreachable:
+    for label, *_ in unreachable + beyond:
         print(f"{label}: the loop cannot lock there")
-        failures.append(f"{label.split(',')[0]} lies out of the code's reach")
+        failure = f"{label.split(',')[0]} lies out of the code's reach"
+        if failure not in failures:
+            failures.append(failure)
 
     results = point_rows(values, report, points, cycles, rule)
+    results += range_rows(values, report, ranges, cycles, rule)
+
+    # the fit is checked where the rows are judged: the lowest and highest landings and the
+    # points that set each worst figure
+    judged = extreme_landings(points + ranges)
+    for name, result in worst_points(results).items():
+        if all(abs(result["vctrl"] - vctrl) > 1e-3 or result["code"] != code
+               for _, code, _, vctrl in judged):
+            judged.append((f"{name.replace('_', ' ')}, {result['label']}", result["code"], None,
+                           result["vctrl"]))
+    checks = [(code, vctrl + side * CHECK_SPAN_V) for _, code, _, vctrl in judged for side in (-1, 1)]
+    try:
+        checked = fit.check_tank(corner, tank, checks)
+    except (SpiceError, fit.FitError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    failures += print_check(judged, checked)
     middle = points[1]
     middle_code = pump_code(middle[2] - tank.frequency(middle[1], vmid), middle[1], rule)
     for factor in BUDGET_ENDS:
@@ -455,7 +539,7 @@ def main(argv=None):
 
 def extreme_landings(points):
     """The landings at the lowest and the highest vctrl, where the gain is least."""
-    landings = [point for point in points if point[0].startswith("landing")]
+    landings = [point for point in points if point[0].startswith(("landing", "range"))]
     return [min(landings, key=lambda point: point[3]), max(landings, key=lambda point: point[3])]
 
 
@@ -567,7 +651,8 @@ def print_fit(values, report):
         print(f"oscillator code {code} at {vctrl:.3f} V: {hz / 1e6:.2f} MHz measured, "
               f"{(tank.frequency(code, vctrl) - hz) / 1e6:+.2f} MHz fit")
     print(f"tank fit worst miss {report['tank_residual_hz'] / 1e6:.2f} MHz, knots "
-          f"{', '.join(f'{v:.3f}' for v in report['voltages'])} V")
+          f"{', '.join(f'{v:.3f}' for v in report['voltages'])} V, each point read from 80 ns, "
+          f"worst move over its last 10 ns {report['settled_move_hz'] / 1e6:.3f} MHz")
 
 
 if __name__ == "__main__":

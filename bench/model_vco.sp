@@ -15,6 +15,10 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 * control voltage and bank code through the logic's output impedance
 vtune tune_drive 0 pwl(0 {vtune} 7n {vtune} 7.2n {vtune+tune_step}) ac 1
 rtune tune_drive tune_sense 1k
+* The filter's C3 holds vctrl against the varactors' charge at twice the oscillator frequency, as in
+* the loop. Through 1k alone that ripple moved the frequency by up to 1.3 MHz at ss. It sits before
+* vsense, outside the charge.
+xc3 tune_sense 0 sky130_fd_pr__cap_mim_m3_1 W=13.2 L=13.2 MF=1 m=1
 vsense tune_sense vctrl 0
 vbank3 bank3_drive 0 pwl(0 0 0.5n 0 0.6n {b3*vdd})
 vbank2 bank2_drive 0 pwl(0 0 0.5n 0 0.6n {b2*vdd})
@@ -74,18 +78,23 @@ foreach point $POINTS
  reset
  tran 10p $STOP 0 10p
  let vd = v(outp) - v(outn)
+ let t_first = -1
+ let t_second = -1
  let t_start = -1
  let t_end = -1
- meas tran t_start when vd=0 rise=1 td=$FROM > /dev/null
- meas tran t_end when vd=0 rise=$CYCLES td=$FROM > /dev/null
- if (t_start < 0) | (t_end < 0)
+ meas tran t_first when vd=0 rise=1 td=$FROM > /dev/null
+ meas tran t_second when vd=0 rise=$CYCLES td=$FROM > /dev/null
+ meas tran t_start when vd=0 rise=1 td=$LAST > /dev/null
+ meas tran t_end when vd=0 rise=$CYCLES td=$LAST > /dev/null
+ if (t_first < 0) | (t_second < 0) | (t_start < 0) | (t_end < 0)
   echo "no settled oscillation at code $&code vctrl $&tune"
  else
   let freq = ($CYCLES - 1)/(t_end - t_start)
+  let move = freq - ($CYCLES - 1)/(t_second - t_first)
   meas tran swing max vd from=$&t_start to=$&t_end > /dev/null
-  echo "tuning code $&code vctrl $&tune hz $&freq swing $&swing"
+  echo "tuning code $&code vctrl $&tune hz $&freq swing $&swing move $&move"
   let charge = 0
-  meas tran charge integ i(vsense) from=6.5n to=$STOP > /dev/null
+  meas tran charge integ i(vsense) from=6.5n to=$CHARGE_END > /dev/null
   let charges[0] = charge
  end
  destroy all
@@ -101,9 +110,9 @@ end
 * drift cancels
 alterparam tune_step = 0.05
 reset
-tran 10p $STOP 0 10p
+tran 10p $CHARGE_END 0 10p
 let charge = 0
-meas tran charge integ i(vsense) from=6.5n to=$STOP > /dev/null
+meas tran charge integ i(vsense) from=6.5n to=$CHARGE_END > /dev/null
 let charges[1] = charge
 destroy all
 if (charges[0] ne 0) & (charges[1] ne 0)

@@ -158,9 +158,9 @@ at vmid. Each window counts divided edges against the reference with the modulat
 window of M cycles expects exactly M edges at the right code. Three direction windows of 256 cycles
 are followed by two deciding windows of 512, the last of which keeps the nearer of the last two
 codes. The loop then closes, and lock is declared after 768 unbroken reference cycles. In lock the
-pump code follows the pull, the target less the chosen code's vmid frequency: past 8 MHz above vmid
-it is 12/8 of the base at codes 0 to 4, 10/8 at codes 5 to 8 and the base at 9 to 15, past 9 MHz
-below vmid 12/8 of the base at codes 9 to 15, and the base elsewhere. A word moved by more than the
+pump code follows the pull, the target less the chosen code's vmid frequency: past 8.5 MHz above
+vmid it is 10/8 of the base at codes 0 to 4, past 8.5 MHz below vmid 10/8 at codes 8 to 15, past
+12 MHz below vmid 12/8 at codes 9 to 15, and the base elsewhere. A word moved by more than the
 re-search threshold, or past the chosen code's reach, starts a new search. If 8 divided edges pass without a reference edge, lock is dropped, the
 loop is held and fault is set; the bank stays parked until the restarted search, which begins after
 16 good reference cycles.
@@ -170,9 +170,9 @@ loop is held and fault is set; the bank stays parked until the restarted search,
    Oscillator frequency, vctrl and bank code from enable at tt for 1747.4 MHz, from the loop model
    around the RTL with the model bench's tt parameters (``model/params_tt.txt``, ``make lock-plot``).
    The 1 µs bias wait with the tail filter bypassed, the five search windows (settling light,
-   counting dark), the loop closing at 27.6 µs and the lock flag at 44.0 µs are marked. The lowest
+   counting dark), the loop closing at 27.6 µs and the lock flag at 47.8 µs are marked. The lowest
    panel gives the frequency error after closing, per reference cycle and as its 256-cycle mean,
-   which stays within 1 kHz from 54.1 µs.
+   which stays within 1 kHz from 57.5 µs.
 
 Performance
 -----------
@@ -227,37 +227,37 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      - extracted layout, prescaler
    * - Closed-loop bandwidth over channels and landings
      - 120 to 300 kHz
-     - 221 to 255 kHz
-     - 133 to 231 kHz
-     - 215 to 264 kHz
+     - 204.5 to 251.1 kHz
+     - 160.3 to 257.0 kHz
+     - 194.7 to 285.8 kHz
      - model, model
    * - Phase margin
      - ≥ 55°
-     - 70.7°
-     - 69.4°
-     - 66.9°
+     - 70.6°
+     - 71.2°
+     - 65.5°
      - model, model
    * - Closed-loop peaking
      - ≤ 2 dB
-     - 1.27 dB
-     - 1.52 dB
-     - 1.69 dB
+     - 1.34 dB
+     - 1.30 dB
+     - 1.84 dB
      - model, model
    * - Integrated phase error, 10 kHz to 32 MHz [#skew]_
      - ≤ 2° (stretch 1.5°)
      - 0.93°
-     - 1.06°
-     - 0.65°
+     - 0.89°
+     - 0.66°
      - model with the estimated oscillator noise, model
    * - Worst fractional spur, the corner's pump mismatch [#skew]_
      - ≤ -40 dBc
-     - -74.0 dBc
-     - -76.9 dBc
-     - -72.1 dBc
+     - -73.5 dBc
+     - -75.4 dBc
+     - -72.5 dBc
      - model, model
    * - Worst fractional spur, 8 mismatch samples [#skew]_
      - ≤ -40 dBc
-     - -74.1 to -73.7 dBc
+     - -73.6 to -73.1 dBc
      -
      -
      - model, spur
@@ -265,7 +265,7 @@ is listed in ``signoff/pending`` with its analysis and attempts.
        stays within 1 kHz, bank search included
      - ≤ 70 µs
      - 57.5 µs
-     - 64.9 µs
+     - 65.6 µs
      - 47.6 µs
      - model, model
    * - Oscillator phase noise at 1 MHz
@@ -324,19 +324,19 @@ is listed in ``signoff/pending`` with its analysis and attempts.
      - routed logic, flow
    * - Worst setup and hold slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.691, 0.011 ns
+     - 0.751, 0.197 ns
      -
      -
      - routed logic on the flow's extraction, flow
    * - Power of the routed logic, both clocks at 64 MHz, activity of the model's lock run
      - (stretch, no limit)
-     - 6.24 mW
+     - 6.30 mW
      -
      -
      - routed logic, flow
    * - Analog power and the logic's (goal)
      - ≤ 20 mW
-     - 17.92 mW
+     - 17.98 mW
      -
      -
      - loop and flow
@@ -345,9 +345,9 @@ is listed in ``signoff/pending`` with its analysis and attempts.
    and phase error (phase_skew in ``signoff/pending``).
 
 Every row is met at the three sign-off corners. The loop's range of gain is set by the search's landings, and the
-pump code that follows the pull and the chosen code keeps the loop gain within 1.22, 1.85 and 1.27
+pump code that follows the pull and the chosen code keeps the loop gain within 1.22, 1.65 and 1.57
 to 1 over every channel and landing at tt, ss and ff. The tail filter is bypassed during the bias
-wait and runs at 13 to 22 µs after it, so the bias block gives 0.26 to 0.48° of the phase error.
+wait and runs at 13 to 22 µs after it, so the bias block gives 0.27 to 0.41° of the phase error.
 The logic's power is OpenSTA's estimate with the switching of the model's lock run at tt. The logic
 is timed at ss, 1.60 V, 100 °C and ff, 1.95 V, -40 °C, beyond the operating range, because the kit
 has no Liberty at 1.71 V. The figures still open, a word moved from a worst landing and the lock

@@ -1003,3 +1003,69 @@ agree within 0.07 dB at every corner, before and after the bypass.
 At ff a buffer nfet that was off gave NaN in its channel generator, while its whole density and its
 1/f generator were finite, and the bench stopped. The bench now requires finite values only in the
 columns it reads. Runs ``build/h2``.
+
+Tank curve read before the varactor gates settled
+-------------------------------------------------
+
+The model bench read each tuning point over ten cycles from 6 ns, with vctrl driven through 1 kΩ
+alone. At the tank's start its common mode steps, the step couples through the 2.9 pF capacitors onto
+the varactor gates, and the gates recover with a time constant of about 20 ns at ss. Code 4 at ss and
+0.855 V read 37.7 MHz above 1700 MHz at 10 ns and settled at 35.5 MHz from about 100 ns. Through 1 kΩ
+without the filter's C3 the varactors' charge at twice the oscillator frequency also rode on vctrl
+and moved code 4 at ss and 0.94 V by 1.0 MHz. The deck now holds vctrl with the filter's C3, reads
+each point over 14 cycles from 80 ns, and fails a point that moved by 0.1 MHz or more from the
+14 cycles read from 70 ns. In the sign-off run the worst move was 0.038, 0.067 and 0.005 MHz at
+tt, ss and ff.
+
+The lighter load was checked, in runs outside sign-off that were not kept, against the top level's loads at code 7 at tt, code 4 at ss and code 8
+at ff, three control voltages each: esparto_divider with the prescaler's extraction and the counters
+at a ratio of 27, the buffer into 200 fF a side, the bias block with the pump itself on iref, and
+vctrl held by the whole filter from a source at its input, run for 190 ns. The deck's input stages
+with C3 read within 0.23 MHz of those runs and gave the same slopes within 1.2 %. Most of the
+difference is the 1 to 3 mV that vctrl's leakage (about 0.18 µA at ss, 85 °C) drops across R3 in the
+runs held by the filter, because the mean vctrl then sits below the source. The load on iref made no
+difference. These runs gave code 8 at ff 1798.5 MHz at vmid and 59.5 MHz/V between 0.73 and
+0.79 V, against 1799.2 MHz and 64 MHz/V on the earlier deck.
+
+The model bench also judged the loop only at the two extreme landings of three channels, where a
+count either way moved the pump code only at the extremes. It now judges every code whose landing
+range (half a band step and one count either side of its vmid frequency) holds channels, at pulls
+0.5 MHz apart, each at every pump code that a miss of whole counts within one count of the pull
+gives. The fit is checked on pairs of points 40 mV either side of the lowest and highest landings
+and of the points that set each worst figure, which the fit did not use.
+
+With the settled curve and the new judging, in runs of the model bench outside sign-off on the
+sign-off netlists, the pump rule that scaled the base above 8 MHz by 12/8 at codes 0 to 4 and 10/8
+at codes 5 to 8, and below -9 MHz by 12/8 at codes 9 and up, missed two rows. At ss a miss of three counts
+(10.2 MHz) comes from a pull of 6.8 MHz, where code 4's gain is still 82 MHz/V, and 12/8 gave
+322.3 kHz. At ff the landings of code 8 reach 14.6 MHz below vmid at 54 MHz/V, but code 8 sat under
+the fast codes and kept the base, with 2.09 dB of peaking, and 12/8 at code 9 from a pull of
+-7.0 MHz gave 306.2 kHz.
+
+The rule now places its bounds at 8.5 MHz, 2.5 counts, so that a step acts on a pull that can read
+a count either way of it, and takes 10/8 of the base above vmid at codes 0 to 4 and below vmid at
+codes 8 and up, and the base elsewhere. The gain at ff falls by about a fifth across a count below vmid, and 10/8 keeps the
+loop gain inside the rows on both sides of the bound. A first version without a further step took a
+word moved outward from the low landing of code 12 at ff, at 34.5 MHz/V, to 2.35 dB of peaking,
+where the earlier rule gave 2.08 dB, both in runs outside sign-off. Past 12 MHz below vmid codes 9
+and up now take 12/8; in the sign-off run that case gives 2.02 dB (review_x1 in
+``signoff/pending``). The same step at code 8 took its lowest landings at tt to 283.6 kHz outside
+sign-off, so code 8 stops at 10/8. In the sign-off run the rows hold at every corner: bandwidth
+204.5 to 251.1, 160.3 to 257.0 and 194.7 to 285.8 kHz and peaking 1.34, 1.30 and 1.84 dB at tt,
+ss and ff, with loop-gain spreads of 1.22, 1.65 and 1.57 to 1. The search's lock time at ss is
+65.59 µs on the settled curve under the new rule and, outside sign-off on the same netlists, under
+the earlier one; the last sign-off run on the earlier deck gave 64.85 µs, so the change comes from
+the settled curve (1.1 %). The deck's longer runs
+took the model bench from about 3 to about 10 CPU-minutes a corner in sign-off (cpu_budget).
+
+Hold slack lost in detailed routing
+-----------------------------------
+
+With the sequencer's new pump rule the routed logic ended at -0.026 ns of hold slack at the slow
+corner, from the fcw[19] input through its input buffer and a mux to word_valid[19], where the
+capture clock arrives 1.15 ns after the port's 0.5 ns input delay. Repair after global routing had
+found no hold violation within its 0.1 ns margin, so detailed routing's parasitics took about
+0.13 ns from that path. HOLD_SLACK_MARGIN = 0.2 makes repair insert 80 hold buffers at clock-tree
+synthesis where it had inserted 20, and the routed logic then holds 0.313 and 0.197 ns at the slow
+and fast corners with setup slack of 0.751 ns. Runs of the flow bench in sign-off (``.ci/run``) and
+on its own (``signoff sim``).

@@ -11,7 +11,8 @@ from reading the loop with its logic and model, its netlists, the model bench's 
 run's waveform at tt, and W1 and W2 from cases run against the logic and model at tt in a scratch copy
 with a testbench that the project does not hold. Cases X1 to X5 came from a reading of the changed plan
 by arithmetic on the built filter and the measured tuning curves. Case Y1 came from reading the
-datasheet against ``signoff/pending``.
+datasheet against ``signoff/pending``, and Y2 from runs of the oscillator on the top level's loads
+read through the loop model.
 
 Status gives what has been run for each case in this project. A case marked "waits" has no covering
 run yet, and the part it waits for is listed in ``signoff/pending``.
@@ -233,8 +234,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - A CPU budget table in the plan, the ff loop bench under its cap before anything is added, and
        a fit that measures each block with short transients.
      - The README's CPU table from a whole run.
-     - CPU table in the README from three sign-off runs; in the last the loop bench took 9.3 to 12.2
-       CPU-minutes a corner and the model bench 2.4 to 2.7
+     - CPU table in the README from the last sign-off run, where the loop bench took 8.8 to 11.4
+       CPU-minutes a corner and the model bench 9.4 to 11.3 (cpu_budget)
    * - U4
      - Placing the reference from one divided edge can leave the mean 1.1 ns off, because each edge
        carries the modulator's wander of -1.11 to +1.14 ns.
@@ -256,9 +257,9 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
        peaking and lock_time at every corner.
      - the deciding windows count 512 cycles, so the landing lies within about ±16 MHz at ss, and
        the pump code follows the pull and the chosen code; the model's loop-gain spread over the
-       channels and landings is 1.22, 1.85 and 1.27 to 1 at tt, ss and ff, with bandwidth 221 to
-       255, 133 to 231 and 215 to 264 kHz and peaking 1.27, 1.52 and 1.69 dB, and every landing sits
-       at least 175 mV inside the compliance; the oscillator bench prints the gain at both landing
+       channels and landings is 1.22, 1.65 and 1.57 to 1 at tt, ss and ff, with bandwidth 204.5 to
+       251.1, 160.3 to 257.0 and 194.7 to 285.8 kHz and peaking 1.34, 1.30 and 1.84 dB over every
+       landing range, and every landing sits at least 130 mV inside the compliance; the oscillator bench prints the gain at both landing
        extremes of every in-band code (spread 1.18, 2.07 and 2.23 to 1 with one pump code); the
        varactor was not flattened (two splits tried, not kept)
    * - V2
@@ -367,8 +368,8 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - At most 512 cycles on the two deciding windows, paid for by a shorter bias wait that the
        bypassed tail filter allows.
      - Model lock_time at every corner with the wait and windows printed.
-     - the deciding windows count 512 cycles and the bias wait is 1 µs; lock_time is 57.5, 64.9 and
-       47.6 µs at tt, ss and ff, 7.4 % to spare at ss against the 10 % aimed at, listed as
+     - the deciding windows count 512 cycles and the bias wait is 1 µs; lock_time is 57.5, 65.6 and
+       47.6 µs at tt, ss and ff, 6.3 % to spare at ss against the 10 % aimed at, listed as
        lock_time_margin
    * - X3
      - The extracted divider bench, one single-threaded run of up to 25 CPU-minutes a corner with the
@@ -407,4 +408,11 @@ run yet, and the part it waits for is listed in ``signoff/pending``.
      - minor
      - Stated beside each.
      - Datasheet text.
+     - done
+   * - Y2
+     - Model read the tank unsettled and judged only extreme landings; settled, ss reached 322 kHz
+       and ff 2.09 dB.
+     - minor
+     - Settled tank reads; every landing range judged; pump bounds at 2.5 counts.
+     - model bench, three corners
      - done

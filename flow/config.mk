@@ -28,9 +28,10 @@ export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
 
 # repair aims above zero, since global routing's parasitics took about 0.3 ns from
-# sequencer.trip when repair had stopped at zero slack
+# sequencer.trip when repair had stopped at zero slack, and detailed routing took 0.13 ns of hold
+# from an input path that repair had left at 0.1 ns
 export SETUP_SLACK_MARGIN = 0.3
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 export OR_SEED = 1

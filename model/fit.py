@@ -30,11 +30,16 @@ MAX_KNOTS = 16
 TANK_RESIDUAL_HZ = 1.1e6
 WINDOW_CYCLES = 256
 
+# A tuning point is read over its last 10 ns, from 80 ns, once the varactor gates have recovered
+# from the tank's start (about 20 ns a time constant at ss), and must have moved by less than this
+# from the 10 ns before
+SETTLED_MOVE_HZ = 0.1e6
+
 # wire load at vctrl in the analog top level, outside the filter and the oscillator
 VCTRL_WIRE_F = 10e-15
 
 PUMP = re.compile(r"^pump vctrl (\S+) off (\S+) up (\S+) dn (\S+)$")
-TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) hz (\S+) swing (\S+)$")
+TUNING = re.compile(r"^tuning code (\d+) vctrl (\S+) hz (\S+) swing (\S+) move (\S+)$")
 NO_OSCILLATION = re.compile(r"^no settled oscillation at code (\S+) vctrl (\S+)$")
 PRESCALER = re.compile(r"^\.subckt esparto_prescaler (.*)$", re.I | re.M)
 PRESCALER_PORTS = ["inp", "inn", "step", "mux_out", "ibias", "vdd", "vss"]
@@ -180,6 +185,7 @@ def settling_time(time, wave, final, tolerance, start):
 # oscillator tank
 
 def tuning_points(log):
+    """(code, vctrl, frequency) of each point, which must have settled."""
     points = []
     for line in log.splitlines():
         line = line.strip()
@@ -187,9 +193,22 @@ def tuning_points(log):
             raise FitError(line)
         match = TUNING.match(line)
         if match:
-            code, vctrl, hz, _ = match.groups()
+            code, vctrl, hz, _, move = match.groups()
+            if abs(number(move)) >= SETTLED_MOVE_HZ:
+                raise FitError(f"code {code} at {number(vctrl):.3f} V moved by "
+                               f"{number(move) / 1e6:+.3f} MHz over its last 10 ns, not under "
+                               f"{SETTLED_MOVE_HZ / 1e6:.1f} MHz")
             points.append((int(code), number(vctrl), number(hz)))
     return points
+
+
+def worst_move(log):
+    """Largest move of a tuning point over its last 10 ns, in Hz."""
+    moves = [abs(number(match.group(5))) for line in log.splitlines()
+             if (match := TUNING.match(line.strip()))]
+    if not moves:
+        raise FitError("no tuning point in the log")
+    return max(moves)
 
 
 def spline_slopes(x, y):
@@ -684,7 +703,8 @@ def measure(corner):
     report = {"tank": tank, "voltages": voltages, "pump": pump, "ladder": ladder,
               "varactor_f": varactor, "tank_residual_hz": residual,
               "measured": measured, "bias_s": bias_s,
-              "tail_tau_s": tail_tau, "bypass_tau_s": bypass_tau, "swing_v": tank_swing(log)}
+              "tail_tau_s": tail_tau, "bypass_tau_s": bypass_tau, "swing_v": tank_swing(log),
+              "settled_move_hz": worst_move(log)}
     if residual > TANK_RESIDUAL_HZ:
         code, v, hz = max(measured, key=lambda point: abs(tank.frequency(*point[:2]) - point[2]))
         raise FitError(f"the tank fit misses code {code} at {v:.3f} V by "
@@ -711,11 +731,12 @@ def run_tuning(corner, wanted, name, loads=False):
     """Oscillator frequency at each (code, vctrl); loads adds the varactors' charge and the tail
     filter's corner, taken at the last point."""
     points = " ".join(f"{10000 * code + round(v * 1000)}" for code, v in wanted)
-    # ten cycles from 6 ns end by 12.1 ns down to 1.65 GHz, below every landing, so the check
-    # run stops early; the charge needs the longer run
+    # two windows of 14 cycles from 70 and 80 ns, which end by 91 ns down to 1.48 GHz; the
+    # varactors' charge is read over the first 15 ns, where the gates still follow the tank
     return run_deck(corner, "model_vco.sp", name,
-                    {"POINTS": points, "FROM": "6n", "CYCLES": 11, "STOP": "15n" if loads else "12.5n",
-                     "LOADS": int(loads), "PRESCALER_INPUT": prescaler_input(corner.cells)})
+                    {"POINTS": points, "FROM": "70n", "LAST": "80n", "CYCLES": 15, "STOP": "92n",
+                     "CHARGE_END": "15n", "LOADS": int(loads),
+                     "PRESCALER_INPUT": prescaler_input(corner.cells)})
 
 
 def check_tank(corner, tank, wanted):

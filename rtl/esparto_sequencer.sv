@@ -66,21 +66,30 @@ module esparto_sequencer #(
     localparam logic signed [14:0] MISS_LIMIT = 15'sd31;
     localparam logic signed [14:0] STATUS_LIMIT = 15'sd127;
 
-    // pump scale in eighths of the base code. Near vmid the oscillator's gain holds within 1.25
-    // to 1 at every corner. Above vmid it falls at ss and holds at ff, below vmid it falls at ff
-    // only, and a slow tank is found at a low code and a fast one at a high code, so past the
-    // bounds the chosen code picks the scale. On the model's fitted curves this keeps the loop
-    // gain within 1.9 to 1 over every channel and landing at tt, ss and ff. The bounds are in word
-    // LSBs (65536 to the MHz). The lower one sits at 9 MHz, clear of the ff channels' pulls of up
-    // to 7.4 MHz below vmid, which 12/8 of the base would take past 300 kHz
-    localparam logic signed [30:0] ABOVE_BOUND = 31'sd524288;
-    localparam logic signed [30:0] BELOW_BOUND = -31'sd589824;
+    // pump scale in eighths of the base code. Near vmid the oscillator's gain holds within 1.2
+    // to 1 at every corner. Above vmid it falls at ss, below vmid it falls at ff, and a slow
+    // tank is found at a low code and a fast one at a high code, so past the bounds the chosen
+    // code picks the scale. The bounds sit at 2.5 counts of a 512-cycle window (8.5 MHz, in word
+    // LSBs of 65536 to the MHz), because the pull comes from the search's miss in whole counts,
+    // which can read a count either way. A miss of three counts can then come from 6.8 MHz,
+    // where the gain has not yet fallen, and a miss of two from 10.2 MHz, where it has fallen by
+    // a fifth, and 10/8 of the base keeps the loop gain inside the rows at both. Code 8 is
+    // counted fast, because at ff it takes the top channel's landings down to 14.5 MHz below
+    // vmid, while at tt its gain below vmid holds. Past 12 MHz below vmid (3.5 counts) codes 9
+    // and up take 12/8, where a word moved outward from a low landing at ff meets the knee of
+    // the curve; code 8 keeps 10/8 there, because its lowest landings at tt read that far and
+    // 12/8 takes them to 284 kHz
+    localparam logic signed [30:0] ABOVE_BOUND = 31'sd557056;
+    localparam logic signed [30:0] BELOW_BOUND = -31'sd557056;
+    localparam logic signed [30:0] FAR_BELOW_BOUND = -31'sd786432;
     localparam logic [3:0] SLOW_CODES = 4'd4;
-    localparam logic [3:0] FAST_CODES = 4'd9;
-    localparam logic [4:0] SLOW_ABOVE_SCALE = 5'd12;
-    localparam logic [4:0] MID_ABOVE_SCALE = 5'd10;
+    localparam logic [3:0] FAST_CODES = 4'd8;
+    localparam logic [3:0] FAR_CODES = 4'd9;
+    localparam logic [4:0] SLOW_ABOVE_SCALE = 5'd10;
+    localparam logic [4:0] MID_ABOVE_SCALE = 5'd8;
     localparam logic [4:0] FAST_ABOVE_SCALE = 5'd8;
-    localparam logic [4:0] FAST_BELOW_SCALE = 5'd12;
+    localparam logic [4:0] FAST_BELOW_SCALE = 5'd10;
+    localparam logic [4:0] FAR_BELOW_SCALE = 5'd12;
 
     logic [12:0] timer;
     logic [11:0] lock_timer;
@@ -449,7 +458,9 @@ module esparto_sequencer #(
             scale_ready <= 1'b0;
         end else begin
             scale_ready <= miss_ready;
-            if (distance <= BELOW_BOUND && chosen_code >= FAST_CODES)
+            if (distance <= FAR_BELOW_BOUND && chosen_code >= FAR_CODES)
+                pump_scale <= FAR_BELOW_SCALE;
+            else if (distance <= BELOW_BOUND && chosen_code >= FAST_CODES)
                 pump_scale <= FAST_BELOW_SCALE;
             else if (distance < ABOVE_BOUND)
                 pump_scale <= 5'd8;

@@ -305,16 +305,16 @@ module tb_digital;
 
     // pump code from the pull
     // the chosen code sits 10 MHz off the target, and word moves under the threshold put the
-    // pull that the logic estimates from the miss on both sides of the bounds at 8 MHz above
-    // and 9 MHz below vmid, past which the chosen code picks the scale
+    // pull that the logic estimates from the miss on both sides of the bounds at 8.5 MHz above
+    // and below vmid and 12 MHz below, past which the chosen code picks the scale
     function automatic int pump_for(int base, real pull_hz, int code);
         int scale;
 
-        if (pull_hz <= -9.0e6 && code >= 9) scale = 12;
-        else if (pull_hz < 8.0e6) scale = 8;
-        else if (code <= 4) scale = 12;
-        else if (code >= 9) scale = 8;
-        else scale = 10;
+        if (pull_hz <= -12.0e6 && code >= 9) scale = 12;
+        else if (pull_hz <= -8.5e6 && code >= 8) scale = 10;
+        else if (pull_hz < 8.5e6) scale = 8;
+        else if (code <= 4) scale = 10;
+        else scale = 8;
         return (base * scale + 4) / 8 > 15 ? 15 : (base * scale + 4) / 8;
     endfunction
 
@@ -623,6 +623,8 @@ module tb_digital;
         word_cases();
         pump_case(-10.0e6, 8);
         pump_case(10.0e6, 8);
+        pump_case(-10.0e6, 6);
+        pump_case(10.0e6, 6);
         pump_case(-10.0e6, 3);
         pump_case(-10.0e6, 11);
         pump_case(10.0e6, 11);

@@ -84,6 +84,47 @@ def test_a_landing_just_past_compliance_is_taken_there_and_labelled():
     assert unreachable[0][3] is None
 
 
+def test_landing_ranges_cover_every_code_that_holds_a_channel():
+    model = tank()
+    ranges = bench.landing_ranges(model, 0.9, 1.8, 512, 0.5e6)
+    codes = sorted({code for _, code, _, _ in ranges})
+    chosen = {bench.search_code(model, 0.9, channel) for channel in bench.CHANNELS_HZ}
+    assert chosen <= set(codes)
+    assert codes == list(range(codes[0], codes[-1] + 1))
+    for code in codes:
+        middle = model.frequency(code, 0.9)
+        reach = bench.band_step(model, 0.9, code) / 2 + middle / 512
+        targets = sorted(target for _, at, target, _ in ranges if at == code)
+        assert targets[0] == pytest.approx(max(middle - reach, min(bench.CHANNELS_HZ)))
+        assert targets[-1] == pytest.approx(min(middle + reach, max(bench.CHANNELS_HZ)))
+        assert max(np.diff(targets), default=0.0) <= 0.5e6 + 1.0
+    middle_code = bench.search_code(model, 0.9, bench.CHANNELS_HZ[1])
+    pulls = [target - model.frequency(middle_code, 0.9) for _, at, target, _ in ranges
+             if at == middle_code]
+    assert min(pulls) < -10e6 and max(pulls) > 10e6
+    for label, code, target, vctrl in ranges:
+        assert label.startswith(f"range of code {code}, pull ")
+        assert model.frequency(code, vctrl) == pytest.approx(target, abs=10.0)
+
+
+def test_a_range_point_out_of_reach_is_kept_and_labelled():
+    short = fit.Tank(6.82e-21, (2.21e-22, 4.36e-22, 8.73e-22, 1.76e-21), (0.45, 0.9, 1.35),
+                     (0.5e-22, 0.0, -0.5e-22), (0.0, 0.0, 0.0))
+    points, beyond = bench.reachable(bench.landing_ranges(short, 0.9, 1.8, 256))
+    assert points and beyond
+    assert all(vctrl is None and "out of reach" in label for label, _, _, vctrl in beyond)
+    assert any("past the pump's compliance" in label for label, *_ in points)
+
+
+def test_worst_points_in_either_order():
+    cases = [dict(result(150e3, 66.0, 1.8), label="a"), dict(result(260e3, 61.0, 1.5), label="b"),
+             dict(result(200e3, 64.0, 1.9), label="c")]
+    for ordered in (cases, cases[::-1]):
+        worst = bench.worst_points(ordered)
+        assert [worst[name]["label"] for name in ("bandwidth_low", "bandwidth_high",
+                                                   "phase_margin", "peaking")] == ["a", "b", "b", "c"]
+
+
 def test_a_landing_outside_compliance_fails():
     flat = fit.Tank(6.82e-21, (2.21e-22, 4.36e-22, 8.73e-22, 1.76e-21), (0.45, 0.9, 1.35),
                     (0.2e-22, 0.0, -0.2e-22), (0.0, 0.0, 0.0))
@@ -107,12 +148,15 @@ def logic(icp_code=5):
 
 def test_pump_code_from_the_pull_table():
     # between the bounds every code keeps the base; above 8 MHz a slow tank's codes (up to 4)
-    # get 12 eighths, a fast tank's (9 and up) 8, and the rest 10; below -9 MHz a fast tank's 12
-    pulls = [-20e6, -9e6, -8.9e6, 0.0, 7.9e6, 8e6, 20e6]
-    assert [bench.pump_code(pull, 3, "pull", logic(4)) for pull in pulls] == [4, 4, 4, 4, 4, 6, 6]
-    assert [bench.pump_code(pull, 7, "pull", logic(4)) for pull in pulls] == [4, 4, 4, 4, 4, 5, 5]
-    assert [bench.pump_code(pull, 11, "pull", logic(4)) for pull in pulls] == [6, 6, 4, 4, 4, 4, 4]
+    # get 12 eighths, a fast tank's (9 and up) 8, and the rest 10; below -9 MHz a fast tank's 10,
+    # and below -14 MHz codes 11 and up 12
+    pulls = [-20e6, -14e6, -13.9e6, -9e6, -8.9e6, 0.0, 7.9e6, 8e6, 20e6]
+    assert [bench.pump_code(pull, 3, "pull", logic(4)) for pull in pulls] == [4, 4, 4, 4, 4, 4, 4, 6, 6]
+    assert [bench.pump_code(pull, 7, "pull", logic(4)) for pull in pulls] == [4, 4, 4, 4, 4, 4, 4, 5, 5]
+    assert [bench.pump_code(pull, 9, "pull", logic(4)) for pull in pulls] == [5, 5, 5, 5, 4, 4, 4, 4, 4]
+    assert [bench.pump_code(pull, 11, "pull", logic(4)) for pull in pulls] == [6, 6, 5, 5, 4, 4, 4, 4, 4]
     assert [bench.pump_code(20e6, code, "pull", logic(4)) for code in (4, 5, 8, 9)] == [6, 5, 5, 4]
+    assert [bench.pump_code(-20e6, code, "pull", logic(4)) for code in (8, 9, 10, 11)] == [4, 5, 5, 6]
     assert bench.pump_code(20e6, 0, "pull", logic(12)) == 15
     assert bench.pump_code(20e6, 6, "pull", logic(2)) == 3
     assert bench.pump_code(20e6, 3, "register", logic()) == 5
@@ -137,6 +181,22 @@ def test_a_landing_keeps_the_pump_codes_of_a_count_either_way(monkeypatch):
     assert bench.pump_codes(model, 0.9, "channel", 7, middle + 9e6, 256, "pull") == [5]
     assert bench.pump_codes(model, 0.9, "landing above", 7, middle + 1e6, 256, "pull") == [4]
     assert bench.pump_codes(model, 0.9, "landing above", 7, middle + 12e6, 256, "register") == [4]
+
+
+def test_a_landing_reads_whole_counts_within_one_count_of_its_pull(monkeypatch):
+    monkeypatch.setattr(bench, "LOGIC", logic(4))
+    model = tank()
+    middle = model.frequency(7, 0.9)
+    # 5 MHz is 1.46 counts, so the miss reads one or two counts, both under the 8 MHz bound
+    assert bench.pump_codes(model, 0.9, "range of code 7", 7, middle + 5e6, 512, "pull") == [4]
+    # exactly two counts reads one, two or three, and three counts pass the bound
+    target = middle / (1 - 2 / 512)
+    assert bench.pump_codes(model, 0.9, "range of code 7", 7, target, 512, "pull") == [4, 5]
+    slow = model.frequency(3, 0.9)
+    target = slow / (1 - 2 / 512)
+    assert bench.pump_codes(model, 0.9, "range of code 3", 3, target, 512, "pull") == [4, 6]
+    target = slow / (1 - 1.9 / 512)
+    assert bench.pump_codes(model, 0.9, "range of code 3", 3, target, 512, "pull") == [4]
 
 
 def test_loop_gain_spread_in_either_order():
@@ -170,8 +230,8 @@ def test_logic_values_come_from_the_rtl():
     assert values["threshold_hz"] == pytest.approx(7e6)
     assert values["reach_hz"] == pytest.approx(16e6)
     assert values["icp_code"] == 5
-    assert values["pull_table"] == {"bounds": [-589824, 524288], "codes": [4, 9],
-                                    "scales": [12, 10, 8, 12]}
+    assert values["pull_table"] == {"bounds": [-917504, -589824, 524288], "codes": [4, 9, 11],
+                                    "scales": [12, 10, 8, 10, 12]}
     alone = bench.read_logic(CASES / "model_registers.txt", CASES / "model_registers.txt")
     assert alone["deciding_cycles"] == 256
     assert alone["pull_table"] is None
@@ -181,7 +241,10 @@ def test_a_partial_or_garbled_pull_table_fails(tmp_path):
     text = (CASES / "model_sequencer.txt").read_text()
     for garbled in (text.replace("FAST_ABOVE_SCALE = 5'd8", "FAST_ABOVE_SCALE = 8"),
                     text.replace("FAST_CODES = 4'd9", "FAST_CODES = 4'd3"),
-                    text.replace("BELOW_BOUND = -31'sd589824", "BELOW_BOUND = 31'sd589824")):
+                    text.replace("BELOW_BOUND = -31'sd589824", "BELOW_BOUND = 31'sd589824"),
+                    text.replace("FAR_BELOW_BOUND = -31'sd917504", "FAR_BELOW_BOUND = -31'sd9175"),
+                    text.replace("FAR_CODES = 4'd11", "FAR_CODES = 4'd7"),
+                    text.replace("    localparam logic [4:0] FAR_BELOW_SCALE = 5'd12;\n", "")):
         (tmp_path / "sequencer.sv").write_text(garbled)
         with pytest.raises(bench.BenchError):
             bench.pull_table(tmp_path / "sequencer.sv")

@@ -209,7 +209,27 @@ def test_parameter_curves_are_the_tanks():
 def test_no_oscillation_line_fails():
     with pytest.raises(fit.FitError):
         fit.tuning_points("no settled oscillation at code 3 vctrl 0.45\n")
-    assert fit.tuning_points("tuning code 3 vctrl 0.45 hz 1.8e9 swing 1.2\n") == [(3, 0.45, 1.8e9)]
+    assert fit.tuning_points("tuning code 3 vctrl 0.45 hz 1.8e9 swing 1.2 move 0.02e6\n") == [
+        (3, 0.45, 1.8e9)]
+
+
+def test_a_point_still_moving_fails_either_way():
+    for move in ("0.1e6", "-0.1e6", "0.25e6", "-1.3e6"):
+        with pytest.raises(fit.FitError, match="moved by"):
+            fit.tuning_points(f"tuning code 4 vctrl 0.94 hz 1.74e9 swing 1.2 move {move}\n")
+    log = ("tuning code 4 vctrl 0.94 hz 1.74e9 swing 1.2 move -0.09e6\n"
+           "tuning code 4 vctrl 0.97 hz 1.742e9 swing 1.2 move 0.03e6\n")
+    assert fit.tuning_points(log) == [(4, 0.94, 1.74e9), (4, 0.97, 1.742e9)]
+    assert fit.worst_move(log) == pytest.approx(0.09e6)
+    assert fit.worst_move(log.splitlines()[1] + "\n" + log.splitlines()[0]) == pytest.approx(0.09e6)
+
+
+def test_a_tuning_line_without_its_move_or_garbled_fails():
+    assert fit.tuning_points("tuning code 3 vctrl 0.45 hz 1.8e9 swing 1.2\n") == []
+    with pytest.raises(fit.FitError):
+        fit.worst_move("tuning code 3 vctrl 0.45 hz 1.8e9 swing 1.2\n")
+    with pytest.raises(fit.FitError):
+        fit.tuning_points("tuning code 3 vctrl 0.45 hz 1.8e9 swing 1.2 move nan\n")
 
 
 def test_settling_time():

@@ -42,9 +42,11 @@ Once the loop has closed, the pump code follows the pull, the target less the ch
 frequency, which the logic takes from the deciding window's miss and the word's change since the
 search and recomputes at every accepted word. Near vmid the pump runs at its base code (4 at reset).
 The oscillator's gain falls above vmid at ss and below it at ff, and a slow tank is found at a low
-code and a fast one at a high code, so past 8 MHz above vmid the pump runs at 12/8 of the base at
-codes 0 to 4, 10/8 at codes 5 to 8 and the base at codes 9 to 15, and past 9 MHz below vmid at 12/8
-of the base at codes 9 to 15. Setting the register's fixed bit holds the pump at its base.
+code and a fast one at a high code, so past 8.5 MHz above vmid the pump runs at 10/8 of the base at
+codes 0 to 4, past 8.5 MHz below vmid at 10/8 at codes 8 to 15, and past 12 MHz below vmid at 12/8
+at codes 9 to 15. The bounds sit at 2.5 counts, because the pull taken from a miss in whole counts
+can read a count either way, and 10/8 keeps the loop gain inside the rows on both sides of a bound.
+Setting the register's fixed bit holds the pump at its base.
 
 ## Results
 
@@ -62,13 +64,13 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | osc_overlap | least overlap of adjacent codes | 33.3 MHz | 27.1 MHz | 37.7 MHz | at least 1 MHz | as osc_low, vco |
 | count | count errors, 9 ratios and 81 transitions at both arrivals, 2.0 GHz | 0 of 176 | 0 of 176 | 0 of 178 | 0 | extracted prescaler, schematic counters, divider |
 | swallow | prescaler periods of the wrong length, runs of 1 to 3 steps from each phase, 2.0 GHz | 0 of 73 | 0 of 73 | 0 of 73 | 0 | extracted layout, prescaler (`signoff/esparto_prescaler.toml`) |
-| bandwidth | closed-loop bandwidth, least and greatest over channels and landings, each landing at every pump code a miss one count either way gives | 221 to 255 kHz | 133 to 231 kHz | 215 to 264 kHz | 120 to 300 kHz | model, model |
-| phase_margin | least phase margin | 70.7° | 69.4° | 66.9° | at least 55° | model, model |
-| peaking | greatest peaking | 1.27 dB | 1.52 dB | 1.69 dB | at most 2 dB | model, model |
-| phase_error | integrated phase error, 10 kHz to 32 MHz (the bias block's share) | 0.93° (0.40°) | 1.06° (0.48°) | 0.65° (0.26°) | at most 2° (stretch 1.5°) | model, estimate, model |
-| spur | worst fractional spur, pump mismatch of the corner | -74.0 dBc | -76.9 dBc | -72.1 dBc | at most -40 dBc | model, model |
-| spur_mismatch | worst fractional spur, 8 mismatch samples | -74.1 to -73.7 dBc | | | at most -40 dBc | model, spur |
-| lock_time | enable until the frequency, averaged over the 256 reference cycles centred on each cycle, stays within 1 kHz, bank search included | 57.5 µs | 64.9 µs | 47.6 µs | at most 70 µs | model, model |
+| bandwidth | closed-loop bandwidth, least and greatest over channels, landings and every code's landing range, each at every pump code a miss within one count of its pull gives | 204.5 to 251.1 kHz | 160.3 to 257.0 kHz | 194.7 to 285.8 kHz | 120 to 300 kHz | model, model |
+| phase_margin | least phase margin | 70.6° | 71.2° | 65.5° | at least 55° | model, model |
+| peaking | greatest peaking | 1.34 dB | 1.30 dB | 1.84 dB | at most 2 dB | model, model |
+| phase_error | integrated phase error, 10 kHz to 32 MHz (the bias block's share) | 0.93° (0.41°) | 0.89° (0.38°) | 0.66° (0.27°) | at most 2° (stretch 1.5°) | model, estimate, model |
+| spur | worst fractional spur, pump mismatch of the corner | -73.5 dBc | -75.4 dBc | -72.5 dBc | at most -40 dBc | model, model |
+| spur_mismatch | worst fractional spur, 8 mismatch samples | -73.6 to -73.1 dBc | | | at most -40 dBc | model, spur |
+| lock_time | enable until the frequency, averaged over the 256 reference cycles centred on each cycle, stays within 1 kHz, bank search included | 57.5 µs | 65.6 µs | 47.6 µs | at most 70 µs | model, model |
 | osc_noise | oscillator phase noise at 1 MHz, real bias block (kicks from 0.1 and 0.35 of a cycle apart by) | -121.6 dBc/Hz (0.00 dB) | -121.4 dBc/Hz (0.01 dB) | -124.3 dBc/Hz (0.07 dB) | at most -110 dBc/Hz (stretch -115) | schematic with the extracted prescaler's input stages, estimate, pn |
 | power | supply power of the analog blocks in lock, mixer load included | 11.68 mW | | | at most 20 mW at tt | schematic with the extracted prescaler, loop (transistor run) |
 | lock_tt, lock | drift of the mean phase error, last two windows of 64 cycles | 9.9 ps | 28.6 ps | 1.5 ps | at most 50 ps | schematic, loop (settling run) |
@@ -77,17 +79,18 @@ in a clean clone with an empty HOME (`.ci/run`, the sign-off run below).
 | agreement | model against the settling run on a phase step (word steps of 200 kHz and 8 MHz beside it) | 3.20 % (6.91, 1.21 %) | 3.55 % (2.82, 4.62 %) | 2.24 % (8.10, 1.57 %) | at most 20 % | schematic and model, loop |
 | logic_bench | failed cases of the logic bench, 32 cases | 0 | | | 0 | RTL and model, logic |
 | logic_reset | unknown outputs after reset, 12 states | 0 | | | 0 | RTL, reset |
-| route, setup_slack, hold_slack | violations after routing, worst setup and hold slack at the slow and fast corners | 0, 0.691 ns, 0.011 ns | | | 0, at least 0 ns | routed logic, flow |
-| logic_power | routed logic at tt, both clocks at 64 MHz, activity of the model's lock run | 6.24 mW | | | stretch, no limit | routed logic, flow |
-| total_power_mw (goal) | power and logic_power | 17.92 mW | | | at most 20 mW | loop and flow |
+| route, setup_slack, hold_slack | violations after routing, worst setup and hold slack at the slow and fast corners | 0, 0.751 ns, 0.197 ns | | | 0, at least 0 ns | routed logic, flow |
+| logic_power | routed logic at tt, both clocks at 64 MHz, activity of the model's lock run | 6.30 mW | | | stretch, no limit | routed logic, flow |
+| total_power_mw (goal) | power and logic_power | 17.98 mW | | | at most 20 mW | loop and flow |
 
 The search's landings set the loop's range of gain. With 512-cycle deciding windows a landing lies
 within half a band step and 3.4 MHz of the chosen code's vmid frequency, about ±16 MHz at ss, and the
 pump code follows the pull and the chosen code, so the loop gain over every channel and landing stays
-within 1.22, 1.85 and 1.27 to 1 at tt, ss and ff. The model takes each landing's gain from a tuning
-fit through nine control voltages, checked on points the fit did not use, and judges each landing at
-every pump code that a miss one count either way gives. The tail filter is bypassed during the 1 µs
-bias wait and runs at 13 to 22 µs after it, so the bias block gives 0.26 to 0.48° of the phase error.
+within 1.22, 1.65 and 1.57 to 1 at tt, ss and ff. The model takes each landing's gain from a tuning
+fit through nine control voltages of the settled tank, checked on points the fit did not use, and
+judges every landing range at every pump code that a miss within one count of the pull gives. The tail
+filter is bypassed during the 1 µs bias wait and runs at 13 to 22 µs after it, so the bias block
+gives 0.27 to 0.41° of the phase error.
 The phase-noise estimate takes each slow node's share (tail gate, varactor gates, supply) from its
 stepped sensitivity times its `.noise` density and weights only the white noise by the charge
 kicks, and kicks from 0.1 and 0.35 of a cycle agree within 0.07 dB. `doc/design_notes.rst` records
@@ -139,10 +142,14 @@ corner.
 The model takes every parameter from short block runs at its corner: pump currents and sink at the
 landing extremes, the filter's values by AC fit, the PFD's reset pulse, the bias start and the tank
 from three codes at nine control voltages, fitted by a monotone piecewise cubic and checked on
-points the fit did not use. Bandwidth, margin and peaking are the worst over the first, middle and
-last channel and the two landings that the search allows (half a band step plus one 512-cycle count
-from the chosen code's vmid frequency), each landing at every pump code that a miss one count either
-way gives. The bench also prints a word moved just under the re-search threshold from each landing
+points the fit did not use. The tank's deck loads it with the prescaler's input stages and the buffer,
+holds vctrl with the filter's C3 and reads each point over 14 cycles from 80 ns, once the varactor
+gates have settled, and fails a point that moved by 0.1 MHz or more from the 14 cycles read from
+70 ns. Bandwidth, margin and peaking are the worst over the first, middle and last channel, the two
+landings that the search allows for each (half a band step plus one 512-cycle count from the chosen
+code's vmid frequency), and every code's landing range that holds channels, at pulls 0.5 MHz apart;
+each point is judged at every pump code that a miss of whole counts within one count of its pull
+gives. The bench also prints a word moved just under the re-search threshold from each landing
 (review_x1 in `signoff/pending`).
 
 ### Logic flow
@@ -161,13 +168,15 @@ platform's `make lvs` fails as installed.
 | Logic flow, sign-off run | slow | fast | Worst, row |
 |---|---|---|---|
 | violations after detailed routing | | | 0, route |
-| setup slack, 5 % derate | 0.691 ns | 4.285 ns | 0.691 ns, setup_slack |
-| hold slack, 5 % derate | 0.011 ns | 0.098 ns | 0.011 ns, hold_slack |
-| power at tt, both clocks at 64 MHz, activity of the lock run | | | 6.24 mW, logic_power |
+| setup slack, 5 % derate | 0.751 ns | 4.321 ns | 0.751 ns, setup_slack |
+| hold slack, 5 % derate | 0.313 ns | 0.197 ns | 0.197 ns, hold_slack |
+| power at tt, both clocks at 64 MHz, activity of the lock run | | | 6.30 mW, logic_power |
 
-Yosys gives 5,383 cells. After routing there are 726 flip-flops in 64,661 µm² of cells on a die of
-378 by 378 µm. The worst setup path runs from the word taken on div_clk's falling edge through the
-first accumulator's adder, and the worst hold path ends at a synchroniser's first stage. The pump
+Yosys gives 5,503 cells. After routing there are 726 flip-flops in 66,774 µm² of cells on a die of
+381 by 381 µm. The worst setup path runs from the word taken on div_clk's falling edge through the
+first accumulator's adder, and the worst hold path is the reference side's reset synchroniser
+releasing a flip-flop's reset at the fast corner. Repair aims 0.2 ns above zero hold slack, because
+detailed routing took 0.13 ns from an input path that repair had left at 0.1 ns. The pump
 code's scale is registered, because the word arithmetic behind the pull takes most of a reference
 cycle: unregistered, it ended routing at -3.01 ns.
 
@@ -175,10 +184,10 @@ The power step takes the logic's activity from the model's lock run at tt on a f
 (1747.4 MHz), dumped over 1024 reference cycles from 1024 cycles after the lock flag (`make
 activity`). OpenSTA reads the ports' switching from the dump, `flow/flop_activity.py` takes each
 flip-flop back to its RTL bit by name and sets its activity and duty (726 of 726 matched), and
-OpenSTA propagates the rest through the gates. The clock tree takes 2.02 mW, the flip-flops 2.05 mW,
-almost all of it their clock pins, and the gates 2.17 mW. OpenSTA's default activity of 0.1 on
+OpenSTA propagates the rest through the gates. The clock tree takes 1.95 mW, the flip-flops 2.05 mW,
+almost all of it their clock pins, and the gates 2.31 mW. OpenSTA's default activity of 0.1 on
 every input, which toggles the command word and register bus that a locked design holds still,
-gives 13.37 mW. With the analog blocks' 11.68 mW the synthesizer takes 17.92 mW at tt (goal
+gives 14.04 mW. With the analog blocks' 11.68 mW the synthesizer takes 17.98 mW at tt (goal
 total_power_mw, at most 20 mW).
 
 ### Whole transistor loop
@@ -251,30 +260,35 @@ CPU is user plus system time of every process. The totals come from `/usr/bin/ti
 `.ci/run`, and the split by bench and corner from the process table sampled every second during
 that run, which misses processes shorter than a second.
 
-The last run of `.ci/run` in a clean clone, on the commit that bypasses the tail filter and lets the
-pump follow the pull, took 77.3 minutes on 8 cores and 227.4 CPU-minutes (13493 s user, 149 s
-system), over the plan's 30 minutes and about 200 CPU-minutes, and ended `SIGNOFF PASS` on both
-configurations. Signoff starts the flow bench after the corner benches (16 minutes in) and sets
-OMP_NUM_THREADS=1, so the flow ran on one thread for about 55 minutes and set the wall time; its
-detailed routing took 37 minutes. The oscillator bench doubled with its seven control voltages and
-the loop bench grew by its two word steps, so the benches of `signoff/esparto.toml` took about 196
-CPU-minutes against 145. `signoff/pending` lists both (cpu_budget). The run before it, with the
-flow on three threads, took 51.5 minutes and 234.2 CPU-minutes.
+The last run of `.ci/run` in a clean clone, on the commit that reads the tank once it has settled,
+judges every landing range and moves the pump rule's bounds, took 75.2 minutes on 8 cores and
+251.7 CPU-minutes (14977 s user, 124 s system), over the plan's 30 minutes and about 200
+CPU-minutes, and ended `SIGNOFF PASS` on both configurations. A one-thread flow run outside CI
+shared the machine for its first 21 minutes, while the corner benches ran, and they took 7 to 17 %
+more CPU than in the run before, on the same design with the flow's earlier hold margin and no
+other load (68.7 minutes, 230.7 CPU-minutes, failed on hold_slack). The sampler's own CPU is left
+out of the sampled total. Signoff starts the flow bench after the corner benches (21
+minutes in) and sets OMP_NUM_THREADS=1, so the flow ran on one thread for 42 minutes and set the
+wall time; its detailed routing took 30 minutes. The model bench's tank deck now runs each point
+for 92 ns so that the varactor gates settle, which took the model bench from about 3 to about 10
+CPU-minutes a corner and its planted fault, which reruns it at three corners, from 12 to 26. The
+benches of `signoff/esparto.toml` took about 204 CPU-minutes against 145. `signoff/pending` lists
+both (cpu_budget).
 
 | Bench | tt | ss | ff | Total, last run | Total, the run before |
 |---|---|---|---|---|---|
-| flow (no corners, one thread) | | | | 50.9 | 63.4 |
-| divider, two walks a corner | 19.9 | 19.0 | 21.9 | 60.8 | 81.4 |
-| vco, seven control voltages | 9.6 | 9.0 | 10.4 | 29.0 | 14.8 |
-| loop, with the two word steps | 11.1 | 10.1 | 13.0 | 34.2 | 32.3 |
-| model | 3.2 | 3.1 | 4.0 | 10.3 | 8.8 |
-| pn, both kick placements | 2.1 | 1.9 | 2.0 | 6.0 | 3.8 |
-| spur, 8 samples at tt | 0.4 | | | 0.4 | 0.5 |
-| fault filter_c1_units (model bench, three corners) | | | | 11.7 | 8.0 |
-| fault search_farther_code (logic bench) and the logic and reset benches, logic testbenches, pytest, netlists, layout, extraction, activity dump and builds | | | | 9.4 | 8.9 |
-| prescaler bench (`signoff/esparto_prescaler.toml`), its two LVS faults | 1.5 | 1.5 | 1.7 | 4.9 | 4.6 |
-| whole `.ci/run`, sampled | | | | 217.7 | 226.9 |
-| whole `.ci/run`, `/usr/bin/time` | | | | 227.4 | 234.2 |
+| flow (no corners, one thread) | | | | 41.3 | 39.7 |
+| divider, two walks a corner | 21.8 | 21.0 | 23.3 | 66.1 | 61.7 |
+| vco, seven control voltages | 10.0 | 9.4 | 10.5 | 29.9 | 27.1 |
+| loop, with the two word steps | 9.2 | 8.8 | 11.4 | 29.4 | 25.2 |
+| model, tank read from 80 ns | 11.3 | 10.6 | 9.4 | 31.2 | 28.5 |
+| pn, both kick placements | 1.7 | 1.5 | 1.6 | 4.8 | 4.4 |
+| spur, 8 samples at tt, most processes under a second | 0.3 | | | 0.3 | |
+| fault filter_c1_units (model bench, three corners) and fault search_farther_code (logic bench) | | | | 26.3 | 24.0 |
+| logic and reset benches, logic testbenches, pytest, netlists, layout, extraction, activity dump and builds | | | | 7.6 | |
+| prescaler bench (`signoff/esparto_prescaler.toml`), its two LVS faults | 1.4 | 1.3 | 1.4 | 4.0 | 3.0 |
+| whole `.ci/run`, sampled | | | | 241.1 | |
+| whole `.ci/run`, `/usr/bin/time` | | | | 251.7 | 230.7 |
 
 `make cross` is not part of `.ci/run`. Its divider runs took 22.3 to 24.3 CPU-minutes a crossing on
 Magic's extraction, beside seven other ngspice processes, the prescaler bench 1.4 to 1.7, and the
