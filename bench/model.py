@@ -651,8 +651,9 @@ def print_fit(values, report):
         print(f"oscillator code {code} at {vctrl:.3f} V: {hz / 1e6:.2f} MHz measured, "
               f"{(tank.frequency(code, vctrl) - hz) / 1e6:+.2f} MHz fit")
     print(f"tank fit worst miss {report['tank_residual_hz'] / 1e6:.2f} MHz, knots "
-          f"{', '.join(f'{v:.3f}' for v in report['voltages'])} V, each point read from 80 ns, "
-          f"worst move over its last 10 ns {report['settled_move_hz'] / 1e6:.3f} MHz")
+          f"{', '.join(f'{v:.3f}' for v in report['voltages'])} V, each point read from "
+          f"{fit.SETTLED_FROM_NS} ns, worst move over its last 10 ns "
+          f"{report['settled_move_hz'] / 1e6:.3f} MHz")
 
 
 if __name__ == "__main__":

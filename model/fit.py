@@ -33,6 +33,8 @@ WINDOW_CYCLES = 256
 # A tuning point is read over its last 10 ns, from 80 ns, once the varactor gates have recovered
 # from the tank's start (about 20 ns a time constant at ss), and must have moved by less than this
 # from the 10 ns before
+SETTLED_FROM_NS = 80
+SETTLED_EARLIER_NS = 70
 SETTLED_MOVE_HZ = 0.1e6
 
 # wire load at vctrl in the analog top level, outside the filter and the oscillator
@@ -734,7 +736,8 @@ def run_tuning(corner, wanted, name, loads=False):
     # two windows of 14 cycles from 70 and 80 ns, which end by 91 ns down to 1.48 GHz; the
     # varactors' charge is read over the first 15 ns, where the gates still follow the tank
     return run_deck(corner, "model_vco.sp", name,
-                    {"POINTS": points, "FROM": "70n", "LAST": "80n", "CYCLES": 15, "STOP": "92n",
+                    {"POINTS": points, "FROM": f"{SETTLED_EARLIER_NS}n",
+                     "LAST": f"{SETTLED_FROM_NS}n", "CYCLES": 15, "STOP": "92n",
                      "CHARGE_END": "15n", "LOADS": int(loads),
                      "PRESCALER_INPUT": prescaler_input(corner.cells)})
 
