@@ -273,7 +273,10 @@ wall time; its detailed routing took 30 minutes. The model bench's tank deck now
 for 92 ns so that the varactor gates settle, which took the model bench from about 3 to about 10
 CPU-minutes a corner and its planted fault, which reruns it at three corners, from 12 to 26. The
 benches of `signoff/esparto.toml` took about 204 CPU-minutes against 145. `signoff/pending` lists
-both (cpu_budget).
+both (cpu_budget). A later run in a clean clone, after a change that left every deck and
+parameter the same, took 74.8 minutes and 265.3 CPU-minutes (15781 s user, 137 s system) with
+nothing else on the machine, and ended `SIGNOFF PASS` on both configurations; its split was not
+sampled, and why it took more CPU than the run below has not been found.
 
 | Bench | tt | ss | ff | Total, last run | Total, the run before |
 |---|---|---|---|---|---|
